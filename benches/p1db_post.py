@@ -1,0 +1,73 @@
+"""Input compression of the stepped-drive p1db bench."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from nisla import bench, p1db, power  # noqa: E402
+from nisla.errors import InputError, MeasurementError  # noqa: E402
+
+SCRIPT = "p1db_post"
+
+
+def parse_arguments():
+    parser = argparse.ArgumentParser(description="Input P1dB from a stepped-drive transient.")
+    parser.add_argument("--f0", type=float, required=True, help="drive frequency in Hz")
+    parser.add_argument("--step-ns", type=float, required=True, help="length of each step")
+    parser.add_argument("--settle-ns", type=float, required=True,
+                        help="time left out at the start of each step")
+    return parser.parse_args()
+
+
+def main(arguments):
+    # Read the waveforms
+    path = bench.run_folder() / "p1db.dat"
+    bench.progress(SCRIPT, f"reading {path}")
+    table = p1db.read_wrdata(path)
+    time = p1db.column(table, "time", path)
+    source = p1db.Waveform(time, p1db.column(table, "v(src)", path))
+    output = p1db.Waveform(time, p1db.column(table, "v(rfout)", path))
+    junctions = {name: p1db.Waveform(time, values)
+                 for name, values in table.items() if name.startswith("vcb_")}
+    if not junctions:
+        raise InputError(f"{path}: no vcb_* vector among {', '.join(table)}")
+
+    # Measure each step over its settled window
+    windows = p1db.step_windows(time[-1], arguments.step_ns * 1e-9, arguments.settle_ns * 1e-9)
+    bench.progress(SCRIPT, f"{len(windows)} steps of {arguments.step_ns:g} ns at "
+                           f"{arguments.f0 / 1e9:g} GHz, {len(junctions)} vcb vectors")
+    input_dbm = []
+    gain_db = []
+    for start, stop in windows:
+        available = float(power.available_power_dbm(source.fundamental(arguments.f0, start, stop)))
+        delivered = float(power.load_power_dbm(output.fundamental(arguments.f0, start, stop)))
+        input_dbm.append(available)
+        gain_db.append(delivered - available)
+        bench.progress(SCRIPT, f"  {start * 1e9:8.3f} ns  in {available:8.3f} dBm  "
+                               f"gain {delivered - available:7.3f} dB")
+
+    # Fit the compression
+    ip1db = p1db.input_p1db(input_dbm, gain_db)
+
+    # Take the collector-base peak in the first step driven at or above P1dB
+    at_or_above = np.nonzero(np.asarray(input_dbm) >= ip1db)[0]
+    if len(at_or_above) == 0:
+        raise MeasurementError(f"no step is driven at or above P1dB of {ip1db:.3f} dBm")
+    start, stop = windows[at_or_above[0]]
+    peaks = {name: waveform.peak(start, stop) for name, waveform in junctions.items()}
+    worst = max(peaks, key=peaks.get)
+    bench.progress(SCRIPT, f"largest collector-base peak from {start * 1e9:g} to "
+                           f"{stop * 1e9:g} ns is {worst}")
+
+    # Print the figures
+    bench.figure("ip1db_dbm", ip1db)
+    bench.figure("vcb_peak_v", peaks[worst])
+
+
+if __name__ == "__main__":
+    options = parse_arguments()
+    sys.exit(bench.run(SCRIPT, lambda: main(options)))

@@ -1,0 +1,60 @@
+* Power-up from a VCC ramp, fast and slow
+.include ../cells/nisla_front.sp
+
+* two copies of the front end, each on its own supply
+* The first sees a 10 ns ramp, the second a 1 ms ramp, which gives
+* no capacitive kick to the bias core.
+vcc_f vcc_f 0 pwl(0 0 10n {vdd})
+vcc_s vcc_s 0 pwl(0 0 1m {vdd})
+vddl_f vddl_f 0 pwl(0 0 10n {vddl})
+vddl_s vddl_s 0 pwl(0 0 1m {vddl})
+ven en 0 0
+ren en test_en 1k
+x1 rfin_f rfout_f test_f test_en det_p_f det_n_f vcc_f vddl_f 0 nisla_front
+x2 rfin_s rfout_s test_s test_en det_p_s det_n_s vcc_s vddl_s 0 nisla_front
+
+* terminations
+rin_f rfin_f 0 50
+rout_f rfout_f 0 50
+rtest_f test_f 0 50
+rdp_f det_p_f 0 1meg
+rdn_f det_n_f 0 1meg
+rin_s rfin_s 0 50
+rout_s rfout_s 0 50
+rtest_s test_s 0 50
+rdp_s det_p_s 0 1meg
+rdn_s det_n_s 0 1meg
+
+.control
+save i(vcc_f) i(vcc_s) i(vddl_f) i(vddl_s)
+save @q.x1.xrx.xcore.xs1.xq2.qnpn13g2[ic] @q.x1.xrx.xcore.xs2.xq4a.qnpn13g2[ic] @q.x1.xrx.xcore.xs2.xq4b.qnpn13g2[ic] @q.x1.xrx.xcore.xs2.xq4c.qnpn13g2[ic]
+save @q.x2.xrx.xcore.xs1.xq2.qnpn13g2[ic] @q.x2.xrx.xcore.xs2.xq4a.qnpn13g2[ic] @q.x2.xrx.xcore.xs2.xq4b.qnpn13g2[ic] @q.x2.xrx.xcore.xs2.xq4c.qnpn13g2[ic]
+save v(x1.xrx.c1) v(x1.xrx.c2) v(x1.xrx.e1) v(x1.xrx.e2) v(x1.xrx.xcore.iref1) v(x1.xrx.xcore.iref2) v(x1.xrx.xcore.xcore.a) v(x1.xrx.xcore.xcore.b) v(x1.xrx.xcore.xcore.eb) v(x1.xrx.xcore.xs1.c1) v(x1.xrx.xcore.xs2.c3) v(x2.xrx.c1) v(x2.xrx.c2) v(x2.xrx.e1) v(x2.xrx.e2) v(x2.xrx.xcore.iref1) v(x2.xrx.xcore.iref2) v(x2.xrx.xcore.xcore.a) v(x2.xrx.xcore.xcore.b) v(x2.xrx.xcore.xcore.eb) v(x2.xrx.xcore.xs1.c1) v(x2.xrx.xcore.xs2.c3)
+tran 0.2n 1.002m 0 1u uic
+let stage1_1 = @q.x1.xrx.xcore.xs1.xq2.qnpn13g2[ic]
+let stage2_1 = @q.x1.xrx.xcore.xs2.xq4a.qnpn13g2[ic] + @q.x1.xrx.xcore.xs2.xq4b.qnpn13g2[ic] + @q.x1.xrx.xcore.xs2.xq4c.qnpn13g2[ic]
+let stage1_2 = @q.x2.xrx.xcore.xs1.xq2.qnpn13g2[ic]
+let stage2_2 = @q.x2.xrx.xcore.xs2.xq4a.qnpn13g2[ic] + @q.x2.xrx.xcore.xs2.xq4b.qnpn13g2[ic] + @q.x2.xrx.xcore.xs2.xq4c.qnpn13g2[ic]
+let vce_q1a_1 = v(x1.xrx.xcore.xs1.c1) - v(x1.xrx.e1)
+let vce_q1b_1 = v(x1.xrx.xcore.xs1.c1) - v(x1.xrx.e1)
+let vce_q2_1 = v(x1.xrx.c1) - v(x1.xrx.xcore.xs1.c1)
+let vce_q3_1 = v(x1.xrx.xcore.xs2.c3) - v(x1.xrx.e2)
+let vce_q4_1 = v(x1.xrx.c2) - v(x1.xrx.xcore.xs2.c3)
+let vce_qref1_1 = v(x1.xrx.xcore.iref1) - 0
+let vce_qref2_1 = v(x1.xrx.xcore.iref2) - 0
+let vce_qa_1 = v(x1.xrx.xcore.xcore.a) - 0
+let vce_qb_1 = v(x1.xrx.xcore.xcore.b) - v(x1.xrx.xcore.xcore.eb)
+let vce_q1a_2 = v(x2.xrx.xcore.xs1.c1) - v(x2.xrx.e1)
+let vce_q1b_2 = v(x2.xrx.xcore.xs1.c1) - v(x2.xrx.e1)
+let vce_q2_2 = v(x2.xrx.c1) - v(x2.xrx.xcore.xs1.c1)
+let vce_q3_2 = v(x2.xrx.xcore.xs2.c3) - v(x2.xrx.e2)
+let vce_q4_2 = v(x2.xrx.c2) - v(x2.xrx.xcore.xs2.c3)
+let vce_qref1_2 = v(x2.xrx.xcore.iref1) - 0
+let vce_qref2_2 = v(x2.xrx.xcore.iref2) - 0
+let vce_qa_2 = v(x2.xrx.xcore.xcore.a) - 0
+let vce_qb_2 = v(x2.xrx.xcore.xcore.b) - v(x2.xrx.xcore.xcore.eb)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat i(vcc_f) i(vcc_s) i(vddl_f) i(vddl_s) stage1_1 stage2_1 stage1_2 stage2_2 vce_q1a_1 vce_q1b_1 vce_q2_1 vce_q3_1 vce_q4_1 vce_qref1_1 vce_qref2_1 vce_qa_1 vce_qb_1 vce_q1a_2 vce_q1b_2 vce_q2_2 vce_q3_2 vce_q4_2 vce_qref1_2 vce_qref2_2 vce_qa_2 vce_qb_2
+.endc
+.end

@@ -1,0 +1,59 @@
+"""Test-mode gain against S21."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from nisla import bench, detector, p1db, sparams, touchstone  # noqa: E402
+from nisla.constants import DESIGN  # noqa: E402
+
+SCRIPT = "testmode_post"
+
+
+def parse_arguments():
+    parser = argparse.ArgumentParser(description="Gain implied by the detector against S21.")
+    parser.add_argument("--tone-dbm", type=float, required=True,
+                        help="tone power available from the tester, in dBm")
+    parser.add_argument("--off-ns", type=float, nargs=2, required=True, metavar=("START", "STOP"),
+                        help="window with the tone off")
+    parser.add_argument("--on-ns", type=float, nargs=2, required=True, metavar=("START", "STOP"),
+                        help="window with the tone on")
+    return parser.parse_args()
+
+
+def main(arguments):
+    # Read S21 at 10 GHz
+    folder = bench.run_folder()
+    s2p = folder / "testmode.s2p"
+    bench.progress(SCRIPT, f"reading {s2p}")
+    frequency, s = touchstone.read_s2p(s2p, amplifier_band_hz=sparams.BAND_HZ)
+    s21_db = sparams.s21_db_at(frequency, s, 10e9)
+
+    # Read the detector outputs
+    data = folder / "testmode.dat"
+    bench.progress(SCRIPT, f"reading {data}")
+    table = p1db.read_wrdata(data)
+    time = p1db.column(table, "time", data)
+    difference = (p1db.column(table, "v(det_p)", data)
+                  - p1db.column(table, "v(det_n)", data))
+    reading = p1db.Waveform(time, difference)
+
+    # Difference the two windows to remove the offset and the replica's mismatch
+    off = reading.mean(arguments.off_ns[0] * 1e-9, arguments.off_ns[1] * 1e-9)
+    on = reading.mean(arguments.on_ns[0] * 1e-9, arguments.on_ns[1] * 1e-9)
+    bench.progress(SCRIPT, f"DET_P - DET_N is {off * 1e3:.4f} mV with the tone off "
+                           f"and {on * 1e3:.4f} mV with it on")
+    gain = detector.implied_gain_db(on - off, arguments.tone_dbm, DESIGN)
+
+    # Print the figures
+    bench.figure("delta_mv", (on - off) * 1e3)
+    bench.figure("implied_gain_db", gain)
+    bench.figure("s21_10g_db", s21_db)
+    bench.figure("gain_error_db", abs(gain - s21_db))
+
+
+if __name__ == "__main__":
+    options = parse_arguments()
+    sys.exit(bench.run(SCRIPT, lambda: main(options)))

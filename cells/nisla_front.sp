@@ -1,0 +1,56 @@
+* nisla-front, X-band receive front end
+
+.include ../models/inductor_q12.sp
+.include ../models/rf_pad.sp
+.include lna_core.sp
+.include test_inject.sp
+.include power_detector.sp
+
+* receive path, everything but the test tone
+.subckt nisla_rx rfin rfout det_p det_n vcc gnd
+
+* pads
+xpad_in rfin gnd rf_pad
+xpad_out rfout gnd rf_pad
+
+* input network: DC block, Lb, base choke on the 50 ohm side of Lb
+xcdc_in rfin n_in cap_cmim w=36.5u l=36.5u
+xlb n_in b1 gnd ind_q12 l=0.79n
+xlch1 n_in bias1 gnd ind_q12 l=5n
+
+* stage 1 emitter and load
+xle1 e1 gnd gnd ind_q12 l=0.107n
+xlc1 vcc c1 gnd ind_q12 l=0.204n
+
+* stage 2 base choke, emitter and load
+xlch2 b2 bias2 gnd ind_q12 l=5n
+xle2 e2 gnd gnd ind_q12 l=0.148n
+xlout vcc c2 gnd ind_q12 l=0.80n
+
+* output DC block, 0.48 pF
+xcdc_out c2 rfout cap_cmim w=17.8u l=17.8u
+
+xcore b1 e1 c1 b2 e2 c2 bias1 bias2 vcc gnd lna_core
+
+* estimated wire loads on the core's ports, until it is drawn
+cw_b1 b1 gnd 10f
+cw_e1 e1 gnd 10f
+cw_c1 c1 gnd 10f
+cw_b2 b2 gnd 10f
+cw_e2 e2 gnd 10f
+cw_c2 c2 gnd 10f
+cw_bias1 bias1 gnd 5f
+cw_bias2 bias2 gnd 5f
+
+* detector tap
+xlt rfout tap gnd ind_q12 l=4n
+xdet tap det_p det_n vcc gnd power_detector
+.ends nisla_rx
+
+.subckt nisla_front rfin rfout test test_en det_p det_n vcc vddl gnd
+xrx rfin rfout det_p det_n vcc gnd nisla_rx
+
+* test tone and terminations
+xpad_test test gnd rf_pad
+xtest test rfin rfout test_en vcc vddl gnd test_inject
+.ends nisla_front

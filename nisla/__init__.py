@@ -1,0 +1,1 @@
+"""nisla-front measurement package."""

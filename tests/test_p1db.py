@@ -1,0 +1,208 @@
+"""Compression fit tests."""
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from nisla import p1db, power
+from nisla.errors import InputError, MeasurementError
+
+F0 = 10e9
+PERIOD = 1 / F0
+
+
+def jittered_time(stop, rng, mean_step=PERIOD / 40):
+    """Sample times with uneven steps, as a simulator writes them."""
+    steps = rng.uniform(0.5, 1.5, int(2 * stop / mean_step)) * mean_step
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+def test_fundamental_of_known_sine():
+    rng = np.random.default_rng(1)
+    time = jittered_time(1e-9, rng)
+    value = 0.3 * np.sin(2 * np.pi * F0 * time + 0.7) + 0.05 * np.sin(4 * np.pi * F0 * time) + 0.1
+
+    # Leave the window at 3.7 periods, of which the last 3 are used
+    amplitude = p1db.Waveform(time, value).fundamental(F0, 0.23e-9, 0.6e-9)
+    print(f"fundamental {amplitude:.7f} V")
+    assert amplitude == pytest.approx(0.3, rel=1e-5)
+
+
+def test_fundamental_takes_its_window():
+    rng = np.random.default_rng(2)
+    time = jittered_time(2e-9, rng)
+    envelope = np.interp(time, [0, 1.0e-9, 1.05e-9, 2e-9], [0.1, 0.1, 0.2, 0.2])
+    waveform = p1db.Waveform(time, envelope * np.sin(2 * np.pi * F0 * time))
+
+    assert waveform.fundamental(F0, 0.2e-9, 1.0e-9) == pytest.approx(0.1, rel=1e-5)
+    assert waveform.fundamental(F0, 1.2e-9, 2.0e-9) == pytest.approx(0.2, rel=1e-5)
+
+
+def test_coarse_sampling_fails():
+    time = np.arange(0, 1e-9 + 1e-15, PERIOD / 10)
+    waveform = p1db.Waveform(time, np.sin(2 * np.pi * F0 * time))
+    with pytest.raises(MeasurementError, match="coarser"):
+        waveform.fundamental(F0, 0.5e-9, 1e-9)
+
+
+def test_window_outside_data_fails():
+    time = np.linspace(0, 1e-9, 1001)
+    waveform = p1db.Waveform(time, np.sin(2 * np.pi * F0 * time))
+    with pytest.raises(MeasurementError, match="outside the data"):
+        waveform.fundamental(F0, 0.5e-9, 1.5e-9)
+    with pytest.raises(MeasurementError, match="shorter than one period"):
+        waveform.fundamental(F0, 0.5e-9, 0.55e-9)
+
+
+def test_power_of_one_volt():
+    # Check 1 V EMF behind 50 ohm (2.5 mW available) and 1 V across 50 ohm (10 mW)
+    assert power.available_power_dbm(1.0) == pytest.approx(3.9794001, abs=1e-6)
+    assert power.load_power_dbm(1.0) == pytest.approx(10.0, abs=1e-9)
+
+
+def tanh_p1db_dbm(gain, saturation):
+    """Known input P1dB of a tanh compressor fed from 50 ohm into 50 ohm.
+
+    The input node sees half the EMF. With u = gain*x/saturation, the
+    fundamental of tanh(u sin) over u falls by 1 dB at one value of u,
+    found once from a fine FFT.
+    """
+    phase = np.arange(8192) * 2 * np.pi / 8192
+
+    def ratio_db(u):
+        fundamental = 2 * np.abs(np.fft.rfft(np.tanh(u * np.sin(phase)))[1]) / len(phase)
+        return 20 * np.log10(fundamental / u)
+
+    u = brentq(lambda value: ratio_db(value) + 1.0, 0.1, 3.0, xtol=1e-12)
+    emf = 2 * u * saturation / gain
+    return 10 * np.log10(emf ** 2 / (8 * 50) / 1e-3)
+
+
+def stepped_tanh(levels_dbm, gain, saturation, step, rng):
+    """Stepped-drive transient of the tanh compressor, each level ramped in at its step start."""
+    time = jittered_time(len(levels_dbm) * step, rng)
+    emf_levels = np.sqrt(8 * 50 * 1e-3 * 10 ** (np.asarray(levels_dbm) / 10))
+    knots = np.arange(len(levels_dbm)) * step
+    ramp = 0.02 * step
+    envelope = np.interp(time, np.ravel(np.column_stack([knots, knots + ramp])),
+                         np.ravel(np.column_stack([np.r_[emf_levels[0], emf_levels[:-1]],
+                                                   emf_levels])))
+    source = envelope * np.sin(2 * np.pi * F0 * time)
+    output = saturation * np.tanh(gain * (source / 2) / saturation)
+    return time, source, output
+
+
+def fit_stepped(time, source, output, step, settle):
+    source_wave, output_wave = p1db.Waveform(time, source), p1db.Waveform(time, output)
+    input_dbm, gain_db = [], []
+    for start, stop in p1db.step_windows(time[-1], step, settle):
+        available = float(power.available_power_dbm(source_wave.fundamental(F0, start, stop)))
+        delivered = float(power.load_power_dbm(output_wave.fundamental(F0, start, stop)))
+        input_dbm.append(available)
+        gain_db.append(delivered - available)
+    return p1db.input_p1db(input_dbm, gain_db)
+
+
+@pytest.mark.parametrize("gain, saturation", [(10.0, 1.0), (5.0, 0.4)])
+def test_tanh_compressor(gain, saturation):
+    known = tanh_p1db_dbm(gain, saturation)
+    levels = np.arange(round(known) - 18, round(known) + 8, 1.0)
+    time, source, output = stepped_tanh(levels, gain, saturation, 1e-9, np.random.default_rng(3))
+
+    fitted = fit_stepped(time, source, output, 1e-9, 0.5e-9)
+    print(f"tanh gain {gain}, saturation {saturation} V: known {known:.4f} dBm, "
+          f"fitted {fitted:.4f} dBm")
+    assert fitted == pytest.approx(known, abs=0.05)
+
+
+def test_interpolates_between_steps():
+    input_dbm = [-24, -22, -20, -18, -16, -14, -12, -10, -8]
+    gain_db = [20.0, 20.0, 20.0, 19.95, 19.85, 19.6, 19.4, 18.6, 17.5]
+    assert p1db.input_p1db(input_dbm, gain_db) == pytest.approx(-11.0, abs=1e-9)
+
+
+def test_small_signal_gain_is_extrapolated():
+    # Lower the gain by 0.1 dB per mW of input, so it is 20 dB at zero drive
+    input_dbm = np.array([-20.0, -19.0])
+    gain_db = 20.0 - 0.1 * 10 ** (input_dbm / 10)
+    assert p1db.small_signal_gain_db(input_dbm, gain_db) == pytest.approx(20.0, abs=1e-12)
+
+
+def test_no_compression_fails():
+    with pytest.raises(MeasurementError, match="never 1.0 dB"):
+        p1db.input_p1db([-30, -25, -20, -15], [20.0, 20.0, 19.8, 19.5])
+
+
+def test_uneven_low_steps_fail():
+    with pytest.raises(MeasurementError, match="starts too close to compression"):
+        p1db.input_p1db([-12, -10, -8, -6], [19.5, 19.3, 18.5, 17.0])
+
+
+def test_falling_drive_fails():
+    with pytest.raises(MeasurementError, match="does not rise"):
+        p1db.input_p1db([-30, -25, -27, -15], [20.0, 20.0, 19.0, 17.0])
+
+
+def test_step_windows():
+    windows = p1db.step_windows(3e-9, 1e-9, 0.4e-9)
+    assert np.array(windows) == pytest.approx(np.array([[0.4, 1.0], [1.4, 2.0], [2.4, 3.0]]) * 1e-9)
+
+    with pytest.raises(MeasurementError, match="truncated run"):
+        p1db.step_windows(2.5e-9, 1e-9, 0.4e-9)
+    with pytest.raises(MeasurementError, match="shorter than the step"):
+        p1db.step_windows(3e-9, 1e-9, 1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(1.7, 1.9), (1.9, 1.7)])
+def test_peak_either_order(first, second):
+    time = np.linspace(0, 1e-9, 201)
+    peaks = []
+    for height in (first, second):
+        value = 1.2 + (height - 1.2) * np.sin(2 * np.pi * F0 * time)
+        value[10] = 2.9
+        peaks.append(p1db.Waveform(time, value).peak(0.1e-9, 1e-9))
+    assert max(peaks) == pytest.approx(1.9, abs=1e-9)
+
+
+def test_reads_wrdata(cases):
+    table = p1db.read_wrdata(cases / "p1db_known.dat")
+    assert list(table) == ["time", "v(src)", "v(rfout)", "vcb_q3", "vcb_q4"]
+    assert len(table["time"]) == 361
+    assert table["time"][-1] == pytest.approx(1.8e-9, rel=1e-12)
+    assert table["vcb_q3"][0] == pytest.approx(1.2, abs=1e-12)
+
+
+def rewrite(tmp_path, cases, change):
+    text = (cases / "p1db_known.dat").read_text()
+    path = tmp_path / "p1db.dat"
+    path.write_text(change(text))
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text[:-20], "no line end"),
+    (lambda text: text.replace("1.2000000000e+00", "1.2000000000e+0O", 1), "not a number"),
+    (lambda text: text.replace("vcb_q4", "", 1), "the header names 4"),
+    (lambda text: text.split("\n", 1)[1], "no header"),
+    (lambda text: text.replace("vcb_q4", "vcb_q3", 1), "repeated vector name"),
+    (lambda text: "", "empty"),
+    (lambda text: text.split("\n", 1)[0] + "\n", "too few"),
+])
+def test_bad_wrdata_fails(tmp_path, cases, change, message):
+    with pytest.raises(InputError, match=message):
+        p1db.read_wrdata(rewrite(tmp_path, cases, change))
+
+
+def test_time_running_back_fails(tmp_path, cases):
+    lines = (cases / "p1db_known.dat").read_text().splitlines(keepends=True)
+    lines[5], lines[6] = lines[6], lines[5]
+    path = tmp_path / "p1db.dat"
+    path.write_text("".join(lines))
+    with pytest.raises(InputError, match=r"p1db\.dat:7: time does not increase"):
+        p1db.read_wrdata(path)
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(InputError, match="no such wrdata file"):
+        p1db.read_wrdata(tmp_path / "p1db.dat")
