@@ -29,7 +29,7 @@ rdn_s det_n_s 0 1meg
 save i(vcc_f) i(vcc_s) i(vddl_f) i(vddl_s)
 save @q.x1.xrx.xcore.xs1.xq2.qnpn13g2[ic] @q.x1.xrx.xcore.xs2.xq4a.qnpn13g2[ic] @q.x1.xrx.xcore.xs2.xq4b.qnpn13g2[ic] @q.x1.xrx.xcore.xs2.xq4c.qnpn13g2[ic]
 save @q.x2.xrx.xcore.xs1.xq2.qnpn13g2[ic] @q.x2.xrx.xcore.xs2.xq4a.qnpn13g2[ic] @q.x2.xrx.xcore.xs2.xq4b.qnpn13g2[ic] @q.x2.xrx.xcore.xs2.xq4c.qnpn13g2[ic]
-save v(x1.xrx.c1) v(x1.xrx.c2) v(x1.xrx.e1) v(x1.xrx.e2) v(x1.xrx.xcore.iref1) v(x1.xrx.xcore.iref2) v(x1.xrx.xcore.xcore.a) v(x1.xrx.xcore.xcore.b) v(x1.xrx.xcore.xcore.eb) v(x1.xrx.xcore.xs1.c1) v(x1.xrx.xcore.xs2.c3) v(x2.xrx.c1) v(x2.xrx.c2) v(x2.xrx.e1) v(x2.xrx.e2) v(x2.xrx.xcore.iref1) v(x2.xrx.xcore.iref2) v(x2.xrx.xcore.xcore.a) v(x2.xrx.xcore.xcore.b) v(x2.xrx.xcore.xcore.eb) v(x2.xrx.xcore.xs1.c1) v(x2.xrx.xcore.xs2.c3)
+save v(vcc_f) v(vcc_s) v(x1.xrx.xdet.emitter_p) v(x1.xrx.xdet.emitter_n) v(x2.xrx.xdet.emitter_p) v(x2.xrx.xdet.emitter_n) v(x1.xrx.c1) v(x1.xrx.c2) v(x1.xrx.e1) v(x1.xrx.e2) v(x1.xrx.xcore.iref1) v(x1.xrx.xcore.iref2) v(x1.xrx.xcore.xcore.a) v(x1.xrx.xcore.xcore.b) v(x1.xrx.xcore.xcore.eb) v(x1.xrx.xcore.xs1.c1) v(x1.xrx.xcore.xs2.c3) v(x2.xrx.c1) v(x2.xrx.c2) v(x2.xrx.e1) v(x2.xrx.e2) v(x2.xrx.xcore.iref1) v(x2.xrx.xcore.iref2) v(x2.xrx.xcore.xcore.a) v(x2.xrx.xcore.xcore.b) v(x2.xrx.xcore.xcore.eb) v(x2.xrx.xcore.xs1.c1) v(x2.xrx.xcore.xs2.c3)
 tran 0.2n 1.002m 0 1u uic
 let stage1_1 = @q.x1.xrx.xcore.xs1.xq2.qnpn13g2[ic]
 let stage2_1 = @q.x1.xrx.xcore.xs2.xq4a.qnpn13g2[ic] + @q.x1.xrx.xcore.xs2.xq4b.qnpn13g2[ic] + @q.x1.xrx.xcore.xs2.xq4c.qnpn13g2[ic]
@@ -44,6 +44,8 @@ let vce_qref1_1 = v(x1.xrx.xcore.iref1) - 0
 let vce_qref2_1 = v(x1.xrx.xcore.iref2) - 0
 let vce_qa_1 = v(x1.xrx.xcore.xcore.a) - 0
 let vce_qb_1 = v(x1.xrx.xcore.xcore.b) - v(x1.xrx.xcore.xcore.eb)
+let vce_qdet_p_1 = v(vcc_f) - v(x1.xrx.xdet.emitter_p)
+let vce_qdet_n_1 = v(vcc_f) - v(x1.xrx.xdet.emitter_n)
 let vce_q1a_2 = v(x2.xrx.xcore.xs1.c1) - v(x2.xrx.e1)
 let vce_q1b_2 = v(x2.xrx.xcore.xs1.c1) - v(x2.xrx.e1)
 let vce_q2_2 = v(x2.xrx.c1) - v(x2.xrx.xcore.xs1.c1)
@@ -53,8 +55,10 @@ let vce_qref1_2 = v(x2.xrx.xcore.iref1) - 0
 let vce_qref2_2 = v(x2.xrx.xcore.iref2) - 0
 let vce_qa_2 = v(x2.xrx.xcore.xcore.a) - 0
 let vce_qb_2 = v(x2.xrx.xcore.xcore.b) - v(x2.xrx.xcore.xcore.eb)
+let vce_qdet_p_2 = v(vcc_s) - v(x2.xrx.xdet.emitter_p)
+let vce_qdet_n_2 = v(vcc_s) - v(x2.xrx.xdet.emitter_n)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat i(vcc_f) i(vcc_s) i(vddl_f) i(vddl_s) stage1_1 stage2_1 stage1_2 stage2_2 vce_q1a_1 vce_q1b_1 vce_q2_1 vce_q3_1 vce_q4_1 vce_qref1_1 vce_qref2_1 vce_qa_1 vce_qb_1 vce_q1a_2 vce_q1b_2 vce_q2_2 vce_q3_2 vce_q4_2 vce_qref1_2 vce_qref2_2 vce_qa_2 vce_qb_2
+wrdata startup.dat i(vcc_f) i(vcc_s) i(vddl_f) i(vddl_s) stage1_1 stage2_1 stage1_2 stage2_2 vce_q1a_1 vce_q1b_1 vce_q2_1 vce_q3_1 vce_q4_1 vce_qref1_1 vce_qref2_1 vce_qa_1 vce_qb_1 vce_qdet_p_1 vce_qdet_n_1 vce_q1a_2 vce_q1b_2 vce_q2_2 vce_q3_2 vce_q4_2 vce_qref1_2 vce_qref2_2 vce_qa_2 vce_qb_2 vce_qdet_p_2 vce_qdet_n_2
 .endc
 .end

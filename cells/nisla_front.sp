@@ -13,6 +13,11 @@
 xpad_in rfin gnd rf_pad
 xpad_out rfout gnd rf_pad
 
+* output pad bleed, 2 kohm
+* It drains the pad's charge and gives the output port loss below the band,
+* where every other element is reactive and mu would sit at exactly 1.
+xrbleed rfout gnd gnd rppd w=1u l=7.5u b=0
+
 * input network: DC block, Lb, base choke on the 50 ohm side of Lb
 xcdc_in rfin n_in cap_cmim w=36.5u l=36.5u
 xlb n_in b1 gnd ind_q12 l=0.79n
@@ -43,7 +48,7 @@ cw_bias1 bias1 gnd 5f
 cw_bias2 bias2 gnd 5f
 
 * detector tap
-xlt rfout tap gnd ind_q12 l=4n
+xlt rfout tap gnd ind_q12 l=3.5n
 xdet tap det_p det_n vcc gnd power_detector
 .ends nisla_rx
 

@@ -1,0 +1,48 @@
+# nisla-front make targets
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/nisla_front.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+TONE ?= -10dBm
+BENCHES := sp noise p1db
+
+.PHONY: typ corners mc testmode test deps pytest signoff
+
+# Main job: S-parameters, noise and compression at typical
+typ:
+	@for bench in $(BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+# The same at one corner
+corners:
+	@$(PYTHON) -m nisla.cli corner $(CORNER) > /dev/null
+	@for bench in $(BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
+
+# Fixed-seed mismatch run of the test-mode bench
+mc:
+	$(SIGNOFF) sim $(CONFIG) testmode
+
+# Detector voltage and implied gain for one tone power, at typical
+testmode:
+	@$(PYTHON) -m nisla.cli tone $(TONE) > /dev/null
+	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at tone_dbm=$$($(PYTHON) -m nisla.cli tone $(TONE))
+
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration, whole; SIGNOFF FAIL exits non-zero
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: pytest signoff
