@@ -3,15 +3,15 @@
 .param tone_dbm=-10
 .param tone_emf={sqrt(8*50*10**((tone_dbm-30)/10))}
 .csparam tone_dbm={tone_dbm}
+.csparam vddl_level={vddl}
 .csparam Rbase=50
 
 * supplies
 vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 
-* TEST_EN: low at the operating point, so the .sp is the receive mode;
-* asserted 1 ns into the transient with a 100 ps edge
-ven en 0 pwl(0 0 1n 0 1.1n {vddl})
+* TEST_EN: low for the .sp, so S21 is the receive mode's
+ven en 0 dc 0
 ren en test_en 100
 x1 rfin rfout test test_en det_p det_n vcc vddl 0 nisla_front
 
@@ -21,8 +21,8 @@ rlink1 p1 rfin 1m
 v2 p2 0 dc 0 ac 1 portnum 2 z0 50
 rlink2 p2 rfout 1m
 
-* tester: 10 GHz behind 50 ohm, off until 60 ns, then a 2 ns ramp
-venv env 0 pwl(0 0 60n 0 62n {tone_emf})
+* tester: 10 GHz behind 50 ohm, off until 40 ns, then a 2 ns ramp
+venv env 0 pwl(0 0 40n 0 42n {tone_emf})
 bsrc tsrc 0 v=v(env)*sin(2*3.14159265358979*10e9*time)
 rtsrc tsrc test 50
 
@@ -37,11 +37,14 @@ cdn det_n 0 10p
 sp lin 201 9e9 11e9
 wrs2p testmode.s2p
 
-* tester conditions: both RF pads open
+* tester conditions: both RF pads open, TEST_EN asserted long before
+* the first reading, so the transient starts from the test mode's own DC
+* point (a mode change upsets the detector for about 200 ns)
 alter rlink1 = 1e12
 alter rlink2 = 1e12
+alter ven dc = $&vddl_level
 save v(det_p) v(det_n)
-tran 5p 190n 0 5p
+tran 5p 170n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata testmode.dat v(det_p) v(det_n)

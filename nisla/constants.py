@@ -23,4 +23,8 @@ class TestConstants:
 
 
 # Shared by every die, because the test mode has no trim
-DESIGN = TestConstants(follower_gain=0.9, tap_ratio=0.2, coupling_db=-20.0, temperature_c=27.0)
+# follower_gain also carries the rectifier's 1 % DC-block loss and its emission
+# coefficient: DET_P - DET_N rises 0.928 times Vt*ln(I0(A/Vt)) for a base tone A.
+# tap_ratio is |V(tap)/V(RFOUT)| at 10 GHz with Lt of 3.5 nH and Ct of 365 fF.
+# coupling_db is the coupler's 50 ohm equivalent at RFIN over the tester's tone.
+DESIGN = TestConstants(follower_gain=0.928, tap_ratio=0.1523, coupling_db=-20.31, temperature_c=27.0)

@@ -1,0 +1,43 @@
+* Test-tone injection and test terminations
+
+.subckt test_inject test rfin rfout test_en vcc vddl gnd
+
+* Buffer the enable
+xinput_n enable_bar test_en gnd gnd sg13_lv_nmos w=1u l=0.13u
+xinput_p enable_bar test_en vddl vddl sg13_lv_pmos w=2u l=0.13u
+xdrive_n enable enable_bar gnd gnd sg13_lv_nmos w=2u l=0.13u
+xdrive_p enable enable_bar vddl vddl sg13_lv_pmos w=4u l=0.13u
+
+* Couple the tone, 32 fF
+* The bottom plates face the TEST pad, so their substrate capacitance loads the tester's source instead of RFIN.
+xcoupler_a coupled test cap_cmim w=3.2u l=3.2u
+xcoupler_b coupled test cap_cmim w=3.2u l=3.2u
+
+* Connect the coupler, 26 ohm
+* Every switch gate is fed through a large rppd, so it floats at 10 GHz and its channel capacitance bridges the switch instead of loading the node.
+xcoupler_gate_resistor enable coupler_gate gnd rppd w=0.5u l=19u b=0
+xcoupler_switch coupled coupler_gate rfin gnd sg13_lv_nmos w=24u l=0.13u ng=6
+
+* Terminate RFIN, 41 + 10 ohm
+xtermination_gate_resistor enable termination_gate gnd rppd w=0.5u l=19u b=0
+xtermination_switch rfin termination_gate termination_tail gnd sg13_lv_nmos w=64u l=0.13u ng=16
+xtermination termination_tail gnd gnd rppd w=4.85u l=0.5u b=0
+
+* Block DC at RFOUT, 4 pF
+xload_block rfout load_drain cap_cmim w=51.6u l=51.6u
+
+* Bias the blocked node, 0.8 vcc
+* Under a 1 V swing on RFOUT the off drain stays between 0.3 V and 2.7 V, so it never conducts in reverse and stays inside its 3.3 V rating.
+xbias_top vcc load_drain gnd rppd w=0.5u l=31.4u b=0
+xbias_bottom load_drain gnd gnd rppd w=0.5u l=126u b=0
+
+* Load RFOUT, 41 + 11 ohm
+* VDDL leaves this 3.3 V device little overdrive, so its on-resistance runs from 6 to 21 ohm over the corners.
+xload_gate_resistor enable load_gate gnd rppd w=0.5u l=10u b=0
+xload_switch load_drain load_gate load_tail gnd sg13_hv_nmos w=400u l=0.45u ng=100
+xload load_tail gnd gnd rppd w=4.9u l=0.5u b=0
+
+* Ground the load tail
+xload_shunt load_tail enable_bar gnd gnd sg13_lv_nmos w=64u l=0.13u ng=16
+
+.ends test_inject
