@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work, and a second review of the plan added cases R1 to R5. Each finding below has its failing case, its severity, the fix, and the row or run that covers it, with what that run showed. Figures are from the schematic, from one ``signoff run signoff/nisla_front.toml`` on this tree unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 14 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - What the run showed
+   * - 1
+     - A mirror with an emitter-follower helper puts the reference HBT at two Vbe (1.5 to 1.8 V), and its resistor sees VCC less two Vbe, so the stage currents collapse at slow.
+     - high
+     - A PTAT bias core (1:8 delta-Vbe pair, PMOS mirror, current-sensed start-up) feeds plain diode-connected npn13G2 references. No HBT stands on two junctions.
+     - rows vce_dc, startup, startup_bias, power, function at slow; the startup bench prints both stage currents
+     - Vce at most 1.42 V (fast); stage 1 8.46 mA and stage 2 16.7 mA at slow; function 16.47 dB at slow.
+   * - 2
+     - Input P1dB budgeted from stage 2 alone; with both stages it misses -10 dBm at fast.
+     - high
+     - Both stages are in the p1db bench. A 165 fF base-emitter pad on Q1 keeps stage 1 from compressing first, and S21 stays below 19 dB at fast.
+     - row ip1db at every corner
+     - -5.08 dBm at fast, worst -8.06 dBm at slow.
+   * - 3
+     - S21 budgeted at 10 GHz only; the 1/f tilt and the interstage shift take 11 GHz below 15 dB at slow_hot.
+     - high
+     - Resistive loads across Lc1 and Lout keep the interstage and output at low Q; the sp bench prints S21 at 9, 10 and 11 GHz.
+     - rows s21 and function at every corner
+     - slow_hot 16.42 / 16.03 / 15.55 dB at 9 / 10 / 11 GHz; fast at most 18.08 dB.
+   * - 4
+     - A tap of like devices cancels none of the coupler's MIM spread, and the 27 C law misreads at -40 and 85 C.
+     - high
+     - The tap is Lt (3.5 nH) into 23 coupler unit cells, so it goes as 1/C. The row runs at 27 C on tt, ss and ff at 1.9 and 2.1 V with six mismatch samples.
+     - row testmode
+     - worst 0.91 dB (ff, 2.1 V, sample 3) of 36 runs.
+   * - 5
+     - With RFIN open on the tester the reading follows (50 + Zin)/2 and not S21.
+     - high
+     - TEST_EN switches a 50 ohm termination onto the RFIN pad node, and the testmode bench leaves RFIN open.
+     - row testmode
+     - as in 4. The board case with RFIN terminated off chip is not run (signoff/pending).
+   * - 6
+     - A series ωL/12 in the inductor model drops 0.1 to 0.3 V of DC and costs stage 2 about 2 dB of output P1dB.
+     - medium
+     - The inductor model keeps the spiral's DC resistance apart and puts the rest of the loss across L. The cascode bases sit at 0.76 VCC from an rppd divider.
+     - rows ip1db and vce_dc at slow and fast
+     - -8.06 dBm at slow; Vce 1.39 V at slow, 1.42 V at fast.
+   * - 7
+     - Lb at Q of 12 and a 3 nH base choke cost about 0.85 dB, so NF at slow_hot nears the limit.
+     - medium
+     - The 5 nH choke joins on the 50 ohm side of Lb, and Q1 is two Nx=10 devices to halve rb.
+     - row nf at slow_hot
+     - 2.89 dB at slow_hot, 1.96 dB at tt.
+   * - 8
+     - The bias loop is a feedback loop whose stability must be shown.
+     - medium
+     - The bias core has no amplifier in its loop. The startup row requires the supply current to settle within 2 %, which a ringing loop never does.
+     - row startup
+     - 19.5 to 28.6 ns after a 10 ns ramp.
+   * - 9
+     - Thermal settling at each drive step and 36 test-mode runs were not in the CI time.
+     - medium
+     - Each drive step lasts 25 ns (five thermal time constants) and the last 10 ns are measured.
+     - CI run time
+     - the whole signoff run took 262 s on eight cores.
+   * - 10
+     - Switch on-resistance at ss with a 1.08 V gate moves the coupler current.
+     - medium
+     - The coupler switch is 24 um of sg13_lv (26 ohm at tt, 21 to 36 ohm over corners) against the coupler's 500 ohm.
+     - row testmode at ss
+     - ss runs within 0.52 dB.
+   * - R1
+     - The RFOUT pad is also open on the tester, so the output sees only the detector tap and the reading is 6 dB high.
+     - high
+     - TEST_EN also switches a 50 ohm load onto the RFOUT pad node, through a 4 pF DC block whose inner node sits at 0.8 VCC so the sg13_hv switch stays off at full receive swing. The testmode bench leaves both RF pads open.
+     - row testmode
+     - as in 4. The load moves from 41.6 to 52.6 ohm over corners (test_inject block deck), the largest term of the error.
+   * - R2
+     - A bias core stuck near zero current passes settle_ns and power, and a fast ramp can kick it alive where a slow one would not.
+     - high
+     - The startup bench powers two copies, one with a 10 ns ramp and one with a 1 ms ramp, and the own row startup_bias requires both stages within 5 % of their design currents in both.
+     - row startup_bias
+     - at most 0.034 % off. The first start-up circuit did stick at fast (doc/notes/bias-core-start-up.md).
+   * - R3
+     - 1 nH of needle inductance on TEST moves the reading by more than the whole limit.
+     - high
+     - Not fixed yet. The suggested fix measures the tone on chip with an attenuated second detector.
+     - test_inject block deck, tt
+     - the coupled current rises 2.12 / 2.66 / 3.26 dB at 9 / 10 / 11 GHz. Open in signoff/pending.
+   * - R4
+     - NF has no reference temperature, so a failing part can pass at 85 C.
+     - high
+     - The noise bench's source resistor is noiseless, so inoise is the front end's own noise, and nf_db = 10 log(1 + Na/(4k 290 K 50 ohm)) at every temperature.
+     - row nf at slow_hot (85 C)
+     - 2.89 dB at slow_hot.
+   * - R5
+     - The stage gains do not add up to the S21 target, and 11 GHz misses at slow_hot.
+     - high
+     - The stage gains were not budgeted apart; the whole chain was sized by simulation at 9, 10 and 11 GHz with compression at every corner.
+     - rows s21, ip1db and function at every corner
+     - as in 2 and 3.
