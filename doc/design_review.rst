@@ -72,7 +72,7 @@ The plan was reviewed against the specification before design work, and a second
      - medium
      - The coupler switch is 24 um of sg13_lv (26 ohm at tt, 21 to 36 ohm over corners) against the coupler's 500 ohm.
      - row testmode at ss
-     - ss runs within 0.52 dB.
+     - ss runs within 0.57 dB.
    * - R1
      - The RFOUT pad is also open on the tester, so the output sees only the detector tap and the reading is 6 dB high.
      - high
