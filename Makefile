@@ -33,7 +33,7 @@ testmode:
 	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at tone_dbm=$$($(PYTHON) -m nisla.cli tone $(TONE))
 
 deps:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

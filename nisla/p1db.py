@@ -6,6 +6,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from nisla.errors import InputError, MeasurementError
+from nisla.text import number_row
 
 # A spline through 16 samples a period holds the fundamental to about 1e-4
 MIN_SAMPLES_PER_PERIOD = 16
@@ -55,13 +56,7 @@ def read_wrdata(path):
         if len(words) != len(names):
             raise InputError(f"{path}:{line_number}: {len(words)} values, the header names "
                              f"{len(names)} (truncated file, or written without wr_singlescale?)")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise InputError(f"{path}:{line_number}: not a number in '{line.strip()}'") from None
-        if not np.all(np.isfinite(values)):
-            raise InputError(f"{path}:{line_number}: value is not finite in '{line.strip()}'")
-        rows.append(values)
+        rows.append(number_row(path, line_number, words, line.strip()))
     if len(rows) < 2:
         raise InputError(f"{path}: {len(rows)} data rows, too few for a waveform")
 

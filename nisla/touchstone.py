@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from nisla.errors import InputError
+from nisla.text import number_row
 
 FREQUENCY_SCALE = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
 VALUES_PER_ROW = 9
@@ -83,13 +84,7 @@ def read_s2p(path, amplifier_band_hz=None, reference_ohm=50.0):
         if len(words) != VALUES_PER_ROW:
             raise InputError(f"{path}:{line_number}: {len(words)} values in a row, "
                              f"a two-port row has {VALUES_PER_ROW} (truncated file?)")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise InputError(f"{path}:{line_number}: not a number in '{content}'") from None
-        if not np.all(np.isfinite(values)):
-            raise InputError(f"{path}:{line_number}: value is not finite in '{content}'")
-        rows.append((line_number, values))
+        rows.append((line_number, number_row(path, line_number, words, content)))
 
     # Check the options
     if options is None:
