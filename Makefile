@@ -12,16 +12,12 @@ BENCHES := sp noise p1db
 
 # Main job: S-parameters, noise and compression at typical
 typ:
-	@for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt
 
 # The same at one corner
 corners:
 	@$(PYTHON) -m nisla.cli corner $(CORNER) > /dev/null
-	@for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
-	done
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNER)
 
 # Fixed-seed mismatch run of the test-mode bench
 mc:
@@ -29,8 +25,8 @@ mc:
 
 # Detector voltage and implied gain for one tone power, at typical
 testmode:
-	@$(PYTHON) -m nisla.cli tone $(TONE) > /dev/null
-	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at tone_dbm=$$($(PYTHON) -m nisla.cli tone $(TONE))
+	@tone=$$($(PYTHON) -m nisla.cli tone $(TONE)) && \
+	  $(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at tone_dbm=$$tone
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

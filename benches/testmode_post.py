@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from nisla import bench, detector, p1db, sparams, touchstone  # noqa: E402
 from nisla.constants import DESIGN  # noqa: E402
 from nisla.errors import InputError  # noqa: E402
+from nisla.text import number_row  # noqa: E402
 
 SCRIPT = "testmode_post"
 
@@ -31,10 +32,7 @@ def read_tone(path):
     words = path.read_text().split()
     if len(words) != 1:
         raise InputError(f"{path}: expected one number, got {' '.join(words)!r}")
-    try:
-        return float(words[0])
-    except ValueError:
-        raise InputError(f"{path}: {words[0]!r} is not a number") from None
+    return number_row(path, 1, words, words[0])[0]
 
 
 def main(arguments):
