@@ -8,7 +8,7 @@ CORNER ?= tt
 TONE ?= -10dBm
 BENCHES := sp noise p1db
 
-.PHONY: typ corners mc testmode test deps pytest signoff
+.PHONY: typ corners mc testmode crossings test deps pytest signoff
 
 # Main job: S-parameters, noise and compression at typical
 typ:
@@ -27,6 +27,13 @@ mc:
 testmode:
 	@tone=$$($(PYTHON) -m nisla.cli tone $(TONE)) && \
 	  $(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at tone_dbm=$$tone
+
+# Each bench once at the crossings of the ranges, outside CI
+CROSSINGS := fast_hot_low,slow_cold_high,rc_wcs_hbt_bcs,rc_bcs_hbt_wcs
+CROSSING_BENCHES := sp noise p1db tran startup testmode
+crossings:
+	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
+	$(PYTHON) doc/crossings_table.py "make crossings"
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
