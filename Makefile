@@ -7,8 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 TONE ?= -10dBm
 BENCHES := sp noise p1db
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: typ corners mc testmode test deps pytest signoff
+.PHONY: typ corners mc testmode test deps pytest signoff layout core
 
 # Main job: S-parameters, noise and compression at typical
 typ:
@@ -27,6 +28,15 @@ mc:
 testmode:
 	@tone=$$($(PYTHON) -m nisla.cli tone $(TONE)) && \
 	  $(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at tone_dbm=$$tone
+
+# Draw the core's layout into build/layout/lna_core.gds
+layout:
+	$(LAYOUT_PYTHON) layout/lna_core.py
+
+# Draw the core, extract it and simulate S-parameters on it at typical
+core: layout
+	$(SIGNOFF) extract signoff/lna_core.toml lna_core
+	$(SIGNOFF) sim signoff/lna_core.toml sp --corner tt
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -14,7 +14,8 @@ xmpa a b vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4
 
 * reference outputs, 12 and 8.3 units of 100 uA
 xmo1 iref1 b vcc vcc sg13_hv_pmos w=240u l=0.5u ng=48
-xmo2 iref2 b vcc vcc sg13_hv_pmos w=166u l=0.5u ng=32
+* 166u rounded up by 0.05 % to 32 fingers of 5.19u, on the 5 nm grid
+xmo2 iref2 b vcc vcc sg13_hv_pmos w=166.08u l=0.5u ng=32
 
 * copy of the core current for the start-up sense
 xmon nd b vcc vcc sg13_hv_pmos w=5u l=0.5u
