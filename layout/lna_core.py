@@ -1,5 +1,6 @@
 # lna_core layout
 
+import itertools
 import os
 import sys
 
@@ -31,7 +32,12 @@ ly = db.Layout()
 ly.dbu = 0.001
 top = ly.create_cell("lna_core")
 layer = {name: ly.layer(*ld) for name, ld in LAYERS.items()}
-npn_unit = None
+
+# npn13G2 unit, the kit's own cell
+kit = db.Layout()
+kit.read(os.path.join(KIT, "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
+NPN = ly.create_cell("npn13G2")
+NPN.copy_tree(kit.cell("npn13G2"))
 
 
 def box(name, x1, y1, x2, y2):
@@ -70,21 +76,9 @@ def label(metal, x1, y1, x2, y2, text):
 
 
 def pcell(name, x, y, **params):
-    """One SG13_dev PCell at (x, y); returns its bounding box there."""
-    cell = ly.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+    """One SG13_dev PCell, its origin at (x, y)."""
+    cell = ly.create_cell(name, "SG13_dev", params)
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    return cell.dbbox().moved(x, y)
-
-
-# npn13G2 unit from the kit's cell library
-def npn_cell():
-    global npn_unit
-    if npn_unit is None:
-        kit = db.Layout()
-        kit.read(os.path.join(KIT, "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
-        npn_unit = ly.create_cell("npn13G2")
-        npn_unit.copy_tree(kit.cell("npn13G2"))
-    return npn_unit
 
 
 PITCH = 6.7  # unit to unit, rings 0.4 apart
@@ -100,11 +94,10 @@ def npn_row(x0, y, units, flip=False):
     unit centres.
     """
     s = -1 if flip else 1
-    cell = npn_cell()
     xs = [x0 + i * PITCH for i in range(len(units))]
     mirror = db.DTrans(db.DTrans.M0) if flip else db.DTrans()
-    for x, (c, b, e) in zip(xs, units):
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y)) * mirror))
+    for x, (c, b, _) in zip(xs, units):
+        top.insert(db.DCellInstArray(NPN.cell_index(), db.DTrans(db.DVector(x, y)) * mirror))
         box("M1", x - 0.3, y + s * 1.01, x + 0.3, y + s * 4.3)
         if b != "strap":
             box("M1", x - 0.3, y - s * 1.02, x + 0.3, y - s * 4.5)
@@ -118,22 +111,18 @@ def npn_row(x0, y, units, flip=False):
     sides = [("M1", 1.0, 4.3, 5.3), ("M1", 1.0, -5.5, -4.5), ("M2", 0.925, -0.785, 0.77)]
     buses = {}
     for side, (metal, half, ya, yb) in enumerate(sides):
-        i = 0
-        while i < len(units):
-            j = i
-            while j + 1 < len(units) and units[j + 1][side] == units[i][side]:
-                j += 1
-            net = units[i][side]
-            strapped = any(u[1] in ("strap", u[0]) for u in units[i:j])
-            if side == 2 and strapped:
+        y1, y2 = sorted((y + s * ya, y + s * yb))
+        first = 0
+        for net, run in itertools.groupby(units, key=lambda u: u[side]):
+            run = list(run)
+            last = first + len(run) - 1
+            if side == 2 and any(u[1] in ("strap", u[0]) for u in run[:-1]):
                 # a strap sits beside each pad, so such pads stay apart
-                for k in range(i, j + 1):
-                    buses.setdefault(net, []).append((xs[k] - half, min(y + s * ya, y + s * yb), xs[k] + half, max(y + s * ya, y + s * yb)))
+                buses.setdefault(net, []).extend((xs[i] - half, y1, xs[i] + half, y2) for i in range(first, last + 1))
             elif net != "strap":
-                bus = (xs[i] - half, min(y + s * ya, y + s * yb), xs[j] + half, max(y + s * ya, y + s * yb))
-                box(metal, *bus)
-                buses.setdefault(net, []).append(bus)
-            i = j + 1
+                box(metal, xs[first] - half, y1, xs[last] + half, y2)
+                buses.setdefault(net, []).append((xs[first] - half, y1, xs[last] + half, y2))
+            first = last + 1
     return buses, xs
 
 
@@ -176,7 +165,7 @@ def mos(kind, x, y, w, l, ng=1, pads=True):
 
 def cap(x, y, side):
     """A square cap_cmim, its MIM's lower left at (x, y)."""
-    return pcell("cmim", x, y, w=side, l=side)
+    pcell("cmim", x, y, w=side, l=side)
 
 
 def rppd(x, y, w, l):
@@ -186,12 +175,7 @@ def rppd(x, y, w, l):
     return (x + 0.02, y - 0.43, x + width - 0.02, y - 0.13), (x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.43)
 
 
-def wire(metal, x1, y1, x2, y2, width):
-    """A straight wire of one width between two points on a line."""
-    h = width / 2
-    box(metal, min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h)
-
-
+# bias core channel, one Metal3 track a net
 TRACK = {"gnd": 71.5, "eb": 72.5, "a": 73.5, "b": 74.5, "nd": 75.5, "st": 76.5, "iref1": 77.5, "iref2": 78.5}
 
 
@@ -203,82 +187,102 @@ def drop(x, y, metal, net):
     box("Via3", x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
 
 
-def to_gnd(x1, y1, x2, y2, metal):
-    """A terminal's metal down to a Metal3 ground trunk below it."""
-    stack(x1, y1, x2, y2, metal, "M3")
-
-
 # ---------------------------------------------------------------- placement
 XW, YT = 480.0, 94.0     # inside of the tap ring
 Y1, YC = 20.0, 31.6      # common-emitter and cascode rows
 
-# stage 1: Q1 with its mirror reference (stage 1, Nx=2) on its left, Q2 above
+# stage 1, Q1 with its mirror reference (Nx=2) on its left, Q2 above
 ref1 = [("iref1", "strap", "gnd")] * 2
 q1 = [("q1c", "b1", "e1")] * 20
 row1, x1s = npn_row(30.0, Y1, ref1 + q1)
-row2, x2s = npn_row(30.0 + 12 * PITCH, YC, [("c1", "cas1", "q1c")] * 10, flip=True)
+_, x2s = npn_row(30.0 + 12 * PITCH, YC, [("c1", "cas1", "q1c")] * 10, flip=True)
 
-# stage 2: Q3 with its mirror reference (stage 2, Nx=1) on its left, Q4 above
+# stage 2, Q3 with its mirror reference (Nx=1) on its left, Q4 above
 ref2 = [("iref2", "strap", "gnd")]
 q3 = [("q3c", "b2", "e2")] * 30
 row3, x3s = npn_row(262.0, Y1, ref2 + q3)
-row4, x4s = npn_row(262.0 + PITCH, YC, [("c2", "cas2", "q3c")] * 30, flip=True)
+_, x4s = npn_row(262.0 + PITCH, YC, [("c2", "cas2", "q3c")] * 30, flip=True)
 
-# ---------------------------------------------------------------- stages
-for rf_row, cas_row, cas_xs, out in ((row1, row2, x2s, "c1"), (row3, row4, x4s, "c2")):
-    # common-emitter collector up into the cascode's emitter pads
+# delta-Vbe pair, the single unit in the middle of its eight
+qb = ("b", "a", "eb")
+_, xcs = npn_row(45.0, 64.5, [qb] * 4 + [("a", "a", "gnd")] + [qb] * 4)
+
+# capacitors
+cap(12.0, 2.0, "10.5u")      # Q1 base-emitter, between base and emitter stacks
+cap(79.0, 29.0, "25.8u")     # cascode base 1 bypass, beside Q2
+cap(182.0, 30.0, "31.6u")    # interstage, top plates on c1
+cap(216.2, 30.0, "31.6u")
+CAS2 = [x4s[10 * k + 4] + PITCH / 2 for k in range(3)]
+for xc in CAS2:
+    cap(xc - 10.5, 42.5, "21u")  # cascode base 2 bypass, over each Q4 group
+
+# resistors
+rb1_lo, rb1_hi = rppd(12.0, 30.0, "10u", "0.5u")      # iref1 to bias1
+top1_lo, top1_hi = rppd(72.0, 30.0, "1u", "3.7u")     # vcc to cas1
+bot1_lo, bot1_hi = rppd(72.0, 36.0, "1u", "12.2u")    # cas1 to gnd
+rsh1_lo, rsh1_hi = rppd(156.0, 42.73, "10u", "2.4u")  # vcc to c1
+rb2_lo, rb2_hi = rppd(250.0, 8.0, "10u", "0.5u")      # iref2 to bias2
+bot2_lo, bot2_hi = rppd(252.0, 40.0, "1u", "12.2u")   # cas2 to gnd
+top2_lo, top2_hi = rppd(256.0, 54.0, "1u", "3.7u")    # vcc to cas2
+rsh2_lo, rsh2_hi = rppd(466.5, 40.5, "10u", "3.6u")   # vcc to c2
+rd_lo, rd_hi = rppd(119.0, 61.5, "2u", "3.9u")        # eb to gnd
+
+# start-up sense and pull-down, (x, w, l, drain, gate)
+NMOS = [(104.0, "2u", "1u", "nd", "nd"), (109.0, "2u", "1u", "st", "nd"), (114.0, "1u", "0.5u", "b", "st")]
+nmos = [mos("nmosHV", x, 61.5, w, l) for x, w, l, _, _ in NMOS]
+
+# pmos mirror and outputs in one well, with the start-up pull-up, (x, y, w, ng, drain)
+PMOS = [(57.0, 81.0, "5u", 1, "nd"), (61.0, 81.0, "20u", 4, "b"), (67.0, 81.0, "20u", 4, "a"),
+        (73.0, 81.0, "240u", 48, "iref1"),
+        (118.5, 80.81, "166.08u", 32, "iref2")]   # 5.19u fingers, on the 5 nm grid
+box("NWell", 38.8, 79.9, 147.6, 88.9)
+pcell("ntap1", 40.3, 81.0, w="1u", l="5u")
+pcell("ntap1", 42.0, 87.4, w="104u", l="1u")    # well tie along the row, for latch-up
+_, pull = mos("pmosHV", 44.0, 81.45, "0.3u", "10u", pads=False)
+pmos = [mos("pmosHV", x, y, w, "0.5u", ng) for x, y, w, ng, _ in PMOS]
+
+# ---------------------------------------------------------------- wiring
+for cas_xs in (x2s, x4s):
+    # common-emitter collectors up into the cascode emitter pads
     for x in cas_xs:
         box("M2", x - 0.4, Y1 + 4.3, x + 0.4, YC)
         array("Via1", x - 0.4, Y1 + 4.3, x + 0.4, Y1 + 5.3, 0.19, 0.29, 0.05)
-    # cascode collector onto a Metal3 sheet over the row, between the straps
+    # cascode collectors onto a Metal3 sheet, between the straps
     for x in cas_xs[:-1]:
         stack(x + 2.15, YC - 5.3, x + 4.55, YC - 4.3, "M1", "M3")
     box("M3", cas_xs[0] + 0.6, YC - 5.3, cas_xs[-1] + 1.0, YC + 3.9)
 
-# emitter returns: wide Metal3 sheets from the emitter buses to the lower edge
+# emitter returns, wide Metal3 from the emitter buses to the port stacks
 for row, net in ((row1, "e1"), (row3, "e2")):
     x1, y1, x2, y2 = row[net][0]
     box("M3", x1, 2.0, x2, y2)
     array("Via2", x1, y1, x2, y2, 0.19, 0.29, 0.06)
 
-# mirror references' emitters straight down to the ring
+# reference emitters down to the ring
 for x in x1s[:2] + x3s[:1]:
     box("M3", x - 0.925, -5.0, x + 0.925, Y1 + 0.77)
     array("Via2", x - 0.925, Y1 - 0.785, x + 0.925, Y1 + 0.77, 0.19, 0.29, 0.06)
 
-# ---------------------------------------------------------------- stage 1 ports
-# b1: base bus left under the references to a stack at the left edge
+# stage 1 base bus, left under the references
 box("M1", 2.0, Y1 - 5.5, x1s[2], Y1 - 4.5)
-stack(2.0, 10.0, 10.0, 17.0, "M1", "TM2")
-label("TM2", -6.0, 10.0, 10.0, 17.0, "b1")
-# Q1's 165 fF base-emitter cap between the base stack and the emitter strap
-cap(12.0, 2.0, "10.5u")
+# Q1 base-emitter cap plates
 box("TM1", 9.5, 10.0, 13.0, 12.0)
 box("M5", 23.0, 2.0, 61.0, 8.0)
-# e1: wide stack under Q1, out to the lower edge
-stack(60.0, 2.0, 110.0, 10.0, "M3", "TM2")
-label("TM2", 60.0, -6.0, 110.0, 10.0, "e1")
 
-# reference 1 and its 20 ohm base feed to bias1
-rb1_lo, rb1_hi = rppd(12.0, 30.0, "10u", "0.5u")
+# reference 1 to rb1 and up to the iref1 track
 box("M1", 19.0, Y1 + 4.3, x1s[0], Y1 + 5.3)
 box("M1", 19.0, Y1 + 4.3, 20.0, rb1_lo[3])
 box("M1", 2.0, rb1_hi[1], rb1_hi[2], 31.6)
-stack(2.0, 30.63, 10.0, 37.0, "M1", "TM2")
-label("TM2", -6.0, 30.63, 10.0, 37.0, "bias1")
 stack(x1s[0] + 2.6, Y1 + 4.4, x1s[0] + 3.4, Y1 + 5.2, "M1", "M4")
 box("M4", 32.6, Y1 + 4.4, 33.4, TRACK["iref1"] + 0.2)
 box("Via3", 32.905, TRACK["iref1"] - 0.095, 33.095, TRACK["iref1"] + 0.095)
 
-# cascode base 1: bypass cap beside Q2, divider on its left
-cap(79.0, 29.0, "25.8u")
+# cascode base 1, to its cap and divider
 box("M1", 106.6, YC + 4.5, x2s[0], YC + 5.5)
 stack(106.6, 35.0, 109.6, 38.2, "M1", "TM1")
 box("TM1", 102.0, 35.0, 109.6, 38.2)
 box("M5", 81.0, 54.0, 103.0, 58.0)
 stack(81.0, 56.0, 103.0, 58.0, "M3", "M5")
-top1_lo, top1_hi = rppd(72.0, 30.0, "1u", "3.7u")     # vcc to cas1
-bot1_lo, bot1_hi = rppd(72.0, 36.0, "1u", "12.2u")    # cas1 to gnd
 box("M1", 72.02, top1_hi[1], 72.98, bot1_lo[3])
 stack(72.02, 34.0, 72.98, 35.6, "M1", "M3")
 box("M3", 72.02, 34.3, 109.6, 35.3)
@@ -287,55 +291,36 @@ stack(72.02, 56.0, 72.98, 58.0, "M1", "M3")
 stack(72.02, 28.9, 72.98, 29.87, "M1", "M5")
 box("M5", 72.02, 28.9, 72.98, 92.0)
 
-# c1: stack over the cascode's right half, to the interstage caps and the upper edge
+# c1 sheet to rsh1, and rsh1 up to vcc
 box("M3", 150.0, YC - 5.3, 172.0, 42.6)
-stack(150.0, YC - 5.3, 172.0, YC + 4.4, "M3", "TM2")
-label("TM2", 155.0, YC - 5.3, 167.0, YT + 6.0, "c1")
-# shunt loss across Lc1
-rsh1_lo, rsh1_hi = rppd(156.0, 42.73, "10u", "2.4u")
 stack(156.02, 41.3, 165.98, rsh1_lo[3], "M1", "M3")
 stack(156.02, rsh1_hi[1], 165.98, 46.2, "M1", "M5")
 box("M5", 160.0, 45.0, 162.0, 92.0)
 
-# ---------------------------------------------------------------- interstage
-cap(182.0, 30.0, "31.6u")    # cis_a, top plate c1
-cap(216.2, 30.0, "31.6u")    # cis_b
+# interstage caps, c1 on the top plates and b2 below
 box("TM1", 172.0, 30.5, 183.0, 35.5)
 box("TM1", 213.0, 40.0, 217.0, 50.0)
 box("M5", 212.0, 29.4, 218.0, 62.2)
 box("M5", 218.0, 4.0, 246.0, 30.0)
-# b2: stack at the lower edge, and the base bus left under reference 2
-stack(228.0, 4.0, 246.0, 12.0, "M1", "TM2")
-label("TM2", 228.0, -6.0, 246.0, 12.0, "b2")
+# stage 2 base bus, left under reference 2
 box("M1", 240.0, 11.0, x3s[1], Y1 - 4.5)
 
-# ---------------------------------------------------------------- stage 2 ports
-stack(320.0, 2.0, 420.0, 10.0, "M3", "TM2")
-label("TM2", 320.0, -6.0, 420.0, 10.0, "e2")
-
-# reference 2 and its base feed to bias2
-rb2_lo, rb2_hi = rppd(250.0, 8.0, "10u", "0.5u")
+# reference 2 to rb2 and up to the iref2 track
 stack(258.0, rb2_hi[1], 259.98, 9.6, "M1", "M4")
 box("M4", 258.0, rb2_hi[1], 262.3, 9.6)
 box("M4", 261.7, rb2_hi[1], 262.3, TRACK["iref2"] + 0.2)
 stack(261.6, Y1 + 4.4, 262.4, Y1 + 5.2, "M1", "M4")
 box("Via3", 261.905, TRACK["iref2"] - 0.095, 262.095, TRACK["iref2"] + 0.095)
 box("M1", 250.02, 1.0, 258.0, rb2_lo[3])
-stack(250.02, 1.0, 258.0, rb2_lo[3], "M1", "TM2")
-label("TM2", 250.02, -6.0, 258.0, rb2_lo[3], "bias2")
 
-# cascode base 2: three bypass caps over the three Q4 groups, divider on the left
-for k in range(3):
-    xc = x4s[10 * k + 4] + PITCH / 2
-    cap(xc - 10.5, 42.5, "21u")
+# cascode base 2, to its three caps and divider
+for xc in CAS2:
     box("M1", xc - 1.2, YC + 4.5, xc + 1.2, 41.2)
     stack(xc - 1.2, 37.6, xc + 1.2, 41.2, "M1", "TM1")
     box("TM1", xc - 1.2, 37.6, xc + 1.2, 43.5)
     box("M5", xc - 8.0, 63.5, xc + 8.0, 68.0)
     stack(xc - 8.0, 66.0, xc + 8.0, 68.0, "M3", "M5")
 box("M1", 252.02, YC + 4.5, x4s[0], YC + 5.5)
-bot2_lo, bot2_hi = rppd(252.0, 40.0, "1u", "12.2u")   # cas2 to gnd
-top2_lo, top2_hi = rppd(256.0, 54.0, "1u", "3.7u")    # vcc to cas2
 box("M1", 252.02, YC + 5.5, 252.98, bot2_lo[3])
 box("M1", 252.02, bot2_lo[1], 256.98, bot2_lo[3])
 box("M1", 256.02, bot2_lo[1], 256.98, top2_lo[3])
@@ -344,40 +329,36 @@ stack(252.02, 66.0, 252.98, 68.0, "M1", "M3")
 stack(256.02, top2_hi[1], 256.98, 59.0, "M1", "M5")
 box("M5", 256.02, top2_hi[1], 256.98, 92.0)
 
-# c2: stack at the right edge, with the shunt loss across Lout above it
+# c2 sheet to rsh2, and rsh2 up to vcc
 box("M3", x4s[-1], YC - 5.3, 477.0, 40.4)
-stack(467.0, 24.0, 477.0, 36.0, "M3", "TM2")
-label("TM2", 467.0, 24.0, XW + 6.0, 36.0, "c2")
-rsh2_lo, rsh2_hi = rppd(466.5, 40.5, "10u", "3.6u")
 stack(466.52, 39.4, 476.48, rsh2_lo[3], "M1", "M3")
 stack(466.52, rsh2_hi[1], 476.48, 45.2, "M1", "M5")
 box("M5", 470.0, 44.0, 472.0, 92.0)
 
-# ---------------------------------------------------------------- supplies
+# supply trunks, vcc on Metal5 and gnd on Metal3
 box("M5", 0.0, 89.0, XW, 92.0)
-stack(200.0, 89.0, 210.0, 92.0, "M5", "TM2")
-label("TM2", 200.0, 89.0, 210.0, YT + 6.0, "vcc")
 box("M3", -5.0, 56.0, 125.0, 58.0)
 box("M3", 250.0, 66.0, XW + 5.0, 68.0)
 
-# ---------------------------------------------------------------- bias core
-# delta-Vbe pair, 1:8, the single unit in the middle of its eight
-qb = ("b", "a", "eb")
-core, xcs = npn_row(45.0, 64.5, [qb] * 4 + [("a", "a", "gnd")] + [qb] * 4)
+# bias core channel
+for net, y in TRACK.items():
+    x1 = {"gnd": -5.0, "iref1": 32.6}.get(net, 40.0)
+    x2 = 262.3 if net == "iref2" else 125.0
+    box("M3", x1, y - 0.25, x2, y + 0.25)
+
+# delta-Vbe pair and its resistor
 drop(xcs[2] + PITCH / 2, 69.3, "M1", "b")
 drop(xcs[5] + PITCH / 2, 69.3, "M1", "b")
 drop(xcs[4] - 0.8, 69.3, "M1", "a")
 drop(xcs[3], 64.5, "M2", "eb")
 drop(xcs[5], 64.5, "M2", "eb")
 drop(xcs[4] + 0.3, 64.5, "M2", "gnd")
-rd_lo, rd_hi = rppd(119.0, 61.5, "2u", "3.9u")       # delta-Vbe resistor, eb to gnd
 box("M1", 119.02, 56.2, 120.98, rd_lo[3])
 stack(119.02, 56.2, 120.98, 57.8, "M1", "M3")
 drop(120.0, 65.68, "M1", "eb")
 
-# start-up sense and pull-down
-for x, w, l, drain, gate in ((104.0, "2u", "1u", "nd", "nd"), (109.0, "2u", "1u", "st", "nd"), (114.0, "1u", "0.5u", "b", "st")):
-    gate_bar, strips = mos("nmosHV", x, 61.5, w, l)
+# start-up nmos, sources down to the gnd trunk
+for (_, _, _, drain, gate), (gate_bar, strips) in zip(NMOS, nmos):
     sx, dx = strips["s"][0], strips["d"][0]
     box("M1", sx - 0.3, gate_bar[1], gate_bar[2], gate_bar[3])
     drop(sx, gate_bar[3] + 0.25, "M1", gate)
@@ -387,17 +368,14 @@ for x, w, l, drain, gate in ((104.0, "2u", "1u", "nd", "nd"), (109.0, "2u", "1u"
     box("M2", pad[0], 56.2, pad[2], pad[3])
     stack(sx - 0.3, 56.2, sx + 0.3, 57.8, "M2", "M3")
 
-# pmos mirror, outputs and start-up pull-up in one well
-box("NWell", 38.8, 79.9, 147.6, 88.9)
-pcell("ntap1", 40.3, 81.0, w="1u", l="5u")
-pcell("ntap1", 42.0, 87.4, w="104u", l="1u")    # well tie along the row, for latch-up
+# pmos sources and well ties to vcc
 stack(42.1, 87.5, 145.9, 88.3, "M1", "M5")
 box("M5", 42.1, 87.5, 145.9, 89.0)
 box("M2", 36.0, 81.2, 147.0, 81.9)
 array("Via1", 40.38, 81.2, 41.22, 81.9, 0.19, 0.29, 0.05)
 stack(36.0, 81.2, 38.6, 81.9, "M2", "M5")
 box("M5", 36.0, 81.2, 38.6, 92.0)
-pull_bar, pull = mos("pmosHV", 44.0, 81.45, "0.3u", "10u", pads=False)
+# pull-up, drain to st and gate to gnd
 sx, dx = pull["s"][0], pull["d"][0]
 box("M1", sx - 0.18, 81.4, sx + 0.18, 81.8)
 array("Via1", sx - 0.145, 81.455, sx + 0.145, 81.745, 0.19, 0.29, 0.05)
@@ -405,12 +383,8 @@ box("M1", dx - 0.08, 80.3, dx + 0.08, 81.75)
 box("M1", dx - 0.145, 80.305, dx + 0.145, 80.595)
 drop(dx, 80.45, "M1", "st")
 drop(49.3, 82.6, "M1", "gnd")
-bars = []
-for x, y, w, ng, drain in ((57.0, 81.0, "5u", 1, "nd"), (61.0, 81.0, "20u", 4, "b"), (67.0, 81.0, "20u", 4, "a"),
-                           (73.0, 81.0, "240u", 48, "iref1"),
-                           (118.5, 80.81, "166.08u", 32, "iref2")):   # 5.19u fingers, on the 5 nm grid
-    gate_bar, strips = mos("pmosHV", x, y, w, "0.5u", ng)
-    bars.append(gate_bar)
+# mirror drains to their tracks, gates on one bar, the diode on b
+for (_, _, _, _, drain), (gate_bar, strips) in zip(PMOS, pmos):
     d = strips["dpad"]
     box("M2", d[0][0], d[0][1] - 0.05, d[-1][2], d[0][3] + 0.05)
     drop(strips["d"][-1], (d[0][1] + d[0][3]) / 2, "M2", drain)
@@ -418,11 +392,29 @@ for x, y, w, ng, drain in ((57.0, 81.0, "5u", 1, "nd"), (61.0, 81.0, "20u", 4, "
         xt = strips["d"][0] + 0.8
         box("M2", xt - 0.15, d[0][1], xt + 0.15, gate_bar[3])
         array("Via1", xt - 0.15, gate_bar[1], xt + 0.15, gate_bar[3], 0.19, 0.29, 0.03)
-box("M1", bars[0][0], bars[0][1], bars[-1][2], bars[0][3])
-for net, y in TRACK.items():
-    x1 = {"gnd": -5.0, "iref1": 32.6}.get(net, 40.0)
-    x2 = 262.3 if net == "iref2" else 125.0
-    box("M3", x1, y - 0.25, x2, y + 0.25)
+box("M1", pmos[0][0][0], pmos[0][0][1], pmos[-1][0][2], pmos[0][0][3])
+
+# ---------------------------------------------------------------- ports
+# RF ports on TopMetal2 where the inductors connect
+stack(2.0, 10.0, 10.0, 17.0, "M1", "TM2")
+label("TM2", -6.0, 10.0, 10.0, 17.0, "b1")
+stack(60.0, 2.0, 110.0, 10.0, "M3", "TM2")
+label("TM2", 60.0, -6.0, 110.0, 10.0, "e1")
+stack(150.0, YC - 5.3, 172.0, YC + 4.4, "M3", "TM2")
+label("TM2", 155.0, YC - 5.3, 167.0, YT + 6.0, "c1")
+stack(228.0, 4.0, 246.0, 12.0, "M1", "TM2")
+label("TM2", 228.0, -6.0, 246.0, 12.0, "b2")
+stack(320.0, 2.0, 420.0, 10.0, "M3", "TM2")
+label("TM2", 320.0, -6.0, 420.0, 10.0, "e2")
+stack(467.0, 24.0, 477.0, 36.0, "M3", "TM2")
+label("TM2", 467.0, 24.0, XW + 6.0, 36.0, "c2")
+# bias and supply
+stack(2.0, 30.63, 10.0, 37.0, "M1", "TM2")
+label("TM2", -6.0, 30.63, 10.0, 37.0, "bias1")
+stack(250.02, 1.0, 258.0, rb2_lo[3], "M1", "TM2")
+label("TM2", 250.02, -6.0, 258.0, rb2_lo[3], "bias2")
+stack(200.0, 89.0, 210.0, 92.0, "M5", "TM2")
+label("TM2", 200.0, 89.0, 210.0, YT + 6.0, "vcc")
 
 # ---------------------------------------------------------------- tap ring
 # sides first, the cuts of the upright ones stopping short of the corners

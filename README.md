@@ -12,7 +12,7 @@ RFIN ─ pad ─ Cdc ───────────┴─ Lb ─ stage 1 ─ 
                                     └────────────── lna_core ───────────────┘
 ```
 
-The inductors are lumped models with a Q of 12 at 10 GHz (models/inductor_q12.sp) and stay outside lna_core, the block that is to be drawn. The core is schematic only so far.
+The inductors are lumped models with a Q of 12 at 10 GHz (models/inductor_q12.sp) and stay outside lna_core, the block that is drawn. The script layout/lna_core.py draws the core (doc/lna_core_layout.md), and signoff/lna_core.toml signs it off alone, but the front end's figures below are still from its schematic.
 
 ## Results
 
@@ -74,6 +74,8 @@ Other targets:
 | `make corners CORNER=slow` | the main job at one corner (tt, slow, slow_hot or fast) |
 | `make mc` | the fixed-seed mismatch run of the test-mode bench |
 | `make testmode TONE=-10dBm` | detector voltage and implied gain for one tone power at typical |
+| `make layout` | draws the core's GDS into build/layout/lna_core.gds, which `make test` needs first |
+| `make core` | draws the core, extracts it and runs the sp bench on it at typical |
 
 ## Test mode
 
@@ -87,6 +89,7 @@ The reading assumes a 50 ohm tester source directly on the TEST pad. 1 nH of nee
 |---|---|
 | cells, models | one block a file as SPICE subcircuits; lumped inductor and pad models |
 | benches | ngspice decks and their post scripts |
+| layout | the core's klayout.db script and its picture script |
 | nisla, tests | measurement code and its pytest tests, with tests/cases |
 | signoff | configuration, the locked limits copied unchanged, and the pending list |
 | doc | design review, block notes, design-failure notes and figures |
