@@ -96,4 +96,4 @@ The reading assumes a 50 ohm tester source directly on the TEST pad. 1 nH of nee
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the Verilog-A model and its row, the drawn core (so every row is met on the schematic, not on the extracted core that the specification asks for), the three planted faults, the needle case, the board case and the corner-crossing runs.
+signoff/pending lists what is not met or not built: the Verilog-A model and its row, the drawn core's place in the front end's configuration (so every row is met on the schematic, not on the extracted core that the specification asks for), the circuit and model faults, the needle case, the board case and the corner-crossing runs.

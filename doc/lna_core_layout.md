@@ -12,9 +12,9 @@ The core is 492 µm by 106 µm with its tap ring, 52152 µm². Signal flows from
 
 | Region | Contents |
 |---|---|
-| Lower left | the Q1 row of 20 units with the two qref units of stage 1 at its left end, the 165 fF base-emitter cap and the b1, bias1 and e1 stacks |
-| Above Q1 | the Q2 row of 10 units, mirrored so that its base bus faces up, the 1 pF bypass cap of cas1 on its left and the cas1 divider |
-| Middle | the two 31.6 µm interstage caps, the b2 and bias2 stacks below them and rb2 |
+| Lower left | the Q1 row of 20 units with the two qref units of stage 1 at its left end, the 165 fF base-emitter cap, rb1, and the b1, bias1 and e1 stacks |
+| Above Q1 | the Q2 row of 10 units, mirrored so that its base bus faces up, the 1 pF bypass cap of cas1 and the cas1 divider on its left, and the c1 stack with rsh1 over its right half |
+| Middle | the two 31.6 µm interstage caps with the b2 stack below them, and between them and stage 2 the cas2 divider, rb2 and the bias2 stack |
 | Right | the Q3 row of 30 units with the single qref unit of stage 2 at its left end, the mirrored Q4 row above, the three 21 µm bypass caps of cas2 (2 pF together) over the three Q4 groups, and the c2 stack with rsh2 at the right edge |
 | Upper left | the bias core, a row of nine npn13G2 units for the delta-Vbe pair, the start-up nmos and rdelta, a channel of Metal3 tracks, and the pmos mirror row in one NWell |
 | Edges | the substrate tap ring on gnd, a Metal5 vcc trunk along the upper edge, and Metal3 gnd trunks into the ring |
