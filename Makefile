@@ -7,8 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 TONE ?= -10dBm
 BENCHES := sp noise p1db
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: typ corners mc testmode crossings test deps pytest signoff
+.PHONY: typ corners mc testmode crossings test deps pytest signoff layout core
 
 # Main job: S-parameters, noise and compression at typical
 typ:
@@ -35,6 +36,16 @@ crossings:
 	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
 	$(PYTHON) doc/crossings_table.py "make crossings"
 
+# Draw the core's layout into build/layout/lna_core.gds
+layout:
+	$(LAYOUT_PYTHON) layout/lna_core.py
+
+# Draw the core, extract it, and run the front end's benches on it at typical
+core: layout
+	$(SIGNOFF) extract signoff/lna_core.toml lna_core
+	$(SIGNOFF) sim signoff/lna_core.toml sp --corner tt
+	$(SIGNOFF) sim $(CONFIG) sp noise p1db tran startup testmode --corner tt --samples 0
+
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
@@ -42,7 +53,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole; SIGNOFF FAIL exits non-zero
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
