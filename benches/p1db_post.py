@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nisla import bench, p1db, power  # noqa: E402
+from nisla import bench, p1db, power, waveform  # noqa: E402
 from nisla.errors import InputError, MeasurementError  # noqa: E402
 
 SCRIPT = "p1db_post"
@@ -27,11 +27,11 @@ def main(arguments):
     # Read the waveforms
     path = bench.run_folder() / "p1db.dat"
     bench.progress(SCRIPT, f"reading {path}")
-    table = p1db.read_wrdata(path)
-    time = p1db.column(table, "time", path)
-    source = p1db.Waveform(time, p1db.column(table, "v(src)", path))
-    output = p1db.Waveform(time, p1db.column(table, "v(rfout)", path))
-    junctions = {name: p1db.Waveform(time, values)
+    table = waveform.read_wrdata(path)
+    time = waveform.column(table, "time", path)
+    source = waveform.Waveform(time, waveform.column(table, "v(src)", path))
+    output = waveform.Waveform(time, waveform.column(table, "v(rfout)", path))
+    junctions = {name: waveform.Waveform(time, values)
                  for name, values in table.items() if name.startswith("vcb_")}
     if not junctions:
         raise InputError(f"{path}: no vcb_* vector among {', '.join(table)}")

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nisla import bench, p1db  # noqa: E402
+from nisla import bench, waveform  # noqa: E402
 from nisla.errors import InputError, MeasurementError  # noqa: E402
 
 SCRIPT = "startup_post"
@@ -65,8 +65,8 @@ def main(arguments):
     # Read the waveforms
     path = bench.run_folder() / "startup.dat"
     bench.progress(SCRIPT, f"reading {path}")
-    table = p1db.read_wrdata(path)
-    time = p1db.column(table, "time", path)
+    table = waveform.read_wrdata(path)
+    time = waveform.column(table, "time", path)
     ramps = {"1": arguments.fast_ramp_ns * 1e-9, "2": arguments.slow_ramp_ns * 1e-9}
     supplies = {"1": ("i(vcc_f)", "i(vddl_f)"), "2": ("i(vcc_s)", "i(vddl_s)")}
 
@@ -75,7 +75,7 @@ def main(arguments):
     for copy, ramp_end in ramps.items():
         if time[-1] <= ramp_end:
             raise InputError(f"{path}: run ends at {time[-1]:.3g} s, before the ramp ends")
-        settle.append(settle_time(time, p1db.column(table, supplies[copy][0], path), ramp_end))
+        settle.append(settle_time(time, waveform.column(table, supplies[copy][0], path), ramp_end))
         bench.progress(SCRIPT, f"copy {copy}: settles {settle[-1] * 1e9:.1f} ns after its ramp")
 
     # Power of the fast-ramp copy, at the end
@@ -90,7 +90,7 @@ def main(arguments):
     errors = []
     for copy in ramps:
         for stage, design in zip(("stage1", "stage2"), DESIGN_MA[corner]):
-            current = p1db.column(table, f"{stage}_{copy}", path)[-1] * 1e3
+            current = waveform.column(table, f"{stage}_{copy}", path)[-1] * 1e3
             errors.append(abs(current - design) / design * 100)
             bench.progress(SCRIPT, f"copy {copy} {stage}: {current:.2f} mA against {design:.2f} mA")
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nisla import bench, detector, p1db, sparams, touchstone  # noqa: E402
+from nisla import bench, detector, sparams, touchstone, waveform  # noqa: E402
 from nisla.constants import DESIGN  # noqa: E402
 from nisla.errors import InputError  # noqa: E402
 from nisla.text import number_row  # noqa: E402
@@ -50,11 +50,11 @@ def main(arguments):
     # Read the detector outputs
     data = folder / "testmode.dat"
     bench.progress(SCRIPT, f"reading {data}")
-    table = p1db.read_wrdata(data)
-    time = p1db.column(table, "time", data)
-    difference = (p1db.column(table, "v(det_p)", data)
-                  - p1db.column(table, "v(det_n)", data))
-    reading = p1db.Waveform(time, difference)
+    table = waveform.read_wrdata(data)
+    time = waveform.column(table, "time", data)
+    difference = (waveform.column(table, "v(det_p)", data)
+                  - waveform.column(table, "v(det_n)", data))
+    reading = waveform.Waveform(time, difference)
 
     # Difference the two windows to remove the offset and the replica's mismatch
     off = reading.mean(arguments.off_ns[0] * 1e-9, arguments.off_ns[1] * 1e-9)
