@@ -1,6 +1,7 @@
 """S-parameter figures."""
 
 import numpy as np
+import skrf
 
 from nisla.errors import MeasurementError
 
@@ -31,13 +32,16 @@ def band_mask(frequency, band_hz):
 
 
 def rollett_k(s):
-    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
-    delta = s11 * s22 - s12 * s21
-    with np.errstate(divide="ignore"):
-        return (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * np.abs(s12 * s21))
+    """Rollett K from scikit-rf's Network.stability, infinite where S12 S21 is zero.
+
+    K does not depend on frequency, so the points are numbered instead.
+    """
+    points = skrf.Frequency.from_f(np.arange(1.0, len(s) + 1.0), unit="Hz")
+    return skrf.Network(frequency=points, s=s).stability
 
 
 def stability_mu(s):
+    """Edwards and Sinsky's mu, which scikit-rf does not give."""
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
     with np.errstate(divide="ignore"):

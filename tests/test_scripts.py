@@ -17,6 +17,18 @@ def test_sp_post_known_figures(run_folder, post_script):
         "s21_9g_db": 16.0, "s21_10g_db": 16.65, "s21_11g_db": 15.5}, abs=1e-5)
 
 
+def test_sp_post_reads_past_a_noise_block(run_folder, post_script, cases):
+    folder = run_folder({"sp.s2p": "sp_known.s2p"})
+    noise = (cases / "amplifier_noise.s2p").read_text().splitlines(keepends=True)[-4:]
+    with open(folder / "sp.s2p", "a") as file:
+        file.writelines(noise)
+
+    status, figures, _ = post_script("sp_post.py", folder)
+    assert status == 0
+    assert figures["s21_min_db"] == pytest.approx(15.5, abs=1e-5)
+    assert figures["k_min"] == pytest.approx(1.025, abs=1e-5)
+
+
 @pytest.mark.parametrize("case, message", [
     ("amplifier_swapped.s2p", "ports look swapped"),
     ("amplifier_truncated.s2p", "truncated"),

@@ -40,6 +40,14 @@ def test_rollett_k_agrees_with_scikit_rf(cases):
     assert sparams.rollett_k(s) == pytest.approx(network_k, rel=1e-9)
 
 
+def test_unilateral_point_has_infinite_k():
+    s = network()
+    s[3, 0, 1] = 0.0
+    k = sparams.rollett_k(s)
+    assert np.isinf(k[3]) and np.all(np.isfinite(np.delete(k, 3)))
+    assert sparams.figures(SWEEP, s)["k_min"] == pytest.approx(np.min(np.delete(k, 3)), rel=1e-12)
+
+
 @pytest.mark.parametrize("order", [(15.0, 17.0), (17.0, 15.0)])
 def test_s21_min_either_order(order):
     s = network()

@@ -5,7 +5,7 @@ import pytest
 import skrf
 
 from nisla.errors import InputError
-from nisla.touchstone import read_s2p
+from nisla.touchstone import read_network, read_s2p
 
 BAND = (9e9, 11e9)
 
@@ -116,3 +116,60 @@ def test_magnitude_and_decibel_formats(tmp_path, cases):
         print(f"{data_format} format reads back")
         assert np.allclose(again_frequency, frequency, rtol=1e-12)
         assert np.allclose(again, s, atol=1e-10)
+
+
+def test_noise_block_is_read(cases):
+    frequency, s = read_s2p(cases / "amplifier_noise.s2p", amplifier_band_hz=BAND)
+    plain_frequency, plain = read_s2p(cases / "amplifier.s2p")
+    assert np.array_equal(frequency, plain_frequency)
+    assert np.array_equal(s, plain)
+
+    # Keep the noise block in the network
+    network = read_network(cases / "amplifier_noise.s2p")
+    assert network.noisy
+    assert network.f_noise.f == pytest.approx([9e9, 10e9, 11e9], rel=1e-12)
+
+
+def noise_case(tmp_path, cases, change):
+    lines = (cases / "amplifier_noise.s2p").read_text().splitlines(keepends=True)
+    lines[-3:] = change(lines[-3:])
+    path = tmp_path / "noise.s2p"
+    path.write_text("".join(lines))
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda rows: [rows[0].replace("9.000000e+09", "1.100000e+10", 1)] + rows[1:],
+     r"noise\.s2p:12: noise block starts at the last S frequency"),
+    (lambda rows: [rows[0], " ".join(rows[1].split()[:4]) + "\n", rows[2]],
+     r"noise\.s2p:13: 4 values in a noise row"),
+    (lambda rows: [rows[1], rows[0], rows[2]], r"noise\.s2p:13: noise frequency does not increase"),
+    (lambda rows: rows[:2] + [rows[2][:-20]], r"noise\.s2p:14: .*truncated"),
+])
+def test_bad_noise_block_fails(tmp_path, cases, change, message):
+    with pytest.raises(InputError, match=message):
+        read_s2p(noise_case(tmp_path, cases, change))
+
+
+def test_frequency_falling_in_s_rows_fails(tmp_path, cases):
+    lines = (cases / "amplifier.s2p").read_text().splitlines(keepends=True)
+    lines[6], lines[7] = lines[7], lines[6]
+    path = tmp_path / "falling.s2p"
+    path.write_text("".join(lines))
+    with pytest.raises(InputError, match=r"falling\.s2p:8: frequency does not increase"):
+        read_s2p(path)
+
+
+def test_option_line_that_scikit_rf_refuses_fails(tmp_path, cases):
+    path = tmp_path / "order.s2p"
+    path.write_text((cases / "amplifier.s2p").read_text().replace("# Hz S RI R 50", "# S RI Hz R 50"))
+    with pytest.raises(InputError, match="scikit-rf cannot read it"):
+        read_s2p(path)
+
+
+def test_other_name_fails(tmp_path, cases):
+    path = tmp_path / "amplifier.txt"
+    path.write_text((cases / "amplifier.s2p").read_text())
+    with pytest.raises(InputError, match="must end in .s2p"):
+        read_s2p(path)
+
