@@ -3,11 +3,12 @@
 
 * two copies of the front end, each on its own supply
 * The first sees a 10 ns ramp, the second a 1 ms ramp, which gives
-* no capacitive kick to the bias core.
-vcc_f vcc_f 0 pwl(0 0 10n {vdd})
-vcc_s vcc_s 0 pwl(0 0 1m {vdd})
-vddl_f vddl_f 0 pwl(0 0 10n {vddl})
-vddl_s vddl_s 0 pwl(0 0 1m {vddl})
+* no capacitive kick to the bias core. The operating point takes the
+* dc values, the transient the ramps.
+vcc_f vcc_f 0 dc {vdd} pwl(0 0 10n {vdd})
+vcc_s vcc_s 0 dc {vdd} pwl(0 0 1m {vdd})
+vddl_f vddl_f 0 dc {vddl} pwl(0 0 10n {vddl})
+vddl_s vddl_s 0 dc {vddl} pwl(0 0 1m {vddl})
 ven en 0 0
 ren en test_en 1k
 x1 rfin_f rfout_f test_f test_en det_p_f det_n_f vcc_f vddl_f 0 nisla_front
@@ -27,14 +28,26 @@ rdn_s det_n_s 0 1meg
 
 .control
 save i(vcc_f) i(vcc_s) i(vddl_f) i(vddl_s)
-save @q.x1.xrx.xcore.xs1.xq2.qnpn13g2[ic] @q.x1.xrx.xcore.xs2.xq4a.qnpn13g2[ic] @q.x1.xrx.xcore.xs2.xq4b.qnpn13g2[ic] @q.x1.xrx.xcore.xs2.xq4c.qnpn13g2[ic]
-save @q.x2.xrx.xcore.xs1.xq2.qnpn13g2[ic] @q.x2.xrx.xcore.xs2.xq4a.qnpn13g2[ic] @q.x2.xrx.xcore.xs2.xq4b.qnpn13g2[ic] @q.x2.xrx.xcore.xs2.xq4c.qnpn13g2[ic]
+* stage currents through the load inductors, outside the core
+* Each also carries its shunt resistor's share, under 1 %, in the operating
+* point and the transient alike.
+save l.x1.xrx.xlc1.lcore#branch l.x1.xrx.xlout.lcore#branch l.x2.xrx.xlc1.lcore#branch l.x2.xrx.xlout.lcore#branch
 save v(vcc_f) v(vcc_s) v(x1.xrx.xdet.emitter_p) v(x1.xrx.xdet.emitter_n) v(x2.xrx.xdet.emitter_p) v(x2.xrx.xdet.emitter_n) v(x1.xrx.c1) v(x1.xrx.c2) v(x1.xrx.e1) v(x1.xrx.e2) v(x1.xrx.xcore.iref1) v(x1.xrx.xcore.iref2) v(x1.xrx.xcore.xcore.a) v(x1.xrx.xcore.xcore.b) v(x1.xrx.xcore.xcore.eb) v(x1.xrx.xcore.xs1.c1) v(x1.xrx.xcore.xs2.c3) v(x2.xrx.c1) v(x2.xrx.c2) v(x2.xrx.e1) v(x2.xrx.e2) v(x2.xrx.xcore.iref1) v(x2.xrx.xcore.iref2) v(x2.xrx.xcore.xcore.a) v(x2.xrx.xcore.xcore.b) v(x2.xrx.xcore.xcore.eb) v(x2.xrx.xcore.xs1.c1) v(x2.xrx.xcore.xs2.c3)
+
+* design currents at the operating point
+op
+let stage1_1 = i(l.x1.xrx.xlc1.lcore)
+let stage2_1 = i(l.x1.xrx.xlout.lcore)
+let stage1_2 = i(l.x2.xrx.xlc1.lcore)
+let stage2_2 = i(l.x2.xrx.xlout.lcore)
+print stage1_1 stage2_1 stage1_2 stage2_2 > startup_op.txt
+
+* power-up
 tran 0.2n 1.002m 0 1u uic
-let stage1_1 = @q.x1.xrx.xcore.xs1.xq2.qnpn13g2[ic]
-let stage2_1 = @q.x1.xrx.xcore.xs2.xq4a.qnpn13g2[ic] + @q.x1.xrx.xcore.xs2.xq4b.qnpn13g2[ic] + @q.x1.xrx.xcore.xs2.xq4c.qnpn13g2[ic]
-let stage1_2 = @q.x2.xrx.xcore.xs1.xq2.qnpn13g2[ic]
-let stage2_2 = @q.x2.xrx.xcore.xs2.xq4a.qnpn13g2[ic] + @q.x2.xrx.xcore.xs2.xq4b.qnpn13g2[ic] + @q.x2.xrx.xcore.xs2.xq4c.qnpn13g2[ic]
+let stage1_1 = i(l.x1.xrx.xlc1.lcore)
+let stage2_1 = i(l.x1.xrx.xlout.lcore)
+let stage1_2 = i(l.x2.xrx.xlc1.lcore)
+let stage2_2 = i(l.x2.xrx.xlout.lcore)
 let vce_q1a_1 = v(x1.xrx.xcore.xs1.c1) - v(x1.xrx.e1)
 let vce_q1b_1 = v(x1.xrx.xcore.xs1.c1) - v(x1.xrx.e1)
 let vce_q2_1 = v(x1.xrx.c1) - v(x1.xrx.xcore.xs1.c1)

@@ -9,21 +9,20 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nisla import bench, waveform  # noqa: E402
+from nisla import bench, text, waveform  # noqa: E402
 from nisla.errors import InputError, MeasurementError  # noqa: E402
 
 SCRIPT = "startup_post"
 
-# Stage collector currents in mA that the design sets at each corner, from
-# the bias core's operating point. A core stuck near zero current misses them.
-DESIGN_MA = {
-    "tt": (12.12, 23.64),
-    "slow": (8.46, 16.65),
-    "slow_hot": (12.71, 23.79),
-    "fast": (10.46, 20.79),
-}
-TOLERANCE_PCT = 5.0
+STAGES = ("stage1", "stage2")
 SETTLE_BAND = 0.02
+
+# Floors under the operating point's stage currents, in mA
+# Each is half the smallest current of its stage at any corner of the
+# specification (8.44 and 16.56 mA at slow, through the load inductors).
+# An operating point below its floor comes from a bias core near zero
+# current, so the stage is then measured against the floor and misses.
+FLOOR_MA = {"stage1": 4.2, "stage2": 8.2}
 
 
 def parse_arguments():
@@ -55,15 +54,24 @@ def settle_time(time, current, ramp_end):
     return max(0.0, last - ramp_end)
 
 
+def bias_error_pct(current_ma, design_ma, floor_ma):
+    """Distance of a stage current from its operating point, or from the floor above it."""
+    reference = max(design_ma, floor_ma)
+    return abs(current_ma - reference) / reference * 100.0
+
+
 def main(arguments):
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in DESIGN_MA:
-        raise InputError(f"SIGNOFF_CORNER {corner!r} has no design currents; known: {', '.join(DESIGN_MA)}")
     vdd = environment_number("SIGNOFF_VDD")
     vddl = environment_number("SIGNOFF_VDDL")
+    folder = bench.run_folder()
+
+    # Read the operating point
+    op_path = folder / "startup_op.txt"
+    bench.progress(SCRIPT, f"reading {op_path}")
+    design = text.read_printed(op_path)
 
     # Read the waveforms
-    path = bench.run_folder() / "startup.dat"
+    path = folder / "startup.dat"
     bench.progress(SCRIPT, f"reading {path}")
     table = waveform.read_wrdata(path)
     time = waveform.column(table, "time", path)
@@ -73,33 +81,48 @@ def main(arguments):
     # Settling after each ramp
     settle = []
     for copy, ramp_end in ramps.items():
+        current = waveform.column(table, supplies[copy][0], path)
         if time[-1] <= ramp_end:
             raise InputError(f"{path}: run ends at {time[-1]:.3g} s, before the ramp ends")
-        settle.append(settle_time(time, waveform.column(table, supplies[copy][0], path), ramp_end))
+        settle.append(settle_time(time, current, ramp_end))
         bench.progress(SCRIPT, f"copy {copy}: settles {settle[-1] * 1e9:.1f} ns after its ramp")
 
     # Power of the fast-ramp copy, at the end
-    power = -(table["i(vcc_f)"][-1] * vdd + table["i(vddl_f)"][-1] * vddl)
+    power = -(waveform.column(table, "i(vcc_f)", path)[-1] * vdd
+              + waveform.column(table, "i(vddl_f)", path)[-1] * vddl)
 
-    # Junction voltages and stage currents, both copies
+    # Junction voltages, both copies
     vce = {name: values[-1] for name, values in table.items() if name.startswith("vce_")}
     if not vce:
         raise InputError(f"{path}: no vce_* vector")
-    worst_name = max(vce, key=vce.get)
-    bench.progress(SCRIPT, f"largest Vce {vce[worst_name]:.3f} V at {worst_name}")
-    errors = []
-    for copy in ramps:
-        for stage, design in zip(("stage1", "stage2"), DESIGN_MA[corner]):
-            current = waveform.column(table, f"{stage}_{copy}", path)[-1] * 1e3
-            errors.append(abs(current - design) / design * 100)
-            bench.progress(SCRIPT, f"copy {copy} {stage}: {current:.2f} mA against {design:.2f} mA")
+    worst_vce = max(vce, key=vce.get)
+    bench.progress(SCRIPT, f"largest Vce {vce[worst_vce]:.3f} V at {worst_vce}")
 
+    # Stage currents at the end of the run against the operating point
+    errors = {}
+    for copy in ramps:
+        for stage in STAGES:
+            name = f"{stage}_{copy}"
+            design_ma = waveform.column(design, name, op_path) * 1e3
+            current_ma = waveform.column(table, name, path)[-1] * 1e3
+            if design_ma < FLOOR_MA[stage]:
+                bench.progress(SCRIPT, f"{name}: operating point {design_ma:.3g} mA is below the "
+                                       f"{FLOOR_MA[stage]:g} mA floor, so the bias core sits near zero")
+            errors[name] = bias_error_pct(current_ma, design_ma, FLOOR_MA[stage])
+            bench.progress(SCRIPT, f"copy {copy} {stage}: {current_ma:.3f} mA against "
+                                   f"{design_ma:.3f} mA, {errors[name]:.3f} %")
+    worst_bias = max(errors, key=errors.get)
+    bench.progress(SCRIPT, f"largest bias error at {worst_bias}")
+
+    # Print the figures
     bench.figure("settle_ns", max(settle) * 1e9)
     bench.figure("power_mw", power * 1e3)
-    bench.figure("vce_max_v", vce[worst_name])
+    bench.figure("vce_max_v", vce[worst_vce])
     bench.figure("stage1_ma", table["stage1_1"][-1] * 1e3)
     bench.figure("stage2_ma", table["stage2_1"][-1] * 1e3)
-    bench.figure("bias_error_pct", max(errors))
+    bench.figure("stage1_op_ma", design["stage1_1"] * 1e3)
+    bench.figure("stage2_op_ma", design["stage2_1"] * 1e3)
+    bench.figure("bias_error_pct", errors[worst_bias])
 
 
 if __name__ == "__main__":

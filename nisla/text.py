@@ -1,5 +1,7 @@
 """Rows of numbers in simulator text files."""
 
+from pathlib import Path
+
 import numpy as np
 
 from nisla.errors import InputError
@@ -13,4 +15,32 @@ def number_row(path, line_number, words, text):
         raise InputError(f"{path}:{line_number}: not a number in '{text}'") from None
     if not np.all(np.isfinite(values)):
         raise InputError(f"{path}:{line_number}: value is not finite in '{text}'")
+    return values
+
+
+def read_printed(path):
+    """Read the scalars that ngspice's print wrote to a file, one 'name = value' a line.
+
+    Returns a dict from name to float.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such print file")
+    text = path.read_text(encoding="ascii", errors="replace")
+    if not text.strip():
+        raise InputError(f"{path}: file is empty")
+    if not text.endswith("\n"):
+        raise InputError(f"{path}: last line has no line end (truncated file?)")
+
+    values = {}
+    for line_number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 3 or words[1] != "=":
+            raise InputError(f"{path}:{line_number}: not a 'name = value' line: '{line.strip()}'")
+        name = words[0]
+        if name in values:
+            raise InputError(f"{path}:{line_number}: repeated name '{name}'")
+        values[name] = number_row(path, line_number, words[2:], line.strip())[0]
     return values

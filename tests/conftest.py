@@ -35,11 +35,18 @@ def run_folder(tmp_path):
 def post_script():
     """Run a bench post script in the project root and return exit status, figures and stderr."""
 
-    def run(script, folder, *arguments):
+    def run(script, folder, *arguments, settings=None):
         environment = dict(os.environ)
         environment.pop("SIGNOFF_DIR", None)
         if folder is not None:
             environment["SIGNOFF_DIR"] = str(folder)
+
+        # Set or clear further variables, None clearing one
+        for name, value in (settings or {}).items():
+            if value is None:
+                environment.pop(name, None)
+            else:
+                environment[name] = value
         done = subprocess.run([sys.executable, str(ROOT / "benches" / script), *arguments],
                               cwd=ROOT, env=environment, capture_output=True, text=True)
         figures = {}

@@ -171,3 +171,150 @@ def test_testmode_post_window_outside_data_fails(run_folder, post_script):
                                           "--off-ns", "4", "8", "--on-ns", "14", "28")
     assert status != 0 and not figures
     assert "outside the data" in errors
+
+
+# The startup case runs to 1.1 us after a 10 ns ramp on copy 1 and a 1000 ns ramp on copy 2.
+# Copy 1's supply current holds -50 mA until 30 ns and then -39 mA, so it settles 20 ns after its
+# ramp, and copy 2's rises with its ramp to -39 mA and settles at its end. VDDL draws 0.1 mA, so
+# the power at 2.0 and 1.2 V is 78.12 mW. The operating point gives 12 and 24 mA, which the run
+# ends 1 % above and 1 % below on copy 1 and 1.5 % below and 2.5 % above on copy 2. The largest
+# final Vce is 1.38 V on vce_q4_1, after a 1.6 V spike on vce_q2_1 at 12 ns.
+STARTUP_ARGUMENTS = ("--fast-ramp-ns", "10", "--slow-ramp-ns", "1000")
+STARTUP_SUPPLIES = {"SIGNOFF_VDD": "2.0", "SIGNOFF_VDDL": "1.2"}
+STARTUP_FILES = {"startup.dat": "startup_known.dat", "startup_op.txt": "startup_op_known.txt"}
+
+
+def run_startup(post_script, folder, settings=STARTUP_SUPPLIES):
+    return post_script("startup_post.py", folder, *STARTUP_ARGUMENTS, settings=settings)
+
+
+def edit_op(folder, name, value):
+    path = folder / "startup_op.txt"
+    lines = [f"{name} = {value:.10e}\n" if line.split()[0] == name else line
+             for line in path.read_text().splitlines(keepends=True)]
+    path.write_text("".join(lines))
+
+
+def edit_column(folder, name, change):
+    """Rewrite one column of the startup table through change(time, values)."""
+    path = folder / "startup.dat"
+    header, *rows = path.read_text().splitlines()
+    index = header.split().index(name)
+    table = [row.split() for row in rows]
+    time = [float(row[0]) for row in table]
+    values = change(time, [float(row[index]) for row in table])
+    for row, value in zip(table, values):
+        row[index] = f"{value:.10e}"
+    path.write_text(header + "\n" + "".join(" ".join(row) + "\n" for row in table))
+
+
+def test_startup_post_known_figures(run_folder, post_script):
+    status, figures, _ = run_startup(post_script, run_folder(STARTUP_FILES))
+    assert status == 0
+    assert figures == pytest.approx({
+        "settle_ns": 20.0, "power_mw": 78.12, "vce_max_v": 1.38, "stage1_ma": 12.12,
+        "stage2_ma": 23.76, "stage1_op_ma": 12.0, "stage2_op_ma": 24.0, "bias_error_pct": 2.5},
+        abs=1e-6)
+
+
+def test_startup_post_picks_the_worst_stage_in_either_copy(run_folder, post_script):
+    # Move the worst to copy 1's stage 1, 12.12 mA against 11.6 mA
+    folder = run_folder(STARTUP_FILES)
+    edit_op(folder, "stage1_1", 11.6e-3)
+    status, figures, _ = run_startup(post_script, folder)
+    assert status == 0
+    assert figures["bias_error_pct"] == pytest.approx(0.52 / 11.6 * 100, rel=1e-5)
+
+
+def test_startup_post_picks_the_later_settling_copy(run_folder, post_script):
+    # Hold copy 2 at -45 mA until 1050 ns, 50 ns after its ramp and later than copy 1
+    folder = run_folder(STARTUP_FILES)
+    edit_column(folder, "i(vcc_s)", lambda time, values: [
+        -45e-3 if 1000e-9 - 1e-15 < t < 1050e-9 - 1e-15 else value for t, value in zip(time, values)])
+    status, figures, _ = run_startup(post_script, folder)
+    assert status == 0
+    assert figures["settle_ns"] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_startup_post_vce_in_either_column(run_folder, post_script):
+    folder = run_folder(STARTUP_FILES)
+    path = folder / "startup.dat"
+    header, rest = path.read_text().split("\n", 1)
+    header = header.replace("vce_q4_1", "vce_swap").replace("vce_q2_2", "vce_q4_1").replace("vce_swap", "vce_q2_2")
+    path.write_text(header + "\n" + rest)
+
+    status, figures, _ = run_startup(post_script, folder)
+    assert status == 0
+    assert figures["vce_max_v"] == pytest.approx(1.38, abs=1e-9)
+
+
+def test_startup_post_operating_point_near_zero_fails(run_folder, post_script):
+    # Stage 1 of copy 1 at 1 nA, measured against the 4.2 mA floor
+    folder = run_folder(STARTUP_FILES)
+    edit_op(folder, "stage1_1", 1e-9)
+    status, figures, errors = run_startup(post_script, folder)
+    assert status == 0
+    assert figures["bias_error_pct"] == pytest.approx((12.12 - 4.2) / 4.2 * 100, rel=1e-5)
+    assert "below the 4.2 mA floor" in errors
+
+
+def test_startup_post_core_stuck_in_both_analyses_fails(run_folder, post_script):
+    # Stage 2 of copy 2 at 1 nA in the operating point and through the run
+    folder = run_folder(STARTUP_FILES)
+    edit_op(folder, "stage2_2", 1e-9)
+    edit_column(folder, "stage2_2", lambda time, values: [1e-9] * len(values))
+    status, figures, errors = run_startup(post_script, folder)
+    assert status == 0
+    assert figures["bias_error_pct"] == pytest.approx((8.2 - 1e-6) / 8.2 * 100, rel=1e-5)
+    assert figures["bias_error_pct"] > 5
+    assert "below the 8.2 mA floor" in errors
+
+
+@pytest.mark.parametrize("files, message", [
+    ({"startup.dat": "startup_known.dat"}, "startup_op.txt: no such print file"),
+    ({"startup_op.txt": "startup_op_known.txt"}, "startup.dat: no such wrdata file"),
+    ({"startup.dat": "startup_known.dat", "startup_op.txt": "p1db_known.dat"},
+     "startup_op.txt:1: not a 'name = value' line"),
+    ({"startup.dat": "p1db_known.dat", "startup_op.txt": "startup_op_known.txt"},
+     "no vector 'i(vcc_f)'"),
+])
+def test_startup_post_bad_input_fails(run_folder, post_script, files, message):
+    status, figures, errors = run_startup(post_script, run_folder(files))
+    assert status != 0 and not figures
+    assert message in errors
+
+
+@pytest.mark.parametrize("name, change, message", [
+    ("startup_op.txt", lambda text: text.replace("2.4000", "2.4O00", 1), "startup_op.txt:2: not a number"),
+    ("startup_op.txt", lambda text: text.replace("stage2_2", "stage2_1"),
+     "startup_op.txt:4: repeated name 'stage2_1'"),
+    ("startup_op.txt", lambda text: text.rsplit("\n", 2)[0] + "\n", "no vector 'stage2_2'"),
+    ("startup_op.txt", lambda text: "", "startup_op.txt: file is empty"),
+    ("startup_op.txt", lambda text: text[:-5], "startup_op.txt: last line has no line end"),
+    ("startup.dat", lambda text: text[:-30], "startup.dat: last row has no line end"),
+    ("startup.dat", lambda text: text.replace("-3.9000000000e-02", "-3.9000000000e-0z", 1),
+     "not a number"),
+    ("startup.dat", lambda text: text.replace("vce_", "vbe_"), "no vce_* vector"),
+])
+def test_startup_post_garbled_file_fails(run_folder, post_script, name, change, message):
+    folder = run_folder(STARTUP_FILES)
+    path = folder / name
+    path.write_text(change(path.read_text()))
+    status, figures, errors = run_startup(post_script, folder)
+    assert status != 0 and not figures
+    assert message in errors
+
+
+def test_startup_post_run_ending_before_the_ramp_fails(run_folder, post_script):
+    status, figures, errors = post_script("startup_post.py", run_folder(STARTUP_FILES),
+                                          "--fast-ramp-ns", "10", "--slow-ramp-ns", "2000",
+                                          settings=STARTUP_SUPPLIES)
+    assert status != 0 and not figures
+    assert "before the ramp ends" in errors
+
+
+def test_startup_post_without_supply_setting_fails(run_folder, post_script):
+    status, figures, errors = run_startup(post_script, run_folder(STARTUP_FILES),
+                                          settings={"SIGNOFF_VDD": None, "SIGNOFF_VDDL": "1.2"})
+    assert status != 0 and not figures
+    assert "SIGNOFF_VDD is not set" in errors
