@@ -29,8 +29,8 @@ rdn_s det_n_s 0 1meg
 .control
 save i(vcc_f) i(vcc_s) i(vddl_f) i(vddl_s)
 * stage currents through the load inductors, outside the core
-* Each also carries its shunt resistor's share, under 1 %, in the operating
-* point and the transient alike.
+* Each misses the collector current that its shunt resistor carries, under
+* 1 % at every corner, in the operating point and the transient alike.
 save l.x1.xrx.xlc1.lcore#branch l.x1.xrx.xlout.lcore#branch l.x2.xrx.xlc1.lcore#branch l.x2.xrx.xlout.lcore#branch
 save v(vcc_f) v(vcc_s) v(x1.xrx.xdet.emitter_p) v(x1.xrx.xdet.emitter_n) v(x2.xrx.xdet.emitter_p) v(x2.xrx.xdet.emitter_n) v(x1.xrx.c1) v(x1.xrx.c2) v(x1.xrx.e1) v(x1.xrx.e2) v(x1.xrx.xcore.iref1) v(x1.xrx.xcore.iref2) v(x1.xrx.xcore.xcore.a) v(x1.xrx.xcore.xcore.b) v(x1.xrx.xcore.xcore.eb) v(x1.xrx.xcore.xs1.c1) v(x1.xrx.xcore.xs2.c3) v(x2.xrx.c1) v(x2.xrx.c2) v(x2.xrx.e1) v(x2.xrx.e2) v(x2.xrx.xcore.iref1) v(x2.xrx.xcore.iref2) v(x2.xrx.xcore.xcore.a) v(x2.xrx.xcore.xcore.b) v(x2.xrx.xcore.xcore.eb) v(x2.xrx.xcore.xs1.c1) v(x2.xrx.xcore.xs2.c3)
 

@@ -82,9 +82,9 @@ The plan was reviewed against the specification before design work, and a second
    * - R2
      - A bias core stuck near zero current passes settle_ns and power, and a fast ramp can kick it alive where a slow one would not.
      - high
-     - The startup bench powers two copies, one with a 10 ns ramp and one with a 1 ms ramp, and the own row startup_bias requires both stages within 5 % of their design currents in both.
+     - The startup bench finds the operating point of two copies of the front end, then powers one with a 10 ns ramp and one with a 1 ms ramp. The own row startup_bias requires both stages' currents at the end of each run within 5 % of the operating point, read through the load inductors Lc1 and Lout, which stay outside the core that is to be drawn. An operating point below half of the smallest stage current at any corner of the specification (4.2 and 8.2 mA) is taken for a core near zero and fails the row.
      - row startup_bias
-     - at most 0.034 % off. The first start-up circuit did stick at fast (doc/notes/bias-core-start-up.md).
+     - at most 0.00002 % off at the four corners. The first start-up circuit did stick at fast (doc/notes/bias-core-start-up.md).
    * - R3
      - 1 nH of needle inductance on TEST moves the reading by more than the whole limit.
      - high

@@ -33,7 +33,7 @@ Every figure below is from the schematic (transistors, estimated wire loads, lum
 | Largest HBT Vcb at P1dB drive (V) | at most 3 | 2.08 | 2.48 | fast |
 | Transient gain at 10 GHz, -30 dBm (dB) | at least 15 | 17.02 | 16.04 | slow_hot |
 | Supply settling after a 10 ns ramp (ns) | at most 1000 | 28.6 | 28.6 | tt |
-| Stage currents against design, after a 10 ns and a 1 ms ramp (%) | at most 5 | 0.02 | 0.03 | slow_hot |
+| Stage currents against the operating point, after a 10 ns and a 1 ms ramp (%) | at most 5 | 0.00002 | 0.00002 | tt |
 | NF added by the off test switch (dB), stretch | at most 0.3 | 0.061 | 0.062 | fast |
 | Model against transistors, S21 (dB) | at most 1 | not built | | |
 | IIP3 from the model (dBm), stretch | at least -1 | not built | | |
