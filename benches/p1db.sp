@@ -38,12 +38,12 @@ rsrc src rfin 50
 rload rfout 0 50
 
 .control
-save v(src) v(rfout) v(x1.xrx.b1) v(x1.xrx.xcore.xs1.c1) v(x1.xrx.c1) v(x1.xrx.xcore.cas1) v(x1.xrx.b2) v(x1.xrx.xcore.xs2.c3) v(x1.xrx.c2) v(x1.xrx.xcore.cas2)
+save v(src) v(rfout) v(x1.xrx.b1) v(x1.xrx.xcore.mid1) v(x1.xrx.c1) v(x1.xrx.xcore.cas1) v(x1.xrx.b2) v(x1.xrx.xcore.mid2) v(x1.xrx.c2) v(x1.xrx.xcore.cas2)
 tran 5p 225n 0 5p
 linearize
-let vcb_q1 = v(x1.xrx.xcore.xs1.c1) - v(x1.xrx.b1)
+let vcb_q1 = v(x1.xrx.xcore.mid1) - v(x1.xrx.b1)
 let vcb_q2 = v(x1.xrx.c1) - v(x1.xrx.xcore.cas1)
-let vcb_q3 = v(x1.xrx.xcore.xs2.c3) - v(x1.xrx.b2)
+let vcb_q3 = v(x1.xrx.xcore.mid2) - v(x1.xrx.b2)
 let vcb_q4 = v(x1.xrx.c2) - v(x1.xrx.xcore.cas2)
 set wr_singlescale
 set wr_vecnames

@@ -32,7 +32,7 @@ save i(vcc_f) i(vcc_s) i(vddl_f) i(vddl_s)
 * Each misses the collector current that its shunt resistor carries, under
 * 1 % at every corner, in the operating point and the transient alike.
 save l.x1.xrx.xlc1.lcore#branch l.x1.xrx.xlout.lcore#branch l.x2.xrx.xlc1.lcore#branch l.x2.xrx.xlout.lcore#branch
-save v(vcc_f) v(vcc_s) v(x1.xrx.xdet.emitter_p) v(x1.xrx.xdet.emitter_n) v(x2.xrx.xdet.emitter_p) v(x2.xrx.xdet.emitter_n) v(x1.xrx.c1) v(x1.xrx.c2) v(x1.xrx.e1) v(x1.xrx.e2) v(x1.xrx.xcore.iref1) v(x1.xrx.xcore.iref2) v(x1.xrx.xcore.xcore.a) v(x1.xrx.xcore.xcore.b) v(x1.xrx.xcore.xcore.eb) v(x1.xrx.xcore.xs1.c1) v(x1.xrx.xcore.xs2.c3) v(x2.xrx.c1) v(x2.xrx.c2) v(x2.xrx.e1) v(x2.xrx.e2) v(x2.xrx.xcore.iref1) v(x2.xrx.xcore.iref2) v(x2.xrx.xcore.xcore.a) v(x2.xrx.xcore.xcore.b) v(x2.xrx.xcore.xcore.eb) v(x2.xrx.xcore.xs1.c1) v(x2.xrx.xcore.xs2.c3)
+save v(vcc_f) v(vcc_s) v(x1.xrx.xdet.emitter_p) v(x1.xrx.xdet.emitter_n) v(x2.xrx.xdet.emitter_p) v(x2.xrx.xdet.emitter_n) v(x1.xrx.c1) v(x1.xrx.c2) v(x1.xrx.e1) v(x1.xrx.e2) v(x1.xrx.xcore.iref1) v(x1.xrx.xcore.iref2) v(x1.xrx.xcore.pair_a) v(x1.xrx.xcore.pair_b) v(x1.xrx.xcore.pair_e) v(x1.xrx.xcore.mid1) v(x1.xrx.xcore.mid2) v(x2.xrx.c1) v(x2.xrx.c2) v(x2.xrx.e1) v(x2.xrx.e2) v(x2.xrx.xcore.iref1) v(x2.xrx.xcore.iref2) v(x2.xrx.xcore.pair_a) v(x2.xrx.xcore.pair_b) v(x2.xrx.xcore.pair_e) v(x2.xrx.xcore.mid1) v(x2.xrx.xcore.mid2)
 
 * design currents at the operating point
 op
@@ -48,26 +48,26 @@ let stage1_1 = i(l.x1.xrx.xlc1.lcore)
 let stage2_1 = i(l.x1.xrx.xlout.lcore)
 let stage1_2 = i(l.x2.xrx.xlc1.lcore)
 let stage2_2 = i(l.x2.xrx.xlout.lcore)
-let vce_q1a_1 = v(x1.xrx.xcore.xs1.c1) - v(x1.xrx.e1)
-let vce_q1b_1 = v(x1.xrx.xcore.xs1.c1) - v(x1.xrx.e1)
-let vce_q2_1 = v(x1.xrx.c1) - v(x1.xrx.xcore.xs1.c1)
-let vce_q3_1 = v(x1.xrx.xcore.xs2.c3) - v(x1.xrx.e2)
-let vce_q4_1 = v(x1.xrx.c2) - v(x1.xrx.xcore.xs2.c3)
+let vce_q1a_1 = v(x1.xrx.xcore.mid1) - v(x1.xrx.e1)
+let vce_q1b_1 = v(x1.xrx.xcore.mid1) - v(x1.xrx.e1)
+let vce_q2_1 = v(x1.xrx.c1) - v(x1.xrx.xcore.mid1)
+let vce_q3_1 = v(x1.xrx.xcore.mid2) - v(x1.xrx.e2)
+let vce_q4_1 = v(x1.xrx.c2) - v(x1.xrx.xcore.mid2)
 let vce_qref1_1 = v(x1.xrx.xcore.iref1) - 0
 let vce_qref2_1 = v(x1.xrx.xcore.iref2) - 0
-let vce_qa_1 = v(x1.xrx.xcore.xcore.a) - 0
-let vce_qb_1 = v(x1.xrx.xcore.xcore.b) - v(x1.xrx.xcore.xcore.eb)
+let vce_qa_1 = v(x1.xrx.xcore.pair_a) - 0
+let vce_qb_1 = v(x1.xrx.xcore.pair_b) - v(x1.xrx.xcore.pair_e)
 let vce_qdet_p_1 = v(vcc_f) - v(x1.xrx.xdet.emitter_p)
 let vce_qdet_n_1 = v(vcc_f) - v(x1.xrx.xdet.emitter_n)
-let vce_q1a_2 = v(x2.xrx.xcore.xs1.c1) - v(x2.xrx.e1)
-let vce_q1b_2 = v(x2.xrx.xcore.xs1.c1) - v(x2.xrx.e1)
-let vce_q2_2 = v(x2.xrx.c1) - v(x2.xrx.xcore.xs1.c1)
-let vce_q3_2 = v(x2.xrx.xcore.xs2.c3) - v(x2.xrx.e2)
-let vce_q4_2 = v(x2.xrx.c2) - v(x2.xrx.xcore.xs2.c3)
+let vce_q1a_2 = v(x2.xrx.xcore.mid1) - v(x2.xrx.e1)
+let vce_q1b_2 = v(x2.xrx.xcore.mid1) - v(x2.xrx.e1)
+let vce_q2_2 = v(x2.xrx.c1) - v(x2.xrx.xcore.mid1)
+let vce_q3_2 = v(x2.xrx.xcore.mid2) - v(x2.xrx.e2)
+let vce_q4_2 = v(x2.xrx.c2) - v(x2.xrx.xcore.mid2)
 let vce_qref1_2 = v(x2.xrx.xcore.iref1) - 0
 let vce_qref2_2 = v(x2.xrx.xcore.iref2) - 0
-let vce_qa_2 = v(x2.xrx.xcore.xcore.a) - 0
-let vce_qb_2 = v(x2.xrx.xcore.xcore.b) - v(x2.xrx.xcore.xcore.eb)
+let vce_qa_2 = v(x2.xrx.xcore.pair_a) - 0
+let vce_qb_2 = v(x2.xrx.xcore.pair_b) - v(x2.xrx.xcore.pair_e)
 let vce_qdet_p_2 = v(vcc_s) - v(x2.xrx.xdet.emitter_p)
 let vce_qdet_n_2 = v(vcc_s) - v(x2.xrx.xdet.emitter_n)
 set wr_singlescale

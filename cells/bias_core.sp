@@ -1,6 +1,8 @@
 * Bias core, PTAT reference
 
-.subckt bias_core vcc iref1 iref2 gnd
+* a, b and eb are ports only so that a bench can probe them in the
+* extracted core, where inner nets of a subcircuit lose their path
+.subckt bias_core vcc iref1 iref2 a b eb gnd
 
 * delta-Vbe pair, 1:8, 100 uA a branch
 * Vt*ln(8)/100u = 538 ohm at 27 C

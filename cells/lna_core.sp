@@ -8,11 +8,11 @@
 .subckt lna_core b1 e1 c1 b2 e2 c2 bias1 bias2 vcc gnd
 
 * stages
-xs1 b1 e1 c1 cas1 gnd noise_stage
-xs2 b2 e2 c2 cas2 gnd power_stage
+xs1 b1 e1 c1 cas1 mid1 gnd noise_stage
+xs2 b2 e2 c2 cas2 mid2 gnd power_stage
 
 * reference and mirrors, 1.2 mA for 10:1 and 0.83 mA for 30:1
-xcore vcc iref1 iref2 gnd bias_core
+xcore vcc iref1 iref2 pair_a pair_b pair_e gnd bias_core
 xab1 iref1 bias1 gnd active_bias nx=2
 xab2 iref2 bias2 gnd active_bias nx=1
 
