@@ -33,12 +33,15 @@ ly.dbu = 0.001
 top = ly.create_cell("lna_core")
 layer = {name: ly.layer(*ld) for name, ld in LAYERS.items()}
 
-# npn13G2 unit, the kit's own cell
-kit = db.Layout()
-kit.read(os.path.join(KIT, "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
-NPN = ly.create_cell("npn13G2")
-NPN.copy_tree(kit.cell("npn13G2"))
+# npn13G2 variants, one SG13_dev PCell for each emitter count
+NPN = {}
 
+
+def npn_cell(nx):
+    """The kit's npn13G2 with nx emitters in one base, drawn once."""
+    if nx not in NPN:
+        NPN[nx] = ly.create_cell("npn13G2", "SG13_dev", {"Nx": nx})
+    return NPN[nx]
 
 def box(name, x1, y1, x2, y2):
     top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -81,50 +84,56 @@ def pcell(name, x, y, **params):
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
 
 
-PITCH = 6.7  # unit to unit, rings 0.4 apart
+STEP = 1.85   # emitter to emitter inside one base, as the PCell draws them
+GAP = 6.7     # last emitter of one device to the first of the next, rings 0.4 apart
 
 
-def npn_row(x0, y, units, flip=False):
-    """A row of npn13G2 units, each (collector, base, emitter) by net name.
+def npn_row(x0, y, devices, flip=False):
+    """A row of npn13G2 devices, each (emitters, (collector, base, emitter)) by net name.
 
     Collectors join on a Metal1 bus on the collector side, bases on one on
-    the base side, emitters on a Metal2 bus through the units' emitter pads.
-    A base of "strap" is tied to the collector inside the unit's ring, as is
-    a base on the collector's net. Returns the bus boxes by net and the
-    unit centres.
+    the base side, through a finger at each emitter. Emitters join on a
+    Metal2 bus through the devices' emitter bars. A base of "strap" is tied
+    to the collector beside the last emitter, as is a base on the
+    collector's net. Returns the bus boxes by net and each device's emitter
+    positions.
     """
     s = -1 if flip else 1
-    xs = [x0 + i * PITCH for i in range(len(units))]
     mirror = db.DTrans(db.DTrans.M0) if flip else db.DTrans()
-    for x, (c, b, _) in zip(xs, units):
-        top.insert(db.DCellInstArray(NPN.cell_index(), db.DTrans(db.DVector(x, y)) * mirror))
-        box("M1", x - 0.3, y + s * 1.01, x + 0.3, y + s * 4.3)
-        if b != "strap":
-            box("M1", x - 0.3, y - s * 1.02, x + 0.3, y - s * 4.5)
+    emitters, x = [], x0
+    for nx, (c, b, _) in devices:
+        xs = [x + k * STEP for k in range(nx)]
+        emitters.append(xs)
+        x = xs[-1] + GAP
+        top.insert(db.DCellInstArray(npn_cell(nx).cell_index(), db.DTrans(db.DVector(xs[0], y)) * mirror))
+        for xe in xs:
+            box("M1", xe - 0.3, y + s * 1.01, xe + 0.3, y + s * 4.3)
+            if b != "strap":
+                box("M1", xe - 0.3, y - s * 1.02, xe + 0.3, y - s * 4.5)
         if b in ("strap", c):
-            box("M1", x + 0.9, y + s * 0.985, x + 1.8, y + s * 1.275)
-            box("M1", x + 0.9, y - s * 0.995, x + 1.8, y - s * 1.285)
-            box("M2", x + 1.35, y - s * 1.285, x + 1.65, y + s * 1.275)
-            array("Via1", x + 1.35, y + s * 0.985, x + 1.65, y + s * 1.275, 0.19, 0.29, 0.05)
-            array("Via1", x + 1.35, y - s * 0.995, x + 1.65, y - s * 1.285, 0.19, 0.29, 0.05)
+            xe = xs[-1]
+            box("M1", xe + 0.9, y + s * 0.985, xe + 1.8, y + s * 1.275)
+            box("M1", xe + 0.9, y - s * 0.995, xe + 1.8, y - s * 1.285)
+            box("M2", xe + 1.35, y - s * 1.285, xe + 1.65, y + s * 1.275)
+            array("Via1", xe + 1.35, y + s * 0.985, xe + 1.65, y + s * 1.275, 0.19, 0.29, 0.05)
+            array("Via1", xe + 1.35, y - s * 0.995, xe + 1.65, y - s * 1.285, 0.19, 0.29, 0.05)
     # bus segments over runs of one net
     sides = [("M1", 1.0, 4.3, 5.3), ("M1", 1.0, -5.5, -4.5), ("M2", 0.925, -0.785, 0.77)]
     buses = {}
     for side, (metal, half, ya, yb) in enumerate(sides):
         y1, y2 = sorted((y + s * ya, y + s * yb))
         first = 0
-        for net, run in itertools.groupby(units, key=lambda u: u[side]):
+        for net, run in itertools.groupby(devices, key=lambda d: d[1][side]):
             run = list(run)
             last = first + len(run) - 1
-            if side == 2 and any(u[1] in ("strap", u[0]) for u in run[:-1]):
-                # a strap sits beside each pad, so such pads stay apart
-                buses.setdefault(net, []).extend((xs[i] - half, y1, xs[i] + half, y2) for i in range(first, last + 1))
+            if side == 2 and any(d[1][1] in ("strap", d[1][0]) for d in run[:-1]):
+                # a strap sits beside each emitter bar, so such bars stay apart
+                buses.setdefault(net, []).extend((emitters[i][0] - half, y1, emitters[i][-1] + half, y2) for i in range(first, last + 1))
             elif net != "strap":
-                box(metal, xs[first] - half, y1, xs[last] + half, y2)
-                buses.setdefault(net, []).append((xs[first] - half, y1, xs[last] + half, y2))
+                box(metal, emitters[first][0] - half, y1, emitters[last][-1] + half, y2)
+                buses.setdefault(net, []).append((emitters[first][0] - half, y1, emitters[last][-1] + half, y2))
             first = last + 1
-    return buses, xs
-
+    return buses, emitters
 
 def mos(kind, x, y, w, l, ng=1, pads=True):
     """An SG13_dev MOS with its gates strapped above the channel.
@@ -188,31 +197,31 @@ def drop(x, y, metal, net):
 
 
 # ---------------------------------------------------------------- placement
-XW, YT = 480.0, 94.0     # inside of the tap ring
+XW, YT = 350.0, 94.0     # inside of the tap ring
 Y1, YC = 20.0, 31.6      # common-emitter and cascode rows
 
-# stage 1, Q1 with its mirror reference (Nx=2) on its left, Q2 above
-ref1 = [("iref1", "strap", "gnd")] * 2
-q1 = [("q1c", "b1", "e1")] * 20
-row1, x1s = npn_row(30.0, Y1, ref1 + q1)
-_, x2s = npn_row(30.0 + 12 * PITCH, YC, [("c1", "cas1", "q1c")] * 10, flip=True)
+# stage 1, Q1a and Q1b with the mirror reference (Nx=2) on their left, Q2 over Q1b
+X2 = 133.0
+ref1 = (2, ("iref1", "strap", "gnd"))
+q1 = (10, ("q1c", "b1", "e1"))
+row1, (x_ref1, x_q1a, x_q1b) = npn_row(X2 - 2 * GAP - 9 * STEP - STEP, Y1, [ref1, q1, q1])
+_, (x_q2,) = npn_row(X2, YC, [(10, ("c1", "cas1", "q1c"))], flip=True)
 
-# stage 2, Q3 with its mirror reference (Nx=1) on its left, Q4 above
-ref2 = [("iref2", "strap", "gnd")]
-q3 = [("q3c", "b2", "e2")] * 30
-row3, x3s = npn_row(262.0, Y1, ref2 + q3)
-_, x4s = npn_row(262.0 + PITCH, YC, [("c2", "cas2", "q3c")] * 30, flip=True)
+# stage 2, Q3a to Q3c with the mirror reference (Nx=1) on their left, Q4a to Q4c over them
+ref2 = (1, ("iref2", "strap", "gnd"))
+q3 = (10, ("q3c", "b2", "e2"))
+row3, (x_ref2, *x_q3) = npn_row(262.0, Y1, [ref2, q3, q3, q3])
+_, x_q4 = npn_row(262.0 + GAP, YC, [(10, ("c2", "cas2", "q3c"))] * 3, flip=True)
 
-# delta-Vbe pair, the single unit in the middle of its eight
-qb = ("b", "a", "eb")
-_, xcs = npn_row(45.0, 64.5, [qb] * 4 + [("a", "a", "gnd")] + [qb] * 4)
+# delta-Vbe pair, qa beside qb on one emitter line
+_, (x_qb, x_qa) = npn_row(45.0, 64.5, [(8, ("b", "a", "eb")), (1, ("a", "a", "gnd"))])
 
 # capacitors
-cap(12.0, 2.0, "10.5u")      # Q1 base-emitter, between base and emitter stacks
+cap(94.0, 2.0, "10.5u")      # Q1 base-emitter, between base and emitter stacks
 cap(79.0, 29.0, "25.8u")     # cascode base 1 bypass, beside Q2
 cap(182.0, 30.0, "31.6u")    # interstage, top plates on c1
 cap(216.2, 30.0, "31.6u")
-CAS2 = [x4s[10 * k + 4] + PITCH / 2 for k in range(3)]
+CAS2 = [(xs[0] + xs[-1]) / 2 for xs in x_q4]
 for xc in CAS2:
     cap(xc - 10.5, 42.5, "21u")  # cascode base 2 bypass, over each Q4 group
 
@@ -224,12 +233,18 @@ rsh1_lo, rsh1_hi = rppd(156.0, 42.73, "10u", "2.4u")  # vcc to c1
 rb2_lo, rb2_hi = rppd(250.0, 8.0, "10u", "0.5u")      # iref2 to bias2
 bot2_lo, bot2_hi = rppd(252.0, 40.0, "1u", "12.2u")   # cas2 to gnd
 top2_lo, top2_hi = rppd(256.0, 54.0, "1u", "3.7u")    # vcc to cas2
-rsh2_lo, rsh2_hi = rppd(466.5, 40.5, "10u", "3.6u")   # vcc to c2
+rsh2_lo, rsh2_hi = rppd(XW - 13.5, 40.5, "10u", "3.6u")   # vcc to c2
 rd_lo, rd_hi = rppd(119.0, 61.5, "2u", "3.9u")        # eb to gnd
 
 # start-up sense and pull-down, (x, w, l, drain, gate)
 NMOS = [(104.0, "2u", "1u", "nd", "nd"), (109.0, "2u", "1u", "st", "nd"), (114.0, "1u", "0.5u", "b", "st")]
 nmos = [mos("nmosHV", x, 61.5, w, l) for x, w, l, _, _ in NMOS]
+# substrate tie under them on the gnd trunk, for latch-up
+box("Activ", 100.3, 56.5, 117.7, 57.5)
+box("pSD", 100.1, 56.3, 117.9, 57.7)
+array("Cont", 100.3, 56.5, 117.7, 57.5, 0.16, 0.2, 0.15)
+stack(100.0, 56.2, 118.0, 57.8, "M1", "M2")
+stack(100.0, 56.2, 103.0, 57.8, "M2", "M3")
 
 # pmos mirror and outputs in one well, with the start-up pull-up, (x, y, w, ng, drain)
 PMOS = [(57.0, 81.0, "5u", 1, "nd"), (61.0, 81.0, "20u", 4, "b"), (67.0, 81.0, "20u", 4, "a"),
@@ -242,43 +257,47 @@ _, pull = mos("pmosHV", 44.0, 81.45, "0.3u", "10u", pads=False)
 pmos = [mos("pmosHV", x, y, w, "0.5u", ng) for x, y, w, ng, _ in PMOS]
 
 # ---------------------------------------------------------------- wiring
-for cas_xs in (x2s, x4s):
-    # common-emitter collectors up into the cascode emitter pads
-    for x in cas_xs:
-        box("M2", x - 0.4, Y1 + 4.3, x + 0.4, YC)
-        array("Via1", x - 0.4, Y1 + 4.3, x + 0.4, Y1 + 5.3, 0.19, 0.29, 0.05)
-    # cascode collectors onto a Metal3 sheet, between the straps
-    for x in cas_xs[:-1]:
-        stack(x + 2.15, YC - 5.3, x + 4.55, YC - 4.3, "M1", "M3")
-    box("M3", cas_xs[0] + 0.6, YC - 5.3, cas_xs[-1] + 1.0, YC + 3.9)
+for cascodes in ([x_q2], x_q4):
+    for xs in cascodes:
+        # common-emitter collectors up into the cascode emitter bar, a strap at each emitter
+        for x in xs:
+            box("M2", x - 0.4, Y1 + 4.3, x + 0.4, YC)
+            array("Via1", x - 0.4, Y1 + 4.3, x + 0.4, Y1 + 5.3, 0.19, 0.29, 0.05)
+        # cascode collectors onto a Metal3 sheet, between the straps and at the device ends
+        for x in xs[:-1]:
+            stack(x + STEP / 2 - 0.16, YC - 5.3, x + STEP / 2 + 0.16, YC - 4.3, "M1", "M3")
+        for x1, x2 in ((xs[0] - 4.55, xs[0] - 2.15), (xs[-1] + 2.15, xs[-1] + 4.55)):
+            box("M1", x1, YC - 5.3, x2, YC - 4.3)
+            stack(x1, YC - 5.3, x2, YC - 4.3, "M1", "M3")
+    box("M3", cascodes[0][0] - 4.55, YC - 5.3, cascodes[-1][-1] + 4.55, YC + 3.9)
 
 # emitter returns, wide Metal3 from the emitter buses to the port stacks
-for row, net in ((row1, "e1"), (row3, "e2")):
-    x1, y1, x2, y2 = row[net][0]
+E1, E2 = row1["e1"][0], row3["e2"][0]
+for x1, y1, x2, y2 in (E1, E2):
     box("M3", x1, 2.0, x2, y2)
     array("Via2", x1, y1, x2, y2, 0.19, 0.29, 0.06)
 
 # reference emitters down to the ring
-for x in x1s[:2] + x3s[:1]:
-    box("M3", x - 0.925, -5.0, x + 0.925, Y1 + 0.77)
-    array("Via2", x - 0.925, Y1 - 0.785, x + 0.925, Y1 + 0.77, 0.19, 0.29, 0.06)
+for xs in (x_ref1, x_ref2):
+    box("M3", xs[0] - 0.925, -5.0, xs[-1] + 0.925, Y1 + 0.77)
+    array("Via2", xs[0] - 0.925, Y1 - 0.785, xs[-1] + 0.925, Y1 + 0.77, 0.19, 0.29, 0.06)
 
-# stage 1 base bus, left under the references
-box("M1", 2.0, Y1 - 5.5, x1s[2], Y1 - 4.5)
+# stage 1 base bus, left under the reference
+box("M1", 84.0, Y1 - 5.5, x_q1a[0], Y1 - 4.5)
 # Q1 base-emitter cap plates
-box("TM1", 9.5, 10.0, 13.0, 12.0)
-box("M5", 23.0, 2.0, 61.0, 8.0)
+box("TM1", 91.5, 10.0, 95.0, 12.0)
+box("M5", 105.0, 2.0, E1[0] + 2.0, 8.0)
 
 # reference 1 to rb1 and up to the iref1 track
-box("M1", 19.0, Y1 + 4.3, x1s[0], Y1 + 5.3)
+box("M1", 19.0, Y1 + 4.3, x_ref1[0], Y1 + 5.3)
 box("M1", 19.0, Y1 + 4.3, 20.0, rb1_lo[3])
 box("M1", 2.0, rb1_hi[1], rb1_hi[2], 31.6)
-stack(x1s[0] + 2.6, Y1 + 4.4, x1s[0] + 3.4, Y1 + 5.2, "M1", "M4")
+stack(32.6, Y1 + 4.4, 33.4, Y1 + 5.2, "M1", "M4")
 box("M4", 32.6, Y1 + 4.4, 33.4, TRACK["iref1"] + 0.2)
 box("Via3", 32.905, TRACK["iref1"] - 0.095, 33.095, TRACK["iref1"] + 0.095)
 
 # cascode base 1, to its cap and divider
-box("M1", 106.6, YC + 4.5, x2s[0], YC + 5.5)
+box("M1", 106.6, YC + 4.5, x_q2[0], YC + 5.5)
 stack(106.6, 35.0, 109.6, 38.2, "M1", "TM1")
 box("TM1", 102.0, 35.0, 109.6, 38.2)
 box("M5", 81.0, 54.0, 103.0, 58.0)
@@ -303,7 +322,7 @@ box("TM1", 213.0, 40.0, 217.0, 50.0)
 box("M5", 212.0, 29.4, 218.0, 62.2)
 box("M5", 218.0, 4.0, 246.0, 30.0)
 # stage 2 base bus, left under reference 2
-box("M1", 240.0, 11.0, x3s[1], Y1 - 4.5)
+box("M1", 240.0, 11.0, x_q3[0][0], Y1 - 4.5)
 
 # reference 2 to rb2 and up to the iref2 track
 stack(258.0, rb2_hi[1], 259.98, 9.6, "M1", "M4")
@@ -320,7 +339,7 @@ for xc in CAS2:
     box("TM1", xc - 1.2, 37.6, xc + 1.2, 43.5)
     box("M5", xc - 8.0, 63.5, xc + 8.0, 68.0)
     stack(xc - 8.0, 66.0, xc + 8.0, 68.0, "M3", "M5")
-box("M1", 252.02, YC + 4.5, x4s[0], YC + 5.5)
+box("M1", 252.02, YC + 4.5, x_q4[0][0], YC + 5.5)
 box("M1", 252.02, YC + 5.5, 252.98, bot2_lo[3])
 box("M1", 252.02, bot2_lo[1], 256.98, bot2_lo[3])
 box("M1", 256.02, bot2_lo[1], 256.98, top2_lo[3])
@@ -330,10 +349,10 @@ stack(256.02, top2_hi[1], 256.98, 59.0, "M1", "M5")
 box("M5", 256.02, top2_hi[1], 256.98, 92.0)
 
 # c2 sheet to rsh2, and rsh2 up to vcc
-box("M3", x4s[-1], YC - 5.3, 477.0, 40.4)
-stack(466.52, 39.4, 476.48, rsh2_lo[3], "M1", "M3")
-stack(466.52, rsh2_hi[1], 476.48, 45.2, "M1", "M5")
-box("M5", 470.0, 44.0, 472.0, 92.0)
+box("M3", x_q4[-1][-1], YC - 5.3, XW - 3.0, 40.4)
+stack(XW - 13.48, 39.4, XW - 3.52, rsh2_lo[3], "M1", "M3")
+stack(XW - 13.48, rsh2_hi[1], XW - 3.52, 45.2, "M1", "M5")
+box("M5", XW - 10.0, 44.0, XW - 8.0, 92.0)
 
 # supply trunks, vcc on Metal5 and gnd on Metal3
 box("M5", 0.0, 89.0, XW, 92.0)
@@ -347,12 +366,11 @@ for net, y in TRACK.items():
     box("M3", x1, y - 0.25, x2, y + 0.25)
 
 # delta-Vbe pair and its resistor
-drop(xcs[2] + PITCH / 2, 69.3, "M1", "b")
-drop(xcs[5] + PITCH / 2, 69.3, "M1", "b")
-drop(xcs[4] - 0.8, 69.3, "M1", "a")
-drop(xcs[3], 64.5, "M2", "eb")
-drop(xcs[5], 64.5, "M2", "eb")
-drop(xcs[4] + 0.3, 64.5, "M2", "gnd")
+drop(x_qb[3] + STEP / 2, 69.3, "M1", "b")
+drop(x_qa[0] - 0.8, 69.3, "M1", "a")
+drop(x_qb[1], 64.5, "M2", "eb")
+drop(x_qb[6], 64.5, "M2", "eb")
+drop(x_qa[0] + 0.3, 64.5, "M2", "gnd")
 box("M1", 119.02, 56.2, 120.98, rd_lo[3])
 stack(119.02, 56.2, 120.98, 57.8, "M1", "M3")
 drop(120.0, 65.68, "M1", "eb")
@@ -396,18 +414,18 @@ box("M1", pmos[0][0][0], pmos[0][0][1], pmos[-1][0][2], pmos[0][0][3])
 
 # ---------------------------------------------------------------- ports
 # RF ports on TopMetal2 where the inductors connect
-stack(2.0, 10.0, 10.0, 17.0, "M1", "TM2")
-label("TM2", -6.0, 10.0, 10.0, 17.0, "b1")
-stack(60.0, 2.0, 110.0, 10.0, "M3", "TM2")
-label("TM2", 60.0, -6.0, 110.0, 10.0, "e1")
+stack(84.0, 10.0, 92.0, 17.0, "M1", "TM2")
+label("TM2", 84.0, -6.0, 92.0, 17.0, "b1")
+stack(E1[0], 2.0, E1[2], 10.0, "M3", "TM2")
+label("TM2", E1[0], -6.0, E1[2], 10.0, "e1")
 stack(150.0, YC - 5.3, 172.0, YC + 4.4, "M3", "TM2")
 label("TM2", 155.0, YC - 5.3, 167.0, YT + 6.0, "c1")
 stack(228.0, 4.0, 246.0, 12.0, "M1", "TM2")
 label("TM2", 228.0, -6.0, 246.0, 12.0, "b2")
-stack(320.0, 2.0, 420.0, 10.0, "M3", "TM2")
-label("TM2", 320.0, -6.0, 420.0, 10.0, "e2")
-stack(467.0, 24.0, 477.0, 36.0, "M3", "TM2")
-label("TM2", 467.0, 24.0, XW + 6.0, 36.0, "c2")
+stack(E2[0], 2.0, E2[2], 10.0, "M3", "TM2")
+label("TM2", E2[0], -6.0, E2[2], 10.0, "e2")
+stack(XW - 13.0, 24.0, XW - 3.0, 36.0, "M3", "TM2")
+label("TM2", XW - 13.0, 24.0, XW + 6.0, 36.0, "c2")
 # bias and supply
 stack(2.0, 30.63, 10.0, 37.0, "M1", "TM2")
 label("TM2", -6.0, 30.63, 10.0, 37.0, "bias1")
