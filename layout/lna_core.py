@@ -43,6 +43,7 @@ def npn_cell(nx):
         NPN[nx] = ly.create_cell("npn13G2", "SG13_dev", {"Nx": nx})
     return NPN[nx]
 
+
 def box(name, x1, y1, x2, y2):
     top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
@@ -135,6 +136,7 @@ def npn_row(x0, y, devices, flip=False):
             first = last + 1
     return buses, emitters
 
+
 def mos(kind, x, y, w, l, ng=1, pads=True):
     """An SG13_dev MOS with its gates strapped above the channel.
 
@@ -201,10 +203,11 @@ XW, YT = 350.0, 94.0     # inside of the tap ring
 Y1, YC = 20.0, 31.6      # common-emitter and cascode rows
 
 # stage 1, Q1a and Q1b with the mirror reference (Nx=2) on their left, Q2 over Q1b
-X2 = 133.0
+X2 = 133.0                                 # first emitter of Q1b and Q2
+X1 = X2 - (GAP + 9 * STEP) - (GAP + STEP)  # first emitter of the reference
 ref1 = (2, ("iref1", "strap", "gnd"))
 q1 = (10, ("q1c", "b1", "e1"))
-row1, (x_ref1, x_q1a, x_q1b) = npn_row(X2 - 2 * GAP - 9 * STEP - STEP, Y1, [ref1, q1, q1])
+row1, (x_ref1, x_q1a, x_q1b) = npn_row(X1, Y1, [ref1, q1, q1])
 _, (x_q2,) = npn_row(X2, YC, [(10, ("c1", "cas1", "q1c"))], flip=True)
 
 # stage 2, Q3a to Q3c with the mirror reference (Nx=1) on their left, Q4a to Q4c over them
