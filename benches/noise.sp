@@ -8,10 +8,12 @@ ven en 0 0
 ren en test_en 1k
 
 * whole front end, switch off
-x1 rfin rfout test test_en det_p det_n vcc vddl 0 nisla_front
+x1 rfin rfout test test_en det_p det_n ref_p ref_n vcc vddl 0 nisla_front
 rtest test 0 50
 rdp det_p 0 1meg
 rdn det_n 0 1meg
+rrp ref_p 0 1meg
+rrn ref_n 0 1meg
 vin src 0 dc 0 ac 1
 rsrc src rfin 50 noisy=0
 rload rfout 0 50

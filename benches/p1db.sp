@@ -6,10 +6,12 @@ vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 ven en 0 0
 ren en test_en 1k
-x1 rfin rfout test test_en det_p det_n vcc vddl 0 nisla_front
+x1 rfin rfout test test_en det_p det_n ref_p ref_n vcc vddl 0 nisla_front
 rtest test 0 50
 rdp det_p 0 1meg
 rdn det_n 0 1meg
+rrp ref_p 0 1meg
+rrn ref_n 0 1meg
 
 * drive: 10 GHz behind 50 ohm, EMF stepped from -30 to -4 dBm available
 * Each step lasts 25 ns, five thermal time constants of the HBTs.

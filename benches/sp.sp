@@ -6,7 +6,7 @@ vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 ven en 0 0
 ren en test_en 1k
-x1 rfin rfout test test_en det_p det_n vcc vddl 0 nisla_front
+x1 rfin rfout test test_en det_p det_n ref_p ref_n vcc vddl 0 nisla_front
 
 * loads: tester source idle on TEST, DC meters on the detector
 rtest test 0 50
@@ -14,6 +14,10 @@ rdp det_p 0 1meg
 cdp det_p 0 10p
 rdn det_n 0 1meg
 cdn det_n 0 10p
+rrp ref_p 0 1meg
+crp ref_p 0 10p
+rrn ref_n 0 1meg
+crn ref_n 0 10p
 
 * ports
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50

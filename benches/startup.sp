@@ -10,8 +10,8 @@ vddl_f vddl_f 0 pwl(0 0 10n {vddl})
 vddl_s vddl_s 0 pwl(0 0 1m {vddl})
 ven en 0 0
 ren en test_en 1k
-x1 rfin_f rfout_f test_f test_en det_p_f det_n_f vcc_f vddl_f 0 nisla_front
-x2 rfin_s rfout_s test_s test_en det_p_s det_n_s vcc_s vddl_s 0 nisla_front
+x1 rfin_f rfout_f test_f test_en det_p_f det_n_f ref_p_f ref_n_f vcc_f vddl_f 0 nisla_front
+x2 rfin_s rfout_s test_s test_en det_p_s det_n_s ref_p_s ref_n_s vcc_s vddl_s 0 nisla_front
 
 * terminations
 rin_f rfin_f 0 50
@@ -19,11 +19,15 @@ rout_f rfout_f 0 50
 rtest_f test_f 0 50
 rdp_f det_p_f 0 1meg
 rdn_f det_n_f 0 1meg
+rrp_f ref_p_f 0 1meg
+rrn_f ref_n_f 0 1meg
 rin_s rfin_s 0 50
 rout_s rfout_s 0 50
 rtest_s test_s 0 50
 rdp_s det_p_s 0 1meg
 rdn_s det_n_s 0 1meg
+rrp_s ref_p_s 0 1meg
+rrn_s ref_n_s 0 1meg
 
 .control
 save i(vcc_f) i(vcc_s) i(vddl_f) i(vddl_s)

@@ -1,4 +1,4 @@
-"""Test-mode gain against S21."""
+"""Test-mode gain from the detector ratio, against S21."""
 
 import argparse
 import sys
@@ -8,17 +8,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from nisla import bench, detector, p1db, sparams, touchstone  # noqa: E402
 from nisla.constants import DESIGN  # noqa: E402
-from nisla.errors import InputError  # noqa: E402
-from nisla.text import number_row  # noqa: E402
 
 SCRIPT = "testmode_post"
+NEEDLES = ("0nh", "1nh")
+DETECTORS = {"output": ("v(det_p)", "v(det_n)"), "reference": ("v(ref_p)", "v(ref_n)")}
 
 
 def parse_arguments():
-    parser = argparse.ArgumentParser(description="Gain implied by the detector against S21.")
-    parser.add_argument("--tone-dbm", type=float,
-                        help="tone power available from the tester, in dBm "
-                             "(default: the value that the deck wrote to tone_dbm.txt)")
+    parser = argparse.ArgumentParser(description="Gain implied by the detector ratio against S21.")
     parser.add_argument("--off-ns", type=float, nargs=2, required=True, metavar=("START", "STOP"),
                         help="window with the tone off")
     parser.add_argument("--on-ns", type=float, nargs=2, required=True, metavar=("START", "STOP"),
@@ -26,48 +23,51 @@ def parse_arguments():
     return parser.parse_args()
 
 
-def read_tone(path):
-    if not path.is_file():
-        raise InputError(f"{path} is missing, so the tone power is unknown")
-    words = path.read_text().split()
-    if len(words) != 1:
-        raise InputError(f"{path}: expected one number, got {' '.join(words)!r}")
-    return number_row(path, 1, words, words[0])[0]
+def rises(path, off_ns, on_ns):
+    """Each detector's difference, tone on less tone off, in volts."""
+    bench.progress(SCRIPT, f"reading {path}")
+    table = p1db.read_wrdata(path)
+    time = p1db.column(table, "time", path)
+    result = {}
+    for name, (positive, negative) in DETECTORS.items():
+        reading = p1db.Waveform(time, p1db.column(table, positive, path)
+                                - p1db.column(table, negative, path))
+
+        # Difference the two windows to remove the offset and the replica's mismatch
+        off = reading.mean(off_ns[0] * 1e-9, off_ns[1] * 1e-9)
+        on = reading.mean(on_ns[0] * 1e-9, on_ns[1] * 1e-9)
+        bench.progress(SCRIPT, f"{path.name}: {name} reads {off * 1e3:.4f} mV with the tone off "
+                               f"and {on * 1e3:.4f} mV with it on")
+        result[name] = on - off
+    return result
 
 
 def main(arguments):
-    # Read the tone power and S21 at 10 GHz
+    # Read S21 at 10 GHz
     folder = bench.run_folder()
-    tone_dbm = arguments.tone_dbm
-    if tone_dbm is None:
-        tone_dbm = read_tone(folder / "tone_dbm.txt")
-    bench.progress(SCRIPT, f"tone {tone_dbm:g} dBm")
     s2p = folder / "testmode.s2p"
     bench.progress(SCRIPT, f"reading {s2p}")
     frequency, s = touchstone.read_s2p(s2p, amplifier_band_hz=sparams.BAND_HZ)
     s21_db = sparams.s21_db_at(frequency, s, 10e9)
 
-    # Read the detector outputs
-    data = folder / "testmode.dat"
-    bench.progress(SCRIPT, f"reading {data}")
-    table = p1db.read_wrdata(data)
-    time = p1db.column(table, "time", data)
-    difference = (p1db.column(table, "v(det_p)", data)
-                  - p1db.column(table, "v(det_n)", data))
-    reading = p1db.Waveform(time, difference)
-
-    # Difference the two windows to remove the offset and the replica's mismatch
-    off = reading.mean(arguments.off_ns[0] * 1e-9, arguments.off_ns[1] * 1e-9)
-    on = reading.mean(arguments.on_ns[0] * 1e-9, arguments.on_ns[1] * 1e-9)
-    bench.progress(SCRIPT, f"DET_P - DET_N is {off * 1e3:.4f} mV with the tone off "
-                           f"and {on * 1e3:.4f} mV with it on")
-    gain = detector.implied_gain_db(on - off, tone_dbm, DESIGN)
+    # Read both detectors for each needle
+    figures = {}
+    errors = []
+    for needle in NEEDLES:
+        rise = rises(folder / f"testmode_{needle}.dat", arguments.off_ns, arguments.on_ns)
+        gain = detector.implied_gain_db(rise["output"], rise["reference"], DESIGN)
+        figures[f"output_delta_{needle}_mv"] = rise["output"] * 1e3
+        figures[f"reference_delta_{needle}_mv"] = rise["reference"] * 1e3
+        figures[f"implied_gain_{needle}_db"] = gain
+        errors.append(abs(gain - s21_db))
 
     # Print the figures
-    bench.figure("delta_mv", (on - off) * 1e3)
-    bench.figure("implied_gain_db", gain)
+    for name, value in figures.items():
+        bench.figure(name, value)
     bench.figure("s21_10g_db", s21_db)
-    bench.figure("gain_error_db", abs(gain - s21_db))
+    bench.figure("gain_error_db", max(errors))
+    bench.figure("delta_min_mv", min(value for name, value in figures.items()
+                                     if name.endswith("_mv")))
 
 
 if __name__ == "__main__":

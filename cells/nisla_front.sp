@@ -52,10 +52,24 @@ xlt rfout tap gnd ind_q12 l=3.5n
 xdet tap det_p det_n vcc gnd power_detector
 .ends nisla_rx
 
-.subckt nisla_front rfin rfout test test_en det_p det_n vcc vddl gnd
+.subckt nisla_front rfin rfout test test_en det_p det_n ref_p ref_n vcc vddl gnd
 xrx rfin rfout det_p det_n vcc gnd nisla_rx
 
 * test tone and terminations
 xpad_test test gnd rf_pad
 xtest test rfin rfout test_en vcc vddl gnd test_inject
+
+* reference tap Cref, 1.5 coupler unit cells, 24 fF
+* Cref into the reference detector's own 23-cell shunt is a ratio of like
+* devices, 0.06, which puts the reference near the output detector's
+* amplitude at the nominal gain.
+xcref_a test reference_tap cap_cmim w=3.2u l=3.2u
+xcref_b test reference_series cap_cmim w=3.2u l=3.2u
+xcref_c reference_series reference_tap cap_cmim w=3.2u l=3.2u
+
+* series node DC return, 100 kohm across 1 kohm of xcref_c
+xrref_series reference_series reference_tap gnd rppd w=0.5u l=192u b=0
+
+* reference detector, the same cell as the output detector
+xref reference_tap ref_p ref_n vcc gnd power_detector
 .ends nisla_front

@@ -4,7 +4,8 @@
 
 * tap shunt Ct, 23 coupler unit cells, 365 fF
 * With Lt of 3.5 nH, w^2*Lt*Ct is 5.0 at 10 GHz, so the tap ratio goes as 1/Ct
-* and cancels the coupler's MIM spread.
+* and cancels the coupler's MIM spread. The reference instance reads TEST
+* through Cref into the same shunt, a ratio of like devices.
 xct1 tap gnd cap_cmim w=3.2u l=3.2u
 xct2 tap gnd cap_cmim w=3.2u l=3.2u
 xct3 tap gnd cap_cmim w=3.2u l=3.2u
@@ -30,9 +31,8 @@ xct22 tap gnd cap_cmim w=3.2u l=3.2u
 xct23 tap gnd cap_cmim w=3.2u l=3.2u
 
 * tap DC return, 20 kohm
-* Lt ties the tap to the RFOUT pad, whose 50 ohm load is DC coupled, so the
-* rectifier base sits behind a DC block and this resistor holds the pad at
-* ground when nothing else does.
+* The tap reaches a pad through Lt or Cref, so the rectifier base sits behind
+* a DC block and this resistor holds the tap at ground.
 xrtap tap gnd gnd rppd w=1u l=77u b=0
 
 * DC blocks, 1 pF, 1 % loss into the base
@@ -44,41 +44,56 @@ xcblock_n base_n gnd cap_cmim w=26u l=26u
 xrbase_p bias base_p gnd rppd w=1u l=38.6u b=0
 xrbase_n bias base_n gnd rppd w=1u l=38.6u b=0
 
-* rectifier and unfed replica
-* Nx=2 holds gm*re near 1 % at 18 uA, since emitter resistance shrinks the response.
-xq_p vcc base_p emitter_p gnd npn13G2 Nx=2
-xq_n vcc base_n emitter_n gnd npn13G2 Nx=2
+* rectifier and unfed replica, 18 uA
+* The collectors sit on VCC and each emitter on an NMOS diode, so the mean
+* emitter current rises with the tone and the diode mirrors the rise out.
+xq_p vcc base_p emitter_p gnd npn13G2 Nx=1
+xq_n vcc base_n emitter_n gnd npn13G2 Nx=1
 
-* emitter hold capacitors, 2 pF, 8 ohm at 10 GHz against 1/gm of 1.5 kohm
+* emitter hold capacitors, 2 pF, 8 ohm at 10 GHz against 1.4 kohm of 1/gm
 xcemitter_p emitter_p gnd cap_cmim w=36u l=36u
 xcemitter_n emitter_n gnd cap_cmim w=36u l=36u
 
-* emitter sinks, 18 uA
-xmsink_p emitter_p gate_n gnd gnd sg13_hv_nmos w=10u l=2u
-xmsink_n emitter_n gate_n gnd gnd sg13_hv_nmos w=10u l=2u
+* emitter diodes, 0.62 to 0.76 V
+* In weak inversion the diode's 1/gm is about 1.4 times the HBT's, which keeps
+* 40 % of the current rise, and its drop holds each HBT under 1.5 V.
+xmdiode_p emitter_p emitter_p gnd gnd sg13_hv_nmos w=40u l=1u
+xmdiode_n emitter_n emitter_n gnd gnd sg13_hv_nmos w=40u l=1u
 
-* output followers, 71 uA
-* The emitters sit only 0.7 to 0.8 V above ground, below the Vgs of an
-* sg13_hv_nmos, so the followers are PMOS with each body on its own source.
-xmfollow_p gnd emitter_p det_p det_p sg13_hv_pmos w=100u l=0.5u
-xmfollow_n gnd emitter_n det_n det_n sg13_hv_pmos w=100u l=0.5u
-xmsource_p det_p gate_p vcc vcc sg13_hv_pmos w=80u l=1u
-xmsource_n det_n gate_p vcc vcc sg13_hv_pmos w=80u l=1u
+* current mirrors, 1 to 2
+xmmirror_p load_p emitter_p gnd gnd sg13_hv_nmos w=80u l=1u
+xmmirror_n load_n emitter_n gnd gnd sg13_hv_nmos w=80u l=1u
+
+* mirror loads, 44 kohm and 18 uA, 0.8 V drop
+* A PMOS source carries half of the mirror's standing current, so the
+* resistor and the responsivity are twice what the drop alone would allow.
+xrload_p vcc load_p gnd rppd w=1u l=170u b=0
+xrload_n vcc load_n gnd rppd w=1u l=170u b=0
+xmload_p load_p gate_p vcc vcc sg13_hv_pmos w=20u l=1u
+xmload_n load_n gate_p vcc vcc sg13_hv_pmos w=20u l=1u
+
+* output followers, 72 uA
+* The rectifier's load falls as the tone rises, so DET_N follows it and
+* DET_P follows the replica, and DET_P - DET_N rises with the tone.
+xmfollow_p vcc load_n det_p gnd sg13_hv_nmos w=100u l=0.5u
+xmfollow_n vcc load_p det_n gnd sg13_hv_nmos w=100u l=0.5u
+xmsink_p det_p gate_n gnd gnd sg13_hv_nmos w=40u l=2u
+xmsink_n det_n gate_n gnd gnd sg13_hv_nmos w=40u l=2u
 
 * reference current, 18 uA
 xrref vcc gate_n gnd rppd w=1u l=30u b=7
 xmref gate_n gate_n gnd gnd sg13_hv_nmos w=10u l=2u
 
-* base bias, VCC less 0.47 V
-* The bases follow VCC, so each HBT holds Vbe plus this drop, 1.1 to 1.3 V,
-* at every supply.
-xrdrop vcc bias gnd rppd w=1u l=100u b=0
-xmdrop bias gate_n gnd gnd sg13_hv_nmos w=10u l=2u
-xcbias bias gnd cap_cmim w=26u l=26u
-
-* follower source bias
+* PMOS reference
 xmpbias gate_p gate_n gnd gnd sg13_hv_nmos w=10u l=2u
 xmpref gate_p gate_p vcc vcc sg13_hv_pmos w=20u l=1u
+
+* base bias, a copy of the rectifier's stack at 18 uA
+* The rectifiers carry the stack's current whatever the HBT and MOS corners.
+xmbias bias gate_p vcc vcc sg13_hv_pmos w=20u l=1u
+xqbias bias bias bias_emitter gnd npn13G2 Nx=1
+xmbias_diode bias_emitter bias_emitter gnd gnd sg13_hv_nmos w=40u l=1u
+xcbias bias gnd cap_cmim w=26u l=26u
 
 * collector decoupling
 xcsupply vcc gnd cap_cmim w=26u l=26u

@@ -31,11 +31,19 @@ xload_block rfout load_drain cap_cmim w=51.6u l=51.6u
 xbias_top vcc load_drain gnd rppd w=0.5u l=31.4u b=0
 xbias_bottom load_drain gnd gnd rppd w=0.5u l=126u b=0
 
-* Load RFOUT, 41 + 11 ohm
-* VDDL leaves this 3.3 V device little overdrive, so its on-resistance runs from 6 to 21 ohm over the corners.
-xload_gate_resistor enable load_gate gnd rppd w=0.5u l=10u b=0
+* Shift the enable to VCC
+* One stable state: with VDDL absent or low the pull-down is off, the shifted
+* node sits at VCC and the load gate at ground, whatever the supply order.
+xshift_resistor vcc shift gnd rppd w=0.5u l=100u b=0
+xshift_pull shift enable gnd gnd sg13_hv_nmos w=4u l=0.45u
+xshift_n load_drive shift gnd gnd sg13_hv_nmos w=2u l=0.45u
+xshift_p load_drive shift vcc vcc sg13_hv_pmos w=4u l=0.45u
+
+* Load RFOUT, 45 + 5 ohm
+* A VCC gate holds this 3.3 V device near 5 ohm at every corner.
+xload_gate_resistor load_drive load_gate gnd rppd w=0.5u l=10u b=0
 xload_switch load_drain load_gate load_tail gnd sg13_hv_nmos w=400u l=0.45u ng=100
-xload load_tail gnd gnd rppd w=4.9u l=0.5u b=0
+xload load_tail gnd gnd rppd w=4.3u l=0.5u b=0
 
 * Ground the load tail
 xload_shunt load_tail enable_bar gnd gnd sg13_lv_nmos w=64u l=0.13u ng=16

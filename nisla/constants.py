@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+import numpy as np
+
 REFERENCE_OHM = 50.0
 
 
@@ -10,21 +12,22 @@ class TestConstants:
     # Keep pytest from taking the class for a test
     __test__ = False
 
-    follower_gain: float
-    tap_ratio: float
-    coupling_db: float
+    law_gain: float
+    ratio_db: float
     temperature_c: float = 27.0
 
     def __post_init__(self):
-        if not 0.0 < self.follower_gain <= 1.0:
-            raise ValueError(f"follower_gain must be in (0, 1], got {self.follower_gain}")
-        if not self.tap_ratio > 0.0:
-            raise ValueError(f"tap_ratio must be positive, got {self.tap_ratio}")
+        if not (np.isfinite(self.law_gain) and self.law_gain > 0.0):
+            raise ValueError(f"law_gain must be positive, got {self.law_gain}")
+        if not np.isfinite(self.ratio_db):
+            raise ValueError(f"ratio_db must be finite, got {self.ratio_db}")
 
 
 # Shared by every die, because the test mode has no trim
-# follower_gain also carries the rectifier's 1 % DC-block loss and its emission
-# coefficient: DET_P - DET_N rises 0.928 times Vt*ln(I0(A/Vt)) for a base tone A.
-# tap_ratio is |V(tap)/V(RFOUT)| at 10 GHz with Lt of 3.5 nH and Ct of 365 fF.
-# coupling_db is the coupler's 50 ohm equivalent at RFIN over the tester's tone.
-DESIGN = TestConstants(follower_gain=0.928, tap_ratio=0.1523, coupling_db=-20.31, temperature_c=27.0)
+# law_gain: DET_P - DET_N rises law_gain times Vt*ln(I0(A/Vt)) for a tap tone A,
+# at 10 mV and 27 C (detector_law bench, tt). Both detectors are the same cell,
+# so it cancels in the ratio wherever the law is square.
+# ratio_db: 20*log10(25 ohm * |Yc| * r_output / r_reference) at 10 GHz and tt
+# (ratio bench), with Yc the coupler's short-circuit current into RFIN over the
+# TEST voltage and r each tap's voltage over its pad's.
+DESIGN = TestConstants(law_gain=10.44, ratio_db=-16.84, temperature_c=27.0)

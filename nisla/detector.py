@@ -1,58 +1,58 @@
-"""HBT square-law detector."""
+"""Power detector pair."""
 
 import numpy as np
 from scipy.constants import Boltzmann, elementary_charge, zero_Celsius
 from scipy.optimize import brentq
 from scipy.special import i0e
 
-from nisla.constants import DESIGN, REFERENCE_OHM
+from nisla.constants import DESIGN
 from nisla.errors import MeasurementError
-from nisla.power import load_power_dbm
 
 
 def thermal_voltage(temperature_c):
     return Boltzmann * (temperature_c + zero_Celsius) / elementary_charge
 
 
-def rectified_shift(amplitude, temperature_c=DESIGN.temperature_c):
-    """Rise of the mean emitter voltage for a base tone of the given amplitude.
+def log_bessel(amplitude, temperature_c=DESIGN.temperature_c):
+    """Vt*ln(I0(A/Vt)), the mean rise of an HBT emitter held at constant current.
 
-    The emitter current is held constant, so the mean of exp(v/Vt) is held
-    too, and the emitter rises by Vt*ln(I0(A/Vt)). Written with i0e, which
-    is exp(-x)*I0(x), so that large drives do not overflow.
+    Written with i0e, which is exp(-x)*I0(x), so that large drives do not
+    overflow.
     """
     vt = thermal_voltage(temperature_c)
     x = np.abs(np.asarray(amplitude, dtype=float)) / vt
     return vt * (np.log(i0e(x)) + x)
 
 
-def amplitude_from_shift(shift, temperature_c=DESIGN.temperature_c):
-    """Base tone amplitude that raises the emitter by shift volts."""
-    if not np.isfinite(shift) or shift <= 0.0:
-        raise MeasurementError(f"detector rise of {shift * 1e3:g} mV is not positive, "
+def rectified_rise(amplitude, constants=DESIGN):
+    """Rise of DET_P - DET_N for a tone of the given amplitude at the tap."""
+    return constants.law_gain * log_bessel(amplitude, constants.temperature_c)
+
+
+def amplitude_from_rise(rise, constants=DESIGN):
+    """Tap amplitude that raises DET_P - DET_N by rise volts."""
+    if not np.isfinite(rise) or rise <= 0.0:
+        raise MeasurementError(f"detector rise of {rise * 1e3:g} mV is not positive, "
                                f"so no tone reached the detector")
 
-    # Bracket the root, since the law stays below the amplitude and rises without bound
-    high = max(shift, thermal_voltage(temperature_c))
+    # Bracket the root, since the law rises without bound
+    vt = thermal_voltage(constants.temperature_c)
+    high = vt
     for _ in range(60):
-        if rectified_shift(high, temperature_c) > shift:
+        if rectified_rise(high, constants) > rise:
             break
         high *= 2.0
     else:
-        raise MeasurementError(f"no amplitude gives a detector rise of {shift:g} V")
-    return brentq(lambda amplitude: rectified_shift(amplitude, temperature_c) - shift,
+        raise MeasurementError(f"no amplitude gives a detector rise of {rise:g} V")
+    return brentq(lambda amplitude: rectified_rise(amplitude, constants) - rise,
                   0.0, high, xtol=1e-15, rtol=1e-12, maxiter=200)
 
 
-def output_amplitude(detector_delta, constants=DESIGN):
-    """RFOUT amplitude from the difference DET_P minus DET_N, tone on less tone off."""
-    # Undo the follower and the tap
-    base_amplitude = amplitude_from_shift(detector_delta / constants.follower_gain,
-                                          constants.temperature_c)
-    return base_amplitude / constants.tap_ratio
+def implied_gain_db(output_rise, reference_rise, constants=DESIGN):
+    """Gain implied by the output and reference detectors, each tone on less tone off.
 
-
-def implied_gain_db(detector_delta, tone_dbm, constants=DESIGN):
-    """Gain from the coupled tone to RFOUT implied by the detector reading."""
-    output_dbm = float(load_power_dbm(output_amplitude(detector_delta, constants), REFERENCE_OHM))
-    return output_dbm - (tone_dbm + constants.coupling_db)
+    G = 20*log10(A_output / A_reference) - ratio_db
+    """
+    output = amplitude_from_rise(output_rise, constants)
+    reference = amplitude_from_rise(reference_rise, constants)
+    return 20.0 * np.log10(output / reference) - constants.ratio_db

@@ -1,4 +1,4 @@
-"""Detector law tests."""
+"""Detector pair tests."""
 
 import dataclasses
 import math
@@ -35,14 +35,14 @@ def test_series_matches_table():
 def test_law_against_tabulated_bessel(x):
     vt = detector.thermal_voltage(27.0)
     expected = vt * math.log(I0_TABLE[x])
-    assert detector.rectified_shift(x * vt, 27.0) == pytest.approx(expected, rel=1e-8)
+    assert detector.log_bessel(x * vt, 27.0) == pytest.approx(expected, rel=1e-8)
 
 
 def test_small_signal_limit():
     vt = detector.thermal_voltage(27.0)
     amplitude = 1e-3
-    print(f"1 mV gives {detector.rectified_shift(amplitude) * 1e6:.4f} uV")
-    assert detector.rectified_shift(amplitude) == pytest.approx(amplitude ** 2 / (4 * vt), rel=2e-3)
+    print(f"1 mV gives {detector.log_bessel(amplitude) * 1e6:.4f} uV")
+    assert detector.log_bessel(amplitude) == pytest.approx(amplitude ** 2 / (4 * vt), rel=2e-3)
 
 
 def test_large_drive_does_not_overflow():
@@ -52,62 +52,104 @@ def test_large_drive_does_not_overflow():
     # Compare with the asymptote, I0(x) near exp(x)/sqrt(2 pi x)
     x = amplitude / vt
     asymptote = amplitude - vt * 0.5 * math.log(2 * math.pi * x)
-    assert detector.rectified_shift(amplitude) == pytest.approx(asymptote, rel=1e-4)
+    assert detector.log_bessel(amplitude) == pytest.approx(asymptote, rel=1e-4)
 
 
 def test_law_follows_temperature():
     amplitude = 0.01
-    warm = detector.rectified_shift(amplitude, 85.0)
-    cold = detector.rectified_shift(amplitude, -40.0)
-    assert warm < detector.rectified_shift(amplitude, 27.0) < cold
+    warm = detector.log_bessel(amplitude, 85.0)
+    cold = detector.log_bessel(amplitude, -40.0)
+    assert warm < detector.log_bessel(amplitude, 27.0) < cold
+
+
+def test_rise_carries_the_law_gain():
+    amplitude = 0.01
+    assert detector.rectified_rise(amplitude, DESIGN) == pytest.approx(
+        DESIGN.law_gain * detector.log_bessel(amplitude), rel=1e-12)
 
 
 def test_inverse_round_trip():
     for amplitude in np.logspace(-4, 0.3, 25):
-        shift = detector.rectified_shift(amplitude)
-        assert detector.amplitude_from_shift(shift) == pytest.approx(amplitude, rel=1e-9)
+        rise = detector.rectified_rise(amplitude)
+        assert detector.amplitude_from_rise(rise) == pytest.approx(amplitude, rel=1e-9)
 
 
-@pytest.mark.parametrize("shift", [0.0, -1e-3, float("nan")])
-def test_inverse_of_no_rise_fails(shift):
+@pytest.mark.parametrize("rise", [0.0, -1e-3, float("nan"), float("inf")])
+def test_inverse_of_no_rise_fails(rise):
     with pytest.raises(MeasurementError, match="not positive"):
-        detector.amplitude_from_shift(shift)
+        detector.amplitude_from_rise(rise)
 
 
-def independent_gain_db(delta, tone_dbm, constants):
-    """The implied gain from the series and a root search of its own."""
+def independent_amplitude(rise, constants):
+    """Tap amplitude from the series and a root search of its own."""
     vt = detector.thermal_voltage(constants.temperature_c)
-    shift = delta / constants.follower_gain
-    base = brentq(lambda a: vt * math.log(bessel_i0_series(a / vt)) - shift, 1e-9, 0.5, xtol=1e-15)
-    output = base / constants.tap_ratio
-    output_dbm = 10 * math.log10(output ** 2 / (2 * 50) / 1e-3)
-    return output_dbm - (tone_dbm + constants.coupling_db)
+    shift = rise / constants.law_gain
+    return brentq(lambda a: vt * math.log(bessel_i0_series(a / vt)) - shift, 1e-9, 0.5, xtol=1e-15)
+
+
+def independent_gain_db(output_rise, reference_rise, constants):
+    """The implied gain from the series, apart from the package."""
+    ratio = independent_amplitude(output_rise, constants) / independent_amplitude(reference_rise, constants)
+    return 20 * math.log10(ratio) - constants.ratio_db
+
+
+def series_rise(amplitude, constants):
+    vt = detector.thermal_voltage(constants.temperature_c)
+    return constants.law_gain * vt * math.log(bessel_i0_series(amplitude / vt))
 
 
 def test_implied_gain_of_known_case():
-    vt = detector.thermal_voltage(27.0)
+    # 10 mV at the output tap and 5 mV at the reference tap, 6.0206 dB apart
+    output = series_rise(10e-3, DESIGN)
+    reference = series_rise(5e-3, DESIGN)
+    print(f"10 mV reads {output * 1e3:.4f} mV and 5 mV reads {reference * 1e3:.4f} mV")
 
-    # Build the reading of 0 dBm at RFOUT from a -10 dBm tone through the coupler
-    output = math.sqrt(2 * 50 * 1e-3)
-    base = output * DESIGN.tap_ratio
-    delta = DESIGN.follower_gain * vt * math.log(bessel_i0_series(base / vt))
-    print(f"0 dBm at RFOUT reads {delta * 1e3:.4f} mV")
+    expected = 20 * math.log10(2.0) - DESIGN.ratio_db
+    assert detector.implied_gain_db(output, reference, DESIGN) == pytest.approx(expected, abs=1e-6)
 
-    expected = 0.0 - (-10.0 + DESIGN.coupling_db)
-    assert detector.implied_gain_db(delta, -10.0, DESIGN) == pytest.approx(expected, abs=1e-6)
+
+def test_implied_gain_in_both_orders():
+    output = series_rise(12e-3, DESIGN)
+    reference = series_rise(7e-3, DESIGN)
+    forward = detector.implied_gain_db(output, reference, DESIGN)
+    backward = detector.implied_gain_db(reference, output, DESIGN)
+
+    # Swapping the detectors turns the ratio over about the constant
+    ratio_db = 20 * math.log10(12.0 / 7.0)
+    assert forward == pytest.approx(ratio_db - DESIGN.ratio_db, abs=1e-6)
+    assert backward == pytest.approx(-ratio_db - DESIGN.ratio_db, abs=1e-6)
+
+
+def test_equal_readings_give_the_constant():
+    rise = series_rise(10e-3, DESIGN)
+    assert detector.implied_gain_db(rise, rise, DESIGN) == pytest.approx(-DESIGN.ratio_db, abs=1e-9)
 
 
 def test_implied_gain_uses_every_constant():
-    constants = TestConstants(follower_gain=0.8, tap_ratio=0.25, coupling_db=-18.0)
-    delta = 2.5e-3
-    expected = independent_gain_db(delta, -12.0, constants)
-    print(f"2.5 mV implies {expected:.4f} dB")
-    assert detector.implied_gain_db(delta, -12.0, constants) == pytest.approx(expected, abs=1e-6)
-    assert detector.implied_gain_db(delta, -12.0, DESIGN) != pytest.approx(expected, abs=0.1)
+    constants = TestConstants(law_gain=8.0, ratio_db=-12.0, temperature_c=40.0)
+    output, reference = 9e-3, 4e-3
+    expected = independent_gain_db(output, reference, constants)
+    print(f"9 and 4 mV imply {expected:.4f} dB")
+    assert detector.implied_gain_db(output, reference, constants) == pytest.approx(expected, abs=1e-6)
+    assert detector.implied_gain_db(output, reference, DESIGN) != pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("output, reference", [
+    (0.0, 10e-3), (10e-3, 0.0), (-5e-3, 10e-3), (float("nan"), 10e-3), (10e-3, float("nan")),
+])
+def test_implied_gain_of_missing_reading_fails(output, reference):
+    with pytest.raises(MeasurementError, match="not positive"):
+        detector.implied_gain_db(output, reference, DESIGN)
+
+
+@pytest.mark.parametrize("law_gain, ratio_db", [(0.0, -16.0), (-1.0, -16.0), (float("nan"), -16.0),
+                                                (10.0, float("nan")), (10.0, float("inf"))])
+def test_bad_constants_fail(law_gain, ratio_db):
+    with pytest.raises(ValueError):
+        TestConstants(law_gain=law_gain, ratio_db=ratio_db)
 
 
 def test_design_constants_are_fixed():
-    assert (DESIGN.follower_gain, DESIGN.tap_ratio, DESIGN.coupling_db, DESIGN.temperature_c) == (
-        0.928, 0.1523, -20.31, 27.0)
+    assert (DESIGN.law_gain, DESIGN.ratio_db, DESIGN.temperature_c) == (10.44, -16.84, 27.0)
     with pytest.raises(dataclasses.FrozenInstanceError):
-        DESIGN.tap_ratio = 0.3
+        DESIGN.ratio_db = -10.0
