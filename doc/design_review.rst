@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, and a second review of the plan added cases R1 to R5. Each finding below has its failing case, its severity, the fix, and the row or run that covers it, with what that run showed. Figures are from the schematic, from one ``signoff run signoff/nisla_front.toml`` on this tree unless another run is named.
+The plan was reviewed against the specification before design work, a second review of the plan added cases R1 to R5, and a review of the ratio reading added cases 11 to 14. Each finding below has its failing case, its severity, the fix, and the row or run that covers it, with what that run showed. Figures are from the schematic, from one ``signoff run signoff/nisla_front.toml`` on the tree before the ratio reading unless another run is named. The rows of findings 4, 10, R1, R3 and 11 to 14 are from ``signoff sim`` runs of the named benches on this tree.
 
 .. list-table::
    :header-rows: 1
@@ -34,9 +34,9 @@ The plan was reviewed against the specification before design work, and a second
    * - 4
      - A tap of like devices cancels none of the coupler's MIM spread, and the 27 C law misreads at -40 and 85 C.
      - high
-     - The tap is Lt (3.5 nH) into 23 coupler unit cells, so it goes as 1/C. The row runs at 27 C on tt, ss and ff at 1.9 and 2.1 V with six mismatch samples.
-     - row testmode
-     - worst 0.91 dB (ff, 2.1 V, sample 3) of 36 runs.
+     - The tap is Lt (3.5 nH) into 23 coupler unit cells, so it goes as 1/C. The row runs at 27 C on tt, ss and ff at 1.9 and 2.1 V with six mismatch samples. The gain is now read as the ratio of two detectors, so the law's temperature and process terms cancel as well.
+     - row testmode; ratio bench at tt, slow and fast, 27 C
+     - worst 0.86 dB (ff, 2.1 V, sample 6) of 36 runs. ratio_db moves by -0.19 and +0.21 dB at slow and fast, the coupler's MIM corner being +0.78 and -0.87 dB.
    * - 5
      - With RFIN open on the tester the reading follows (50 + Zin)/2 and not S21.
      - high
@@ -72,13 +72,13 @@ The plan was reviewed against the specification before design work, and a second
      - medium
      - The coupler switch is 24 um of sg13_lv (26 ohm at tt, 21 to 36 ohm over corners) against the coupler's 500 ohm.
      - row testmode at ss
-     - ss runs within 0.57 dB.
+     - ss runs within 0.27 dB.
    * - R1
      - The RFOUT pad is also open on the tester, so the output sees only the detector tap and the reading is 6 dB high.
      - high
      - TEST_EN also switches a 50 ohm load onto the RFOUT pad node, through a 4 pF DC block whose inner node sits at 0.8 VCC so the sg13_hv switch stays off at full receive swing. The testmode bench leaves both RF pads open.
-     - row testmode
-     - as in 4. The load moves from 41.6 to 52.6 ohm over corners (test_inject block deck), the largest term of the error.
+     - row testmode; inject bench
+     - as in 4. With the VCC gate of finding 11 the load's added real part moves from 46.5 to 53.1 ohm over tt, slow and fast at 27 C (inject bench), against 41.6 to 52.6 ohm before.
    * - R2
      - A bias core stuck near zero current passes settle_ns and power, and a fast ramp can kick it alive where a slow one would not.
      - high
@@ -88,9 +88,9 @@ The plan was reviewed against the specification before design work, and a second
    * - R3
      - 1 nH of needle inductance on TEST moves the reading by more than the whole limit.
      - high
-     - Not fixed yet. The suggested fix measures the tone on chip with an attenuated second detector.
-     - test_inject block deck, tt
-     - the coupled current rises 2.12 / 2.66 / 3.26 dB at 9 / 10 / 11 GHz. Open in signoff/pending.
+     - A second instance of the power detector reads the tone on the TEST pad through Cref, and the gain is the ratio of the two detectors, so the needle scales both alike. The testmode bench runs 0 and 1 nH with the same sample and keeps the worse.
+     - row testmode
+     - 1 nH raises both detectors' differences about 2.2-fold, and the implied gain moves by -0.005 to +0.013 dB over the 36 runs.
    * - R4
      - NF has no reference temperature, so a failing part can pass at 85 C.
      - high
@@ -103,3 +103,28 @@ The plan was reviewed against the specification before design work, and a second
      - The stage gains were not budgeted apart; the whole chain was sized by simulation at 9, 10 and 11 GHz with compression at every corner.
      - rows s21, ip1db and function at every corner
      - as in 2 and 3.
+   * - 11
+     - A cross-coupled level shifter for the RFOUT load's gate holds its state when VDDL is absent, and a load left on costs 3.5 dB of S21 in receive mode.
+     - medium
+     - The load switch's gate comes from a VCC inverter driven by a resistor-fed node that an sg13_hv_nmos on the 1.2 V enable pulls down. With VDDL at 0 V the node sits at VCC and the gate at ground. There is no latch.
+     - own row vddl_absent at every corner
+     - the gate sits at 19 uV or less at tt, slow, slow_hot and fast (vddl_absent bench).
+   * - 12
+     - The plan's block diagram joined test_inject behind the input DC block and left out the RFOUT test load.
+     - medium
+     - The cells join test_inject on the RFIN pad node ahead of Cdc and place the RFOUT load on the RFOUT pad node, as the README's block diagram shows.
+     - row testmode with both RF pads open
+     - as in 4.
+   * - 13
+     - Each detector's difference of about 1 mV at -10 dBm needs 20 uV of meter resolution and stability for 0.1 dB.
+     - medium
+     - The rectifier's emitter current rises into an NMOS diode and a mirror carries the rise into a 44 kohm load, for about ten times the emitter follower's rise. Cref puts the reference within about 1 dB of the output detector's amplitude at the nominal gain.
+     - own row testmode_delta, the smallest of both detectors and both needles
+     - at least 8.16 mV (ss, 1.9 V, sample 4) of 36 runs.
+   * - 14
+     - The budget booked one termination, and the RFOUT load's 41 ohm with a VDDL gate left the typical reading 0.5 dB low.
+     - medium
+     - Both terminations are sized for 50 ohm added at 10 GHz and tt, switch included, and the RFOUT load's switch has a VCC gate.
+     - row testmode at tt, slow and fast; inject bench
+     - added real parts of 49.9 and 49.6 ohm at tt. The tt runs read 0.12 to 0.54 dB below S21.
+

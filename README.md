@@ -1,15 +1,16 @@
 # nisla-front
 
-nisla-front is an X-band receive front end IP on IHP SG13G2. Two npn13G2 cascode stages amplify 9 to 11 GHz by at least 15 dB: the first is sized for noise and input match, the second carries the current for output compression. Each stage is biased by an npn13G2 mirror through an inductor choke, fed from a supply-independent PTAT reference. A test mode lets a production tester with one CW source and DC meters confirm the gain with the RF pads left uncontacted: TEST_EN couples a tone from the TEST pad into the input through a cap_cmim coupler, switches 50 ohm terminations onto both RF pad nodes, and an HBT square-law detector with a matched replica turns the amplified tone into DET_P minus DET_N.
+nisla-front is an X-band receive front end IP on IHP SG13G2. Two npn13G2 cascode stages amplify 9 to 11 GHz by at least 15 dB: the first is sized for noise and input match, the second carries the current for output compression. Each stage is biased by an npn13G2 mirror through an inductor choke, fed from a supply-independent PTAT reference. A test mode lets a production tester with one CW source and DC meters confirm the gain with the RF pads left uncontacted. TEST_EN couples a tone from the TEST pad into the input through a cap_cmim coupler and switches 50 ohm terminations onto both RF pad nodes. One HBT square-law detector reads the amplified tone at RFOUT as DET_P minus DET_N, a second instance of the same detector reads the tone on the TEST pad as REF_P minus REF_N, and the gain is the ratio of the two.
 
 ```
-                   TEST ── test_inject ── TEST_EN
-                            │ 32 fF coupler, 50 ohm on RFIN and RFOUT in test mode
-RFIN ─ pad ─ Cdc ───────────┴─ Lb ─ stage 1 ─ Lc1, Cis ─ stage 2 ─ Lout, Cdc ─┬─ pad ─ RFOUT (50 ohm next stage)
-                                    │ Le       ▲          │ Le2     ▲          │
-                                             choke                choke       Lt ─ power_detector ─ DET_P, DET_N
-                                             bias 1 ◄── bias_core ──► bias 2
-                                    └────────────── lna_core ───────────────┘
+                   TEST ─ pad ─┬─ Cref ─ power_detector (reference) ─ REF_P, REF_N
+                               └─ test_inject ── TEST_EN
+                                   │ 32 fF coupler, 50 ohm on RFIN and RFOUT in test mode
+RFIN ─ pad ────────────────────────┴─ Cdc ─ Lb ─ stage 1 ─ Lc1, Cis ─ stage 2 ─ Lout, Cdc ─┬─ pad ─ RFOUT (50 ohm next stage)
+                                                 │ Le       ▲          │ Le2     ▲          ├─ test load (test_inject)
+                                                          choke                choke       └─ Lt ─ power_detector (output) ─ DET_P, DET_N
+                                                          bias 1 ◄── bias_core ──► bias 2
+                                                 └────────────── lna_core ───────────────┘
 ```
 
 The inductors are lumped models with a Q of 12 at 10 GHz (models/inductor_q12.sp) and stay outside lna_core, the block that is to be drawn. The core is schematic only so far.
@@ -50,7 +51,8 @@ doc/sparams.png is written by doc/plot_sparams.py from the same run.
 | RFOUT | output | RF, DC blocked | to the 50 ohm next-stage input |
 | TEST | input | RF, DC blocked | tester CW tone, -10 dBm available at 10 GHz |
 | TEST_EN | input | 1.2 V logic | high connects the tone and both test terminations |
-| DET_P, DET_N | output | DC | detector and replica, read as DET_P minus DET_N |
+| DET_P, DET_N | output | DC | output detector and its replica, read as DET_P minus DET_N |
+| REF_P, REF_N | output | DC | reference detector on TEST and its replica, read as REF_P minus REF_N |
 | VCC | supply | 1.9 to 2.1 V | every block |
 | VDDL | supply | 1.08 to 1.32 V | switch drivers only |
 | GND | ground | 0 V | substrate and return |
@@ -73,13 +75,15 @@ Other targets:
 |---|---|
 | `make corners CORNER=slow` | the main job at one corner (tt, slow, slow_hot or fast) |
 | `make mc` | the fixed-seed mismatch run of the test-mode bench |
-| `make testmode TONE=-10dBm` | detector voltage and implied gain for one tone power at typical |
+| `make testmode TONE=-10dBm` | both detectors' differences and the implied gain for one tone power at typical |
 
 ## Test mode
 
-The tester sets TEST_EN high and waits at least 1 us, because the RFOUT termination's DC block upsets the detector for about 200 ns when the mode changes. It reads V0 = DET_P - DET_N with its tone off, turns on a 10 GHz tone of known power at TEST, and reads V1. The difference removes the detector's offset and the replica's mismatch. nisla/detector.py inverts the rectifier's law, V1 - V0 = 0.928 Vt ln I0(A/Vt) at 27 C, where A is 0.1523 times the RFOUT amplitude, and the implied gain is the RFOUT power less the tone power and the coupler's -20.31 dB. The same constants (nisla/constants.py) serve every die.
+The tester sets TEST_EN high and waits at least 1 us, because the RFOUT load's DC block moves the RFOUT pad node when the mode changes. The testmode bench starts from the test mode's own DC point and does not run the mode change with these detectors. The tester reads both differences, DET_P - DET_N and REF_P - REF_N, with its tone off, turns on a 10 GHz tone of roughly -10 dBm at TEST, and reads them again. Each difference, tone on less tone off, removes that detector's offset and its replica's mismatch.
 
-The reading assumes a 50 ohm tester source directly on the TEST pad. 1 nH of needle inductance raises the coupled tone by about 2.7 dB, which is more than the row's limit, so the probe card must keep the TEST path short. This case is open in signoff/pending.
+nisla/detector.py inverts the detectors' common law, V1 - V0 = 10.44 Vt ln I0(A/Vt) at 27 C for a tap amplitude A, for each detector. The implied gain is 20 log of the output amplitude over the reference amplitude, less the design constant ratio_db of -16.84 dB (nisla/constants.py). The same constants serve every die. The tone's power, the cable's loss and the needle's inductance scale both amplitudes alike and drop out, so you need not know the tone's power. At -10 dBm each difference is at least 5 mV, so 0.1 dB of gain is about 0.1 mV at the meter.
+
+The testmode bench drives TEST from 50 ohm through a needle of 0 nH and then 1 nH, with the same mismatch sample, and its figure is the worse of the two. The case with RFIN terminated off chip is not run (signoff/pending).
 
 ## Layout of the repository
 
@@ -93,4 +97,4 @@ The reading assumes a 50 ohm tester source directly on the TEST pad. 1 nH of nee
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the Verilog-A model and its row, the drawn core (so every row is met on the schematic, not on the extracted core that the specification asks for), the three planted faults, the needle case, the board case and the corner-crossing runs.
+signoff/pending lists what is not met or not built: the Verilog-A model and its row, the drawn core (so every row is met on the schematic, not on the extracted core that the specification asks for), the three planted faults, the board case and the corner-crossing runs.

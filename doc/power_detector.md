@@ -1,71 +1,72 @@
 # Power detector
 
-The power detector turns the 10 GHz amplitude at RFOUT into a DC difference between DET_P and DET_N. A lumped inductor Lt (ind_q12, 3.5 nH, placed in the top level) runs from the RFOUT pad node to the `tap` port, where a cap_cmim shunt Ct of 23 coupler unit cells goes to ground. The pair runs above its resonance, with ω²·Lt·Ct of 5.0 at 10 GHz, so the tap ratio goes as 1/(ω²·Lt·Ct − 1) and falls as Ct rises. The coupler's current rises with the same MIM capacitance, so the two spreads cancel in the test-mode reading.
+The power detector turns a 10 GHz amplitude at its `tap` port into a DC difference between DET_P and DET_N. nisla_front places the same cell twice. The output detector reads the RFOUT pad node through Lt (ind_q12, 3.5 nH), and the reference detector reads the TEST pad node through Cref, one coupler unit cell in parallel with two in series (1.5 cells, 24 fF). Each instance has its own tap shunt Ct of 23 coupler unit cells. The test mode reads the gain as the ratio of the two, so you never need the tone's power.
 
-The tap drives the base of an npn13G2 emitter follower through a 1 pF DC block. Its emitter sits on an 18 µA sink and a 2 pF hold capacitor, so the mean emitter voltage rises by Vt·ln(I0(A/Vt)) for a base tone of amplitude A. A matched replica with no tone gives the reference. Both bases are biased from one node through matched 10 kΩ resistors, and each emitter drives an sg13_hv_pmos source follower to its output. The block has no enable and stays biased in both modes, so RFOUT sees the same load whether the test mode is on or off.
+The output tap runs above its resonance, so its ratio goes as 1/Ct and cancels the coupler's MIM spread. The reference tap is Cref over Cref plus Ct, a ratio of like devices that no MIM corner moves.
 
-The base bias node sits a fixed 0.47 V below VCC, set by a resistor-fed reference current in an rppd. Each HBT therefore holds its Vbe plus that drop, 1.09 to 1.31 V, at every supply. The emitters are then only 0.7 to 0.8 V above ground, which is below the Vgs of an sg13_hv_nmos, so the followers are PMOS with each body tied to its own source and fed from VCC by a PMOS mirror.
+The rectifier is an npn13G2 with its collector on VCC and its base behind a 1 pF DC block. Its emitter sits on a 2 pF hold capacitor and a diode-connected sg13_hv_nmos, so the mean emitter current rises with the tone. A 1:2 NMOS mirror carries that current into a 44 kΩ load, which an 18 µA PMOS source shares, and the load falls by the rise. A matched replica with no tone gives the reference. Both bases are biased through matched 10 kΩ resistors from a copy of the rectifier's own stack (an 18 µA PMOS source into a diode-connected npn13G2 on the same NMOS diode), so the rectifiers carry that current at every corner. NMOS source followers at 72 µA buffer the loads. DET_N follows the rectifier and DET_P the replica, so DET_P − DET_N rises with the tone. The block has no enable and stays biased in both modes, so RFOUT sees the same load whether the test mode is on or off.
 
-The base is not connected directly to the tap. Lt is a DC path, and the 50 Ω next stage on RFOUT is DC coupled in the benches. A base at the tap would be pulled to ground through Lt. In a test with the base at the tap and a 50 Ω load to ground, the base sat at 1.2 mV, both HBTs were off and Vce reached 2.0 V. A 20 kΩ rppd holds the tap and the pad at ground when RFOUT has no DC load of its own.
+The collectors stay on VCC, so each HBT holds VCC less the NMOS diode's drop. The diode is narrow enough that this stays under 1.5 V at 2.1 V, as the design note Detector responsivity and the 1.5 V collector bound explains.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| tap | input | end of Lt away from RFOUT, DC at ground |
-| det_p | output | follower of the rectifier emitter, about 1.54 V at tt |
-| det_n | output | follower of the replica emitter |
+| tap | input | end of Lt or Cref, DC at ground |
+| det_p | output | follower of the replica's load, 0.44 V at tt |
+| det_n | output | follower of the rectifier's load |
 | vcc | supply | 1.9 to 2.1 V |
 | gnd | ground | substrate and return |
+
+In nisla_front the reference instance's outputs are REF_P and REF_N.
 
 ## Sizes
 
 | Element | Size | Reason |
 |---|---|---|
-| Ct | 23 × cap_cmim 3.2 µm × 3.2 µm, 365 fF | ω²·Lt·Ct of 5.0 with Lt of 3.5 nH |
-| DC blocks | cap_cmim 26 µm × 26 µm, 1 pF | 1.2 % amplitude loss into the base |
-| Tap return | rppd 1 µm × 77 µm, 20 kΩ | negligible against the 44 Ω of Ct |
-| Rectifier and replica | npn13G2 Nx=2, 18 µA | gm·re of 1 %, small base capacitance on the tap |
-| Emitter capacitors | cap_cmim 36 µm × 36 µm, 2 pF | 8 Ω at 10 GHz against 1/gm of 1.5 kΩ |
-| Base resistors | rppd 1 µm × 38.6 µm, 10 kΩ | under 0.5 mV drop from the base current |
-| Followers | sg13_hv_pmos 100 µm / 0.5 µm, 71 µA | low Vgs, gain 0.99 into 1 MΩ and 10 pF |
-| Follower sources | sg13_hv_pmos 80 µm / 1 µm | saturated with 0.36 V or more across them |
+| Ct | 23 × cap_cmim 3.2 µm × 3.2 µm, 365 fF | ω²·Lt·Ct of 5.0 with Lt of 3.5 nH, unchanged loading of RFOUT |
+| Tap return | rppd 1 µm × 77 µm, 20 kΩ | holds the tap at ground |
+| DC blocks | cap_cmim 26 µm × 26 µm, 1 pF | about 1 % amplitude loss into the base |
+| Base resistors | rppd 1 µm × 38.6 µm, 10 kΩ | keep the tone off the bias node |
+| Rectifier and replica | npn13G2 Nx=1, 18 µA | small base capacitance on the tap |
+| Emitter capacitors | cap_cmim 36 µm × 36 µm, 2 pF | 8 Ω at 10 GHz against the diode's 1/gm |
+| Emitter diodes | sg13_hv_nmos 40 µm / 1 µm | near weak inversion, HBT below 1.5 V |
+| Mirrors | sg13_hv_nmos 80 µm / 1 µm | 1:2, 36 µA |
+| Loads | rppd 1 µm × 170 µm, 44 kΩ, with sg13_hv_pmos 20 µm / 1 µm at 18 µA | 0.8 V drop, twice the responsivity of a plain resistor |
+| Followers | sg13_hv_nmos 100 µm / 0.5 µm at 72 µA | settle the meter's 10 pF within the bench's 75 ns |
 | Reference | rppd 64 kΩ into sg13_hv_nmos 10 µm / 2 µm | 18 µA at 2.0 V |
-| Bias drop | rppd 26 kΩ with an 18 µA sink | 0.47 V below VCC |
+| Bias stack | sg13_hv_pmos 20 µm / 1 µm, npn13G2 Nx=1, sg13_hv_nmos 40 µm / 1 µm | a copy of the rectifier's stack |
 
 ## Reading the detector
 
-With V0 the difference DET_P − DET_N with the tone off and V1 with it on, the tester's figure is V1 − V0, which removes the offset. At 27 C and tt the schematic follows
+With V0 the difference DET_P − DET_N with the tone off and V1 with it on, each detector's figure is V1 − V0, which removes its offset and its replica's mismatch. At 27 C the schematic follows
 
-V1 − V0 = s · Vt · ln(I0(r·A/Vt))
+V1 − V0 = k · Vt · ln(I0(A/Vt))
 
-where A is the amplitude at RFOUT, r = 0.1523 is the tap ratio and s = 0.928 is the product of the follower gain (0.991) and the rectifier's own factor (0.936). A fit of s at 20, 70 and 200 mV leaves residuals of 0.11 % or less. The rectifier factor comes from the 1.2 % loss in the DC block, the emission coefficient of 1.018 and the emitter resistance, so you must use s and not the ideal law, which would read 0.29 dB low.
+where A is the tone's amplitude at the tap and k = 10.44, the fit at 10 mV. The NMOS diode keeps part of the rise for itself and moves toward moderate inversion as the current rises, so k grows slowly with A. Both detectors are the same cell and see amplitudes within about 1 dB of each other, so k cancels in their ratio. nisla/detector.py inverts this law for each detector, and the implied gain is
+
+G = 20·log10(A_output / A_reference) − ratio_db
+
+with ratio_db = 20·log10(25 Ω · |Yc| · r_output / r_reference) = −16.84 dB. Yc is the coupler's short-circuit current into the RFIN pad node over the TEST voltage, and each r is a tap's voltage over its pad's. A coupler current into a node held at 50 Ω acts as a 50 Ω source, which is where the 25 Ω comes from. The tone's power, the cable's loss and the needle's inductance scale both amplitudes alike and drop out.
 
 ## Figures
 
-All figures are from schematic simulations in ngspice, with the 50 Ω source and 50 Ω load on RFOUT, Lt as ind_q12 with l=3.5n, and each output loaded by 1 MΩ and 10 pF. The decks (op.sp, ac.sp, tran.sp, startup.sp) were run outside the repository and are not part of it.
+Every figure below is from the schematic. The detector_law bench drives the tap of one detector from an ideal 10 GHz source and loads each output with 1 MΩ and 10 pF. The ratio bench holds the RFIN pad node shorted, drives TEST and RFOUT from ideal sources in turn with TEST_EN high, and reads both taps and the coupler current at 10 GHz. Run them with `signoff sim signoff/nisla_front.toml detector_law --corner tt` and likewise for ratio. The slow and fast rows of the ratio bench add `--at temp=27`.
 
-| Figure | Value | Corner | Deck |
+| Figure | Value | Corner | Bench |
 |---|---|---|---|
-| Tap ratio at 9, 10, 11 GHz | 0.213, 0.153, 0.111 | tt | ac.sp |
-| Tap branch impedance at 9, 10, 11 GHz | 31+j230, 47+j300, 72+j390 Ω | tt | ac.sp |
-| Loss on a 50 Ω through path at 9, 10, 11 GHz | 0.17, 0.14, 0.11 dB | tt | ac.sp |
-| Tap ratio at 10 GHz with cap_bcs, cap_wcs | +0.96 dB, −0.86 dB | tt | ac.sp |
-| Delta at RFOUT 20, 70.7, 200 mV | 0.083, 1.029, 7.70 mV | tt | tran.sp |
-| Follower gain d(DET)/d(emitter) | 0.991 (0.986 to 0.993 over corners) | tt | tran.sp |
-| Delta over gain times ideal law | 0.935, 0.936, 0.936 | tt | tran.sp |
-| Emitter settling to 1 % after the tone starts | 15 ns (9 to 23 ns over corners) | tt | tran.sp |
-| DET settling to 1 % and 0.1 % | 65 ns, 94 ns | tt | tran.sp |
-| Supply current | 231 µA (182 to 285 µA over corners) | tt | op.sp |
-| Largest Vce at DC | 1.19, 1.21, 1.09, 1.31 V | tt, slow, slow_hot, fast | op.sp |
-| Largest Vce with mismatch, 6 samples | 1.22, 1.10, 1.33 V | slow, slow_hot, fast | op.sp |
-| Offset DET_P − DET_N without mismatch | below 1 nV | all four | op.sp |
-| Offset with mismatch, 6 samples | −4.6 to +5.6 mV, σ 3.8 mV | tt | op.sp |
-| V1 − V0 with mismatch, samples 1 and 5 | +0.3 %, −0.9 % against nominal | tt | tran.sp |
-| Supply current settled within 2 % after a 100 ns ramp | 330 ns (260 to 400 ns) | tt | startup.sp |
+| Rise at a tap tone of 5, 10 and 20 mV | 2.44, 10.00, 39.42 mV | tt | detector_law |
+| k at 5, 10 and 20 mV | 10.12, 10.44, 10.57 | tt | detector_law |
+| DET_P and DET_N with no tone | 0.44 V | tt | detector_law |
+| Supply current of one detector | 299 µA | tt | detector_law |
+| Largest HBT Vce at DC | 1.31, 1.14, 1.23, 1.41 V | tt, slow, slow_hot, fast | detector_law |
+| Supply current of one detector over corners | 234 to 366 µA | slow, fast | detector_law |
+| k at 10 mV over corners | 10.88, 8.58, 12.76 | slow, slow_hot, fast | detector_law |
+| Output tap ratio r_output at 10 GHz | 0.1545, 0.1395, 0.1731 | tt, slow 27 C, fast 27 C | ratio |
+| Reference tap ratio r_reference at 10 GHz | 0.05337, 0.05387, 0.05278 | tt, slow 27 C, fast 27 C | ratio |
+| Coupler Yc at 10 GHz | 1.987, 2.174, 1.796 mS | tt, slow 27 C, fast 27 C | ratio |
+| ratio_db | −16.84, −17.03, −16.64 dB | tt, slow 27 C, fast 27 C | ratio |
 
-The responsivity moves with Ct as intended. Read through the tt law, a 70.7 mV tone reads +0.95 dB high with cap_bcs and −0.85 dB low with cap_wcs. A coupler whose current goes as its capacitance moves −0.92 and +0.83 dB, which leaves +0.03 and −0.02 dB. With the ss and ff processes at 27 C the residual is +0.08 and −0.06 dB. At the slow, slow_hot and fast corners the law's temperature dependence dominates (+0.22, −1.69 and +2.09 dB before the coupler), so the reading holds only at 27 C.
+The coupler moves by +0.78 and −0.87 dB at slow and fast, which is the cap_cmim corner, and the output tap by −0.89 and +0.99 dB against it. The reference tap moves by 0.1 dB or less. What is left in ratio_db is −0.19 and +0.21 dB, a little over-cancellation by the output tap.
 
-A 1 V tone at RFOUT (+10 dBm) leaves the rectifier with Vbe between 0.47 and 0.83 V and its collector-base junction reverse biased by at least 0.32 V at tt, and 0.29 V at slow_hot. DET_P rises by 0.10 V and the follower sources stay saturated.
-
-Not run: the detector inside the whole front end, the test-mode bench with the coupler, mismatch at 20 and 200 mV, and any layout or extraction. The block stays schematic.
+Not run here: a detector with mismatch alone, temperatures other than 27 C for the ratio, and any layout or extraction. The block stays schematic. The testmode bench runs both detectors inside the front end with mismatch, as Test-tone injection, section Figures, reports.
