@@ -17,31 +17,33 @@ The inductors are lumped models with a Q of 12 at 10 GHz (models/inductor_q12.sp
 
 ## Results
 
-Every figure below is from the schematic (transistors, estimated wire loads, lumped inductors), from one run of `signoff run signoff/nisla_front.toml` on this tree. Worst is the worst over the corners tt, slow, slow_hot and fast; the test-mode row runs at 27 C on the tt, ss and ff processes at 1.9 and 2.1 V with six mismatch samples each.
+Every figure below is from the schematic (transistors, estimated wire loads, lumped inductors). Worst is the worst over the corners tt, slow, slow_hot and fast. The test-mode rows run at 27 C on the tt, ss and ff processes at 1.9 and 2.1 V with six mismatch samples each. The figures marked * are from `signoff sim` runs on this tree, with the benches sp, startup and vddl_absent at all four corners, noise and tran at tt, and testmode over its 36 runs. The others are from the last whole `signoff run signoff/nisla_front.toml`, before the second detector went in.
 
 | Figure | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| S21, 9 to 11 GHz (dB) | at least 15 | 16.52 | 15.55 | slow_hot, 11 GHz |
-| S21 at 9 / 10 / 11 GHz (dB) | | 17.42 / 17.02 / 16.52 | | |
-| NF at 10 GHz (dB) | at most 3.5 | 1.96 | 2.89 | slow_hot |
-| S11, 9 to 11 GHz (dB) | at most -8 | -11.28 | -8.51 | fast |
+| S21, 9 to 11 GHz (dB) * | at least 15 | 16.52 | 15.55 | slow_hot, 11 GHz |
+| S21 at 9 / 10 / 11 GHz (dB) * | | 17.42 / 17.03 / 16.52 | | |
+| NF at 10 GHz (dB) | at most 3.5 | 1.96 * | 2.89 | slow_hot |
+| S11, 9 to 11 GHz (dB) * | at most -8 | -11.30 | -8.52 | fast |
 | Input P1dB at 10 GHz (dBm) | at least -10 | -5.75 | -8.06 | slow |
-| Rollett K, 0.1 to 40 GHz | above 1 | 485 | 391 | fast |
-| mu, 0.1 to 40 GHz | above 1 | 1.074 | 1.067 | slow_hot |
-| Test-mode gain error (dB) | at most 1.5 | | 0.91 | ff, 2.1 V, sample 3 |
-| Power (mW) | at most 90 | 78.9 | | tt only |
-| Largest HBT Vce at DC (V) | at most 1.5 | 1.38 | 1.42 | fast |
+| Rollett K, 0.1 to 40 GHz * | above 1 | 2893 | 2305 | slow_hot |
+| mu, 0.1 to 40 GHz * | above 1 | 1.074 | 1.067 | slow_hot |
+| Test-mode gain error, worse of 0 and 1 nH (dB) * | at most 1.5 | | 0.86 | ff, 2.1 V, sample 6 |
+| Smallest detector difference at -10 dBm (mV) * | at least 5 | | 8.16 | ss, 1.9 V, sample 4 |
+| Power (mW) * | at most 90 | 79.6 | | tt only |
+| Largest HBT Vce at DC (V) * | at most 1.5 | 1.38 | 1.42 | fast |
 | Largest HBT Vcb at P1dB drive (V) | at most 3 | 2.08 | 2.48 | fast |
-| Transient gain at 10 GHz, -30 dBm (dB) | at least 15 | 17.02 | 16.04 | slow_hot |
-| Supply settling after a 10 ns ramp (ns) | at most 1000 | 28.6 | 28.6 | tt |
-| Stage currents against design, after a 10 ns and a 1 ms ramp (%) | at most 5 | 0.02 | 0.03 | slow_hot |
-| NF added by the off test switch (dB), stretch | at most 0.3 | 0.061 | 0.062 | fast |
+| Transient gain at 10 GHz, -30 dBm (dB) | at least 15 | 17.02 * | 16.04 | slow_hot |
+| Supply settling after a 10 ns ramp (ns) * | at most 1000 | 18.7 | 25.0 | slow_hot |
+| Stage currents against design, after a 10 ns and a 1 ms ramp (%) * | at most 5 | 0.02 | 0.03 | slow_hot |
+| RFOUT load gate with VCC up and VDDL at 0 V (V) * | at most 0.1 | 5.0e-6 | 1.9e-5 | slow_hot |
+| NF added by the off test switch (dB), stretch | at most 0.3 | 0.061 * | 0.062 | fast |
 | Model against transistors, S21 (dB) | at most 1 | not built | | |
 | IIP3 from the model (dBm), stretch | at least -1 | not built | | |
 
 ![S21 and S11 at every corner](doc/sparams.png)
 
-doc/sparams.png is written by doc/plot_sparams.py from the same run.
+doc/sparams.png is written by doc/plot_sparams.py from the last whole run.
 
 ## Ports
 
@@ -81,7 +83,7 @@ Other targets:
 
 The tester sets TEST_EN high and waits at least 1 us, because the RFOUT load's DC block moves the RFOUT pad node when the mode changes. The testmode bench starts from the test mode's own DC point and does not run the mode change with these detectors. The tester reads both differences, DET_P - DET_N and REF_P - REF_N, with its tone off, turns on a 10 GHz tone of roughly -10 dBm at TEST, and reads them again. Each difference, tone on less tone off, removes that detector's offset and its replica's mismatch.
 
-nisla/detector.py inverts the detectors' common law, V1 - V0 = 10.44 Vt ln I0(A/Vt) at 27 C for a tap amplitude A, for each detector. The implied gain is 20 log of the output amplitude over the reference amplitude, less the design constant ratio_db of -16.84 dB (nisla/constants.py). The same constants serve every die. The tone's power, the cable's loss and the needle's inductance scale both amplitudes alike and drop out, so you need not know the tone's power. At -10 dBm each difference is at least 5 mV, so 0.1 dB of gain is about 0.1 mV at the meter.
+nisla/detector.py inverts the detectors' common law, V1 - V0 = 10.44 Vt ln I0(A/Vt) at 27 C for a tap amplitude A, for each detector. The implied gain is 20 log of the output amplitude over the reference amplitude, less the design constant ratio_db of -16.84 dB (nisla/constants.py). The same constants serve every die. The tone's power, the cable's loss and the needle's inductance scale both amplitudes alike and drop out. From -13 to -7 dBm the implied gain moves by less than 0.01 dB at tt (testmode bench, schematic). At -10 dBm each difference is at least 5 mV, so 0.1 dB of gain is about 0.1 mV at the meter.
 
 The testmode bench drives TEST from 50 ohm through a needle of 0 nH and then 1 nH, with the same mismatch sample, and its figure is the worse of the two. The case with RFIN terminated off chip is not run (signoff/pending).
 

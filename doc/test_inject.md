@@ -30,7 +30,7 @@ The block has no pads. The top level places rf_pad on TEST, RFIN and RFOUT. The 
 | Termination | rppd 4.85 µm × 0.5 µm, 41 Ω | 50 Ω added at 10 GHz and tt, switch included |
 | Load DC block | cap_cmim 51.6 µm × 51.6 µm, 4 pF | 4 Ω in series at 10 GHz |
 | Blocked-node divider | rppd 0.5 µm × 31.4 µm and 0.5 µm × 126 µm | 0.8 × VCC |
-| Shifter pull-up and pull-down | rppd 0.5 µm × 100 µm, 52 kΩ, and sg13_hv_nmos 4 µm / 0.45 µm | node below 0.1 V with 1.08 V of enable, 38 µA in test mode only |
+| Shifter pull-up and pull-down | rppd 0.5 µm × 100 µm, 52 kΩ, and sg13_hv_nmos 4 µm / 0.45 µm | pulls the node low from 1.08 V of enable, about 38 µA in test mode only |
 | Shifter inverter | sg13_hv_nmos 2 µm and sg13_hv_pmos 4 µm, 0.45 µm | drives only the gate resistor |
 | Load switch | sg13_hv_nmos 400 µm / 0.45 µm, 100 fingers | about 5 Ω with a VCC gate, receive-mode capacitance unchanged |
 | Load | rppd 4.3 µm × 0.5 µm, 45 Ω | 50 Ω added at 10 GHz and tt, switch included |
@@ -45,11 +45,11 @@ Every figure below is from the schematic. The inject bench holds the RF pad node
 
 Added impedance at 10 GHz, as magnitude and angle, and its real part:
 
-| Corner | RFIN termination | Real part | RFOUT load | Real part | Load gate in test mode | Bench |
-|---|---|---|---|---|---|---|
-| tt | 49.6 Ω, −6.1° | 49.9 Ω | 49.5 Ω, +3.4° | 49.6 Ω | 2.0 V | inject |
-| slow, 27 C | 54.1 Ω, −7.3° | 54.6 Ω | 52.9 Ω, +5.1° | 53.1 Ω | 1.9 V | inject |
-| fast, 27 C | 46.4 Ω, −5.0° | 46.6 Ω | 46.4 Ω, +1.7° | 46.5 Ω | 2.1 V | inject |
+| Corner | RFIN termination | Real part | RFOUT load | Real part | Shifted node, test mode | Load gate, test mode | Bench |
+|---|---|---|---|---|---|---|---|
+| tt | 49.6 Ω, −6.1° | 49.9 Ω | 49.5 Ω, +3.4° | 49.6 Ω | 44 mV | 2.0 V | inject |
+| slow, 27 C | 54.1 Ω, −7.3° | 54.6 Ω | 52.9 Ω, +5.1° | 53.1 Ω | 65 mV | 1.9 V | inject |
+| fast, 27 C | 46.4 Ω, −5.0° | 46.6 Ω | 46.4 Ω, +1.7° | 46.5 Ω | 37 mV | 2.1 V | inject |
 
 The RFOUT load now spreads from 46.5 to 53.1 Ω over these corners, against 41.6 to 52.6 Ω with the VDDL gate of the first cut. What is left is the rppd corner, which moves both terminations the same way.
 
@@ -74,3 +74,13 @@ Test mode with both RF pads open, TEST driven from 50 Ω through a needle of 0 n
 | ff, 2.1 V | 0.50 to 0.86 dB | 16.73 to 17.08 dB | 17.38 to 17.83 dB | 10.59 mV |
 
 The worst gain error is 0.86 dB (ff, 2.1 V, sample 6) against the row's 1.5 dB, and the smallest difference of either detector at either needle is 8.16 mV (ss, 1.9 V, sample 4) against the own row's 5 mV. The implied gain reads up to 0.27 dB high on ss and up to 0.86 dB low on ff. Most of this follows the terminations, whose rppd corner moves both added resistances the same way by about 7 %, and a tenth of it is ratio_db's own corner (Power detector, section Figures). The needle raises both detectors' differences about 2.2-fold, and the implied gain with 1 nH differs from that with 0 nH by −0.005 to +0.013 dB over the 36 runs. With mismatch, DET_P − DET_N and REF_P − REF_N read from −123 to +70 mV with the tone off, which the tone-off reading removes.
+
+Tone level at tt (2.0 V, 27 C, no mismatch), from `make testmode TONE=-13dBm` and likewise for −10 and −7 dBm (testmode bench):
+
+| Tone | Output difference, 0 / 1 nH | Reference difference, 0 / 1 nH | Implied gain, 0 / 1 nH | S21 at 10 GHz |
+|---|---|---|---|---|
+| −13 dBm | 5.09 / 11.40 mV | 5.20 / 11.62 mV | 16.747 / 16.753 dB | 17.026 dB |
+| −10 dBm | 10.13 / 22.59 mV | 10.34 / 23.01 mV | 16.754 / 16.758 dB | 17.026 dB |
+| −7 dBm | 20.10 / 44.39 mV | 20.49 / 45.28 mV | 16.756 / 16.750 dB | 17.026 dB |
+
+From −13 to −7 dBm the implied gain moves by +0.009 dB with 0 nH and −0.003 dB with 1 nH, so the tester needs the tone's power only roughly. At −13 dBm the output detector's difference is already down to 5.1 mV at tt, so keep the tone at −10 dBm or above to hold 5 mV at every process and supply.
