@@ -1,4 +1,4 @@
-* Power detector alone: the law at the tap, 5, 10 and 20 mV
+* Power detector alone, its law at the tap
 .include ../cells/power_detector.sp
 
 vcc vcc 0 {vdd}
@@ -8,7 +8,7 @@ cdp det_p 0 10p
 rdn det_n 0 1meg
 cdn det_n 0 10p
 
-* tone at the tap: off, then 5, 10 and 20 mV for 90 ns each
+* tone at the tap, off and then 5, 10 and 20 mV for 90 ns each
 venv env 0 pwl(0 0 20n 0 21n 5m 110n 5m 111n 10m 200n 10m 201n 20m)
 bsrc src 0 v=v(env)*sin(2*3.14159265358979*10e9*time)
 rsrc src tap 1

@@ -18,7 +18,7 @@ rrp ref_p 0 1meg
 rrn ref_n 0 1meg
 
 .control
-* receive mode: admittance of each pad node, the other shorted
+* receive mode, each pad node's admittance with the other shorted
 ac lin 1 10e9 10e9
 let rfin_off = -i(vrfin)
 alter vrfin acmag = 0

@@ -1,4 +1,4 @@
-* Test-mode ratio constant: coupler and both taps at 10 GHz
+* Test-mode ratio constant, the coupler and both taps at 10 GHz
 .include ../cells/nisla_front.sp
 
 * supplies, test mode
@@ -7,7 +7,7 @@ vddl vddl 0 {vddl}
 ven test_en 0 {vddl}
 x1 rfin rfout test test_en det_p det_n ref_p ref_n vcc vddl 0 nisla_front
 
-* ideal sources on the pads: RFIN shorted, TEST driven
+* ideal sources on the pads, RFIN shorted and TEST driven
 vrfin rfin 0 dc 0 ac 0
 vtest test 0 dc 0 ac 1
 vrfout rfout 0 dc 0 ac 0
@@ -28,7 +28,7 @@ alter vrfout acmag = 1
 ac lin 1 10e9 10e9
 let output_ratio = mag(v(x1.xrx.tap))
 
-* ratio constant: G = 20 log(A_out/A_ref) - ratio_db, with the coupler as a
+* ratio constant, G = 20 log(A_out/A_ref) - ratio_db, with the coupler as a
 * 50 ohm Norton source, so G = (V_rfout / (25 ohm * |Yc| * V_test))^2
 let coupler_s = ac1.coupler_s
 let reference_ratio = ac1.reference_ratio

@@ -1,7 +1,7 @@
-* RFOUT load with VDDL absent: VCC ramps up, VDDL held at 0 V
+* RFOUT load with VCC up and VDDL absent
 .include ../cells/nisla_front.sp
 
-* supplies: VCC from 0 V in 10 ns, VDDL never comes up
+* supplies, VCC up in 10 ns and VDDL held at 0 V
 vcc vcc 0 pwl(0 0 10n {vdd})
 vddl vddl 0 0
 ven en 0 0

@@ -35,7 +35,7 @@ xct23 tap gnd cap_cmim w=3.2u l=3.2u
 * a DC block and this resistor holds the tap at ground.
 xrtap tap gnd gnd rppd w=1u l=77u b=0
 
-* DC blocks, 1 pF, 1 % loss into the base
+* DC blocks, 1 pF
 * The replica's block goes to ground so that both bases see the same network.
 xcblock_p tap base_p cap_cmim w=26u l=26u
 xcblock_n base_n gnd cap_cmim w=26u l=26u
@@ -54,9 +54,9 @@ xq_n vcc base_n emitter_n gnd npn13G2 Nx=1
 xcemitter_p emitter_p gnd cap_cmim w=36u l=36u
 xcemitter_n emitter_n gnd cap_cmim w=36u l=36u
 
-* emitter diodes, 0.62 to 0.76 V
-* In weak inversion the diode's 1/gm is about 1.4 times the HBT's, which keeps
-* 40 % of the current rise, and its drop holds each HBT under 1.5 V.
+* emitter diodes, 0.67 to 0.77 V
+* The diode's 1/gm degenerates the rectifier, so it is kept near weak
+* inversion, and its drop holds each HBT under 1.5 V at 2.1 V.
 xmdiode_p emitter_p emitter_p gnd gnd sg13_hv_nmos w=40u l=1u
 xmdiode_n emitter_n emitter_n gnd gnd sg13_hv_nmos w=40u l=1u
 

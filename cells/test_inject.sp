@@ -32,15 +32,15 @@ xbias_top vcc load_drain gnd rppd w=0.5u l=31.4u b=0
 xbias_bottom load_drain gnd gnd rppd w=0.5u l=126u b=0
 
 * Shift the enable to VCC
-* One stable state: with VDDL absent or low the pull-down is off, the shifted
-* node sits at VCC and the load gate at ground, whatever the supply order.
+* It has one stable state. With VDDL absent or low the pull-down is off, so
+* the shifted node sits at VCC and the load gate at ground.
 xshift_resistor vcc shift gnd rppd w=0.5u l=100u b=0
 xshift_pull shift enable gnd gnd sg13_hv_nmos w=4u l=0.45u
 xshift_n load_drive shift gnd gnd sg13_hv_nmos w=2u l=0.45u
 xshift_p load_drive shift vcc vcc sg13_hv_pmos w=4u l=0.45u
 
-* Load RFOUT, 45 + 5 ohm
-* A VCC gate holds this 3.3 V device near 5 ohm at every corner.
+* Load RFOUT, 47 + 5 ohm
+* A VCC gate holds this 3.3 V device near 5 ohm at tt, against 11 ohm from VDDL.
 xload_gate_resistor load_drive load_gate gnd rppd w=0.5u l=10u b=0
 xload_switch load_drain load_gate load_tail gnd sg13_hv_nmos w=400u l=0.45u ng=100
 xload load_tail gnd gnd rppd w=4.3u l=0.5u b=0

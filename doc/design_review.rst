@@ -84,7 +84,7 @@ The plan was reviewed against the specification before design work, a second rev
      - high
      - The startup bench powers two copies, one with a 10 ns ramp and one with a 1 ms ramp, and the own row startup_bias requires both stages within 5 % of their design currents in both.
      - row startup_bias
-     - at most 0.034 % off. The first start-up circuit did stick at fast (doc/notes/bias-core-start-up.md).
+     - at most 0.034 % off. The first start-up circuit did stick at fast (design note Bias core stuck at the fast corner).
    * - R3
      - 1 nH of needle inductance on TEST moves the reading by more than the whole limit.
      - high

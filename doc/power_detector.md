@@ -26,7 +26,7 @@ In nisla_front the reference instance's outputs are REF_P and REF_N.
 |---|---|---|
 | Ct | 23 × cap_cmim 3.2 µm × 3.2 µm, 365 fF | ω²·Lt·Ct of 5.0 with Lt of 3.5 nH, unchanged loading of RFOUT |
 | Tap return | rppd 1 µm × 77 µm, 20 kΩ | holds the tap at ground |
-| DC blocks | cap_cmim 26 µm × 26 µm, 1 pF | about 1 % amplitude loss into the base |
+| DC blocks | cap_cmim 26 µm × 26 µm, 1 pF | large against the base's capacitance |
 | Base resistors | rppd 1 µm × 38.6 µm, 10 kΩ | keep the tone off the bias node |
 | Rectifier and replica | npn13G2 Nx=1, 18 µA | small base capacitance on the tap |
 | Emitter capacitors | cap_cmim 36 µm × 36 µm, 2 pF | 8 Ω at 10 GHz against the diode's 1/gm |
@@ -69,4 +69,4 @@ Every figure below is from the schematic. The detector_law bench drives the tap 
 
 The coupler moves by +0.78 and −0.87 dB at slow and fast, which is the cap_cmim corner, and the output tap by −0.89 and +0.99 dB against it. The reference tap moves by 0.1 dB or less. What is left in ratio_db is −0.19 and +0.21 dB, a little over-cancellation by the output tap.
 
-Not run here: a detector with mismatch alone, temperatures other than 27 C for the ratio, and any layout or extraction. The block stays schematic. The testmode bench runs both detectors inside the front end with mismatch, as Test-tone injection, section Figures, reports.
+This note does not cover a detector with mismatch alone, the ratio at temperatures other than 27 C, or any layout or extraction. The block stays schematic. The testmode bench runs both detectors inside the front end with mismatch, as Test-tone injection, section Figures, reports.

@@ -4,7 +4,7 @@ test_inject lets a tester without RF probes drive a 10 GHz tone into the LNA and
 
 Two sg13_lv inverters on VDDL buffer the enable. They drive the RFIN switch gates through large rppd resistors, so the gates float at 10 GHz and the gate capacitance bridges each switch instead of loading the pad node. The RFIN switches see only millivolts in test mode and the LNA's input swing in receive mode, so they are sg13_lv_nmos.
 
-The RFOUT pad node is DC free but swings up to 1 V in receive mode, which no sg13_lv device can hold off. The load is therefore DC blocked by a 4 pF cap_cmim, the blocked node is held at 0.8 × VCC by an rppd divider, and the series switch is an sg13_hv_nmos. Its gate comes from VCC through a level shifter. An sg13_hv_nmos driven by the 1.2 V enable pulls a 52 kΩ resistor-fed node down, and an sg13_hv inverter on VCC drives the gate through 5.2 kΩ. The shifter has one stable state. With VDDL absent or low the pull-down is off, the node sits at VCC and the gate at ground, so the load stays off whatever the order in which the supplies come up. A VCC gate holds the switch near 5 Ω at every corner, where the VDDL gate of the first cut left it at 6 to 21 Ω. An sg13_lv_nmos shunt grounds the load's tail in receive mode, so the off switch's drain-to-source capacitance does not dissipate RFOUT power in the load resistor. Both terminations use rppd at its minimum length of 0.5 µm, where a third of the resistance is contact resistance that does not follow the sheet-resistance corner.
+The RFOUT pad node is DC free but swings up to 1 V in receive mode, which no sg13_lv device can hold off. The load is therefore DC blocked by a 4 pF cap_cmim, the blocked node is held at 0.8 × VCC by an rppd divider, and the series switch is an sg13_hv_nmos. Its gate comes from VCC through a level shifter. An sg13_hv_nmos driven by the 1.2 V enable pulls a 52 kΩ resistor-fed node down, and an sg13_hv inverter on VCC drives the gate through 5.2 kΩ. The shifter has one stable state. With VDDL absent or low the pull-down is off, the node sits at VCC and the gate at ground, so the load stays off whatever the order in which the supplies come up. A VCC gate gives the switch far more overdrive than the VDDL gate of the first cut, so its on-resistance is small and spreads little. An sg13_lv_nmos shunt grounds the load's tail in receive mode, so the off switch's drain-to-source capacitance does not dissipate RFOUT power in the load resistor. Both terminations use rppd at its minimum length of 0.5 µm, where part of the resistance is contact resistance that does not follow the sheet-resistance corner.
 
 ## Ports
 
@@ -25,15 +25,15 @@ The block has no pads. The top level places rf_pad on TEST, RFIN and RFOUT. The 
 | Element | Size | Reason |
 |---|---|---|
 | Coupler | 2 × cap_cmim 3.2 µm × 3.2 µm, 32 fF | about −20 dB, bottom plates on TEST |
-| Coupler switch | sg13_lv_nmos 24 µm / 0.13 µm, 6 fingers | small against the coupler's 500 Ω |
-| Termination switch | sg13_lv_nmos 64 µm / 0.13 µm, 16 fingers | about 10 Ω with a VDDL gate |
-| Termination | rppd 4.85 µm × 0.5 µm, 41 Ω | 50 Ω added at 10 GHz and tt, switch included |
+| Coupler switch | sg13_lv_nmos 24 µm / 0.13 µm, 6 fingers | small against the coupler's 500 Ω reactance |
+| Termination switch | sg13_lv_nmos 64 µm / 0.13 µm, 16 fingers | VDDL gate, small against the termination |
+| Termination | rppd 4.85 µm × 0.5 µm | 50 Ω added at 10 GHz and tt, switch included |
 | Load DC block | cap_cmim 51.6 µm × 51.6 µm, 4 pF | 4 Ω in series at 10 GHz |
 | Blocked-node divider | rppd 0.5 µm × 31.4 µm and 0.5 µm × 126 µm | 0.8 × VCC |
 | Shifter pull-up and pull-down | rppd 0.5 µm × 100 µm, 52 kΩ, and sg13_hv_nmos 4 µm / 0.45 µm | pulls the node low from 1.08 V of enable, about 38 µA in test mode only |
 | Shifter inverter | sg13_hv_nmos 2 µm and sg13_hv_pmos 4 µm, 0.45 µm | drives only the gate resistor |
-| Load switch | sg13_hv_nmos 400 µm / 0.45 µm, 100 fingers | about 5 Ω with a VCC gate, receive-mode capacitance unchanged |
-| Load | rppd 4.3 µm × 0.5 µm, 45 Ω | 50 Ω added at 10 GHz and tt, switch included |
+| Load switch | sg13_hv_nmos 400 µm / 0.45 µm, 100 fingers | VCC gate, receive-mode capacitance unchanged from the first cut |
+| Load | rppd 4.3 µm × 0.5 µm | 50 Ω added at 10 GHz and tt, switch included |
 | Load shunt | sg13_lv_nmos 64 µm / 0.13 µm, 16 fingers | grounds the tail in receive mode |
 | Gate resistors | rppd 0.5 µm × 19 µm (9.8 kΩ), 0.5 µm × 10 µm (5.2 kΩ) for the load switch | gates float at RF |
 
