@@ -17,7 +17,7 @@ The inductors are lumped models with a Q of 12 at 10 GHz (models/inductor_q12.sp
 
 ## Results
 
-Every figure below is from the schematic (transistors, estimated wire loads, lumped inductors). Worst is the worst over the corners tt, slow, slow_hot and fast. The test-mode rows run at 27 C on the tt, ss and ff processes at 1.9 and 2.1 V with six mismatch samples each. The figures marked * are from `signoff sim` runs on this tree, with the benches sp, startup and vddl_absent at all four corners, noise and tran at tt, and testmode over its 36 runs. The others are from the last whole `signoff run signoff/nisla_front.toml`, before the second detector went in.
+Every figure below is from the schematic (transistors, estimated wire loads, lumped inductors). Worst is the worst over the corners tt, slow, slow_hot and fast. The test-mode rows run at 27 C on the tt, ss and ff processes at 1.9 and 2.1 V with six mismatch samples each. The figures marked * are from `signoff sim` runs on this tree, with the benches sp, startup and vddl_absent at all four corners, p1db at tt and slow, noise and tran at tt, and testmode over its 36 runs. The others are from the last whole `signoff run signoff/nisla_front.toml`, before the second detector went in.
 
 | Figure | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -25,14 +25,14 @@ Every figure below is from the schematic (transistors, estimated wire loads, lum
 | S21 at 9 / 10 / 11 GHz (dB) * | | 17.42 / 17.03 / 16.52 | | |
 | NF at 10 GHz (dB) | at most 3.5 | 1.96 * | 2.89 | slow_hot |
 | S11, 9 to 11 GHz (dB) * | at most -8 | -11.30 | -8.52 | fast |
-| Input P1dB at 10 GHz (dBm) | at least -10 | -5.75 | -8.06 | slow |
+| Input P1dB at 10 GHz (dBm) * | at least -10 | -5.75 | -8.05 | slow |
 | Rollett K, 0.1 to 40 GHz * | above 1 | 2893 | 2305 | slow_hot |
 | mu, 0.1 to 40 GHz * | above 1 | 1.074 | 1.067 | slow_hot |
 | Test-mode gain error, worse of 0 and 1 nH (dB) * | at most 1.5 | | 0.86 | ff, 2.1 V, sample 6 |
 | Smallest detector difference at -10 dBm (mV) * | at least 5 | | 8.16 | ss, 1.9 V, sample 4 |
 | Power (mW) * | at most 90 | 79.6 | | tt only |
 | Largest HBT Vce at DC (V) * | at most 1.5 | 1.38 | 1.42 | fast |
-| Largest HBT Vcb at P1dB drive (V) | at most 3 | 2.08 | 2.48 | fast |
+| Largest HBT Vcb at P1dB drive (V) | at most 3 | 2.08 * | 2.48 | fast |
 | Transient gain at 10 GHz, -30 dBm (dB) | at least 15 | 17.02 * | 16.04 | slow_hot |
 | Supply settling after a 10 ns ramp (ns) * | at most 1000 | 18.7 | 25.0 | slow_hot |
 | Stage currents against design, after a 10 ns and a 1 ms ramp (%) * | at most 5 | 0.02 | 0.03 | slow_hot |
