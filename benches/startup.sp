@@ -37,6 +37,7 @@ save i(vcc_f) i(vcc_s) i(vddl_f) i(vddl_s)
 * 1 % at every corner, in the operating point and the transient alike.
 save l.x1.xrx.xlc1.lcore#branch l.x1.xrx.xlout.lcore#branch l.x2.xrx.xlc1.lcore#branch l.x2.xrx.xlout.lcore#branch
 save v(vcc_f) v(vcc_s) v(x1.xrx.xdet.emitter_p) v(x1.xrx.xdet.emitter_n) v(x2.xrx.xdet.emitter_p) v(x2.xrx.xdet.emitter_n) v(x1.xrx.c1) v(x1.xrx.c2) v(x1.xrx.e1) v(x1.xrx.e2) v(x1.xrx.xcore.iref1) v(x1.xrx.xcore.iref2) v(x1.xrx.xcore.pair_a) v(x1.xrx.xcore.pair_b) v(x1.xrx.xcore.pair_e) v(x1.xrx.xcore.mid1) v(x1.xrx.xcore.mid2) v(x2.xrx.c1) v(x2.xrx.c2) v(x2.xrx.e1) v(x2.xrx.e2) v(x2.xrx.xcore.iref1) v(x2.xrx.xcore.iref2) v(x2.xrx.xcore.pair_a) v(x2.xrx.xcore.pair_b) v(x2.xrx.xcore.pair_e) v(x2.xrx.xcore.mid1) v(x2.xrx.xcore.mid2)
+save v(x1.xrx.xdet.bias) v(x1.xrx.xdet.bias_emitter) v(x1.xref.emitter_p) v(x1.xref.emitter_n) v(x1.xref.bias) v(x1.xref.bias_emitter) v(x2.xrx.xdet.bias) v(x2.xrx.xdet.bias_emitter) v(x2.xref.emitter_p) v(x2.xref.emitter_n) v(x2.xref.bias) v(x2.xref.bias_emitter)
 
 * design currents at the operating point
 op
@@ -63,6 +64,10 @@ let vce_qa_1 = v(x1.xrx.xcore.pair_a) - 0
 let vce_qb_1 = v(x1.xrx.xcore.pair_b) - v(x1.xrx.xcore.pair_e)
 let vce_qdet_p_1 = v(vcc_f) - v(x1.xrx.xdet.emitter_p)
 let vce_qdet_n_1 = v(vcc_f) - v(x1.xrx.xdet.emitter_n)
+let vce_qdet_bias_1 = v(x1.xrx.xdet.bias) - v(x1.xrx.xdet.bias_emitter)
+let vce_qreference_p_1 = v(vcc_f) - v(x1.xref.emitter_p)
+let vce_qreference_n_1 = v(vcc_f) - v(x1.xref.emitter_n)
+let vce_qreference_bias_1 = v(x1.xref.bias) - v(x1.xref.bias_emitter)
 let vce_q1a_2 = v(x2.xrx.xcore.mid1) - v(x2.xrx.e1)
 let vce_q1b_2 = v(x2.xrx.xcore.mid1) - v(x2.xrx.e1)
 let vce_q2_2 = v(x2.xrx.c1) - v(x2.xrx.xcore.mid1)
@@ -74,8 +79,12 @@ let vce_qa_2 = v(x2.xrx.xcore.pair_a) - 0
 let vce_qb_2 = v(x2.xrx.xcore.pair_b) - v(x2.xrx.xcore.pair_e)
 let vce_qdet_p_2 = v(vcc_s) - v(x2.xrx.xdet.emitter_p)
 let vce_qdet_n_2 = v(vcc_s) - v(x2.xrx.xdet.emitter_n)
+let vce_qdet_bias_2 = v(x2.xrx.xdet.bias) - v(x2.xrx.xdet.bias_emitter)
+let vce_qreference_p_2 = v(vcc_s) - v(x2.xref.emitter_p)
+let vce_qreference_n_2 = v(vcc_s) - v(x2.xref.emitter_n)
+let vce_qreference_bias_2 = v(x2.xref.bias) - v(x2.xref.bias_emitter)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat i(vcc_f) i(vcc_s) i(vddl_f) i(vddl_s) stage1_1 stage2_1 stage1_2 stage2_2 vce_q1a_1 vce_q1b_1 vce_q2_1 vce_q3_1 vce_q4_1 vce_qref1_1 vce_qref2_1 vce_qa_1 vce_qb_1 vce_qdet_p_1 vce_qdet_n_1 vce_q1a_2 vce_q1b_2 vce_q2_2 vce_q3_2 vce_q4_2 vce_qref1_2 vce_qref2_2 vce_qa_2 vce_qb_2 vce_qdet_p_2 vce_qdet_n_2
+wrdata startup.dat i(vcc_f) i(vcc_s) i(vddl_f) i(vddl_s) stage1_1 stage2_1 stage1_2 stage2_2 vce_q1a_1 vce_q1b_1 vce_q2_1 vce_q3_1 vce_q4_1 vce_qref1_1 vce_qref2_1 vce_qa_1 vce_qb_1 vce_qdet_p_1 vce_qdet_n_1 vce_qdet_bias_1 vce_qreference_p_1 vce_qreference_n_1 vce_qreference_bias_1 vce_q1a_2 vce_q1b_2 vce_q2_2 vce_q3_2 vce_q4_2 vce_qref1_2 vce_qref2_2 vce_qa_2 vce_qb_2 vce_qdet_p_2 vce_qdet_n_2 vce_qdet_bias_2 vce_qreference_p_2 vce_qreference_n_2 vce_qreference_bias_2
 .endc
 .end

@@ -37,16 +37,6 @@ xcdc_out c2 rfout cap_cmim w=17.8u l=17.8u
 
 xcore b1 e1 c1 b2 e2 c2 bias1 bias2 vcc gnd lna_core
 
-* estimated wire loads on the core's ports, until it is drawn
-cw_b1 b1 gnd 10f
-cw_e1 e1 gnd 10f
-cw_c1 c1 gnd 10f
-cw_b2 b2 gnd 10f
-cw_e2 e2 gnd 10f
-cw_c2 c2 gnd 10f
-cw_bias1 bias1 gnd 5f
-cw_bias2 bias2 gnd 5f
-
 * detector tap
 xlt rfout tap gnd ind_q12 l=3.5n
 xdet tap det_p det_n vcc gnd power_detector
