@@ -31,9 +31,9 @@ testmode:
 
 # Each bench once at the crossings of the ranges, outside CI
 CROSSINGS := fast_hot_low,slow_cold_high,rc_wcs_hbt_bcs,rc_bcs_hbt_wcs
-CROSSING_BENCHES := sp noise p1db tran startup testmode
-crossings:
-	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
+CROSSING_BENCHES := sp noise p1db tran startup vddl_absent testmode
+crossings: layout
+	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 1 --out build/crossings
 	$(PYTHON) doc/crossings_table.py "make crossings"
 
 # Draw the core's layout into build/layout/lna_core.gds

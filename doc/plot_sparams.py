@@ -36,7 +36,7 @@ def main():
     for axis, title in zip(axes, ("S21 (dB)", "S11 (dB)")):
         axis.axvspan(9, 11, color="0.9")
         axis.set_xlabel("frequency (GHz)")
-        axis.set_title(title + ", schematic")
+        axis.set_title(title + ", extracted core")
         axis.grid(True, lw=0.3)
     axes[0].legend(fontsize=7)
     figure.tight_layout()
