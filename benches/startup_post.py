@@ -5,8 +5,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from nisla import bench, text, waveform  # noqa: E402
@@ -45,13 +43,7 @@ def settle_time(time, current, ramp_end):
     final = current[-1]
     if final == 0:
         raise MeasurementError("final supply current is zero")
-    outside = np.nonzero(np.abs(current - final) > SETTLE_BAND * abs(final))[0]
-    if len(outside) == 0:
-        return 0.0
-    last = time[outside[-1] + 1] if outside[-1] + 1 < len(time) else time[-1]
-    if last >= time[-1]:
-        raise MeasurementError("supply current never settles within 2 % before the run ends")
-    return max(0.0, last - ramp_end)
+    return waveform.settle_time(time, current, ramp_end, SETTLE_BAND * abs(final), "supply current")
 
 
 def bias_error_pct(current_ma, design_ma, floor_ma):

@@ -128,3 +128,18 @@ class Waveform:
         if not np.any(inside):
             raise MeasurementError(f"no sample from {start * 1e9:g} to {stop * 1e9:g} ns")
         return float(np.max(self.value[inside]))
+
+
+def settle_time(time, value, start, band, what="the waveform"):
+    """Time after start from which value stays within band of its last sample."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not band > 0.0:
+        raise MeasurementError(f"settling band of {band:g} must be positive")
+    outside = np.nonzero(np.abs(value - value[-1]) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = time[outside[-1] + 1] if outside[-1] + 1 < len(time) else time[-1]
+    if last >= time[-1]:
+        raise MeasurementError(f"{what} never settles within {band:g} of its final value before the run ends")
+    return max(0.0, last - start)

@@ -1,11 +1,13 @@
 """Bench post script tests."""
 
+import numpy as np
 import pytest
 from test_detector import independent_gain_db
 
 from nisla.constants import DESIGN
 
 P1DB_ARGUMENTS = ("--f0", "10e9", "--step-ns", "0.2", "--settle-ns", "0.1")
+MODE_CHANGE_ARGUMENTS = ("--edge-ns", "10", "--band-uv", "20")
 TESTMODE_ARGUMENTS = ("--off-ns", "4", "8", "--on-ns", "14", "18")
 TESTMODE_FILES = {"testmode.s2p": "testmode_known.s2p", "testmode_0nh.dat": "testmode_0nh_known.dat",
                   "testmode_1nh.dat": "testmode_1nh_known.dat"}
@@ -356,3 +358,47 @@ def test_startup_post_without_supply_setting_fails(run_folder, post_script):
                                           settings={"SIGNOFF_VDD": None, "SIGNOFF_VDDL": "1.2"})
     assert status != 0 and not figures
     assert "SIGNOFF_VDD is not set" in errors
+
+
+def write_mode_change(folder, output_tau, reference_tau):
+    """Both detector differences stepping at 10 ns and settling with the given time constants."""
+    time = np.linspace(0.0, 3e-6, 3001)
+    rows = ["time v(det_p) v(det_n) v(ref_p) v(ref_n)"]
+    for t in time:
+        step = 0.0 if t < 10e-9 else 1.0
+        output = 1.0 - step * np.exp(-(t - 10e-9) / output_tau) if step else 1.0
+        reference = 1.0 - step * np.exp(-(t - 10e-9) / reference_tau) if step else 1.0
+        rows.append(f"{t:.9e} {0.5 + output * 1e-3:.12e} 0.5 {0.7 - reference * 2e-3:.12e} 0.7")
+    (folder / "mode_change.dat").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+# A 1 mV step settling with a 100 ns time constant enters a 20 uV band after
+# 100 ns * ln(50) = 391.2 ns; a 2 mV step with 40 ns, after 40 ns * ln(100) = 184.2 ns.
+@pytest.mark.parametrize("output_tau, reference_tau, output_ns, reference_ns", [
+    (100e-9, 40e-9, 391.2, 184.2),
+    (40e-9, 100e-9, 156.5, 460.5),
+])
+def test_mode_change_post_known_figures(tmp_path, post_script, output_tau, reference_tau,
+                                        output_ns, reference_ns):
+    folder = write_mode_change(tmp_path, output_tau, reference_tau)
+    status, figures, _ = post_script("mode_change_post.py", folder, *MODE_CHANGE_ARGUMENTS)
+    assert status == 0
+    assert figures["output_settle_ns"] == pytest.approx(output_ns, abs=1.0)
+    assert figures["reference_settle_ns"] == pytest.approx(reference_ns, abs=1.0)
+    assert figures["settle_ns"] == pytest.approx(max(output_ns, reference_ns), abs=1.0)
+
+
+def test_mode_change_post_missing_file_fails(tmp_path, post_script):
+    status, figures, errors = post_script("mode_change_post.py", tmp_path, *MODE_CHANGE_ARGUMENTS)
+    assert status != 0 and not figures
+    assert "no such wrdata file" in errors
+
+
+def test_mode_change_post_garbled_file_fails(tmp_path, post_script):
+    folder = write_mode_change(tmp_path, 100e-9, 40e-9)
+    path = folder / "mode_change.dat"
+    path.write_text(path.read_text().replace("0.7\n", "0.7x\n", 1))
+    status, figures, errors = post_script("mode_change_post.py", folder, *MODE_CHANGE_ARGUMENTS)
+    assert status != 0 and not figures
+    assert "not a number" in errors

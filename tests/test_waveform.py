@@ -106,3 +106,32 @@ def test_time_running_back_fails(tmp_path, cases):
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(InputError, match="no such wrdata file"):
         waveform.read_wrdata(tmp_path / "p1db.dat")
+
+
+# An exponential step of 1 V with a 100 ns time constant enters a 20 uV band after
+# ln(1 V / 20 uV) = 10.82 time constants.
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settle_time_of_known_exponential(sign):
+    time = np.linspace(0.0, 3e-6, 30001)
+    value = 0.5 + sign * np.where(time < 10e-9, 0.0, -np.expm1(-(time - 10e-9) / 100e-9))
+    settle = waveform.settle_time(time, value, 10e-9, 20e-6)
+    print(f"settles {settle * 1e9:.2f} ns after the edge")
+    expected = 100e-9 * np.log(1.0 / 20e-6) - 100e-9 * np.exp(-2990e-9 / 100e-9) / 20e-6
+    assert settle == pytest.approx(expected, abs=0.2e-9)
+
+
+def test_settle_time_already_settled():
+    time = np.linspace(0.0, 1e-6, 11)
+    assert waveform.settle_time(time, np.full(11, 0.3), 0.0, 1e-6) == 0.0
+
+
+def test_settle_time_unsettled_fails():
+    time = np.linspace(0.0, 1e-6, 101)
+    with pytest.raises(MeasurementError, match="never settles"):
+        waveform.settle_time(time, np.sin(2 * np.pi * 5e6 * time), 0.0, 1e-3, "the reading")
+
+
+def test_settle_time_needs_a_band():
+    time = np.linspace(0.0, 1e-6, 11)
+    with pytest.raises(MeasurementError, match="must be positive"):
+        waveform.settle_time(time, time, 0.0, 0.0)
