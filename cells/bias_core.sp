@@ -10,14 +10,14 @@ xqa a a gnd gnd npn13G2 Nx=1
 xqb b a eb gnd npn13G2 Nx=8
 xrdelta eb gnd gnd rppd w=2u l=3.9u b=0
 
-* pmos mirror, 20/0.5 a 100 uA unit
-xmpb b b vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4
-xmpa a b vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4
+* pmos mirror, one 20/0.5 finger a 100 uA unit
+xmpb b b vcc vcc sg13_hv_pmos w=20u l=0.5u ng=1
+xmpa a b vcc vcc sg13_hv_pmos w=20u l=0.5u ng=1
 
 * reference outputs, 12 and 8.3 units of 100 uA
-xmo1 iref1 b vcc vcc sg13_hv_pmos w=240u l=0.5u ng=48
-* 166u rounded up by 0.05 % to 32 fingers of 5.19u, on the 5 nm grid
-xmo2 iref2 b vcc vcc sg13_hv_pmos w=166.08u l=0.5u ng=32
+xmo1 iref1 b vcc vcc sg13_hv_pmos w=240u l=0.5u ng=12
+* 166u rounded up by 0.05 % to 8 fingers of 20.76u, on the 5 nm grid
+xmo2 iref2 b vcc vcc sg13_hv_pmos w=166.08u l=0.5u ng=8
 
 * copy of the core current for the start-up sense
 xmon nd b vcc vcc sg13_hv_pmos w=5u l=0.5u

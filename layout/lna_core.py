@@ -250,13 +250,15 @@ stack(100.0, 56.2, 118.0, 57.8, "M1", "M2")
 stack(100.0, 56.2, 103.0, 57.8, "M2", "M3")
 
 # pmos mirror and outputs in one well, with the start-up pull-up, (x, y, w, ng, drain)
-PMOS = [(57.0, 81.0, "5u", 1, "nd"), (61.0, 81.0, "20u", 4, "b"), (67.0, 81.0, "20u", 4, "a"),
-        (73.0, 81.0, "240u", 48, "iref1"),
-        (118.5, 80.81, "166.08u", 32, "iref2")]   # 5.19u fingers, on the 5 nm grid
-box("NWell", 38.8, 79.9, 147.6, 88.9)
-pcell("ntap1", 40.3, 81.0, w="1u", l="5u")
-pcell("ntap1", 42.0, 87.4, w="104u", l="1u")    # well tie along the row, for latch-up
-_, pull = mos("pmosHV", 44.0, 81.45, "0.3u", "10u", pads=False)
+PX, PY = 171.0, 66.0     # left edge of the well, foot of the 20 um fingers
+PMOS = [(PX + 18.2, PY + 15.0, "5u", 1, "nd"), (PX + 21.6, PY, "240u", 12, "iref1"),
+        (PX + 34.7, PY, "20u", 1, "b"), (PX + 38.1, PY, "20u", 1, "a"),
+        (PX + 41.5, PY - 0.76, "166.08u", 8, "iref2")]   # 20.76u fingers, tops on one gate bar
+box("NWell", PX, PY - 3.6, PX + 49.6, PY + 22.9)
+pcell("ntap1", PX + 1.5, PY, w="1u", l="5u")
+pcell("ntap1", PX + 3.2, PY + 21.4, w="44u", l="1u")    # well ties above and below the row, for latch-up
+pcell("ntap1", PX + 3.2, PY - 3.1, w="44u", l="1u")
+_, pull = mos("pmosHV", PX + 5.2, PY + 0.45, "0.3u", "10u", pads=False)
 pmos = [mos("pmosHV", x, y, w, "0.5u", ng) for x, y, w, ng, _ in PMOS]
 
 # ---------------------------------------------------------------- wiring
@@ -365,7 +367,7 @@ box("M3", 250.0, 66.0, XW + 5.0, 68.0)
 # bias core channel
 for net, y in TRACK.items():
     x1 = {"gnd": -5.0, "iref1": 32.6}.get(net, 40.0)
-    x2 = 262.3 if net == "iref2" else 125.0
+    x2 = {"iref2": 262.3, "eb": 125.0}.get(net, PX + 49.6)
     box("M3", x1, y - 0.25, x2, y + 0.25)
 
 # delta-Vbe pair and its resistor
@@ -390,27 +392,31 @@ for (_, _, _, drain, gate), (gate_bar, strips) in zip(NMOS, nmos):
     stack(sx - 0.3, 56.2, sx + 0.3, 57.8, "M2", "M3")
 
 # pmos sources and well ties to vcc
-stack(42.1, 87.5, 145.9, 88.3, "M1", "M5")
-box("M5", 42.1, 87.5, 145.9, 89.0)
-box("M2", 36.0, 81.2, 147.0, 81.9)
-array("Via1", 40.38, 81.2, 41.22, 81.9, 0.19, 0.29, 0.05)
-stack(36.0, 81.2, 38.6, 81.9, "M2", "M5")
-box("M5", 36.0, 81.2, 38.6, 92.0)
+stack(PX + 3.3, PY + 21.5, PX + 47.1, PY + 22.3, "M1", "M5")
+box("M5", PX + 3.3, PY + 21.5, PX + 47.1, 89.0)
+stack(PX + 3.3, PY - 3.0, PX + 47.1, PY - 2.2, "M1", "M2")
+box("M2", PX - 2.8, PY - 3.0, PX + 3.3, PY - 2.2)
+box("M2", PX - 2.8, PY + 0.2, PX + 48.2, PY + 0.9)
+array("Via1", PX + 1.58, PY + 0.2, PX + 2.42, PY + 0.9, 0.19, 0.29, 0.05)
+stack(PX - 2.8, PY - 3.0, PX - 0.2, PY + 0.9, "M2", "M5")
+box("M5", PX - 2.8, PY - 3.0, PX - 0.2, 92.0)
 # pull-up, drain to st and gate to gnd
 sx, dx = pull["s"][0], pull["d"][0]
-box("M1", sx - 0.18, 81.4, sx + 0.18, 81.8)
-array("Via1", sx - 0.145, 81.455, sx + 0.145, 81.745, 0.19, 0.29, 0.05)
-box("M1", dx - 0.08, 80.3, dx + 0.08, 81.75)
-box("M1", dx - 0.145, 80.305, dx + 0.145, 80.595)
-drop(dx, 80.45, "M1", "st")
-drop(49.3, 82.6, "M1", "gnd")
+box("M1", sx - 0.18, PY + 0.4, sx + 0.18, PY + 0.8)
+array("Via1", sx - 0.145, PY + 0.455, sx + 0.145, PY + 0.745, 0.19, 0.29, 0.05)
+box("M1", dx - 0.08, PY - 0.7, dx + 0.08, PY + 0.75)
+box("M1", dx - 0.145, PY - 0.695, dx + 0.145, PY - 0.405)
+drop(dx, PY - 0.55, "M1", "st")
+drop(PX + 10.5, PY + 1.6, "M1", "gnd")
 # mirror drains to their tracks, gates on one bar, the diode on b
 for (_, _, _, _, drain), (gate_bar, strips) in zip(PMOS, pmos):
+    sources = strips["spad"]
+    box("M2", sources[0][0], sources[0][1], sources[-1][2], PY + 0.9)
     d = strips["dpad"]
     box("M2", d[0][0], d[0][1] - 0.05, d[-1][2], d[0][3] + 0.05)
     drop(strips["d"][-1], (d[0][1] + d[0][3]) / 2, "M2", drain)
     if drain == "b":
-        xt = strips["d"][0] + 0.8
+        xt = strips["d"][0]
         box("M2", xt - 0.15, d[0][1], xt + 0.15, gate_bar[3])
         array("Via1", xt - 0.15, gate_bar[1], xt + 0.15, gate_bar[3], 0.19, 0.29, 0.03)
 box("M1", pmos[0][0][0], pmos[0][0][1], pmos[-1][0][2], pmos[0][0][3])
