@@ -16,7 +16,7 @@ xmpa a b vcc vcc sg13_hv_pmos w=20u l=0.5u ng=1
 
 * reference outputs, 12 and 8.3 units of 100 uA
 xmo1 iref1 b vcc vcc sg13_hv_pmos w=240u l=0.5u ng=12
-* 166u rounded up by 0.05 % to 8 fingers of 20.76u, on the 5 nm grid
+* 166.08u, 0.05 % over 166u, as 8 fingers of 20.76u
 xmo2 iref2 b vcc vcc sg13_hv_pmos w=166.08u l=0.5u ng=8
 
 * copy of the core current for the start-up sense

@@ -249,7 +249,7 @@ array("Cont", 100.3, 56.5, 117.7, 57.5, 0.16, 0.2, 0.15)
 stack(100.0, 56.2, 118.0, 57.8, "M1", "M2")
 stack(100.0, 56.2, 103.0, 57.8, "M2", "M3")
 
-# pmos mirror and outputs in one well, with the start-up pull-up, (x, y, w, ng, drain)
+# pmos mirror in one well, references between the outputs, with the start-up pull-up, (x, y, w, ng, drain)
 PX, PY = 171.0, 66.0     # left edge of the well, foot of the 20 um fingers
 PMOS = [(PX + 18.2, PY + 15.0, "5u", 1, "nd"), (PX + 21.6, PY, "240u", 12, "iref1"),
         (PX + 34.7, PY, "20u", 1, "b"), (PX + 38.1, PY, "20u", 1, "a"),
@@ -408,7 +408,7 @@ box("M1", dx - 0.08, PY - 0.7, dx + 0.08, PY + 0.75)
 box("M1", dx - 0.145, PY - 0.695, dx + 0.145, PY - 0.405)
 drop(dx, PY - 0.55, "M1", "st")
 drop(PX + 10.5, PY + 1.6, "M1", "gnd")
-# mirror drains to their tracks, gates on one bar, the diode on b
+# mirror sources onto the bus, drains to their tracks, gates on one bar, the diode on b
 for (_, _, _, _, drain), (gate_bar, strips) in zip(PMOS, pmos):
     sources = strips["spad"]
     box("M2", sources[0][0], sources[0][1], sources[-1][2], PY + 0.9)
