@@ -23,7 +23,7 @@ The core is 362 µm by 106 µm with its tap ring, 38372 µm². Signal flows from
 
 Each common-emitter row has its base bus on Metal1 below it, its emitter bus on Metal2 through the devices' emitter bars, and its collector bus on Metal1 above it, with a Metal1 finger from each emitter's base and collector contacts to the buses. Metal2 straps, one over each cascode emitter, carry each collector bus up into the emitter bar of the cascode device above. Each cascode collector bus joins a Metal3 sheet over its row through stacks between the straps and at the device ends.
 
-The pmos row draws each 100 µA unit as one upright finger of 20 µm by 0.5 µm, with the sources low on a Metal2 bus to VCC and the drains high. All gates meet one Metal1 bar above the row. mo2's fingers of 20.76 µm start 0.76 µm lower, so that they reach the same bar, and mon's single 5 µm finger stands at the top of the row with a Metal2 strap down to the source bus. The Metal3 tracks of the bias core channel cross the row between the source and drain ends, and each drain reaches its track through a Metal4 drop. The NWell is tied to VCC by an ntap1 along the top of the row, which a Metal1 to Metal5 stack joins to the VCC trunk, by a second ntap1 along the foot of the row and by a short one at its left end. The foot of a 20 µm finger lies more than 20 µm from the upper tie, which LU.a does not allow, so the lower tie is needed. A Metal5 column at the row's left end carries the source bus and the lower tie up to the VCC trunk. The row stays clear of the c1 port's TopMetal2, so that no bias net runs under the stage 1 output.
+The pmos row draws each 100 µA unit as one upright finger of 20 µm by 0.5 µm, with the sources low on a Metal2 bus to VCC and the drains high. All gates meet one Metal1 bar above the row. mo2's fingers of 20.76 µm start 0.76 µm lower, so that they reach the same bar, and mon's single 5 µm finger stands at the top of the row with a Metal2 strap down to the source bus. The Metal3 tracks of the bias core channel cross the row between the source and drain ends, and each drain reaches its track through a Metal4 drop. The NWell is tied to VCC by an ntap1 along the top of the row, which a Metal1 to Metal5 stack joins to the VCC trunk, by a second ntap1 along the foot of the row and by a short one at its left end. The foot of a 20 µm finger lies more than 20 µm from the upper tie, which LU.a does not allow, so the lower tie is needed. A Metal5 column at the row's left end carries the source bus and the lower tie up to the VCC trunk. The row itself stays right of the c1 port's TopMetal2, and the channel's Metal3 tracks pass under that port on their way to the row. Their capacitance to c1 is in the extracted core.
 
 The emitter returns of Q1 and Q3 are Metal3 sheets as wide as their rows, 42 µm and 65 µm, that run about 18 µm from the emitter bus to a stack of the same width down at the lower edge. Their inductance adds to Le and Le2, so they are kept short and wide.
 
