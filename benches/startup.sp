@@ -48,7 +48,7 @@ let stage2_2 = i(l.x2.xrx.xlout.lcore)
 print stage1_1 stage2_1 stage1_2 stage2_2 > startup_op.txt
 
 * power-up
-tran 0.2n 1.002m 0 1u uic
+tran 0.2n 1.002m 0 0.2u uic
 let stage1_1 = i(l.x1.xrx.xlc1.lcore)
 let stage2_1 = i(l.x1.xrx.xlout.lcore)
 let stage1_2 = i(l.x2.xrx.xlc1.lcore)
