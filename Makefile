@@ -32,9 +32,12 @@ testmode:
 # Each bench once at the crossings of the ranges, outside CI
 CROSSINGS := fast_hot_low,slow_cold_high,rc_wcs_hbt_bcs,rc_bcs_hbt_wcs
 CROSSING_BENCHES := sp noise p1db tran startup vddl_absent testmode
+# A missed row there still gets its table, and the target then fails
 crossings: layout
-	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 1 --out build/crossings
-	$(PYTHON) doc/crossings_table.py "make crossings"
+	@status=0; \
+	  $(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	    --samples 2 --out build/crossings || status=$$?; \
+	  $(PYTHON) doc/crossings_table.py "make crossings" && exit $$status
 
 # Draw the core's layout into build/layout/lna_core.gds
 layout:
