@@ -1,6 +1,6 @@
 # nisla-front
 
-nisla-front is an X-band receive front end IP on IHP SG13G2. Two npn13G2 cascode stages amplify 9 to 11 GHz by at least 15 dB: the first is sized for noise and input match, the second carries the current for output compression. Each stage is biased by an npn13G2 mirror through an inductor choke, fed from a supply-independent PTAT reference. A test mode lets a production tester with one CW source and DC meters confirm the gain with the RF pads left uncontacted. TEST_EN couples a tone from the TEST pad into the input through a cap_cmim coupler and switches 50 ohm terminations onto both RF pad nodes. One HBT square-law detector reads the amplified tone at RFOUT as DET_P minus DET_N, a second instance of the same detector reads the tone on the TEST pad as REF_P minus REF_N, and the gain is the ratio of the two.
+nisla-front is an X-band receive front end IP on IHP SG13G2. Two npn13G2 cascode stages amplify 9 to 11 GHz by at least 15 dB: the first is sized for noise and input match, the second carries the current for output compression. Each stage is biased by an npn13G2 mirror through an inductor choke, fed from a supply-independent PTAT reference. Both stages with their bias form lna_core, the drawn core. A test mode lets a production tester with one CW source and DC meters confirm the gain with the RF pads left uncontacted. TEST_EN couples a tone from the TEST pad into the input through a cap_cmim coupler and switches 50 ohm terminations onto both RF pad nodes. One HBT square-law detector reads the amplified tone at RFOUT as DET_P minus DET_N, a second instance of the same detector reads the tone on the TEST pad as REF_P minus REF_N, and the gain is the ratio of the two.
 
 ```
                    TEST ─ pad ─┬─ Cref ─ power_detector (reference) ─ REF_P, REF_N
@@ -10,40 +10,14 @@ RFIN ─ pad ──────────────────────�
                                                  │ Le       ▲          │ Le2     ▲          ├─ test load (test_inject)
                                                           choke                choke       └─ Lt ─ power_detector (output) ─ DET_P, DET_N
                                                           bias 1 ◄── bias_core ──► bias 2
-                                                 └────────────── lna_core ───────────────┘
+                                                 └────────────── lna_core (drawn) ───────┘
 ```
 
-The inductors are lumped models with a Q of 12 at 10 GHz (models/inductor_q12.sp) and stay outside lna_core, the block that is to be drawn. The core is schematic only so far.
+The inductors are lumped models with a Q of 12 at 10 GHz (models/inductor_q12.sp) and stay outside lna_core. The DC blocks, the interstage capacitor, the coupler and Cref are cap_cmim.
 
 ## Results
 
-Every figure below is from the schematic (transistors, estimated wire loads, lumped inductors). Worst is the worst over the corners tt, slow, slow_hot and fast. The test-mode rows run at 27 C on the tt, ss and ff processes at 1.9 and 2.1 V with six mismatch samples each. The figures marked * are from `signoff sim` runs on this tree, with the benches sp, startup and vddl_absent at all four corners, p1db at tt and slow, noise and tran at tt, and testmode over its 36 runs. The others are from the last whole `signoff run signoff/nisla_front.toml`, before the second detector went in.
-
-| Figure | Limit | tt | Worst | Where |
-|---|---|---|---|---|
-| S21, 9 to 11 GHz (dB) * | at least 15 | 16.52 | 15.55 | slow_hot, 11 GHz |
-| S21 at 9 / 10 / 11 GHz (dB) * | | 17.42 / 17.03 / 16.52 | | |
-| NF at 10 GHz (dB) | at most 3.5 | 1.96 * | 2.89 | slow_hot |
-| S11, 9 to 11 GHz (dB) * | at most -8 | -11.30 | -8.52 | fast |
-| Input P1dB at 10 GHz (dBm) * | at least -10 | -5.75 | -8.05 | slow |
-| Rollett K, 0.1 to 40 GHz * | above 1 | 2893 | 2305 | slow_hot |
-| mu, 0.1 to 40 GHz * | above 1 | 1.074 | 1.067 | slow_hot |
-| Test-mode gain error, worse of 0 and 1 nH (dB) * | at most 1.5 | | 0.86 | ff, 2.1 V, sample 6 |
-| Smallest detector difference at -10 dBm (mV) * | at least 5 | | 8.16 | ss, 1.9 V, sample 4 |
-| Power (mW) * | at most 90 | 79.6 | | tt only |
-| Largest HBT Vce at DC (V) * | at most 1.5 | 1.38 | 1.42 | fast |
-| Largest HBT Vcb at P1dB drive (V) | at most 3 | 2.08 * | 2.48 | fast |
-| Transient gain at 10 GHz, -30 dBm (dB) | at least 15 | 17.02 * | 16.04 | slow_hot |
-| Supply settling after a 10 ns ramp (ns) * | at most 1000 | 18.7 | 25.0 | slow_hot |
-| Stage currents against design, after a 10 ns and a 1 ms ramp (%) * | at most 5 | 0.02 | 0.03 | slow_hot |
-| RFOUT load gate with VCC up and VDDL at 0 V (V) * | at most 0.1 | 5.0e-6 | 1.9e-5 | slow_hot |
-| NF added by the off test switch (dB), stretch | at most 0.3 | 0.061 * | 0.062 | fast |
-| Model against transistors, S21 (dB) | at most 1 | not built | | |
-| IIP3 from the model (dBm), stretch | at least -1 | not built | | |
-
-![S21 and S11 at every corner](doc/sparams.png)
-
-doc/sparams.png is written by doc/plot_sparams.py from the last whole run.
+RESULTS
 
 ## Ports
 
@@ -61,13 +35,13 @@ doc/sparams.png is written by doc/plot_sparams.py from the last whole run.
 
 ## Using it
 
-You need ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, GNU make, Python 3.11 with the pinned packages in requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest), and the sign-off command `signoff`, which runs every bench at every corner and judges the figures against the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+You need ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, KLayout with its Python module (as $PYTHON_EXE), Magic and netgen, GNU make, Python 3.11 with the pinned packages in requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest), and the sign-off command `signoff`. signoff draws nothing itself. It runs every bench at every corner, extracts the drawn core with Magic and compares it with netgen, and judges the figures against the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 The main job, S-parameters, noise and compression at typical:
 
     make typ
 
-The tests, pytest on the measurement package and then `signoff run` on every configuration:
+The tests, pytest on the measurement package, then the core's GDS, then `signoff run` on every configuration (signoff/lna_core.toml for the drawn core alone, signoff/nisla_front.toml for the whole front end):
 
     make test
 
@@ -76,16 +50,38 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make corners CORNER=slow` | the main job at one corner (tt, slow, slow_hot or fast) |
-| `make mc` | the fixed-seed mismatch run of the test-mode bench |
+| `make mc` | the fixed-seed mismatch runs of the test-mode bench |
 | `make testmode TONE=-10dBm` | both detectors' differences and the implied gain for one tone power at typical |
+| `make layout` | draws the core's GDS into build/layout/lna_core.gds, which is never committed |
+| `make core` | draws the core, extracts it, and runs the benches on the extracted core at typical |
+| `make crossings` | every bench once at the crossings of the specification's ranges, written to doc/crossings.md |
 
 ## Test mode
 
-The tester sets TEST_EN high and waits at least 1 us, because the RFOUT load's DC block moves the RFOUT pad node when the mode changes. The testmode bench starts from the test mode's own DC point and does not run the mode change with these detectors. The tester reads both differences, DET_P - DET_N and REF_P - REF_N, with its tone off, turns on a 10 GHz tone of roughly -10 dBm at TEST, and reads them again. Each difference, tone on less tone off, removes that detector's offset and its replica's mismatch.
+The tester follows these steps, each reading taken with a DC meter on the two differential outputs:
 
-nisla/detector.py inverts the detectors' common law, V1 - V0 = 10.44 Vt ln I0(A/Vt) at 27 C for a tap amplitude A, for each detector. The implied gain is 20 log of the output amplitude over the reference amplitude, less the design constant ratio_db of -16.84 dB (nisla/constants.py). The same constants serve every die. The tone's power, the cable's loss and the needle's inductance scale both amplitudes alike and drop out. From -13 to -7 dBm the implied gain moves by less than 0.01 dB at tt (testmode bench, schematic). At -10 dBm each difference is at least 5 mV, so 0.1 dB of gain is about 0.1 mV at the meter.
+1. Set TEST_EN high and wait at least 1 us. The mode change moves the RFOUT pad node through the test load's DC block, and the output detector's reading settles within 20 uV of its final value in at most 327 ns over the four corners (mode_change bench, extracted core).
+2. Read V0 = DET_P - DET_N and R0 = REF_P - REF_N with the tone off.
+3. Turn on a 10 GHz tone of -10 dBm available at TEST, or up to -7 dBm, and wait at least 1 us. The testmode bench reads 75 ns after the tone starts.
+4. Read V1 and R1 again, and form the differences V1 - V0 and R1 - R0. Each difference removes that detector's offset and its replica's mismatch.
 
-The testmode bench drives TEST from 50 ohm through a needle of 0 nH and then 1 nH, with the same mismatch sample, and its figure is the worse of the two. The case with RFIN terminated off chip is not run (signoff/pending).
+nisla/detector.py inverts the detectors' common law, V1 - V0 = 10.44 Vt ln I0(A/Vt) at 27 C for a tap amplitude A, for each detector. The implied gain is 20 log of the output amplitude over the reference amplitude, less the design constant ratio_db of -16.84 dB (nisla/constants.py). The same constants serve every die, with no trim. The tone's power, the cable's loss and the needle's inductance scale both amplitudes alike and drop out, so the tester needs the tone's power only roughly: TONELEVEL
+
+Meter. TONEMETER
+
+The testmode bench drives TEST from 50 ohm through a needle of 0 nH and then 1 nH, with the same mismatch sample, and its figure is the worse of the two. It runs at 27 C on the tt, ss and ff processes at 1.9 and 2.1 V with six mismatch samples each, as the specification asks, and the reading holds only at 27 C, because the detector law moves with temperature. The case with RFIN also terminated off chip lies outside the specification and is not run yet (signoff/pending).
+
+## Layout
+
+layout/lna_core.py draws lna_core from the kit's SG13_dev PCells, each npn13G2 as one device with its schematic's number of emitters, and writes build/layout/lna_core.gds. doc/lna_core_layout.md gives the floorplan, the matching, the port positions and the figures. The core is 362 um by 106 um with its substrate tap ring.
+
+![The drawn core](doc/lna_core.png)
+
+doc/lna_core.png is written by layout/plot_core.py.
+
+## Corner crossings
+
+`make crossings` runs every bench of the front end once, outside CI, at four crossings of the specification's ranges: fast and hot at low supply, slow and cold at high supply, and passives against bipolars both ways at typical MOS. doc/crossings.md holds every figure. Every row holds at every crossing. The power, 98.2 mW at ff, bcs, 1.9 V and 85 C, is above the 90 mW that the specification sets at typical only, because the PTAT bias raises the stage currents with temperature to hold the gain. With two mismatch samples at each crossing, the stage currents move by up to 20 % between samples, both stages in the same direction, so most of the spread comes from the shared bias core. No row of the specification judges the bias current with mismatch, and every test-mode run with mismatch holds its rows.
 
 ## Layout of the repository
 
@@ -93,10 +89,11 @@ The testmode bench drives TEST from 50 ohm through a needle of 0 nH and then 1 n
 |---|---|
 | cells, models | one block a file as SPICE subcircuits; lumped inductor and pad models |
 | benches | ngspice decks and their post scripts |
+| layout | the core's klayout.db script and its picture script |
 | nisla, tests | measurement code and its pytest tests, with tests/cases |
-| signoff | configuration, the locked limits copied unchanged, and the pending list |
-| doc | design review, block notes, design-failure notes and figures |
+| signoff | configurations, the locked limits copied unchanged, the crossings and the pending list |
+| doc | design review, block notes, design-failure notes, the crossings table and figures |
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the Verilog-A model and its row, the drawn core (so every row is met on the schematic, not on the extracted core that the specification asks for), the three planted faults, the board case and the corner-crossing runs.
+signoff/pending lists what is not met or not built: the Verilog-A model with its row model_s21 and the stretch row iip3, the two planted circuit faults, and the board case with RFIN terminated off chip. It also records the power at the fast and hot crossing, which no limit covers.

@@ -75,12 +75,12 @@ Test mode with both RF pads open, TEST driven from 50 Ω through a needle of 0 n
 
 The worst gain error is 0.86 dB (ff, 2.1 V, sample 6) against the row's 1.5 dB, and the smallest difference of either detector at either needle is 8.16 mV (ss, 1.9 V, sample 4) against the own row's 5 mV. The implied gain reads up to 0.27 dB high on ss and up to 0.86 dB low on ff. Most of this follows the terminations, whose rppd corner moves both added resistances the same way by about 7 %, and a tenth of it is ratio_db's own corner (Power detector, section Figures). The needle raises both detectors' differences about 2.2-fold, and the implied gain with 1 nH differs from that with 0 nH by −0.005 to +0.013 dB over the 36 runs. With mismatch, DET_P − DET_N and REF_P − REF_N read from −123 to +70 mV with the tone off, which the tone-off reading removes.
 
-Tone level at tt (2.0 V, 27 C, no mismatch), from `make testmode TONE=-13dBm` and likewise for −10 and −7 dBm (testmode bench):
+Tone level at tt (2.0 V, 27 C, no mismatch), from `make testmode TONE=-13dBm` and likewise for −10 and −7 dBm (testmode bench, lna_core extracted, test_inject and power_detector schematic):
 
 | Tone | Output difference, 0 / 1 nH | Reference difference, 0 / 1 nH | Implied gain, 0 / 1 nH | S21 at 10 GHz |
 |---|---|---|---|---|
-| −13 dBm | 5.09 / 11.40 mV | 5.20 / 11.62 mV | 16.747 / 16.753 dB | 17.026 dB |
-| −10 dBm | 10.13 / 22.59 mV | 10.34 / 23.01 mV | 16.754 / 16.758 dB | 17.026 dB |
-| −7 dBm | 20.10 / 44.39 mV | 20.49 / 45.28 mV | 16.756 / 16.750 dB | 17.026 dB |
+| −13 dBm | 5.45 / 12.19 mV | 5.20 / 11.64 mV | 17.045 / 17.044 dB | 17.312 dB |
+| −10 dBm | 10.84 / 24.15 mV | 10.34 / 23.02 mV | 17.045 / 17.052 dB | 17.312 dB |
+| −7 dBm | 21.47 / 47.44 mV | 20.48 / 45.29 mV | 17.049 / 17.049 dB | 17.312 dB |
 
-From −13 to −7 dBm the implied gain moves by +0.009 dB with 0 nH and −0.003 dB with 1 nH, so the tester needs the tone's power only roughly. At −13 dBm the output detector's difference is already down to 5.1 mV at tt, so keep the tone at −10 dBm or above to hold 5 mV at every process and supply.
+From −13 to −7 dBm the implied gain moves by +0.004 dB with 0 nH and +0.005 dB with 1 nH, so the tester needs the tone's power only roughly. At −13 dBm the reference detector's difference is already down to 5.2 mV at tt, so keep the tone at −10 dBm or above to hold 5 mV at every process and supply.
