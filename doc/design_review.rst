@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, a second review of the plan added cases R1 to R5, and a review of the ratio reading added cases 11 to 14. Each finding below has its failing case, its severity, the fix, and the row or run that covers it, with what that run showed. Figures are from the schematic, from one ``signoff run signoff/nisla_front.toml`` on the tree before the ratio reading unless another run is named. The rows of findings 4, 10, R1, R3 and 11 to 14 are from ``signoff sim`` runs of the named benches on this tree.
+The plan was reviewed against the specification before design work, a second review of the plan added cases R1 to R5, and a review of the ratio reading added cases 11 to 14. Each finding below has its failing case, its severity, the fix, and the row or run that covers it, with what that run showed. Figures are from the CI run of ``signoff run signoff/nisla_front.toml`` on this tree, with lna_core extracted from its layout and test_inject and power_detector as schematics, unless another bench is named. The named block benches (inject, ratio) are ``signoff sim`` runs on this tree.
 
 .. list-table::
    :header-rows: 1
@@ -18,25 +18,25 @@ The plan was reviewed against the specification before design work, a second rev
      - high
      - A PTAT bias core (1:8 delta-Vbe pair, PMOS mirror, current-sensed start-up) feeds plain diode-connected npn13G2 references. No HBT stands on two junctions.
      - rows vce_dc, startup, startup_bias, power, function at slow; the startup bench prints both stage currents
-     - Vce at most 1.42 V (fast); stage 1 8.46 mA and stage 2 16.7 mA at slow; function 16.47 dB at slow.
+     - Vce at most 1.42 V (fast); stage 1 8.44 mA and stage 2 16.58 mA at slow; function 16.76 dB at slow.
    * - 2
      - Input P1dB budgeted from stage 2 alone; with both stages it misses -10 dBm at fast.
      - high
      - Both stages are in the p1db bench. A 165 fF base-emitter pad on Q1 keeps stage 1 from compressing first, and S21 stays below 19 dB at fast.
      - row ip1db at every corner
-     - -5.08 dBm at fast, worst -8.06 dBm at slow.
+     - -5.11 dBm at fast, worst -7.66 dBm at slow.
    * - 3
      - S21 budgeted at 10 GHz only; the 1/f tilt and the interstage shift take 11 GHz below 15 dB at slow_hot.
      - high
      - Resistive loads across Lc1 and Lout keep the interstage and output at low Q; the sp bench prints S21 at 9, 10 and 11 GHz.
      - rows s21 and function at every corner
-     - slow_hot 16.42 / 16.03 / 15.55 dB at 9 / 10 / 11 GHz; fast at most 18.08 dB.
+     - slow_hot 16.69 / 16.35 / 15.88 dB at 9 / 10 / 11 GHz; fast at most 18.32 dB.
    * - 4
      - A tap of like devices cancels none of the coupler's MIM spread, and the 27 C law misreads at -40 and 85 C.
      - high
      - The tap is Lt (3.5 nH) into 23 coupler unit cells, so it goes as 1/C. The row runs at 27 C on tt, ss and ff at 1.9 and 2.1 V with six mismatch samples. The gain is now read as the ratio of two detectors, so the law's temperature and process terms cancel as well.
      - row testmode; ratio bench at tt, slow and fast, 27 C
-     - worst 0.86 dB (ff, 2.1 V, sample 6) of 36 runs. ratio_db moves by -0.19 and +0.21 dB at slow and fast, the coupler's MIM corner being +0.78 and -0.87 dB.
+     - worst 0.75 dB (ff, 2.1 V, sample 4) of 36 runs. ratio_db moves by -0.19 and +0.21 dB at slow and fast, the coupler's MIM corner being +0.78 and -0.87 dB.
    * - 5
      - With RFIN open on the tester the reading follows (50 + Zin)/2 and not S21.
      - high
@@ -48,31 +48,31 @@ The plan was reviewed against the specification before design work, a second rev
      - medium
      - The inductor model keeps the spiral's DC resistance apart and puts the rest of the loss across L. The cascode bases sit at 0.76 VCC from an rppd divider.
      - rows ip1db and vce_dc at slow and fast
-     - -8.06 dBm at slow; Vce 1.39 V at slow, 1.42 V at fast.
+     - -7.66 dBm at slow; Vce 1.39 V at slow, 1.42 V at fast.
    * - 7
      - Lb at Q of 12 and a 3 nH base choke cost about 0.85 dB, so NF at slow_hot nears the limit.
      - medium
      - The 5 nH choke joins on the 50 ohm side of Lb, and Q1 is two Nx=10 devices to halve rb.
      - row nf at slow_hot
-     - 2.89 dB at slow_hot, 1.96 dB at tt.
+     - 2.92 dB at slow_hot, 1.98 dB at tt.
    * - 8
      - The bias loop is a feedback loop whose stability must be shown.
      - medium
      - The bias core has no amplifier in its loop. The startup row requires the supply current to settle within 2 %, which a ringing loop never does.
      - row startup
-     - 19.5 to 28.6 ns after a 10 ns ramp.
+     - 31 to 66 ns after a 10 ns ramp.
    * - 9
      - Thermal settling at each drive step and 36 test-mode runs were not in the CI time.
      - medium
      - Each drive step lasts 25 ns (five thermal time constants) and the last 10 ns are measured.
      - CI run time
-     - the whole signoff run took 262 s on eight cores.
+     - the whole CI run took 1679 s on eight cores, 1585 s of it the front end's rows. The extracted core first ran the transient benches 2.5 to 5 times slower than the schematic, and its multi-emitter HBTs and 20 um PMOS unit fingers brought the test-mode run to within 12 % of it (design notes on single-emitter tiling and on the PMOS unit fingers).
    * - 10
      - Switch on-resistance at ss with a 1.08 V gate moves the coupler current.
      - medium
      - The coupler switch is 24 um of sg13_lv (26 ohm at tt, 21 to 36 ohm over corners) against the coupler's 500 ohm.
      - row testmode at ss
-     - ss runs within 0.27 dB.
+     - ss runs within 0.22 dB.
    * - R1
      - The RFOUT pad is also open on the tester, so the output sees only the detector tap and the reading is 6 dB high.
      - high
@@ -84,19 +84,19 @@ The plan was reviewed against the specification before design work, a second rev
      - high
      - The startup bench finds the operating point of two copies of the front end, then powers one with a 10 ns ramp and one with a 1 ms ramp. The own row startup_bias requires both stages' currents at the end of each run within 5 % of the operating point, read through the load inductors Lc1 and Lout, which stay outside the core that is to be drawn. An operating point below half of the smallest stage current at any corner of the specification (4.2 and 8.2 mA) is taken for a core near zero and fails the row.
      - row startup_bias
-     - at most 0.00002 % off at the four corners. The first start-up circuit did stick at fast (design note Bias core stuck at the fast corner).
+     - at most 0.00009 % off at the four corners. The first start-up circuit did stick at fast (design note Bias core stuck at the fast corner).
    * - R3
      - 1 nH of needle inductance on TEST moves the reading by more than the whole limit.
      - high
      - A second instance of the power detector reads the tone on the TEST pad through Cref, and the gain is the ratio of the two detectors, so the needle scales both alike. The testmode bench runs 0 and 1 nH with the same sample and keeps the worse.
      - row testmode
-     - 1 nH raises both detectors' differences about 2.2-fold, and the implied gain moves by -0.005 to +0.013 dB over the 36 runs.
+     - 1 nH raises both detectors' differences about 2.2-fold, and the implied gain moves by -0.004 to +0.018 dB over the 36 runs.
    * - R4
      - NF has no reference temperature, so a failing part can pass at 85 C.
      - high
      - The noise bench's source resistor is noiseless, so inoise is the front end's own noise, and nf_db = 10 log(1 + Na/(4k 290 K 50 ohm)) at every temperature.
      - row nf at slow_hot (85 C)
-     - 2.89 dB at slow_hot.
+     - 2.92 dB at slow_hot.
    * - R5
      - The stage gains do not add up to the S21 target, and 11 GHz misses at slow_hot.
      - high
@@ -120,11 +120,11 @@ The plan was reviewed against the specification before design work, a second rev
      - medium
      - The rectifier's emitter current rises into an NMOS diode and a mirror carries the rise into a 44 kohm load, for about ten times the emitter follower's rise. Cref puts the reference within about 1 dB of the output detector's amplitude at the nominal gain.
      - own row testmode_delta, the smallest of both detectors and both needles
-     - at least 8.16 mV (ss, 1.9 V, sample 4) of 36 runs.
+     - at least 8.70 mV (ss, 1.9 V, sample 4) of 36 runs.
    * - 14
      - The budget booked one termination, and the RFOUT load's 41 ohm with a VDDL gate left the typical reading 0.5 dB low.
      - medium
      - Both terminations are sized for 50 ohm added at 10 GHz and tt, switch included, and the RFOUT load's switch has a VCC gate.
      - row testmode at tt, slow and fast; inject bench
-     - added real parts of 49.9 and 49.6 ohm at tt. The tt runs read 0.12 to 0.54 dB below S21.
+     - added real parts of 49.9 and 49.6 ohm at tt. The tt runs read 0.19 to 0.42 dB below S21.
 

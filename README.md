@@ -17,7 +17,36 @@ The inductors are lumped models with a Q of 12 at 10 GHz (models/inductor_q12.sp
 
 ## Results
 
-RESULTS
+Every figure below is from the one CI run of `make test` on this tree (`signoff run signoff/lna_core.toml` and `signoff run signoff/nisla_front.toml`). In the front end's benches lna_core is extracted from its layout (capacitance only, with the lumped inductors outside it), and test_inject and power_detector, which are not drawn, are schematics. Worst is the worst over the corners tt, slow, slow_hot and fast. The test-mode rows run at 27 C on the tt, ss and ff processes at 1.9 and 2.1 V with six mismatch samples each, 36 runs.
+
+| Figure | Limit | tt | Worst | Where | Netlist |
+|---|---|---|---|---|---|
+| S21, 9 to 11 GHz (dB) | at least 15 | 16.84 | 15.88 | slow_hot, 11 GHz | extracted core |
+| S21 at 9 / 10 / 11 GHz (dB) | | 17.67 / 17.31 / 16.84 | 18.32 at most | fast, 9 GHz | extracted core |
+| NF at 10 GHz (dB) | at most 3.5 | 1.98 | 2.92 | slow_hot | extracted core |
+| S11, 9 to 11 GHz (dB) | at most -8 | -11.66 | -8.90 | fast | extracted core |
+| Input P1dB at 10 GHz (dBm) | at least -10 | -5.72 | -7.66 | slow | extracted core |
+| Rollett K, 0.1 to 40 GHz | above 1 | 1721 | 1272 | slow_hot | extracted core |
+| mu, 0.1 to 40 GHz | above 1 | 1.074 | 1.067 | slow_hot | extracted core |
+| Test-mode gain error, worse of 0 and 1 nH (dB) | at most 1.5 | 0.42 | 0.75 | ff, 2.1 V, sample 4 | extracted core |
+| Smallest detector difference at -10 dBm (mV) | at least 5 | 9.54 | 8.70 | ss, 1.9 V, sample 4 | extracted core |
+| Power (mW) | at most 90 | 79.6 | | tt only | extracted core |
+| Largest HBT Vce at DC (V) | at most 1.5 | 1.38 | 1.42 | fast | extracted core |
+| Largest HBT Vcb at P1dB drive (V) | at most 3 | 2.11 | 2.50 | fast | extracted core |
+| Transient gain at 10 GHz, -30 dBm (dB) | at least 15 | 17.30 | 16.34 | slow_hot | extracted core |
+| Supply settling after a 10 ns ramp (ns) | at most 1000 | 44.7 | 66.2 | slow | extracted core |
+| Stage currents against the operating point, after a 10 ns and a 1 ms ramp (%) | at most 5 | 0.00004 | 0.00009 | slow | extracted core |
+| RFOUT load gate with VCC up and VDDL at 0 V (V) | at most 0.1 | 5.0e-6 | 1.9e-5 | slow_hot | extracted core |
+| NF added by the off test switch (dB), stretch | at most 0.3 | 0.055 | 0.059 | fast | extracted core |
+| S21 of lna_core alone, 9 to 11 GHz (dB), signoff/lna_core.toml | at least 15 | 16.84 | 15.88 | slow_hot | extracted core |
+| Model against transistors, S21 (dB) | at most 1 | not built | | | |
+| IIP3 from the model (dBm), stretch | at least -1 | not built | | | |
+
+The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS (38 devices, 10 ports), and the planted layout fault (tests/faults/cascode1_bypass_open.patch) is caught by lvs. lna_core ends SIGNOFF PASS. The front end ends SIGNOFF OPEN, because the model row has no bench yet (signoff/pending). In the two test-mode rows the tt column is the worst of the tt process's 12 runs. The whole CI run took 1679 s on eight cores.
+
+![S21 and S11 at every corner](doc/sparams.png)
+
+doc/sparams.png is written by doc/plot_sparams.py from the same run.
 
 ## Ports
 
@@ -60,14 +89,14 @@ Other targets:
 
 The tester follows these steps, each reading taken with a DC meter on the two differential outputs:
 
-1. Set TEST_EN high and wait at least 1 us. The mode change moves the RFOUT pad node through the test load's DC block, and the output detector's reading settles within 20 uV of its final value in at most 327 ns over the four corners (mode_change bench, extracted core).
+1. Set TEST_EN high and wait at least 1 us. The mode change moves the RFOUT pad node through the test load's DC block, and the output detector's reading settles within 20 uV of its final value in at most 327 ns over the four corners (`signoff sim signoff/nisla_front.toml mode_change --corner tt,slow,slow_hot,fast --samples 0`, extracted core; the bench has no row, so `signoff run` leaves it out).
 2. Read V0 = DET_P - DET_N and R0 = REF_P - REF_N with the tone off.
 3. Turn on a 10 GHz tone of -10 dBm available at TEST, or up to -7 dBm, and wait at least 1 us. The testmode bench reads 75 ns after the tone starts.
 4. Read V1 and R1 again, and form the differences V1 - V0 and R1 - R0. Each difference removes that detector's offset and its replica's mismatch.
 
-nisla/detector.py inverts the detectors' common law, V1 - V0 = 10.44 Vt ln I0(A/Vt) at 27 C for a tap amplitude A, for each detector. The implied gain is 20 log of the output amplitude over the reference amplitude, less the design constant ratio_db of -16.84 dB (nisla/constants.py). The same constants serve every die, with no trim. The tone's power, the cable's loss and the needle's inductance scale both amplitudes alike and drop out, so the tester needs the tone's power only roughly: TONELEVEL
+nisla/detector.py inverts the detectors' common law, V1 - V0 = 10.44 Vt ln I0(A/Vt) at 27 C for a tap amplitude A, for each detector. The implied gain is 20 log of the output amplitude over the reference amplitude, less the design constant ratio_db of -16.84 dB (nisla/constants.py). The same constants serve every die, with no trim. The tone's power, the cable's loss and the needle's inductance scale both amplitudes alike and drop out, so the tester needs the tone's power only roughly: from -13 to -7 dBm the implied gain moves by at most 0.005 dB at tt (`make testmode TONE=-13dBm`, -10dBm and -7dBm, extracted core, doc/test_inject.md). At -13 dBm the reference detector's difference falls to 5.2 mV at tt, so keep the tone at -10 dBm or above.
 
-Meter. TONEMETER
+With mismatch the tone-off readings lie between -157 and +25 mV over the 36 test-mode runs, so the meter needs a range of about plus or minus 200 mV. Each difference follows the square of the tone's amplitude, so 0.1 dB of gain moves it by 2.3 %, which is 0.20 mV at the smallest difference of 8.70 mV. A meter that resolves 20 uV, and stays within that between the tone-off and the tone-on reading, keeps its own error near 0.01 dB in each difference.
 
 The testmode bench drives TEST from 50 ohm through a needle of 0 nH and then 1 nH, with the same mismatch sample, and its figure is the worse of the two. It runs at 27 C on the tt, ss and ff processes at 1.9 and 2.1 V with six mismatch samples each, as the specification asks, and the reading holds only at 27 C, because the detector law moves with temperature. The case with RFIN also terminated off chip lies outside the specification and is not run yet (signoff/pending).
 
@@ -81,7 +110,7 @@ doc/lna_core.png is written by layout/plot_core.py.
 
 ## Corner crossings
 
-`make crossings` runs every bench of the front end once, outside CI, at four crossings of the specification's ranges: fast and hot at low supply, slow and cold at high supply, and passives against bipolars both ways at typical MOS. doc/crossings.md holds every figure. Every row holds at every crossing. The power, 98.2 mW at ff, bcs, 1.9 V and 85 C, is above the 90 mW that the specification sets at typical only, because the PTAT bias raises the stage currents with temperature to hold the gain. With two mismatch samples at each crossing, the stage currents move by up to 20 % between samples, both stages in the same direction, so most of the spread comes from the shared bias core. No row of the specification judges the bias current with mismatch, and every test-mode run with mismatch holds its rows.
+`make crossings` runs every bench of the front end once, outside CI, at four crossings of the specification's ranges: fast and hot at low supply, slow and cold at high supply, and passives against bipolars both ways at typical MOS. doc/crossings.md holds every figure. Every row that the specification holds at all four corners is met at every crossing. The power, 98.2 mW at ff, bcs, 1.9 V and 85 C, is above the 90 mW that the specification sets at typical only, because the PTAT bias raises the stage currents with temperature to hold the gain. With two mismatch samples at each crossing, the stage currents move by up to 20 % between samples, both stages in the same direction, so most of the spread comes from the shared bias core. No row of the specification judges the bias current with mismatch, and every test-mode run with mismatch holds its rows.
 
 ## Layout of the repository
 

@@ -51,7 +51,7 @@ with ratio_db = 20·log10(25 Ω · |Yc| · r_output / r_reference) = −16.84 dB
 
 ## Figures
 
-Every figure below is from the schematic. The detector_law bench drives the tap of one detector from an ideal 10 GHz source and loads each output with 1 MΩ and 10 pF. The ratio bench holds the RFIN pad node shorted, drives TEST and RFOUT from ideal sources in turn with TEST_EN high, and reads both taps and the coupler current at 10 GHz. Run them with `signoff sim signoff/nisla_front.toml detector_law --corner tt` and likewise for ratio. The slow and fast rows of the ratio bench add `--at temp=27`.
+Every figure below has power_detector and test_inject as schematics. The ratio bench holds the whole front end, whose lna_core is extracted from its layout, and it gave the same figures to the digits shown with lna_core as a schematic. The detector_law bench drives the tap of one detector from an ideal 10 GHz source and loads each output with 1 MΩ and 10 pF. The ratio bench holds the RFIN pad node shorted, drives TEST and RFOUT from ideal sources in turn with TEST_EN high, and reads both taps and the coupler current at 10 GHz. Run them with `signoff sim signoff/nisla_front.toml detector_law --corner tt` and likewise for ratio. The slow and fast rows of the ratio bench add `--at temp=27`.
 
 | Figure | Value | Corner | Bench |
 |---|---|---|---|
@@ -69,4 +69,4 @@ Every figure below is from the schematic. The detector_law bench drives the tap 
 
 The coupler moves by +0.78 and −0.87 dB at slow and fast, which is the cap_cmim corner, and the output tap by −0.89 and +0.99 dB against it. The reference tap moves by 0.1 dB or less. What is left in ratio_db is −0.19 and +0.21 dB, a little over-cancellation by the output tap.
 
-This note does not cover a detector with mismatch alone, the ratio at temperatures other than 27 C, or any layout or extraction. The block stays schematic. The testmode bench runs both detectors inside the front end with mismatch, as Test-tone injection, section Figures, reports.
+This note does not cover a detector with mismatch alone, the ratio at temperatures other than 27 C, or any layout or extraction of the detector. The block stays schematic. The testmode bench runs both detectors inside the front end with mismatch, as Test-tone injection, section Figures, reports.

@@ -41,7 +41,7 @@ The terminations are sized so that the impedance added in test mode, 1/(Y(on) �
 
 ## Figures
 
-Every figure below is from the schematic. The inject bench holds the RF pad nodes of the whole front end with ideal sources, terminates TEST in 50 Ω, and reads each pad node's admittance at 10 GHz with TEST_EN low and high. The vddl_absent bench ramps VCC in 10 ns with VDDL held at 0 V and TEST_EN low, and reads the load switch's gate from 400 to 500 ns. Run them with `signoff sim signoff/nisla_front.toml inject --corner tt` and likewise for the other benches and corners. The slow and fast rows of the inject bench add `--at temp=27`, as the test-mode row runs.
+Every figure below has test_inject and power_detector as schematics. The inject and vddl_absent benches hold the whole front end, whose lna_core is extracted from its layout, and the inject bench gave the same figures to the digits shown with lna_core as a schematic. The inject bench holds the RF pad nodes of the whole front end with ideal sources, terminates TEST in 50 Ω, and reads each pad node's admittance at 10 GHz with TEST_EN low and high. The vddl_absent bench ramps VCC in 10 ns with VDDL held at 0 V and TEST_EN low, and reads the load switch's gate from 400 to 500 ns. Run them with `signoff sim signoff/nisla_front.toml inject --corner tt` and likewise for the other benches and corners. The slow and fast rows of the inject bench add `--at temp=27`, as the test-mode row runs.
 
 Added impedance at 10 GHz, as magnitude and angle, and its real part:
 
@@ -62,18 +62,18 @@ Load switch gate with VDDL at 0 V, after VCC has settled (row vddl_absent, at mo
 | slow_hot | 18.7 µV | 1.9 V | vddl_absent |
 | fast | 0.8 µV | 2.1 V | vddl_absent |
 
-Test mode with both RF pads open, TEST driven from 50 Ω through a needle of 0 nH and then 1 nH, −10 dBm at 10 GHz, at 27 C with six mismatch samples at each process and supply (testmode bench, rows testmode and testmode_delta, `signoff sim signoff/nisla_front.toml testmode -j 2`, 36 runs):
+Test mode with both RF pads open, TEST driven from 50 Ω through a needle of 0 nH and then 1 nH, −10 dBm at 10 GHz, at 27 C with six mismatch samples at each process and supply (testmode bench, rows testmode and testmode_delta, 36 runs of the CI run's `signoff run signoff/nisla_front.toml`, lna_core extracted):
 
 | Process, VCC | Gain error, worse needle | Implied gain, 0 nH | S21 at 10 GHz | Smallest difference |
 |---|---|---|---|---|
-| tt, 1.9 V | 0.12 to 0.53 dB | 16.48 to 16.88 dB | 16.78 to 17.29 dB | 9.03 mV |
-| tt, 2.1 V | 0.16 to 0.54 dB | 16.54 to 16.92 dB | 16.86 to 17.36 dB | 10.20 mV |
-| ss, 1.9 V | 0.07 to 0.27 dB | 16.14 to 16.55 dB | 16.05 to 16.62 dB | 8.16 mV |
-| ss, 2.1 V | 0.07 to 0.23 dB | 16.21 to 16.61 dB | 16.15 to 16.70 dB | 9.27 mV |
-| ff, 1.9 V | 0.46 to 0.86 dB | 16.67 to 17.05 dB | 17.30 to 17.76 dB | 9.46 mV |
-| ff, 2.1 V | 0.50 to 0.86 dB | 16.73 to 17.08 dB | 17.38 to 17.83 dB | 10.59 mV |
+| tt, 1.9 V | 0.19 to 0.41 dB | 16.68 to 17.36 dB | 17.09 to 17.61 dB | 9.54 mV |
+| tt, 2.1 V | 0.23 to 0.42 dB | 16.75 to 17.40 dB | 17.17 to 17.68 dB | 10.67 mV |
+| ss, 1.9 V | 0.03 to 0.22 dB | 16.38 to 17.11 dB | 16.41 to 16.94 dB | 8.70 mV |
+| ss, 2.1 V | 0.04 to 0.18 dB | 16.45 to 17.16 dB | 16.49 to 17.03 dB | 9.86 mV |
+| ff, 1.9 V | 0.54 to 0.73 dB | 16.85 to 17.46 dB | 17.58 to 18.07 dB | 9.74 mV |
+| ff, 2.1 V | 0.58 to 0.75 dB | 16.91 to 17.50 dB | 17.66 to 18.14 dB | 10.84 mV |
 
-The worst gain error is 0.86 dB (ff, 2.1 V, sample 6) against the row's 1.5 dB, and the smallest difference of either detector at either needle is 8.16 mV (ss, 1.9 V, sample 4) against the own row's 5 mV. The implied gain reads up to 0.27 dB high on ss and up to 0.86 dB low on ff. Most of this follows the terminations, whose rppd corner moves both added resistances the same way by about 7 %, and a tenth of it is ratio_db's own corner (Power detector, section Figures). The needle raises both detectors' differences about 2.2-fold, and the implied gain with 1 nH differs from that with 0 nH by −0.005 to +0.013 dB over the 36 runs. With mismatch, DET_P − DET_N and REF_P − REF_N read from −123 to +70 mV with the tone off, which the tone-off reading removes.
+The worst gain error is 0.75 dB (ff, 2.1 V, sample 4) against the row's 1.5 dB, and the smallest difference of either detector at either needle is 8.70 mV (ss, 1.9 V, sample 4) against the own row's 5 mV. The implied gain reads from 0.05 dB low to 0.22 dB high on ss, and low on tt and ff, by up to 0.42 and 0.75 dB. Most of this follows the terminations, whose rppd corner moves both added resistances the same way by about 7 %, and a tenth of it is ratio_db's own corner (Power detector, section Figures). The implied gain with 1 nH differs from that with 0 nH by −0.004 to +0.018 dB over the 36 runs. With mismatch, DET_P − DET_N and REF_P − REF_N read from −157 to +25 mV with the tone off, which the tone-off reading removes.
 
 Tone level at tt (2.0 V, 27 C, no mismatch), from `make testmode TONE=-13dBm` and likewise for −10 and −7 dBm (testmode bench, lna_core extracted, test_inject and power_detector schematic):
 
