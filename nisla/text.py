@@ -18,19 +18,25 @@ def number_row(path, line_number, words, text):
     return values
 
 
+def whole_text(path, kind, unit):
+    """The text of a simulator file that exists, holds something and ends with its line end."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such {kind} file")
+    text = path.read_text(encoding="ascii", errors="replace")
+    if not text.strip():
+        raise InputError(f"{path}: file is empty")
+    if not text.endswith("\n"):
+        raise InputError(f"{path}: last {unit} has no line end (truncated file?)")
+    return text
+
+
 def read_printed(path):
     """Read the scalars that ngspice's print wrote to a file, one 'name = value' a line.
 
     Returns a dict from name to float.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: no such print file")
-    text = path.read_text(encoding="ascii", errors="replace")
-    if not text.strip():
-        raise InputError(f"{path}: file is empty")
-    if not text.endswith("\n"):
-        raise InputError(f"{path}: last line has no line end (truncated file?)")
+    text = whole_text(path, "print", "line")
 
     values = {}
     for line_number, line in enumerate(text.splitlines(), start=1):

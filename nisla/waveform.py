@@ -6,7 +6,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from nisla.errors import InputError, MeasurementError
-from nisla.text import number_row
+from nisla.text import number_row, whole_text
 
 # A spline through 16 samples a period holds the fundamental to about 1e-4
 MIN_SAMPLES_PER_PERIOD = 16
@@ -27,13 +27,7 @@ def read_wrdata(path):
     Returns a dict from vector name to a float array, the scale first.
     """
     path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: no such wrdata file")
-    text = path.read_text(encoding="ascii", errors="replace")
-    if not text.strip():
-        raise InputError(f"{path}: file is empty")
-    if not text.endswith("\n"):
-        raise InputError(f"{path}: last row has no line end (truncated file?)")
+    text = whole_text(path, "wrdata", "row")
 
     # Read the header of names
     lines = text.splitlines()
