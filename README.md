@@ -17,7 +17,7 @@ The inductors are lumped models with a Q of 12 at 10 GHz (models/inductor_q12.sp
 
 ## Results
 
-Every figure below is from the one CI run of `make test` on this tree (`signoff run signoff/lna_core.toml` and `signoff run signoff/nisla_front.toml`). In the front end's benches lna_core is extracted from its layout (capacitance only, with the lumped inductors outside it), and test_inject and power_detector, which are not drawn, are schematics. Worst is the worst over the corners tt, slow, slow_hot and fast. The test-mode rows run at 27 C on the tt, ss and ff processes at 1.9 and 2.1 V with six mismatch samples each, 36 runs.
+Every figure below is from the CI run of `make test` on this tree (`signoff run signoff/lna_core.toml` and `signoff run signoff/nisla_front.toml`). In the front end's benches lna_core is extracted from its layout (capacitance only, with the lumped inductors outside it), and test_inject and power_detector, which are not drawn, are schematics. Worst is the worst over the corners tt, slow, slow_hot and fast. The test-mode rows run at 27 C on the tt, ss and ff processes at 1.9 and 2.1 V with six mismatch samples each, 36 runs.
 
 | Figure | Limit | tt | Worst | Where | Netlist |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure below is from the one CI run of `make test` on this tree (`signoff 
 | Model against transistors, S21 (dB) | at most 1 | not built | | | |
 | IIP3 from the model (dBm), stretch | at least -1 | not built | | | |
 
-The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS (38 devices, 10 ports), and the planted layout fault (tests/faults/cascode1_bypass_open.patch) is caught by lvs. lna_core ends SIGNOFF PASS. The front end ends SIGNOFF OPEN, because the model row has no bench yet (signoff/pending). In the two test-mode rows the tt column is the worst of the tt process's 12 runs. The whole CI run took 1679 s on eight cores.
+The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS (38 devices, 10 ports), and the planted layout fault (tests/faults/cascode1_bypass_open.patch) is caught by lvs. lna_core ends SIGNOFF PASS. The front end ends SIGNOFF OPEN, because the model row has no bench yet (signoff/pending). In the two test-mode rows the tt column is the worst of the tt process's 12 runs. The whole CI run took 1431 s on eight cores.
 
 ![S21 and S11 at every corner](doc/sparams.png)
 
