@@ -2,7 +2,6 @@
 .include ../cells/nisla_front.sp
 .param tone_dbm=-10
 .param tone_emf={sqrt(8*50*10**((tone_dbm-30)/10))}
-.csparam tone_dbm={tone_dbm}
 .csparam vddl_level={vddl}
 .csparam Rbase=50
 
@@ -44,7 +43,7 @@ wrs2p testmode.s2p
 
 * tester conditions: both RF pads open, TEST_EN asserted long before
 * the first reading, so each transient starts from the test mode's own
-* DC point (a mode change upsets the detectors for about 200 ns)
+* DC point (a mode change upsets the output detector for up to 330 ns)
 alter rlink1 = 1e12
 alter rlink2 = 1e12
 alter ven dc = $&vddl_level
