@@ -9,7 +9,7 @@ TONE ?= -10dBm
 BENCHES := sp noise p1db
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: typ corners mc testmode crossings test deps pytest signoff layout core
+.PHONY: typ corners mc testmode crossings test deps pytest signoff layout core model-build model model-records model-fault board
 
 # Main job: S-parameters, noise and compression at typical
 typ:
@@ -28,6 +28,10 @@ mc:
 testmode:
 	@tone=$$($(PYTHON) -m nisla.cli tone $(TONE)) && \
 	  $(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at tone_dbm=$$tone
+
+# The test mode with RFIN also terminated in 50 ohm on the board, at typical
+board:
+	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at rfin_board=1 --out build/board
 
 # Each bench once at the crossings of the ranges, outside CI
 CROSSINGS := fast_hot_low,slow_cold_high,rc_wcs_hbt_bcs,rc_bcs_hbt_wcs
@@ -49,6 +53,34 @@ core: layout
 	$(SIGNOFF) sim signoff/lna_core.toml sp --corner tt
 	$(SIGNOFF) sim $(CONFIG) sp noise p1db tran startup testmode --corner tt --samples 0
 
+# Compile the two-stage model
+OSDI := build/model/nisla_front.osdi
+$(OSDI): models/nisla_front.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model-build: $(OSDI)
+
+# Fit the model at one corner and print its parameters
+model: model-build layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+	@cat build/model/$(CORNER)/spec/model/$(CORNER)/model_card.sp
+
+# Power sweep and two-tone spectrum from the model at tt, slow and fast
+RECORD_CORNERS := tt slow fast
+model-records:
+	@for corner in $(RECORD_CORNERS); do $(MAKE) --no-print-directory model CORNER=$$corner || exit 1; done
+	$(PYTHON) doc/model_records.py $(RECORD_CORNERS)
+
+# The model bench at tt on a copy with the planted output block slip
+MODEL_FAULT := tests/faults/output_block_dropped_digit.patch
+model-fault: model-build layout
+	rm -rf build/model_fault && mkdir -p build/model_fault/copy/build
+	git ls-files -z | xargs -0 cp --parents -t build/model_fault/copy
+	mkdir -p build/model_fault/copy/build/model && cp -r build/layout build/model_fault/copy/build/ && cp $(OSDI) build/model_fault/copy/build/model/
+	cd build/model_fault/copy && patch -p1 < $(MODEL_FAULT) && \
+	  $(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out ../run
+
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
@@ -56,7 +88,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole; SIGNOFF FAIL exits non-zero
-signoff: layout
+signoff: layout model-build
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -1,6 +1,8 @@
 * Test mode: tone into TEST through a needle, both RF pads open
 .include ../cells/nisla_front.sp
 .param tone_dbm=-10
+.param rfin_board=0
+.csparam rfin_board={rfin_board}
 .param tone_emf={sqrt(8*50*10**((tone_dbm-30)/10))}
 .csparam vddl_level={vddl}
 .csparam Rbase=50
@@ -44,7 +46,10 @@ wrs2p testmode.s2p
 * tester conditions: both RF pads open, TEST_EN asserted long before
 * the first reading, so each transient starts from the test mode's own
 * DC point (a mode change upsets the output detector for up to 330 ns)
-alter rlink1 = 1e12
+* With rfin_board set, RFIN keeps its 50 ohm port as a board termination.
+if rfin_board = 0
+  alter rlink1 = 1e12
+end
 alter rlink2 = 1e12
 alter ven dc = $&vddl_level
 save v(det_p) v(det_n) v(ref_p) v(ref_n)

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from nisla.errors import InputError, MeasurementError
+from nisla.errors import InputError, MeasurementError, SimulationError
 
 
 def progress(script, message):
@@ -30,7 +30,7 @@ def run(script, body):
     """Call body and turn a bad input into a message and exit status 1."""
     try:
         body()
-    except (InputError, MeasurementError, OSError) as error:
+    except (InputError, MeasurementError, SimulationError, OSError) as error:
         progress(script, f"error: {error}")
         return 1
     return 0

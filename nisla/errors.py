@@ -7,3 +7,7 @@ class InputError(ValueError):
 
 class MeasurementError(ValueError):
     """Data that reads correctly but cannot give the asked figure."""
+
+
+class SimulationError(RuntimeError):
+    """A simulator run that stopped or reported an error."""

@@ -50,3 +50,23 @@ def read_printed(path):
             raise InputError(f"{path}:{line_number}: repeated name '{name}'")
         values[name] = number_row(path, line_number, words[2:], line.strip())[0]
     return values
+
+
+def read_echoed(path, names):
+    """The 'name = value' lines that a deck echoed into its log, for each of names.
+
+    Other lines of the log are left alone. Each name must appear exactly once.
+    """
+    text = whole_text(path, "log", "line")
+
+    found = {}
+    for line_number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0] in names:
+            if words[0] in found:
+                raise InputError(f"{path}:{line_number}: repeated name '{words[0]}'")
+            found[words[0]] = number_row(path, line_number, words[2:], line.strip())[0]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise InputError(f"{path}: no line for {', '.join(missing)}")
+    return found

@@ -1,0 +1,55 @@
+* Model fixture, stage 2 alone at 10 GHz
+.include ../cells/nisla_front.sp
+
+* supplies and receive mode
+vcc vcc 0 {vdd}
+vddl vddl 0 {vddl}
+ven en 0 0
+ren en test_en 1k
+x1 rfin rfout test test_en det_p det_n ref_p ref_n vcc vddl 0 nisla_front
+rtest test 0 50
+rdp det_p 0 1meg
+rdn det_n 0 1meg
+rrp ref_p 0 1meg
+rrn ref_n 0 1meg
+rload rfout 0 50
+
+* RFIN idle in its 50 ohm source
+rsrc rfin 0 50
+
+* Drive stage 1's collector node
+* Stage 1 stays biased with no tone, so stage 2 is driven through the same
+* Lc1, shunt resistor, interstage capacitor and stage 1 output as in place.
+* The current is scaled by the AC transimpedance to B2, so each step sets
+* the B2 amplitude: 20, 60, 150, 250, 320, 380, 450 and 550 mV.
+vscale scale 0 dc 1
+venv env 0 pwl(
++ 0 0.02 2.5n 0.02
++ 2.51n 0.06 5n 0.06
++ 5.01n 0.15 7.5n 0.15
++ 7.51n 0.25 10n 0.25
++ 10.01n 0.32 12.5n 0.32
++ 12.51n 0.38 15n 0.38
++ 15.01n 0.45 17.5n 0.45
++ 17.51n 0.55 20n 0.55
++ )
+bdrive 0 x1.xrx.c1 i=v(env)/v(scale)*sin(2*3.14159265358979*10e9*time)
+iac 0 x1.xrx.c1 dc 0 ac 1
+
+.control
+* small-signal transimpedance to B2 and gain from B2 to RFOUT
+ac lin 1 10e9 10e9
+let transimpedance = mag(v(x1.xrx.b2))
+let gain = mag(v(rfout)/v(x1.xrx.b2))
+echo "stage2_gain = $&gain"
+alter vscale dc = $&transimpedance
+
+* stepped drive
+save v(x1.xrx.b2) v(rfout)
+tran 4p 20n 0 4p
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata stage2.dat v(x1.xrx.b2) v(rfout)
+.endc
+.end

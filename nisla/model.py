@@ -1,0 +1,145 @@
+"""Two-stage model: each stage's fit, its transfer curve and the two-tone intercept."""
+
+from dataclasses import asdict, dataclass
+
+import numpy as np
+
+from nisla import p1db, power
+from nisla.constants import REFERENCE_OHM
+from nisla.errors import MeasurementError
+
+ONE_DB_DOWN = 10.0 ** (-1.0 / 20.0)
+MIN_FIT_STEPS = 4
+HOLD_LIMIT = 1e3
+
+
+@dataclass(frozen=True)
+class Stage:
+    """One stage between REFERENCE_OHM ports, as models/nisla_front.va takes it.
+
+    gain_db is the transducer gain, ip1db_dbm the available input power at
+    1 dB compression, and c3 the third-order term of the input amplitude in
+    1/V^2 (negative compresses).
+    """
+
+    gain_db: float
+    nf_db: float
+    ip1db_dbm: float
+    c3: float
+
+    def __post_init__(self):
+        for name, value in asdict(self).items():
+            if not np.isfinite(value):
+                raise MeasurementError(f"stage {name} is not finite: {value}")
+        if self.nf_db < 0.0:
+            raise MeasurementError(f"stage noise figure {self.nf_db:.3f} dB is negative")
+
+    @property
+    def c5(self):
+        return fifth_order(self.c3, self.ip1db_dbm)
+
+    @property
+    def iip3_dbm(self):
+        """Input intercept of the third-order term alone."""
+        if self.c3 == 0.0:
+            return float("inf")
+        return float(power.load_power_dbm(np.sqrt(4.0 / (3.0 * abs(self.c3)))))
+
+
+def amplitude_of(dbm):
+    """Input amplitude across REFERENCE_OHM for an available power."""
+    return np.sqrt(2.0 * REFERENCE_OHM * 1e-3 * 10.0 ** (np.asarray(dbm) / 10.0))
+
+
+def fifth_order(c3, ip1db_dbm):
+    """Fifth-order term that puts the 1 dB point at ip1db_dbm, given c3."""
+    amplitude = float(amplitude_of(ip1db_dbm))
+    return (ONE_DB_DOWN - 1.0 - 0.75 * c3 * amplitude ** 2) * 8.0 / (5.0 * amplitude ** 4)
+
+
+def turning_point(c3, c5):
+    """First input where x + c3 x^3 + c5 x^5 stops rising, or HOLD_LIMIT."""
+    if c5 == 0.0:
+        return np.sqrt(-1.0 / (3.0 * c3)) if c3 < 0.0 else HOLD_LIMIT
+    roots = np.roots([5.0 * c5, 3.0 * c3, 1.0])
+    squares = [root.real for root in roots if abs(root.imag) < 1e-12 and root.real > 0.0]
+    return float(np.sqrt(min(squares))) if squares else HOLD_LIMIT
+
+
+def transfer(x, c3, c5):
+    """Normalised stage curve: the odd polynomial, held at its turning point."""
+    held = np.clip(x, -turning_point(c3, c5), turning_point(c3, c5))
+    return held + c3 * held ** 3 + c5 * held ** 5
+
+
+def describing_gain(amplitude, c3, c5, points=1024):
+    """Fundamental out over fundamental in for a sine of each amplitude."""
+    phase = 2.0 * np.pi * np.arange(points) / points
+    gains = []
+    for value in np.atleast_1d(amplitude):
+        output = transfer(value * np.sin(phase), c3, c5)
+        gains.append(2.0 * np.mean(output * np.sin(phase)) / value)
+    return np.asarray(gains)
+
+
+def fit_stage(input_amplitude, output_amplitude, gain_db, nf_db):
+    """Stage from a stepped drive: P1dB from the steps, c3 from their gain curve.
+
+    The small-signal gain and NF come from the stage's own AC and .noise runs.
+    The gain ratio of the steps up to the first one past P1dB is fitted as
+    g0 (1 + 3/4 c3 A^2 + 5/8 c5 A^4), the fundamental of the odd polynomial.
+    """
+    input_amplitude = np.asarray(input_amplitude, dtype=float)
+    output_amplitude = np.asarray(output_amplitude, dtype=float)
+    if input_amplitude.shape != output_amplitude.shape or input_amplitude.ndim != 1:
+        raise MeasurementError("input and output amplitudes differ in shape")
+    if not (np.all(np.isfinite(input_amplitude)) and np.all(np.isfinite(output_amplitude))):
+        raise MeasurementError("an amplitude is not finite")
+    if np.any(input_amplitude <= 0.0) or np.any(output_amplitude <= 0.0):
+        raise MeasurementError("an amplitude is zero or negative")
+
+    # Find the 1 dB point
+    input_dbm = power.load_power_dbm(input_amplitude)
+    step_gain_db = 20.0 * np.log10(output_amplitude / input_amplitude)
+    ip1db_dbm = p1db.input_p1db(input_dbm, step_gain_db)
+
+    # Fit the gain curve up to the first step past it
+    past = int(np.nonzero(input_dbm >= ip1db_dbm)[0][0])
+    used = slice(0, past + 1)
+    if past + 1 < MIN_FIT_STEPS:
+        raise MeasurementError(f"{past + 1} steps up to P1dB, fewer than {MIN_FIT_STEPS}")
+    squares = input_amplitude[used] ** 2
+    design = np.column_stack([np.ones_like(squares), squares, squares ** 2])
+    ratio = output_amplitude[used] / input_amplitude[used]
+    coefficients = np.linalg.lstsq(design, ratio, rcond=None)[0]
+    c3 = coefficients[1] / coefficients[0] / 0.75
+
+    return Stage(gain_db=float(gain_db), nf_db=float(nf_db), ip1db_dbm=float(ip1db_dbm),
+                 c3=float(c3))
+
+
+def second_stage_nf_db(total_nf_db, first):
+    """Stage 2's noise figure by the Friis relation, with stage 1 matched."""
+    excess = (10.0 ** (total_nf_db / 10.0) - 10.0 ** (first.nf_db / 10.0)) \
+        * 10.0 ** (first.gain_db / 10.0)
+    if excess <= 0.0:
+        raise MeasurementError(f"front end NF {total_nf_db:.3f} dB is not above stage 1's "
+                               f"{first.nf_db:.3f} dB, so stage 2 would add no noise")
+    return float(10.0 * np.log10(1.0 + excess))
+
+
+def two_tone_iip3_dbm(output, low_hz, high_hz, input_dbm, start, stop):
+    """Input intercept from the two tones and their third-order products.
+
+    output is a Waveform, input_dbm the available power of each tone.
+    """
+    tones = [output.fundamental(frequency, start, stop) for frequency in (low_hz, high_hz)]
+    products = [output.fundamental(frequency, start, stop)
+                for frequency in (2 * low_hz - high_hz, 2 * high_hz - low_hz)]
+    if min(products) <= 0.0:
+        raise MeasurementError("a third-order product is zero")
+    spread_db = 20.0 * np.log10(np.mean(tones) / np.mean(products))
+    if spread_db < 10.0:
+        raise MeasurementError(f"third-order products only {spread_db:.1f} dB below the "
+                               f"tones, so the drive is past the third-order range")
+    return float(input_dbm + spread_db / 2.0)

@@ -1,0 +1,129 @@
+"""Two-stage model fit tests."""
+
+import numpy as np
+import pytest
+
+from nisla import model, power, text, waveform
+from nisla.errors import InputError, MeasurementError
+
+# Input amplitudes of the stage 1 fixture's steps
+STEPS = np.array([0.01, 0.03, 0.06, 0.1, 0.15, 0.2, 0.25, 0.3])
+
+
+def synthetic_steps(stage, steps=STEPS):
+    """Fundamental output of a known stage at each step, from a fine FFT of its curve."""
+    gain = 10.0 ** (stage.gain_db / 20.0)
+    return steps * gain * model.describing_gain(steps, stage.c3, stage.c5, points=8192)
+
+
+def test_one_db_point_where_asked():
+    # Check the fifth-order term against the closed form of the fundamental
+    for c3 in (-3.9, -0.5, 0.8):
+        c5 = model.fifth_order(c3, -4.0)
+        amplitude = model.amplitude_of(-4.0)
+        assert model.describing_gain(amplitude, c3, c5, points=8192)[0] == \
+            pytest.approx(model.ONE_DB_DOWN, abs=1e-6)
+        closed = 1 + 0.75 * c3 * amplitude ** 2 + 0.625 * c5 * amplitude ** 4
+        assert closed == pytest.approx(model.ONE_DB_DOWN, abs=1e-9)
+
+
+def test_curve_held_past_its_turning_point():
+    c3, c5 = -3.9, model.fifth_order(-3.9, -4.0)
+    turning = model.turning_point(c3, c5)
+    x = np.linspace(0, 2 * turning, 401)
+    curve = model.transfer(x, c3, c5)
+    assert np.all(np.diff(curve) >= -1e-12)
+    assert curve[-1] == pytest.approx(model.transfer(turning, c3, c5))
+    assert model.transfer(-x, c3, c5) == pytest.approx(-curve)
+
+
+@pytest.mark.parametrize("known", [
+    model.Stage(gain_db=7.2, nf_db=1.6, ip1db_dbm=-4.4, c3=-3.9),
+    model.Stage(gain_db=7.2, nf_db=1.6, ip1db_dbm=-4.4, c3=-1.95),
+    model.Stage(gain_db=10.1, nf_db=2.3, ip1db_dbm=-4.0, c3=0.9),
+])
+def test_fit_returns_a_known_stage(known):
+    # Tight enough to tell c3 from twice c3 or from -c3
+    print(f"known stage {known}")
+    fitted = model.fit_stage(STEPS, synthetic_steps(known), known.gain_db, known.nf_db)
+    print(f"fitted stage {fitted}")
+    assert fitted.ip1db_dbm == pytest.approx(known.ip1db_dbm, abs=0.2)
+    assert fitted.c3 == pytest.approx(known.c3, rel=0.05)
+    assert fitted.iip3_dbm == pytest.approx(known.iip3_dbm, abs=0.25)
+
+
+def test_fit_on_a_stage_of_other_scale():
+    # B2 amplitudes of the stage 2 fixture
+    steps = np.array([0.02, 0.06, 0.15, 0.25, 0.32, 0.38, 0.45, 0.55])
+    known = model.Stage(gain_db=10.1, nf_db=2.3, ip1db_dbm=2.2, c3=-0.25)
+    fitted = model.fit_stage(steps, synthetic_steps(known, steps), known.gain_db, known.nf_db)
+    assert fitted.ip1db_dbm == pytest.approx(known.ip1db_dbm, abs=0.2)
+    assert fitted.c3 == pytest.approx(known.c3, rel=0.1)
+
+
+def test_fit_refuses_bad_steps():
+    known = model.Stage(gain_db=7.2, nf_db=1.6, ip1db_dbm=-4.4, c3=-3.9)
+    outputs = synthetic_steps(known)
+
+    # A lost value
+    garbled = outputs.copy()
+    garbled[3] = np.nan
+    with pytest.raises(MeasurementError):
+        model.fit_stage(STEPS, garbled, 7.2, 1.6)
+
+    # Steps that differ in count
+    with pytest.raises(MeasurementError):
+        model.fit_stage(STEPS[:-1], outputs, 7.2, 1.6)
+
+    # A sweep that never compresses
+    with pytest.raises(MeasurementError):
+        model.fit_stage(STEPS[:4], outputs[:4], 7.2, 1.6)
+
+    # No output at all
+    with pytest.raises(MeasurementError):
+        model.fit_stage(STEPS, np.zeros_like(outputs), 7.2, 1.6)
+
+
+def test_second_stage_noise_by_friis():
+    first = model.Stage(gain_db=7.2, nf_db=1.5, ip1db_dbm=-4.4, c3=-3.9)
+    total = 10 * np.log10(10 ** 0.15 + (10 ** 0.6 - 1) / 10 ** 0.72)
+    assert model.second_stage_nf_db(total, first) == pytest.approx(6.0, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        model.second_stage_nf_db(1.4, first)
+
+
+def test_two_tone_intercept_of_a_known_cubic():
+    # y = x + c3 x^3 has its input intercept at sqrt(4 / (3 |c3|))
+    c3 = -2.0
+    known = float(power.load_power_dbm(np.sqrt(4 / (3 * abs(c3)))))
+    tone_dbm = -25.0
+    amplitude = model.amplitude_of(tone_dbm)
+    time = np.arange(0, 20e-9 + 0.5e-12, 1e-12)
+    x = amplitude * (np.sin(2 * np.pi * 9.95e9 * time) + np.sin(2 * np.pi * 10.05e9 * time))
+    output = waveform.Waveform(time, 3.0 * (x + c3 * x ** 3))
+    found = model.two_tone_iip3_dbm(output, 9.95e9, 10.05e9, tone_dbm, 0.0, 20e-9)
+    assert found == pytest.approx(known, abs=0.1)
+
+    # Tones 4 dB under the intercept are past the third-order range
+    strong = model.amplitude_of(known - 4.0)
+    x = strong * (np.sin(2 * np.pi * 9.95e9 * time) + np.sin(2 * np.pi * 10.05e9 * time))
+    overdriven = waveform.Waveform(time, 3.0 * (x + c3 * x ** 3))
+    with pytest.raises(MeasurementError):
+        model.two_tone_iip3_dbm(overdriven, 9.95e9, 10.05e9, known - 4.0, 0.0, 20e-9)
+
+
+def test_echoed_figures(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: x\nwhole_s21_db = 17.31\nNo. of Data Rows : 1\nwhole_nf_db = 1.98\n")
+    assert text.read_echoed(log, ["whole_s21_db", "whole_nf_db"]) == \
+        {"whole_s21_db": 17.31, "whole_nf_db": 1.98}
+
+    # A missing, garbled or repeated figure fails
+    with pytest.raises(InputError):
+        text.read_echoed(log, ["whole_s21_db", "stage1_nf_db"])
+    log.write_text("whole_s21_db = nan\n")
+    with pytest.raises(InputError):
+        text.read_echoed(log, ["whole_s21_db"])
+    log.write_text("whole_s21_db = 1\nwhole_s21_db = 2\n")
+    with pytest.raises(InputError):
+        text.read_echoed(log, ["whole_s21_db"])
