@@ -42,7 +42,7 @@ The plan was reviewed against the specification before design work, a second rev
      - high
      - TEST_EN switches a 50 ohm termination onto the RFIN pad node, and the testmode bench leaves RFIN open.
      - row testmode
-     - as in 4. The board case with RFIN terminated off chip is not run (signoff/pending).
+     - as in 4. The board case, with RFIN also terminated in 50 ohm off chip, lies outside the specification and reads 3.55 dB low at tt (``make board``, one run), which the README states.
    * - 6
      - A series ωL/12 in the inductor model drops 0.1 to 0.3 V of DC and costs stage 2 about 2 dB of output P1dB.
      - medium

@@ -98,7 +98,9 @@ nisla/detector.py inverts the detectors' common law, V1 - V0 = 10.44 Vt ln I0(A/
 
 With mismatch the tone-off readings lie between -157 and +25 mV over the 36 test-mode runs, so the meter needs a range of about plus or minus 200 mV. Each difference follows the square of the tone's amplitude, so 0.1 dB of gain moves it by 2.3 %, which is 0.20 mV at the smallest difference of 8.70 mV. A meter that resolves 20 uV, and stays within that between the tone-off and the tone-on reading, keeps its own error near 0.01 dB in each difference.
 
-The testmode bench drives TEST from 50 ohm through a needle of 0 nH and then 1 nH, with the same mismatch sample, and its figure is the worse of the two. It runs at 27 C on the tt, ss and ff processes at 1.9 and 2.1 V with six mismatch samples each, as the specification asks, and the reading holds only at 27 C, because the detector law moves with temperature. The case with RFIN also terminated off chip lies outside the specification and is not run yet (signoff/pending).
+The testmode bench drives TEST from 50 ohm through a needle of 0 nH and then 1 nH, with the same mismatch sample, and its figure is the worse of the two. It runs at 27 C on the tt, ss and ff processes at 1.9 and 2.1 V with six mismatch samples each, as the specification asks, and the reading holds only at 27 C, because the detector law moves with temperature.
+
+On a board, RFIN may be terminated in 50 ohm off chip as well. The coupler's current then flows into the test termination, the amplifier's input and the board's 50 ohm together, in place of the first two alone, and the implied gain reads 3.55 dB low at tt: 13.50 dB against 17.05 dB with RFIN open, where S21 is 17.31 dB (`make board` against `make testmode`, one run each at tt with no mismatch, extracted core, the 0 and 1 nH needles alike). The output detector's difference falls from 10.8 to 4.8 mV at -10 dBm. That is outside the 1.5 dB of the specification, which holds the test mode with RFIN open, so run the test mode with RFIN unconnected.
 
 ## Layout
 
