@@ -38,5 +38,14 @@ let nf_switch = $nf_full - nf_rx
 echo "nf_db = $nf_full"
 echo "nf_rx_db = $&nf_rx"
 echo "nf_switch_db = $&nf_switch"
+
+* NF across the band, for the datasheet
+* A sweep also makes an integrated noise plot, so step back to the spectrum.
+noise v(rfout) vin lin 21 9e9 11e9
+setplot previous
+let nf_band_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+set wr_singlescale
+set wr_vecnames
+wrdata nf_band.dat nf_band_db
 .endc
 .end

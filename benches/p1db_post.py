@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nisla import bench, p1db, power, waveform  # noqa: E402
+from nisla import bench, p1db, waveform  # noqa: E402
 from nisla.errors import InputError, MeasurementError  # noqa: E402
 
 SCRIPT = "p1db_post"
@@ -24,40 +24,29 @@ def parse_arguments():
 
 
 def main(arguments):
-    # Read the waveforms
+    # Measure each step over its settled window
     path = bench.run_folder() / "p1db.dat"
     bench.progress(SCRIPT, f"reading {path}")
-    table = waveform.read_wrdata(path)
-    time = waveform.column(table, "time", path)
-    source = waveform.Waveform(time, waveform.column(table, "v(src)", path))
-    output = waveform.Waveform(time, waveform.column(table, "v(rfout)", path))
+    sweep = p1db.read_sweep(path, arguments.f0, arguments.step_ns * 1e-9, arguments.settle_ns * 1e-9)
+    time = sweep.table["time"]
     junctions = {name: waveform.Waveform(time, values)
-                 for name, values in table.items() if name.startswith("vcb_")}
+                 for name, values in sweep.table.items() if name.startswith("vcb_")}
     if not junctions:
-        raise InputError(f"{path}: no vcb_* vector among {', '.join(table)}")
-
-    # Measure each step over its settled window
-    windows = p1db.step_windows(time[-1], arguments.step_ns * 1e-9, arguments.settle_ns * 1e-9)
-    bench.progress(SCRIPT, f"{len(windows)} steps of {arguments.step_ns:g} ns at "
+        raise InputError(f"{path}: no vcb_* vector among {', '.join(sweep.table)}")
+    bench.progress(SCRIPT, f"{len(sweep.windows)} steps of {arguments.step_ns:g} ns at "
                            f"{arguments.f0 / 1e9:g} GHz, {len(junctions)} vcb vectors")
-    input_dbm = []
-    gain_db = []
-    for start, stop in windows:
-        available = float(power.available_power_dbm(source.fundamental(arguments.f0, start, stop)))
-        delivered = float(power.load_power_dbm(output.fundamental(arguments.f0, start, stop)))
-        input_dbm.append(available)
-        gain_db.append(delivered - available)
+    for (start, _), available, gain in zip(sweep.windows, sweep.input_dbm, sweep.gain_db):
         bench.progress(SCRIPT, f"  {start * 1e9:8.3f} ns  in {available:8.3f} dBm  "
-                               f"gain {delivered - available:7.3f} dB")
+                               f"gain {gain:7.3f} dB")
 
     # Fit the compression
-    ip1db = p1db.input_p1db(input_dbm, gain_db)
+    ip1db = p1db.input_p1db(sweep.input_dbm, sweep.gain_db)
 
     # Take the collector-base peak in the first step driven at or above P1dB
-    at_or_above = np.nonzero(np.asarray(input_dbm) >= ip1db)[0]
+    at_or_above = np.nonzero(sweep.input_dbm >= ip1db)[0]
     if len(at_or_above) == 0:
         raise MeasurementError(f"no step is driven at or above P1dB of {ip1db:.3f} dBm")
-    start, stop = windows[at_or_above[0]]
+    start, stop = sweep.windows[at_or_above[0]]
     peaks = {name: waveform.peak(start, stop) for name, waveform in junctions.items()}
     worst = max(peaks, key=peaks.get)
     bench.progress(SCRIPT, f"largest collector-base peak from {start * 1e9:g} to "

@@ -1,7 +1,10 @@
 """Stepped-drive compression."""
 
+from dataclasses import dataclass
+
 import numpy as np
 
+from nisla import power, waveform
 from nisla.errors import MeasurementError
 
 REFERENCE_STEPS = 2
@@ -19,6 +22,41 @@ def step_windows(end_time, step, settle):
         raise MeasurementError(f"data ends at {end_time * 1e9:g} ns, not at the end of a "
                                f"{step * 1e9:g} ns step (truncated run?)")
     return [(k * step + settle, (k + 1) * step) for k in range(count)]
+
+
+def step_gains(source, output, frequency, windows):
+    """Available input power in dBm and gain in dB of each window.
+
+    The source is the EMF behind 50 ohm and the output the voltage across the
+    50 ohm load, both as waveform.Waveform.
+    """
+    input_dbm = []
+    gain_db = []
+    for start, stop in windows:
+        available = float(power.available_power_dbm(source.fundamental(frequency, start, stop)))
+        delivered = float(power.load_power_dbm(output.fundamental(frequency, start, stop)))
+        input_dbm.append(available)
+        gain_db.append(delivered - available)
+    return np.array(input_dbm), np.array(gain_db)
+
+
+@dataclass
+class Sweep:
+    table: dict
+    windows: list
+    input_dbm: np.ndarray
+    gain_db: np.ndarray
+
+
+def read_sweep(path, frequency, step, settle):
+    """Each step's window, input power and gain from a p1db bench's wrdata table."""
+    table = waveform.read_wrdata(path)
+    time = waveform.column(table, "time", path)
+    source = waveform.Waveform(time, waveform.column(table, "v(src)", path))
+    output = waveform.Waveform(time, waveform.column(table, "v(rfout)", path))
+    windows = step_windows(time[-1], step, settle)
+    input_dbm, gain_db = step_gains(source, output, frequency, windows)
+    return Sweep(table, windows, input_dbm, gain_db)
 
 
 def small_signal_gain_db(input_dbm, gain_db):
