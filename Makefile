@@ -8,8 +8,11 @@ CORNER ?= tt
 TONE ?= -10dBm
 BENCHES := sp noise p1db
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+RUN ?= build/signoff/nisla_front
+CORE_RUN ?= build/signoff/lna_core
+JOBS ?=
 
-.PHONY: typ corners mc testmode crossings test deps pytest signoff layout core
+.PHONY: typ corners mc testmode crossings test deps pytest signoff layout core datasheet
 
 # Main job: S-parameters, noise and compression at typical
 typ:
@@ -48,6 +51,17 @@ core: layout
 	$(SIGNOFF) extract signoff/lna_core.toml lna_core
 	$(SIGNOFF) sim signoff/lna_core.toml sp --corner tt
 	$(SIGNOFF) sim $(CONFIG) sp noise p1db tran startup testmode --corner tt --samples 0
+
+# Datasheet from one signoff run of each configuration, made first where it is missing.
+# A run that ends in SIGNOFF FAIL still gets its datasheet, which names the verdict.
+datasheet:
+	@if [ ! -f $(RUN)/report.json ] || [ ! -f $(CORE_RUN)/report.json ]; then $(MAKE) layout; fi
+	@if [ ! -f $(RUN)/report.json ]; then \
+	  $(SIGNOFF) run $(CONFIG) --out $(RUN) $(if $(JOBS),-j $(JOBS)) || true; fi
+	@if [ ! -f $(CORE_RUN)/report.json ]; then \
+	  $(SIGNOFF) run signoff/lna_core.toml --out $(CORE_RUN) $(if $(JOBS),-j $(JOBS)) || true; fi
+	$(PYTHON) doc/datasheet.py --run $(RUN) --core-run $(CORE_RUN) \
+	  --command "make datasheet RUN=$(RUN) CORE_RUN=$(CORE_RUN)"
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

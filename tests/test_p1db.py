@@ -7,7 +7,7 @@ from scipy.optimize import brentq
 from test_waveform import jittered_time
 
 from nisla import p1db, power, waveform
-from nisla.errors import MeasurementError
+from nisla.errors import InputError, MeasurementError
 
 F0 = 10e9
 
@@ -52,12 +52,8 @@ def stepped_tanh(levels_dbm, gain, saturation, step, rng):
 
 def fit_stepped(time, source, output, step, settle):
     source_wave, output_wave = waveform.Waveform(time, source), waveform.Waveform(time, output)
-    input_dbm, gain_db = [], []
-    for start, stop in p1db.step_windows(time[-1], step, settle):
-        available = float(power.available_power_dbm(source_wave.fundamental(F0, start, stop)))
-        delivered = float(power.load_power_dbm(output_wave.fundamental(F0, start, stop)))
-        input_dbm.append(available)
-        gain_db.append(delivered - available)
+    windows = p1db.step_windows(time[-1], step, settle)
+    input_dbm, gain_db = p1db.step_gains(source_wave, output_wave, F0, windows)
     return p1db.input_p1db(input_dbm, gain_db)
 
 
@@ -109,3 +105,46 @@ def test_step_windows():
         p1db.step_windows(2.5e-9, 1e-9, 0.4e-9)
     with pytest.raises(MeasurementError, match="shorter than the step"):
         p1db.step_windows(3e-9, 1e-9, 1e-9)
+
+
+def test_step_gains_of_known_levels():
+    # Step a 0.2 V EMF (-10 dBm available) to 0.02 V (-30 dBm), with 1 V (10 dBm) and then
+    # 0.2 V (-3.98 dBm) across the load, inverted
+    rng = np.random.default_rng(4)
+    time = jittered_time(2e-9, rng)
+    first = time < 1e-9
+    tone = np.sin(2 * np.pi * F0 * time)
+    source = waveform.Waveform(time, np.where(first, 0.2, 0.02) * tone)
+    output = waveform.Waveform(time, np.where(first, 1.0, 0.2) * -tone)
+
+    windows = p1db.step_windows(time[-1], 1e-9, 0.2e-9)
+    input_dbm, gain_db = p1db.step_gains(source, output, F0, windows)
+    print(f"steps at {input_dbm} dBm, gains {gain_db} dB")
+    assert input_dbm == pytest.approx([-10.0, -30.0], abs=1e-4)
+    assert gain_db == pytest.approx([20.0, 26.0206], abs=1e-4)
+
+
+def test_read_sweep_of_known_case(cases):
+    # The p1db case of the post script tests, P1dB -11 dBm from steps of 0.2 ns
+    sweep = p1db.read_sweep(cases / "p1db_known.dat", F0, 0.2e-9, 0.1e-9)
+    assert len(sweep.windows) == len(sweep.input_dbm) == len(sweep.gain_db) == 9
+    assert sweep.input_dbm[0] == pytest.approx(-24.0, abs=0.01)
+    assert sweep.gain_db[0] == pytest.approx(20.0, abs=0.01)
+    assert p1db.input_p1db(sweep.input_dbm, sweep.gain_db) == pytest.approx(-11.0, abs=0.01)
+
+
+@pytest.mark.parametrize("change, error, message", [
+    (lambda text: text.replace("v(rfout)", "v(out)"), InputError, r"no vector 'v\(rfout\)'"),
+    (lambda text: text[:len(text) // 2], InputError, "truncated"),
+    (lambda text: text.replace("e-01", "e-O1", 1), InputError, "not a number"),
+])
+def test_read_sweep_bad_input_fails(cases, tmp_path, change, error, message):
+    path = tmp_path / "p1db.dat"
+    path.write_text(change((cases / "p1db_known.dat").read_text()))
+    with pytest.raises(error, match=message):
+        p1db.read_sweep(path, F0, 0.2e-9, 0.1e-9)
+
+
+def test_read_sweep_without_file_fails(tmp_path):
+    with pytest.raises(InputError, match="no such wrdata file"):
+        p1db.read_sweep(tmp_path / "p1db.dat", F0, 0.2e-9, 0.1e-9)
