@@ -84,6 +84,7 @@ Other targets:
 | `make layout` | draws the core's GDS into build/layout/lna_core.gds, which is never committed |
 | `make core` | draws the core, extracts it, and runs the benches on the extracted core at typical |
 | `make crossings` | every bench once at the crossings of the specification's ranges, written to doc/crossings.md |
+| `make datasheet` | doc/datasheet.md and its plots in doc/datasheet/ from the signoff runs in RUN and CORE_RUN (default build/signoff/nisla_front and build/signoff/lna_core), each made first with `signoff run` where its report.json is missing (JOBS=2 limits it to two cores) |
 
 ## Test mode
 
@@ -121,7 +122,7 @@ doc/lna_core.png is written by layout/plot_core.py.
 | layout | the core's klayout.db script and its picture script |
 | nisla, tests | measurement code and its pytest tests, with tests/cases |
 | signoff | configurations, the locked limits copied unchanged, the crossings and the pending list |
-| doc | design review, block notes, design-failure notes, the crossings table and figures |
+| doc | design review, block notes, design-failure notes, the crossings table, the datasheet generator and figures |
 
 ## Open items
 
