@@ -260,7 +260,10 @@ def testmode_runs(run):
         if "vdd" not in settings:
             raise InputError(f"testmode run '{value.where}' names no vdd")
         tone = signoff_run.read_parameter(folder / "run.sp", "tone_dbm")
-        records.append({"where": value.where, "corner": corner, "vdd": settings["vdd"],
+        words = [corner] + [f"{settings[name]:g} {unit}" for name, unit in (("temp", "C"), ("vdd", "V"))
+                            if name in settings] + ([f"sample {sample}"] if sample is not None else [])
+        records.append({"where": value.where, "words": ", ".join(words), "corner": corner,
+                        "vdd": settings["vdd"],
                         "sample": sample, "tone_dbm": tone, **figures})
     if not records:
         raise InputError(f"{run.folder}: values.csv holds no testmode figure")
@@ -528,7 +531,7 @@ def testmode_section(run, records):
         f"at 10 GHz of that sample, on the {netlist} netlist. It ran {len(records)} times. "
         f"The row testmode takes the larger error of the two needles, and its limit is "
         f"{limit_text(limit)}. The largest error, {worst['gain_error_db']:.3f} dB, is at "
-        f"{worst['where']}.",
+        f"{worst['words']}.",
         "",
         *table,
         "",
@@ -564,11 +567,11 @@ def curves_section(run):
             f"![NF from 9 to 11 GHz]({noise_picture})",
             "",
             f"*Figure 2. NF from 9 to 11 GHz at every corner, with the run's nf row at 10 GHz as dots "
-            f"and its limit dotted. From `{run.folder}/spec/noise/*/{NF_SWEEP}`, {noise_netlist} netlist.*",
+            f"and the limit at 10 GHz dotted. From `{run.folder}/spec/noise/*/{NF_SWEEP}`, {noise_netlist} netlist.*",
         ]
     else:
-        lines.append(f"*Figure 2, NF from 9 to 11 GHz, is not measured in this run, because its noise "
-                     f"bench predates the sweep that writes {NF_SWEEP}.*")
+        lines.append(f"*Figure 2, NF from 9 to 11 GHz, is not measured in this run, because the run's "
+                     f"noise deck has no sweep that writes {NF_SWEEP}.*")
     lines += [
         "",
         f"![Gain against input power at 10 GHz]({compression_picture})",
