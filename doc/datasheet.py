@@ -1,6 +1,7 @@
 """nisla-front datasheet."""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -12,7 +13,9 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nisla import markdown, p1db, signoff_run, sparams, touchstone, waveform  # noqa: E402
+from nisla import markdown, model, p1db, signoff_run, sparams, touchstone, waveform  # noqa: E402
+
+import model_records  # noqa: E402
 from nisla.constants import DESIGN  # noqa: E402
 from nisla.errors import InputError, MeasurementError  # noqa: E402
 
@@ -543,9 +546,98 @@ def testmode_section(run, records):
     ]
 
 
+def model_fits(run):
+    """The model bench's fit at each corner, checked against the run's model_s21 figures."""
+    fits = {}
+    for corner in run.corners:
+        path = signoff_run.run_folder(run.folder, "model", corner) / "model_fit.json"
+        progress(f"reading {path}")
+        if not path.is_file():
+            raise InputError(f"{path}: no such file")
+        try:
+            fit = json.loads(path.read_text())
+            first, second = model.Stage(**fit["stage1"]), model.Stage(**fit["stage2"])
+            figures = {name: float(fit[name]) for name in
+                       ("whole_s21_db", "model_s21_db", "s21_error_db", "iip3_dbm")}
+        except (ValueError, KeyError, TypeError) as error:
+            raise InputError(f"{path}: not a model fit ({error})") from None
+        own = run.value_at("model_s21", corner)
+        if abs(figures["s21_error_db"] - own) > SAME_FIGURE * max(1.0, own):
+            raise InputError(f"{path}: s21_error_db is {figures['s21_error_db']:g}, values.csv "
+                             f"gives {own:g}")
+        fits[corner] = {"stages": (first, second), **figures}
+    return fits
+
+
+def model_plot(run, fits):
+    """Model's gain curve against the transistors' stepped drive at each corner."""
+    frequency = signoff_run.post_option(run.configuration, "p1db", "--f0")
+    step = signoff_run.post_option(run.configuration, "p1db", "--step-ns") * 1e-9
+    settle = signoff_run.post_option(run.configuration, "p1db", "--settle-ns") * 1e-9
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    for index, corner in enumerate(fits):
+        card = signoff_run.run_folder(run.folder, "model", corner) / "model_card.sp"
+        scratch = ROOT / "build" / "datasheet" / "model" / corner
+        scratch.mkdir(parents=True, exist_ok=True)
+        progress(f"sweeping the model of {card}")
+        rows = model_records.sweep(scratch, card)
+        axis.plot([row[0] for row in rows], [row[2] for row in rows], "-", color=f"C{index}",
+                  label=f"{corner}, model")
+        path = signoff_run.run_folder(run.folder, "p1db", corner) / "p1db.dat"
+        sweep = p1db.read_sweep(path, frequency, step, settle)
+        axis.plot(sweep.input_dbm, sweep.gain_db, "o", color=f"C{index}", ms=4, mfc="none",
+                  label=f"{corner}, transistors")
+    axis.set_xlabel(f"available input power at {frequency / 1e9:g} GHz (dBm)")
+    axis.set_ylabel("gain (dB)")
+    axis.set_xlim(-31, 1)
+    axis.grid(True, lw=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    netlist = f"model and {run.tag('p1db')}"
+    return finish(figure, run, netlist, "model.png"), run.tag("p1db")
+
+
 def model_section(run):
     """Markdown of the model against the transistors, placed under its heading."""
-    return "The model section is added with the model bench."
+    fits = model_fits(run)
+    picture, netlist = model_plot(run, fits)
+    lines = [
+        "models/nisla_front.va is the front end's two stages in cascade at 10 GHz, each with a "
+        "gain, a noise figure, an input P1dB and a third-order term (doc/model.md). The model "
+        "bench of this run fitted it at each corner from each stage alone, on the same netlists "
+        f"as the rest of this run ({run.tag('p1db')}), and compared it with the whole front end. "
+        "Transistor figures are tagged extracted and the rest are the model's.",
+        "",
+        "| Corner | S21 at 10 GHz, extracted (dB) | S21 at 10 GHz, model (dB) | Difference (dB) "
+        "| IIP3, model (dBm) |",
+        "|---|---|---|---|---|",
+    ]
+    for corner, fit in fits.items():
+        lines.append(f"| {corner} | {fit['whole_s21_db']:.2f} | {fit['model_s21_db']:.2f} | "
+                     f"{fit['s21_error_db']:.3f} | {fit['iip3_dbm']:.2f} |")
+    lines += [
+        "",
+        "The fitted stages, all from the model (gain between 50 ohm, P1dB as available input "
+        "power, IIP3 of the third-order term alone):",
+        "",
+        "| Corner | Stage | Gain (dB) | NF (dB) | Input P1dB (dBm) | IIP3 (dBm) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner, fit in fits.items():
+        for label, stage in zip(("1", "2"), fit["stages"]):
+            lines.append(f"| {corner} | {label} | {stage.gain_db:.2f} | {stage.nf_db:.2f} | "
+                         f"{stage.ip1db_dbm:.2f} | {stage.iip3_dbm:.2f} |")
+    lines += [
+        "",
+        f"![The model against the transistors]({picture})",
+        "",
+        "*Figure 6. Gain against available input power at 10 GHz: lines from the compiled model "
+        "fitted at each corner of this run, circles from the same run's p1db bench "
+        f"({netlist} netlist). Past each stage's turning point the model holds its output.*",
+        "",
+        "doc/model_records.md holds the model's full power sweep and two-tone spectrum at tt, "
+        "slow and fast, written by `make model-records`.",
+    ]
+    return "\n".join(lines)
 
 
 def curves_section(run):
