@@ -17,7 +17,7 @@ from nisla import markdown, model, p1db, signoff_run, sparams, touchstone, wavef
 
 import model_records  # noqa: E402
 from nisla.constants import DESIGN  # noqa: E402
-from nisla.errors import InputError, MeasurementError  # noqa: E402
+from nisla.errors import InputError, MeasurementError, SimulationError  # noqa: E402
 
 SCRIPT = "datasheet"
 CONFIGURATION = "signoff/nisla_front.toml"
@@ -527,6 +527,11 @@ def testmode_section(run, records):
         "trim. The reading holds at "
         f"{DESIGN.temperature_c:g} C only, because the detector law moves with temperature.",
         "",
+        "Keep RFIN unconnected while you test. With RFIN also terminated in 50 ohm on a board, "
+        "the coupler's current divides into one more load and the reading falls well outside "
+        "the specification's accuracy. The README's Test mode section gives that case's run "
+        "(`make board`), which is not part of this signoff run.",
+        "",
         "### Accuracy in this run",
         "",
         f"The testmode bench of this run drove a {tone_text} dBm tone into TEST through a needle of "
@@ -756,7 +761,7 @@ def main(argv=None):
         run = Run(arguments.run, CONFIGURATION, LIMITS)
         core = Run(arguments.core_run, CORE_CONFIGURATION, None)
         write(run, core, arguments.command)
-    except (InputError, MeasurementError, OSError) as error:
+    except (InputError, MeasurementError, SimulationError, OSError) as error:
         progress(f"error: {error}")
         return 1
     return 0

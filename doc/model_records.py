@@ -56,7 +56,8 @@ def simulate(folder, name, drive, stop, card):
     """Run the compiled model with one drive and return its waveforms."""
     (folder / ".spiceinit").write_text(deck.spiceinit([OSDI]))
     data = f"{name}.dat"
-    (folder / f"{name}.sp").write_text(DECK.format(card=card, drive=drive, stop=stop, data=data))
+    (folder / f"{name}.sp").write_text(DECK.format(card=Path(card).resolve(), drive=drive,
+                                                   stop=stop, data=data))
     deck.run(f"{name}.sp", folder)
     table = waveform.read_wrdata(folder / data)
     time = waveform.column(table, "time", folder / data)

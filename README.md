@@ -39,10 +39,12 @@ Every figure below is from the CI run of `make test` on this tree (`signoff run 
 | RFOUT load gate with VCC up and VDDL at 0 V (V) | at most 0.1 | 5.0e-6 | 1.9e-5 | slow_hot | extracted core |
 | NF added by the off test switch (dB), stretch | at most 0.3 | 0.055 | 0.059 | fast | extracted core |
 | S21 of lna_core alone, 9 to 11 GHz (dB), signoff/lna_core.toml | at least 15 | 16.84 | 15.88 | slow_hot | extracted core |
-| Model against transistors, S21 (dB) | at most 1 | not built | | | |
-| IIP3 from the model (dBm), stretch | at least -1 | not built | | | |
+| Model against transistors, S21 at 10 GHz (dB) | at most 1 | 0.005 | 0.011 | slow_hot | model against extracted core |
+| IIP3 at 10 GHz (dBm), stretch | at least -1 | 8.66 | 1.71 | slow | model |
 
-The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS (38 devices, 10 ports), and the planted layout fault (tests/faults/cascode1_bypass_open.patch) is caught by lvs. lna_core ends SIGNOFF PASS. The front end ends SIGNOFF OPEN, because the model row has no bench yet (signoff/pending). In the two test-mode rows the tt column is the worst of the tt process's 12 runs. The whole CI run took 1431 s on eight cores.
+The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS (38 devices, 10 ports), and the planted layout fault (tests/faults/cascode1_bypass_open.patch) is caught by lvs. Both configurations end SIGNOFF PASS, so no row of the specification stands open. In the two test-mode rows the tt column is the worst of the tt process's 12 runs. The whole CI run took 1314 s on eight cores.
+
+doc/datasheet.md gives every figure of this run at every corner, tagged model, schematic or extracted, with the curves, the test-mode procedure and the model. `make datasheet` writes it and its plots in doc/datasheet/ from the run in build/signoff, and CI writes it again from its own run.
 
 ![S21 and S11 at every corner](doc/sparams.png)
 
@@ -64,7 +66,7 @@ doc/sparams.png is written by doc/plot_sparams.py from the same run.
 
 ## Using it
 
-You need ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, KLayout with its Python module (as $PYTHON_EXE), Magic and netgen, GNU make, Python 3.11 with the pinned packages in requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest), and the sign-off command `signoff`. signoff draws nothing itself. It runs every bench at every corner, extracts the drawn core with Magic and compares it with netgen, and judges the figures against the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+You need ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, OpenVAF, KLayout with its Python module (as $PYTHON_EXE), Magic and netgen, GNU make, Python 3.11 with the pinned packages in requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest), and the sign-off command `signoff`. signoff draws nothing itself. It runs every bench at every corner, extracts the drawn core with Magic and compares it with netgen, and judges the figures against the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 The main job, S-parameters, noise and compression at typical:
 
@@ -84,6 +86,10 @@ Other targets:
 | `make layout` | draws the core's GDS into build/layout/lna_core.gds, which is never committed |
 | `make core` | draws the core, extracts it, and runs the benches on the extracted core at typical |
 | `make crossings` | every bench once at the crossings of the specification's ranges, written to doc/crossings.md |
+| `make model CORNER=tt` | compiles the Verilog-A model, fits it at one corner with the model bench, and prints its parameters |
+| `make model-records` | fits the model at tt, slow and fast and writes its power sweep and two-tone spectrum to doc/model_records.md |
+| `make model-fault` | the model bench at tt on a copy with the planted output block slip |
+| `make board` | the test mode at tt with RFIN also terminated in 50 ohm on the board |
 | `make datasheet` | doc/datasheet.md and its plots in doc/datasheet/ from the signoff runs in RUN and CORE_RUN (default build/signoff/nisla_front and build/signoff/lna_core), each made first with `signoff run` where its report.json is missing (JOBS=2 limits it to two cores) |
 
 ## Test mode
@@ -103,6 +109,22 @@ The testmode bench drives TEST from 50 ohm through a needle of 0 nH and then 1 n
 
 On a board, RFIN may be terminated in 50 ohm off chip as well. The coupler's current then flows into the test termination, the amplifier's input and the board's 50 ohm together, in place of the first two alone, and the implied gain reads 3.55 dB low at tt: 13.50 dB against 17.05 dB with RFIN open, where S21 is 17.31 dB (`make board` against `make testmode`, one run each at tt with no mismatch, extracted core, the 0 and 1 nH needles alike). The output detector's difference falls from 10.8 to 4.8 mV at -10 dBm. That is outside the 1.5 dB of the specification, which holds the test mode with RFIN open, so run the test mode with RFIN unconnected.
 
+## Model
+
+models/nisla_front.va models the two stages in cascade at 10 GHz, each with a gain, a noise figure, an input P1dB and a third-order term, and OpenVAF compiles it into build/model/nisla_front.osdi. The model bench fits it at each corner from each stage simulated alone in place, on the extracted core, and compares its S21 with the whole front end's (doc/model.md). Over the four corners it lies within 0.011 dB of the transistors. Power sweeps and two-tone spectra come from the model (doc/model_records.md).
+
+## Planted faults
+
+Each planted fault is a patch that `signoff run` applies to a copy of the project, and each must turn a passing item into a failing one. All three are caught in the CI run.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/cascode1_bypass_open.patch | the layout leaves cascode base 1's bypass capacitor unconnected | lvs of signoff/lna_core.toml |
+| tests/faults/shift_pullup_on_vddl.patch | the test load's level shifter pulls up to VDDL instead of VCC | row vddl_absent |
+| tests/faults/output_block_dropped_digit.patch | the output DC block is 7.8 um square in place of 17.8 um | row s21 |
+
+The output block slip also moves the model. At tt the model bench then fits stage 2 at 4.32 dB of gain and 0.92 dBm of input P1dB, in place of 10.12 dB and 2.24 dBm, and the model still follows the transistors' S21 of 11.54 dB within 0.03 dB (`make model-fault`, extracted core).
+
 ## Layout
 
 layout/lna_core.py draws lna_core from the kit's SG13_dev PCells, each npn13G2 as one device with its schematic's number of emitters, and writes build/layout/lna_core.gds. doc/lna_core_layout.md gives the floorplan, the matching, the port positions and the figures. The core is 362 um by 106 um with its substrate tap ring.
@@ -119,13 +141,13 @@ doc/lna_core.png is written by layout/plot_core.py.
 
 | Folder | Contents |
 |---|---|
-| cells, models | one block a file as SPICE subcircuits; lumped inductor and pad models |
+| cells, models | one block a file as SPICE subcircuits; lumped inductor and pad models and the Verilog-A model |
 | benches | ngspice decks and their post scripts |
 | layout | the core's klayout.db script and its picture script |
 | nisla, tests | measurement code and its pytest tests, with tests/cases |
 | signoff | configurations, the locked limits copied unchanged, the crossings and the pending list |
-| doc | design review, block notes, design-failure notes, the crossings table, the datasheet generator and figures |
+| doc | design review, block notes, design-failure notes, the model's guide and records, the crossings table, the datasheet with its generator and figures |
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the Verilog-A model with its row model_s21 and the stretch row iip3, the two planted circuit faults, and the board case with RFIN terminated off chip. It also records the power at the fast and hot crossing, which no limit covers.
+No row, cell or fault of the specification stands open. signoff/pending keeps one record, the power at the fast and hot crossing, which no limit covers.
