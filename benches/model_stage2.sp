@@ -20,8 +20,8 @@ rsrc rfin 0 50
 * Drive stage 1's collector node
 * Stage 1 stays biased with no tone, so stage 2 is driven through the same
 * Lc1, shunt resistor, interstage capacitor and stage 1 output as in place.
-* The current is scaled by the AC transimpedance to B2, so each step sets
-* the B2 amplitude: 20, 60, 150, 250, 320, 380, 450 and 550 mV.
+* The current is scaled by the AC transimpedance to B2, so the steps would
+* give B2 20, 60, 150, 250, 320, 380, 450 and 550 mV if nothing compressed.
 vscale scale 0 dc 1
 venv env 0 pwl(
 + 0 0.02 2.5n 0.02
