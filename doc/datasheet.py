@@ -57,6 +57,11 @@ def decimals(values):
     return f"{{:.{max(0, 3 - int(np.floor(np.log10(largest))))}f}}"
 
 
+def listed(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     if "min" in row:
@@ -351,10 +356,10 @@ def row_notes(run, rows):
         if "at" in row or "samples" in row:
             corners = row.get("corners", run.corners)
             notes.append(f"The row {row['name']} runs {conditions_text(row)}, on the process and "
-                         f"models of the corners {', '.join(corners)}, and each of its columns gives "
+                         f"models of the corners {listed(corners)}, and each of its columns gives "
                          f"the worst of that corner's runs.")
         elif "corners" in row:
-            notes.append(f"The row {row['name']} runs at {', '.join(row['corners'])} alone, and n/a "
+            notes.append(f"The row {row['name']} runs at {listed(row['corners'])} alone, and n/a "
                          f"marks the other corners.")
     return notes
 
