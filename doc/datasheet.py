@@ -8,6 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -39,6 +40,7 @@ SAME_FIGURE = 2e-4
 # About 640 by 400 pixels at 100 dpi
 FIGURE_SIZE = (6.4, 4.0)
 DPI = 100
+PALETTE_COLOURS = 128
 
 
 def progress(message):
@@ -150,6 +152,10 @@ def finish(figure, run, netlist, name):
     path = FIGURES / name
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
+
+    # Store as a palette image, a third of the size
+    with Image.open(path) as image:
+        image.convert("RGB").quantize(colors=PALETTE_COLOURS).save(path, optimize=True)
     progress(f"wrote {path.relative_to(ROOT)}, {path.stat().st_size // 1024} kB")
     return f"datasheet/{name}"
 
@@ -289,7 +295,7 @@ def testmode_plot(run, records):
     s21 = np.array([record["s21_10g_db"] for record in records])
     line = np.array([s21.min() - 0.3, s21.max() + 0.3])
     axis.fill_between(line, line - limit, line + limit, color="0.92", label=f"within {limit:g} dB")
-    axis.plot(line, line, color="k", lw=0.8)
+    axis.plot(line, line, color="k", lw=0.8, label="equal to S21")
     corners = [corner for corner in run.corners if any(r["corner"] == corner for r in records)]
     for index, corner in enumerate(corners):
         chosen = [record for record in records if record["corner"] == corner]
