@@ -9,6 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -42,6 +43,7 @@ SAME_FIGURE = 2e-4
 # About 640 by 400 pixels at 100 dpi
 FIGURE_SIZE = (6.4, 4.0)
 DPI = 100
+PALETTE_COLOURS = 128
 
 
 def progress(message):
@@ -58,6 +60,11 @@ def decimals(values):
     if largest == 0.0 or largest < 1e-3 or largest >= 1e5:
         return "{:.3e}"
     return f"{{:.{max(0, 3 - int(np.floor(np.log10(largest))))}f}}"
+
+
+def listed(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
 
 
 def limit_text(row):
@@ -148,6 +155,10 @@ def finish(figure, run, netlist, name):
     path = FIGURES / name
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
+
+    # Store as a palette image, a third of the size
+    with Image.open(path) as image:
+        image.convert("RGB").quantize(colors=PALETTE_COLOURS).save(path, optimize=True)
     progress(f"wrote {path.relative_to(ROOT)}, {path.stat().st_size // 1024} kB")
     return f"datasheet/{name}"
 
@@ -287,7 +298,7 @@ def testmode_plot(run, records):
     s21 = np.array([record["s21_10g_db"] for record in records])
     line = np.array([s21.min() - 0.3, s21.max() + 0.3])
     axis.fill_between(line, line - limit, line + limit, color="0.92", label=f"within {limit:g} dB")
-    axis.plot(line, line, color="k", lw=0.8)
+    axis.plot(line, line, color="k", lw=0.8, label="equal to S21")
     corners = [corner for corner in run.corners if any(r["corner"] == corner for r in records)]
     for index, corner in enumerate(corners):
         chosen = [record for record in records if record["corner"] == corner]
@@ -354,10 +365,10 @@ def row_notes(run, rows):
         if "at" in row or "samples" in row:
             corners = row.get("corners", run.corners)
             notes.append(f"The row {row['name']} runs {conditions_text(row)}, on the process and "
-                         f"models of the corners {', '.join(corners)}, and each of its columns gives "
+                         f"models of the corners {listed(corners)}, and each of its columns gives "
                          f"the worst of that corner's runs.")
         elif "corners" in row:
-            notes.append(f"The row {row['name']} runs at {', '.join(row['corners'])} alone, and n/a "
+            notes.append(f"The row {row['name']} runs at {listed(row['corners'])} alone, and n/a "
                          f"marks the other corners.")
     return notes
 
