@@ -60,7 +60,7 @@ Note that signoff's own table of this run (spec/values.csv and spec/table.md) gi
 | IIP3 at 10 GHz, from the model (iip3, stretch) | at least -1 dBm | 8.665 | 1.707 | 6.631 | 9.223 | model |
 | Noise figure added by the off test switch (nf_switch, stretch) | at most 0.3 dB | 0.05508 | 0.04282 | 0.02903 | 0.05864 | extracted |
 
-The row testmode runs at 27 C and at 1.9 and 2.1 V with 6 mismatch samples, on the process and models of the corners tt, slow, fast, and each of its columns gives the worst of that corner's runs.
+The row testmode runs at 27 C and at 1.9 and 2.1 V with 6 mismatch samples, on the process and models of the corners tt, slow and fast, and each of its columns gives the worst of that corner's runs.
 
 The row power runs at tt alone, and n/a marks the other corners.
 
@@ -74,7 +74,7 @@ The project holds the block to these rows of its own as well, from signoff/nisla
 | RFOUT load switch's gate with VCC up and VDDL held at 0 V, so the load stays off (vddl_absent) | at most 0.1 V | 5.021e-06 | 1.455e-05 | 1.862e-05 | 8.289e-07 | extracted |
 | Smallest detector difference, tone on less tone off, at a -10 dBm tone, both detectors and both needles (testmode_delta) | at least 5 mV | 9.54 | 8.70 | n/a | 9.74 | extracted |
 
-The row testmode_delta runs at 27 C and at 1.9 and 2.1 V with 6 mismatch samples, on the process and models of the corners tt, slow, fast, and each of its columns gives the worst of that corner's runs.
+The row testmode_delta runs at 27 C and at 1.9 and 2.1 V with 6 mismatch samples, on the process and models of the corners tt, slow and fast, and each of its columns gives the worst of that corner's runs.
 
 The drawn core alone is judged by signoff/lna_core.toml in the run in `build/signoff/lna_core`, whose report.json gives the verdict PASS. There DRC passes (no violation), LVS passes (38 devices and 10 ports match) and PEX passes (761.1 fF and 0 resistors of wiring). The core covers 38372 um2, and its row s21_core (S21 from 9 to 11 GHz at the pads, with lna_core extracted from its layout) gives 15.88 dB at worst, at slow_hot, against at least 15 dB.
 
@@ -96,7 +96,7 @@ The drawn core alone is judged by signoff/lna_core.toml in the run in `build/sig
 
 A production tester confirms the gain with one CW source on TEST and a DC meter on the two differential outputs, with RFIN and RFOUT left uncontacted. You follow these steps, from the Test mode section of the nisla-front README:
 
-1. Set TEST_EN high and wait at least 1 us. The mode change moves the RFOUT pad node through the test load's DC block, and the output detector's reading settles within 20 uV of its final value in at most 327 ns over the four corners (`signoff sim signoff/nisla_front.toml mode_change --corner tt,slow,slow_hot,fast --samples 0`, extracted core; the bench has no row, so `signoff run` leaves it out).
+1. Set TEST_EN high and wait at least 1 us. The mode change moves the RFOUT pad node through the test load's DC block, and the output detector's reading settles within 20 uV of its final value in at most 327 ns over the four corners (`signoff sim signoff/nisla_front.toml mode_change --corner tt,slow,slow_hot,fast --samples 0`, extracted core). That bench has no row, so `signoff run` leaves it out.
 2. Read V0 = DET_P - DET_N and R0 = REF_P - REF_N with the tone off.
 3. Turn on a 10 GHz tone of -10 dBm available at TEST, or up to -7 dBm, and wait at least 1 us. The testmode bench reads 75 ns after the tone starts.
 4. Read V1 and R1 again, and form the differences V1 - V0 and R1 - R0. Each difference removes that detector's offset and its replica's mismatch.
