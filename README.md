@@ -42,7 +42,7 @@ Every figure below is from the CI run of `make test` on this tree (`signoff run 
 | Model against transistors, S21 at 10 GHz (dB) | at most 1 | 0.005 | 0.011 | slow_hot | model against extracted core |
 | IIP3 at 10 GHz (dBm), stretch | at least -1 | 8.66 | 1.71 | slow | model |
 
-The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS (38 devices, 10 ports), and the planted layout fault (tests/faults/cascode1_bypass_open.patch) is caught by lvs. Both configurations end SIGNOFF PASS, so no row of the specification stands open. In the two test-mode rows the tt column is the worst of the tt process's 12 runs. The whole CI run took 1282 s on eight cores.
+The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS (38 devices, 10 ports), and the planted layout fault (tests/faults/cascode1_bypass_open.patch) is caught by lvs. Both configurations end SIGNOFF PASS, so no row of the specification stands open. In the two test-mode rows the tt column is the worst of the tt process's 12 runs. The whole CI run took 1499 s on eight cores.
 
 doc/datasheet.md gives every figure of this run at every corner, tagged model, schematic or extracted, with the curves, the test-mode procedure and the model. `make datasheet` writes it and its plots in doc/datasheet/ from the run in build/signoff, and CI writes it again from its own run.
 
