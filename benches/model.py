@@ -4,7 +4,7 @@ import json
 import os
 import shutil
 import sys
-from dataclasses import asdict
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
@@ -100,9 +100,7 @@ def main():
     second = model.fit_stage(inputs, outputs,
                              gain_db=20.0 * np.log10(second_log["stage2_gain"]),
                              nf_db=0.0)
-    second = model.Stage(gain_db=second.gain_db,
-                         nf_db=model.second_stage_nf_db(whole["whole_nf_db"], first),
-                         ip1db_dbm=second.ip1db_dbm, c3=second.c3)
+    second = replace(second, nf_db=model.second_stage_nf_db(whole["whole_nf_db"], first))
     for label, stage in (("stage 1", first), ("stage 2", second)):
         bench.progress(SCRIPT, f"{label}: gain {stage.gain_db:.3f} dB, NF {stage.nf_db:.3f} dB, "
                                f"P1dB {stage.ip1db_dbm:.2f} dBm, c3 {stage.c3:.4g} /V^2, "

@@ -226,11 +226,16 @@ def noise_plot(run):
     return finish(figure, run, netlist, "noise.png"), netlist
 
 
+def p1db_settings(run):
+    """Drive frequency, step and settling time of the p1db bench's post script."""
+    frequency, step_ns, settle_ns = (signoff_run.post_option(run.configuration, "p1db", name)
+                                     for name in ("--f0", "--step-ns", "--settle-ns"))
+    return frequency, step_ns * 1e-9, settle_ns * 1e-9
+
+
 def compression_plot(run):
     """Gain against available input power at 10 GHz, each corner's P1dB marked."""
-    frequency = signoff_run.post_option(run.configuration, "p1db", "--f0")
-    step = signoff_run.post_option(run.configuration, "p1db", "--step-ns") * 1e-9
-    settle = signoff_run.post_option(run.configuration, "p1db", "--settle-ns") * 1e-9
+    frequency, step, settle = p1db_settings(run)
     folders = corner_folders(run, "p1db")
 
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
@@ -587,9 +592,7 @@ def model_fits(run):
 
 def model_plot(run, fits):
     """Model's gain curve against the transistors' stepped drive at each corner."""
-    frequency = signoff_run.post_option(run.configuration, "p1db", "--f0")
-    step = signoff_run.post_option(run.configuration, "p1db", "--step-ns") * 1e-9
-    settle = signoff_run.post_option(run.configuration, "p1db", "--settle-ns") * 1e-9
+    frequency, step, settle = p1db_settings(run)
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
     for index, corner in enumerate(fits):
         card = signoff_run.run_folder(run.folder, "model", corner) / "model_card.sp"

@@ -76,12 +76,10 @@ def sweep(folder, card):
     drive = ("venv env 0 pwl(" + " ".join(points) + ")\n"
              f"bdrive drive 0 v=v(env)*sin(2*3.14159265358979*{F0:g}*time)")
     source, output = simulate(folder, "sweep", drive, f"{len(emf) * SWEEP_STEP:.6g}", card)
-    rows = []
-    for start, stop in p1db.step_windows(len(emf) * SWEEP_STEP, SWEEP_STEP, SWEEP_SETTLE):
-        available = float(power.available_power_dbm(source.fundamental(F0, start, stop)))
-        delivered = float(power.load_power_dbm(output.fundamental(F0, start, stop)))
-        rows.append((available, delivered, delivered - available))
-    return rows
+    windows = p1db.step_windows(len(emf) * SWEEP_STEP, SWEEP_STEP, SWEEP_SETTLE)
+    input_dbm, gain_db = p1db.step_gains(source, output, F0, windows)
+    return [(float(available), float(available + gain), float(gain))
+            for available, gain in zip(input_dbm, gain_db)]
 
 
 def two_tone(folder, card):
