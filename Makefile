@@ -15,25 +15,25 @@ JOBS ?=
 .PHONY: typ corners mc testmode crossings test deps pytest signoff layout core model-build model model-records model-fault board datasheet
 
 # Main job: S-parameters, noise and compression at typical
-typ:
+typ: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt
 
 # The same at one corner
-corners:
+corners: layout
 	@$(PYTHON) -m nisla.cli corner $(CORNER) > /dev/null
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNER)
 
 # Fixed-seed mismatch run of the test-mode bench
-mc:
+mc: layout
 	$(SIGNOFF) sim $(CONFIG) testmode
 
 # Detector voltage and implied gain for one tone power, at typical
-testmode:
+testmode: layout
 	@tone=$$($(PYTHON) -m nisla.cli tone $(TONE)) && \
 	  $(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at tone_dbm=$$tone
 
 # The test mode with RFIN also terminated in 50 ohm on the board, at typical
-board:
+board: layout
 	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at rfin_board=1 --out build/board
 
 # Each bench once at the crossings of the ranges, outside CI
