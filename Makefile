@@ -12,7 +12,7 @@ RUN ?= build/signoff/nisla_front
 CORE_RUN ?= build/signoff/lna_core
 JOBS ?=
 
-.PHONY: typ corners mc testmode crossings test deps pytest signoff layout core model-build model model-records model-fault board datasheet
+.PHONY: typ corners mc testmode testmode-conditions crossings test deps pytest signoff layout core model-build model model-records model-fault board datasheet
 
 # Main job: S-parameters, noise and compression at typical
 typ: layout
@@ -31,6 +31,16 @@ mc: layout
 testmode: layout
 	@tone=$$($(PYTHON) -m nisla.cli tone $(TONE)) && \
 	  $(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at tone_dbm=$$tone
+
+# The test mode at tt away from 27 C, 10 GHz and -10 dBm, written to doc/testmode_conditions.md
+testmode-conditions: layout
+	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at temp=-40,27,85 \
+	  --out build/testmode_conditions/temperature $(if $(JOBS),-j $(JOBS))
+	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at tone_hz=9.9e9,10.1e9 \
+	  --out build/testmode_conditions/frequency $(if $(JOBS),-j $(JOBS))
+	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at tone_dbm=-13,-7 \
+	  --out build/testmode_conditions/power $(if $(JOBS),-j $(JOBS))
+	$(PYTHON) doc/testmode_conditions.py
 
 # The test mode with RFIN also terminated in 50 ohm on the board, at typical
 board: layout

@@ -19,6 +19,9 @@ rsrc src rfin 50 noisy=0
 rload rfout 0 50
 
 * receive path alone, for the switch's share
+* The two copies draw their own mismatch, so in a run with samples nf_switch_db
+* mixes the switch's share with the difference of two draws and means nothing.
+* The nf_switch row runs without samples.
 x2 rfin_rx rfout_rx det_p_rx det_n_rx vcc 0 nisla_rx
 rdp_rx det_p_rx 0 1meg
 rdn_rx det_n_rx 0 1meg

@@ -2,6 +2,8 @@
 .include ../cells/nisla_front.sp
 .param tone_dbm=-10
 .param rfin_board=0
+.param tone_hz=10e9
+.csparam tone_hz={tone_hz}
 .csparam rfin_board={rfin_board}
 .param tone_emf={sqrt(8*50*10**((tone_dbm-30)/10))}
 .csparam vddl_level={vddl}
@@ -22,9 +24,9 @@ rlink1 p1 rfin 1m
 v2 p2 0 dc 0 ac 1 portnum 2 z0 50
 rlink2 p2 rfout 1m
 
-* tester: 10 GHz behind 50 ohm and the needle, off until 25 ns, then a 1 ns ramp
+* tester: the tone behind 50 ohm and the needle, off until 25 ns, then a 1 ns ramp
 venv env 0 pwl(0 0 25n 0 26n {tone_emf})
-bsrc tsrc 0 v=v(env)*sin(2*3.14159265358979*10e9*time)
+bsrc tsrc 0 v=v(env)*sin(2*3.14159265358979*{tone_hz}*time)
 rtsrc tsrc needle 50
 lneedle needle test 0
 
@@ -42,6 +44,7 @@ crn ref_n 0 10p
 * S21 of this sample in receive mode, 50 ohm on both pads
 sp lin 201 9e9 11e9
 wrs2p testmode.s2p
+print tone_hz > testmode_tone.txt
 
 * tester conditions: both RF pads open, TEST_EN asserted long before
 * the first reading, so each transient starts from the test mode's own

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nisla import bench, detector, sparams, touchstone, waveform  # noqa: E402
+from nisla import bench, detector, sparams, text, touchstone, waveform  # noqa: E402
 from nisla.constants import DESIGN  # noqa: E402
 
 SCRIPT = "testmode_post"
@@ -50,6 +50,10 @@ def main(arguments):
     frequency, s = touchstone.read_s2p(s2p, amplifier_band_hz=sparams.BAND_HZ)
     s21_db = sparams.s21_db_at(frequency, s, 10e9)
 
+    # Read the tone's frequency, which may stand off 10 GHz
+    tone_hz = text.read_printed(folder / "testmode_tone.txt")["tone_hz"]
+    s21_tone_db = sparams.s21_db_at(frequency, s, tone_hz)
+
     # Read both detectors for each needle
     figures = {}
     errors = []
@@ -65,6 +69,8 @@ def main(arguments):
     for name, value in figures.items():
         bench.figure(name, value)
     bench.figure("s21_10g_db", s21_db)
+    bench.figure("tone_ghz", tone_hz / 1e9)
+    bench.figure("s21_tone_db", s21_tone_db)
     bench.figure("gain_error_db", max(errors))
     bench.figure("delta_min_mv", min(value for name, value in figures.items()
                                      if name.endswith("_mv")))

@@ -10,7 +10,7 @@ P1DB_ARGUMENTS = ("--f0", "10e9", "--step-ns", "0.2", "--settle-ns", "0.1")
 MODE_CHANGE_ARGUMENTS = ("--edge-ns", "10", "--band-uv", "20")
 TESTMODE_ARGUMENTS = ("--off-ns", "4", "8", "--on-ns", "14", "18")
 TESTMODE_FILES = {"testmode.s2p": "testmode_known.s2p", "testmode_0nh.dat": "testmode_0nh_known.dat",
-                  "testmode_1nh.dat": "testmode_1nh_known.dat"}
+                  "testmode_1nh.dat": "testmode_1nh_known.dat", "testmode_tone.txt": "testmode_tone_10g.txt"}
 
 
 def test_sp_post_known_figures(run_folder, post_script):
@@ -136,6 +136,19 @@ def test_testmode_post_known_figures(run_folder, post_script):
     assert figures["gain_error_db"] == pytest.approx(
         max(abs(gain_0nh - 16.5), abs(gain_1nh - 16.5)), abs=1e-4)
     assert figures["delta_min_mv"] == pytest.approx(10.0, abs=1e-6)
+    assert figures["tone_ghz"] == pytest.approx(10.0, abs=1e-9)
+    assert figures["s21_tone_db"] == pytest.approx(16.5, abs=1e-5)
+
+
+def test_testmode_post_tone_off_10ghz(run_folder, post_script):
+    # A 9.9 GHz tone reads S21 there, 16.44 dB between the file's 9.5 and 10.5 GHz points,
+    # while the error stays against S21 at 10 GHz
+    files = dict(TESTMODE_FILES, **{"testmode_tone.txt": "testmode_tone_9g9.txt"})
+    status, figures, _ = post_script("testmode_post.py", run_folder(files), *TESTMODE_ARGUMENTS)
+    assert status == 0
+    assert figures["tone_ghz"] == pytest.approx(9.9, abs=1e-9)
+    assert figures["s21_tone_db"] == pytest.approx(16.44, abs=1e-3)
+    assert figures["s21_10g_db"] == pytest.approx(16.5, abs=1e-5)
 
 
 def test_testmode_post_detectors_swapped(run_folder, post_script):
@@ -165,6 +178,8 @@ def test_testmode_post_swapped_windows_fail(run_folder, post_script):
 
 @pytest.mark.parametrize("change, message", [
     ({"testmode.s2p": None}, "no such Touchstone file"),
+    ({"testmode_tone.txt": None}, "no such print file"),
+    ({"testmode_tone.txt": "testmode_0nh_known.dat"}, "not a 'name = value' line"),
     ({"testmode_0nh.dat": None}, "no such wrdata file"),
     ({"testmode_1nh.dat": None}, "no such wrdata file"),
     ({"testmode.s2p": "amplifier_truncated.s2p"}, "truncated"),
