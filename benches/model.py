@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nisla import bench, deck, model, p1db, text, waveform  # noqa: E402
+from nisla import bench, deck, model, p1db, power, text, waveform  # noqa: E402
 from nisla.errors import InputError  # noqa: E402
 
 SCRIPT = "model"
@@ -23,7 +23,7 @@ STEP = 2.5e-9
 SETTLE = 1.0e-9
 TONE_LOW = 9.95e9
 TONE_HIGH = 10.05e9
-TONE_DBM = -25.0
+TONE_WINDOW = 20e-9
 
 
 def environment_file(name):
@@ -55,6 +55,19 @@ def stepped(path, input_name, output_name, input_scale):
     return inputs, outputs
 
 
+def two_tone(path):
+    """Input intercept from a two-tone file, each tone's power read from the source EMF."""
+    table = waveform.read_wrdata(path)
+    time = waveform.column(table, "time", path)
+    source = waveform.Waveform(time, waveform.column(table, "v(src)", path))
+    output = waveform.Waveform(time, waveform.column(table, "v(rfout)", path))
+    stop = time[-1]
+    start = stop - TONE_WINDOW
+    tone_dbm = np.mean([power.available_power_dbm(source.fundamental(frequency, start, stop))
+                        for frequency in (TONE_LOW, TONE_HIGH)])
+    return model.two_tone_iip3_dbm(output, TONE_LOW, TONE_HIGH, float(tone_dbm), start, stop)
+
+
 def card(first, second):
     """The .model line of the fitted two-stage model."""
     values = {
@@ -81,13 +94,15 @@ def main():
     top.write_text(deck.top_without_cells(ROOT / "cells" / "nisla_front.sp", CELLS))
     includes = [header, netlist, top]
 
-    # Simulate the whole front end and each stage alone
+    # Simulate the whole front end, each stage alone and two tones through the whole
     whole = text.read_echoed(simulate("model_whole", folder, includes),
                              ["whole_s21_db", "whole_nf_db"])
     first_log = text.read_echoed(simulate("model_stage1", folder, includes),
                                  ["stage1_transfer", "stage1_nf_db"])
     second_log = text.read_echoed(simulate("model_stage2", folder, includes),
                                   ["stage2_gain"])
+    simulate("model_twotone", folder, includes)
+    whole_iip3 = two_tone(folder / "twotone_whole.dat")
 
     # Fit stage 1 from the EMF, whose half is the matched input amplitude
     inputs, outputs = stepped(folder / "stage1.dat", "v(src)", "v(x1.xrx.b2)", 0.5)
@@ -111,22 +126,23 @@ def main():
     shutil.copy(ROOT / "benches" / "model_va.sp", folder / "model_va.sp")
     bench.progress(SCRIPT, "running model_va")
     fitted = text.read_echoed(deck.run("model_va.sp", folder), ["model_s21_db", "model_nf_db"])
-    table = waveform.read_wrdata(folder / "twotone.dat")
-    output = waveform.Waveform(waveform.column(table, "time", folder / "twotone.dat"),
-                               waveform.column(table, "v(rfout)", folder / "twotone.dat"))
-    iip3 = model.two_tone_iip3_dbm(output, TONE_LOW, TONE_HIGH, TONE_DBM, 0.0, 20e-9)
+    iip3 = two_tone(folder / "twotone.dat")
 
     # Keep the fit beside the run
     error = abs(fitted["model_s21_db"] - whole["whole_s21_db"])
+    iip3_error = abs(iip3 - whole_iip3)
     record = {"corner": corner, "stage1": asdict(first), "stage2": asdict(second),
               "whole_s21_db": whole["whole_s21_db"], "model_s21_db": fitted["model_s21_db"],
               "whole_nf_db": whole["whole_nf_db"], "model_nf_db": fitted["model_nf_db"],
-              "s21_error_db": error, "iip3_dbm": iip3}
+              "s21_error_db": error, "iip3_dbm": iip3, "twotone_iip3_dbm": whole_iip3,
+              "iip3_error_db": iip3_error}
     (folder / "model_fit.json").write_text(json.dumps(record, indent=1) + "\n")
 
     # Print the figures
     bench.figure("s21_error_db", error)
     bench.figure("iip3_dbm", iip3)
+    bench.figure("twotone_iip3_dbm", whole_iip3)
+    bench.figure("iip3_error_db", iip3_error)
     bench.figure("whole_s21_db", whole["whole_s21_db"])
     bench.figure("model_s21_db", fitted["model_s21_db"])
     bench.figure("whole_nf_db", whole["whole_nf_db"])

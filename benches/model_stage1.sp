@@ -20,16 +20,21 @@ rload rfout 0 50
 cshort x1.xrx.c2 vcc 100p
 
 * drive behind 50 ohm, input amplitude (half the EMF) in steps of 2.5 ns
-* 10, 30, 60, 100, 150, 200, 250 and 300 mV
+* 10, 15, 20, 30, 40, 60, 80, 100, 150, 200, 250 and 300 mV
+* The dense low steps give c3, from those within 0.1 dB of the first step's gain.
 venv env 0 pwl(
 + 0 0.02 2.5n 0.02
-+ 2.51n 0.06 5n 0.06
-+ 5.01n 0.12 7.5n 0.12
-+ 7.51n 0.2 10n 0.2
-+ 10.01n 0.3 12.5n 0.3
-+ 12.51n 0.4 15n 0.4
-+ 15.01n 0.5 17.5n 0.5
-+ 17.51n 0.6 20n 0.6
++ 2.51n 0.03 5n 0.03
++ 5.01n 0.04 7.5n 0.04
++ 7.51n 0.06 10n 0.06
++ 10.01n 0.08 12.5n 0.08
++ 12.51n 0.12 15n 0.12
++ 15.01n 0.16 17.5n 0.16
++ 17.51n 0.2 20n 0.2
++ 20.01n 0.3 22.5n 0.3
++ 22.51n 0.4 25n 0.4
++ 25.01n 0.5 27.5n 0.5
++ 27.51n 0.6 30n 0.6
 + )
 bsrc tone 0 v=v(env)*sin(2*3.14159265358979*10e9*time)
 vin src tone dc 0 ac 1
@@ -46,7 +51,7 @@ echo "stage1_nf_db = $&nf"
 
 * stepped drive
 save v(src) v(x1.xrx.b2)
-tran 4p 20n 0 4p
+tran 4p 30n 0 4p
 linearize
 set wr_singlescale
 set wr_vecnames

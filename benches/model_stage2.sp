@@ -21,17 +21,22 @@ rsrc rfin 0 50
 * Stage 1 stays biased with no tone, so stage 2 is driven through the same
 * Lc1, shunt resistor, interstage capacitor and stage 1 output as in place.
 * The current is scaled by the AC transimpedance to B2, so the steps would
-* give B2 20, 60, 150, 250, 320, 380, 450 and 550 mV if nothing compressed.
+* give B2 20, 40, 60, 100, 150, 200, 250, 320, 380, 450 and 550 mV if nothing
+* compressed. The dense low steps give c3, from those within 0.1 dB of the
+* first step's gain.
 vscale scale 0 dc 1
 venv env 0 pwl(
 + 0 0.02 2.5n 0.02
-+ 2.51n 0.06 5n 0.06
-+ 5.01n 0.15 7.5n 0.15
-+ 7.51n 0.25 10n 0.25
-+ 10.01n 0.32 12.5n 0.32
-+ 12.51n 0.38 15n 0.38
-+ 15.01n 0.45 17.5n 0.45
-+ 17.51n 0.55 20n 0.55
++ 2.51n 0.04 5n 0.04
++ 5.01n 0.06 7.5n 0.06
++ 7.51n 0.1 10n 0.1
++ 10.01n 0.15 12.5n 0.15
++ 12.51n 0.2 15n 0.2
++ 15.01n 0.25 17.5n 0.25
++ 17.51n 0.32 20n 0.32
++ 20.01n 0.38 22.5n 0.38
++ 22.51n 0.45 25n 0.45
++ 25.01n 0.55 27.5n 0.55
 + )
 bdrive 0 x1.xrx.c1 i=v(env)/v(scale)*sin(2*3.14159265358979*10e9*time)
 iac 0 x1.xrx.c1 dc 0 ac 1
@@ -46,7 +51,7 @@ alter vscale dc = $&transimpedance
 
 * stepped drive
 save v(x1.xrx.b2) v(rfout)
-tran 4p 20n 0 4p
+tran 4p 27.5n 0 4p
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -9,9 +9,11 @@ rsrc src rfin 50 noisy=0
 n1 rfin rfout nisla_front_fitted
 rload rfout 0 50 noisy=0
 
-* two tones at 9.95 and 10.05 GHz, -25 dBm available each (EMF 35.6 mV)
-* 20 ns holds a whole number of periods of both tones and both products.
-btones tones 0 v=0.035566*(sin(2*3.14159265358979*9.95e9*time) + sin(2*3.14159265358979*10.05e9*time))
+* two tones at 9.95 and 10.05 GHz, -20 dBm available each
+* The same tones as the transistor two-tone. 20 ns holds a whole number of
+* periods of both tones and both products.
+vlow tones high sin(0 0.0632456 9.95e9)
+vhigh high 0 sin(0 0.0632456 10.05e9)
 
 .control
 ac lin 1 10e9 10e9
@@ -22,11 +24,11 @@ let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 echo "model_nf_db = $&nf"
 
 * The model holds no charge, so the tones need no settling
-save v(rfout)
+save v(src) v(rfout)
 tran 1p 20n 0 1p
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata twotone.dat v(rfout)
+wrdata twotone.dat v(src) v(rfout)
 .endc
 .end

@@ -11,6 +11,7 @@ from nisla.errors import MeasurementError
 ONE_DB_DOWN = 10.0 ** (-1.0 / 20.0)
 MIN_FIT_STEPS = 4
 HOLD_LIMIT = 1e3
+LOW_DRIVE_DB = 0.1
 
 
 @dataclass(frozen=True)
@@ -82,13 +83,8 @@ def describing_gain(amplitude, c3, c5, points=1024):
     return np.asarray(gains)
 
 
-def fit_stage(input_amplitude, output_amplitude, gain_db, nf_db):
-    """Stage from a stepped drive: P1dB from the steps, c3 from their gain curve.
-
-    The small-signal gain and NF come from the stage's own AC and .noise runs.
-    The gain ratio of the steps up to the first one past P1dB is fitted as
-    g0 (1 + 3/4 c3 A^2 + 5/8 c5 A^4), the fundamental of the odd polynomial.
-    """
+def checked_steps(input_amplitude, output_amplitude):
+    """The step amplitudes as float arrays, or an error if they cannot be steps."""
     input_amplitude = np.asarray(input_amplitude, dtype=float)
     output_amplitude = np.asarray(output_amplitude, dtype=float)
     if input_amplitude.shape != output_amplitude.shape or input_amplitude.ndim != 1:
@@ -97,23 +93,54 @@ def fit_stage(input_amplitude, output_amplitude, gain_db, nf_db):
         raise MeasurementError("an amplitude is not finite")
     if np.any(input_amplitude <= 0.0) or np.any(output_amplitude <= 0.0):
         raise MeasurementError("an amplitude is zero or negative")
+    if np.any(np.diff(input_amplitude) <= 0.0):
+        raise MeasurementError("input amplitude does not rise from step to step")
+    return input_amplitude, output_amplitude
+
+
+def low_drive_steps(input_amplitude, output_amplitude, limit_db=LOW_DRIVE_DB):
+    """Count of the lowest steps whose gain stays within limit_db of the first step's."""
+    gain_db = 20.0 * np.log10(np.asarray(output_amplitude) / np.asarray(input_amplitude))
+    outside = np.nonzero(np.abs(gain_db - gain_db[0]) > limit_db)[0]
+    return int(outside[0]) if len(outside) else len(gain_db)
+
+
+def third_order(input_amplitude, output_amplitude, limit_db=LOW_DRIVE_DB):
+    """c3 from the low-drive steps, where the third order dominates.
+
+    The gain ratio of the lowest steps, up to the first whose gain moves more
+    than limit_db from the first step's, is fitted as g0 (1 + 3/4 c3 A^2 + e A^4),
+    the fundamental of an odd polynomial. The A^4 term only keeps a fifth order
+    that already bends these steps from pulling c3, and is not kept. Steps near
+    and past P1dB never enter, because orders above the fifth rule there and a
+    fit through them can give c3 the wrong sign.
+    """
+    input_amplitude, output_amplitude = checked_steps(input_amplitude, output_amplitude)
+    count = low_drive_steps(input_amplitude, output_amplitude, limit_db)
+    if count < MIN_FIT_STEPS:
+        raise MeasurementError(f"{count} steps within {limit_db} dB of the lowest step's gain, "
+                               f"fewer than {MIN_FIT_STEPS}, so the drive starts too high")
+    squares = input_amplitude[:count] ** 2
+    design = np.column_stack([np.ones_like(squares), squares, squares ** 2])
+    ratio = output_amplitude[:count] / input_amplitude[:count]
+    coefficients = np.linalg.lstsq(design, ratio, rcond=None)[0]
+    return float(coefficients[1] / coefficients[0] / 0.75)
+
+
+def fit_stage(input_amplitude, output_amplitude, gain_db, nf_db):
+    """Stage from a stepped drive: P1dB from the steps, c3 from the low-drive steps.
+
+    The small-signal gain and NF come from the stage's own AC and .noise runs.
+    """
+    input_amplitude, output_amplitude = checked_steps(input_amplitude, output_amplitude)
 
     # Find the 1 dB point
     input_dbm = power.load_power_dbm(input_amplitude)
     step_gain_db = 20.0 * np.log10(output_amplitude / input_amplitude)
     ip1db_dbm = p1db.input_p1db(input_dbm, step_gain_db)
 
-    # Fit the gain curve up to the first step past it
-    past = int(np.nonzero(input_dbm >= ip1db_dbm)[0][0])
-    used = slice(0, past + 1)
-    if past + 1 < MIN_FIT_STEPS:
-        raise MeasurementError(f"{past + 1} steps up to P1dB, fewer than {MIN_FIT_STEPS}")
-    squares = input_amplitude[used] ** 2
-    design = np.column_stack([np.ones_like(squares), squares, squares ** 2])
-    ratio = output_amplitude[used] / input_amplitude[used]
-    coefficients = np.linalg.lstsq(design, ratio, rcond=None)[0]
-    c3 = coefficients[1] / coefficients[0] / 0.75
-
+    # Take c3 below it
+    c3 = third_order(input_amplitude, output_amplitude)
     return Stage(gain_db=float(gain_db), nf_db=float(nf_db), ip1db_dbm=float(ip1db_dbm),
                  c3=float(c3))
 

@@ -7,7 +7,9 @@ from nisla import model, power, text, waveform
 from nisla.errors import InputError, MeasurementError
 
 # Input amplitudes of the stage 1 fixture's steps
-STEPS = np.array([0.01, 0.03, 0.06, 0.1, 0.15, 0.2, 0.25, 0.3])
+STEPS = np.array([0.01, 0.015, 0.02, 0.03, 0.04, 0.06, 0.08, 0.1, 0.15, 0.2, 0.25, 0.3])
+# B2 amplitudes of the stage 2 fixture's steps
+SECOND_STEPS = np.array([0.02, 0.04, 0.06, 0.1, 0.15, 0.2, 0.25, 0.32, 0.38, 0.45, 0.55])
 
 
 def synthetic_steps(stage, steps=STEPS):
@@ -53,8 +55,7 @@ def test_fit_returns_a_known_stage(known):
 
 
 def test_fit_on_a_stage_of_other_scale():
-    # B2 amplitudes of the stage 2 fixture
-    steps = np.array([0.02, 0.06, 0.15, 0.25, 0.32, 0.38, 0.45, 0.55])
+    steps = SECOND_STEPS
     known = model.Stage(gain_db=10.1, nf_db=2.3, ip1db_dbm=2.2, c3=-0.25)
     fitted = model.fit_stage(steps, synthetic_steps(known, steps), known.gain_db, known.nf_db)
     assert fitted.ip1db_dbm == pytest.approx(known.ip1db_dbm, abs=0.2)
@@ -82,6 +83,61 @@ def test_fit_refuses_bad_steps():
     # No output at all
     with pytest.raises(MeasurementError):
         model.fit_stage(STEPS, np.zeros_like(outputs), 7.2, 1.6)
+
+
+@pytest.mark.parametrize("c3", [-4.0, -0.17, 0.6])
+def test_third_order_of_a_known_cubic(c3):
+    # Fundamental of x + c3 x^3 is A (1 + 3/4 c3 A^2), held below its turning point
+    steps = STEPS if abs(c3) > 1 else SECOND_STEPS
+    outputs = 2.3 * steps * (1.0 + 0.75 * c3 * steps ** 2)
+    found = model.third_order(steps, outputs)
+    assert np.sign(found) == np.sign(c3)
+    assert found == pytest.approx(c3, rel=0.01)
+
+
+def clipped(x, c3, limit):
+    """A weak cubic that clips hard at limit, as an output stage does."""
+    return np.clip(x + c3 * x ** 3, -limit, limit)
+
+
+def test_hard_compressor_keeps_its_sign():
+    # A fit through the steps up to the first past P1dB finds an expanding c3
+    # here, because the clipping bends the gain more than a fifth order can.
+    c3, limit = -0.17, 0.34
+    phase = 2 * np.pi * np.arange(8192) / 8192
+    gains = np.array([2 * np.mean(clipped(a * np.sin(phase), c3, limit) * np.sin(phase)) / a
+                      for a in SECOND_STEPS])
+    outputs = 3.2 * SECOND_STEPS * gains
+    fitted = model.fit_stage(SECOND_STEPS, outputs, 10.1, 2.3)
+    past = int(np.nonzero(power.load_power_dbm(SECOND_STEPS) >= fitted.ip1db_dbm)[0][0])
+    squares = SECOND_STEPS[:past + 1] ** 2
+    through = np.polyfit(squares, gains[:past + 1], 2)
+    assert through[1] / through[2] / 0.75 > 0.0
+    assert fitted.c3 < 0.0
+    assert fitted.c3 == pytest.approx(c3, rel=0.05)
+
+
+def test_third_order_refuses_bad_steps():
+    outputs = 2.3 * STEPS * (1.0 - 3.0 * STEPS ** 2)
+
+    # A lost or garbled value
+    garbled = outputs.copy()
+    garbled[2] = np.nan
+    with pytest.raises(MeasurementError):
+        model.third_order(STEPS, garbled)
+    garbled[2] = -garbled[3]
+    with pytest.raises(MeasurementError):
+        model.third_order(STEPS, garbled)
+
+    # Missing steps, or steps out of order
+    with pytest.raises(MeasurementError):
+        model.third_order(STEPS[1:], outputs)
+    with pytest.raises(MeasurementError):
+        model.third_order(STEPS[::-1], outputs[::-1])
+
+    # A drive that starts where the gain already falls fast
+    with pytest.raises(MeasurementError):
+        model.third_order(STEPS[6:], outputs[6:])
 
 
 def test_second_stage_noise_by_friis():
