@@ -56,7 +56,7 @@ def stepped(path, input_name, output_name, input_scale):
 
 
 def two_tone(path):
-    """Input intercept from a two-tone file, each tone's power read from the source EMF."""
+    """IIP3 from a two-tone file, and each tone's available power from its source EMF."""
     table = waveform.read_wrdata(path)
     time = waveform.column(table, "time", path)
     source = waveform.Waveform(time, waveform.column(table, "v(src)", path))
@@ -65,16 +65,28 @@ def two_tone(path):
     start = stop - TONE_WINDOW
     tone_dbm = np.mean([power.available_power_dbm(source.fundamental(frequency, start, stop))
                         for frequency in (TONE_LOW, TONE_HIGH)])
-    return model.two_tone_iip3_dbm(output, TONE_LOW, TONE_HIGH, float(tone_dbm), start, stop)
+    iip3 = model.two_tone_iip3_dbm(output, TONE_LOW, TONE_HIGH, float(tone_dbm), start, stop)
+    return iip3, float(tone_dbm)
+
+
+def third_order(path, input_name, output_name, input_scale):
+    """Third-order terms (c3, q3) of one stage from its two-tone file."""
+    table = waveform.read_wrdata(path)
+    time = waveform.column(table, "time", path)
+    drive = waveform.Waveform(time, waveform.column(table, input_name, path))
+    response = waveform.Waveform(time, waveform.column(table, output_name, path))
+    return model.tone_terms(drive, response, TONE_LOW, TONE_HIGH, time[-1] - TONE_WINDOW,
+                            time[-1], input_scale)
 
 
 def card(first, second):
     """The .model line of the fitted two-stage model."""
     values = {
         "gain1_db": first.gain_db, "nf1_db": first.nf_db,
-        "ip1db1_dbm": first.ip1db_dbm, "c31": first.c3,
+        "ip1db1_dbm": first.ip1db_dbm, "c31": first.c3, "q31": first.q3,
         "gain2_db": second.gain_db, "nf2_db": second.nf_db,
-        "ip1db2_dbm": second.ip1db_dbm, "c32": second.c3,
+        "ip1db2_dbm": second.ip1db_dbm, "c32": second.c3, "q32": second.q3,
+        "f0": F0,
     }
     words = " ".join(f"{name}={value:.9g}" for name, value in values.items())
     return f"* fitted by benches/model.py\n.model nisla_front_fitted nisla_front_model {words}\n"
@@ -101,8 +113,10 @@ def main():
                                  ["stage1_transfer", "stage1_nf_db"])
     second_log = text.read_echoed(simulate("model_stage2", folder, includes),
                                   ["stage2_gain"])
+    simulate("model_stage1_twotone", folder, includes)
+    simulate("model_stage2_twotone", folder, includes)
     simulate("model_twotone", folder, includes)
-    whole_iip3 = two_tone(folder / "twotone_whole.dat")
+    whole_iip3, whole_tone_dbm = two_tone(folder / "twotone_whole.dat")
 
     # Fit stage 1 from the EMF, whose half is the matched input amplitude
     inputs, outputs = stepped(folder / "stage1.dat", "v(src)", "v(x1.xrx.b2)", 0.5)
@@ -116,25 +130,36 @@ def main():
                              gain_db=20.0 * np.log10(second_log["stage2_gain"]),
                              nf_db=0.0)
     second = replace(second, nf_db=model.second_stage_nf_db(whole["whole_nf_db"], first))
+
+    # Take both third-order terms from each stage's two-tone
+    # The single-tone steps see only the in-phase part at a constant envelope,
+    # so their c3 is only printed beside it.
+    steps_c3 = {"stage1": first.c3, "stage2": second.c3}
+    c3, q3 = third_order(folder / "stage1_twotone.dat", "v(src)", "v(x1.xrx.b2)", 0.5)
+    first = replace(first, c3=c3, q3=q3)
+    c3, q3 = third_order(folder / "stage2_twotone.dat", "v(x1.xrx.b2)", "v(rfout)", 1.0)
+    second = replace(second, c3=c3, q3=q3)
     for label, stage in (("stage 1", first), ("stage 2", second)):
         bench.progress(SCRIPT, f"{label}: gain {stage.gain_db:.3f} dB, NF {stage.nf_db:.3f} dB, "
                                f"P1dB {stage.ip1db_dbm:.2f} dBm, c3 {stage.c3:.4g} /V^2, "
-                               f"IIP3 {stage.iip3_dbm:.2f} dBm")
+                               f"q3 {stage.q3:.4g} /V^2, IIP3 {stage.iip3_dbm:.2f} dBm")
 
     # Run the compiled model
     (folder / "model_card.sp").write_text(card(first, second))
     shutil.copy(ROOT / "benches" / "model_va.sp", folder / "model_va.sp")
     bench.progress(SCRIPT, "running model_va")
     fitted = text.read_echoed(deck.run("model_va.sp", folder), ["model_s21_db", "model_nf_db"])
-    iip3 = two_tone(folder / "twotone.dat")
+    iip3, tone_dbm = two_tone(folder / "twotone.dat")
 
     # Keep the fit beside the run
     error = abs(fitted["model_s21_db"] - whole["whole_s21_db"])
     iip3_error = abs(iip3 - whole_iip3)
     record = {"corner": corner, "stage1": asdict(first), "stage2": asdict(second),
+              "stage1_c3_steps": steps_c3["stage1"], "stage2_c3_steps": steps_c3["stage2"],
               "whole_s21_db": whole["whole_s21_db"], "model_s21_db": fitted["model_s21_db"],
               "whole_nf_db": whole["whole_nf_db"], "model_nf_db": fitted["model_nf_db"],
-              "s21_error_db": error, "iip3_dbm": iip3, "twotone_iip3_dbm": whole_iip3,
+              "s21_error_db": error, "tone_dbm": tone_dbm, "iip3_dbm": iip3,
+              "twotone_tone_dbm": whole_tone_dbm, "twotone_iip3_dbm": whole_iip3,
               "iip3_error_db": iip3_error}
     (folder / "model_fit.json").write_text(json.dumps(record, indent=1) + "\n")
 
@@ -152,6 +177,9 @@ def main():
         bench.figure(f"{label}_nf_db", stage.nf_db)
         bench.figure(f"{label}_ip1db_dbm", stage.ip1db_dbm)
         bench.figure(f"{label}_iip3_dbm", stage.iip3_dbm)
+        bench.figure(f"{label}_c3", stage.c3)
+        bench.figure(f"{label}_q3", stage.q3)
+        bench.figure(f"{label}_c3_steps", steps_c3[label])
 
 
 if __name__ == "__main__":

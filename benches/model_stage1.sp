@@ -50,9 +50,10 @@ let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 echo "stage1_nf_db = $&nf"
 
 * stepped drive
+* The time points stay as solved, since linearize would bend the low steps'
+* gain, a few mdB, by its straight lines between them.
 save v(src) v(x1.xrx.b2)
 tran 4p 30n 0 4p
-linearize
 set wr_singlescale
 set wr_vecnames
 wrdata stage1.dat v(src) v(x1.xrx.b2)

@@ -50,9 +50,10 @@ echo "stage2_gain = $&gain"
 alter vscale dc = $&transimpedance
 
 * stepped drive
+* The time points stay as solved, since linearize would bend the low steps'
+* gain, a few mdB, by its straight lines between them.
 save v(x1.xrx.b2) v(rfout)
 tran 4p 27.5n 0 4p
-linearize
 set wr_singlescale
 set wr_vecnames
 wrdata stage2.dat v(x1.xrx.b2) v(rfout)

@@ -23,9 +23,10 @@ rload rfout 0 50
 
 .control
 * 2 ns to settle, then 20 ns, whole periods of both tones and products
+* The time points stay as solved, since linearize would take 0.04 dB off each
+* tone by straight lines between them.
 save v(src) v(rfout)
 tran 4p 22n 0 4p
-linearize
 set wr_singlescale
 set wr_vecnames
 wrdata twotone_whole.dat v(src) v(rfout)

@@ -104,17 +104,23 @@ def corner_text(corner, command):
     spectrum = two_tone(folder, card)
 
     lines = [f"## {corner}", ""]
-    lines.append("| Stage | Gain (dB) | NF (dB) | Input P1dB (dBm) | c3 (1/V^2) | IIP3 (dBm) |")
-    lines.append("|---|---|---|---|---|---|")
+    lines.append("| Stage | Gain (dB) | NF (dB) | Input P1dB (dBm) | c3 (1/V^2) | q3 (1/V^2) "
+                 "| IIP3 (dBm) |")
+    lines.append("|---|---|---|---|---|---|---|")
     for label in ("stage1", "stage2"):
         stage = model.Stage(**fit[label])
         lines.append(f"| {label[-1]} | {stage.gain_db:.2f} | {stage.nf_db:.2f} | "
-                     f"{stage.ip1db_dbm:.2f} | {stage.c3:.4g} | {stage.iip3_dbm:.2f} |")
+                     f"{stage.ip1db_dbm:.2f} | {stage.c3:.4g} | {stage.q3:.4g} | "
+                     f"{stage.iip3_dbm:.2f} |")
     lines.append("")
     lines.append(f"The model's S21 at 10 GHz is {fit['model_s21_db']:.2f} dB against "
-                 f"{fit['whole_s21_db']:.2f} dB on the transistors, its two-tone IIP3 at "
-                 f"{-25} dBm a tone is {fit['iip3_dbm']:.2f} dBm, and the sweep below puts its "
-                 f"input P1dB at {ip1db:.2f} dBm.")
+                 f"{fit['whole_s21_db']:.2f} dB on the transistors, and the sweep below puts "
+                 f"its input P1dB at {ip1db:.2f} dBm. With two tones of "
+                 f"{fit['tone_dbm']:.1f} dBm at {TONE_LOW / 1e9:g} and {TONE_HIGH / 1e9:g} GHz, "
+                 f"the model's IIP3 is {fit['iip3_dbm']:.2f} dBm against "
+                 f"{fit['twotone_iip3_dbm']:.2f} dBm from the same tones through the transistor "
+                 f"front end with the extracted lna_core (benches/model_twotone.sp), "
+                 f"{fit['iip3_error_db']:.2f} dB apart.")
     lines.append("")
     lines.append("| Input (dBm) | Output (dBm) | Gain (dB) |")
     lines.append("|---|---|---|")
@@ -149,7 +155,7 @@ def main():
         f"Written by doc/model_records.py through `{command}`, which first fits the model at "
         f"each corner with `make model CORNER=name` (the model bench on the extracted lna_core "
         f"and the schematic test_inject and power_detector). Every figure on this page is from "
-        f"the model, except the transistor S21 quoted beside the model's.",
+        f"the model, except the transistor S21 and two-tone IIP3 quoted beside the model's.",
         "",
         f"The model is memoryless, so the sweep holds each input level for "
         f"{SWEEP_STEP * 1e9:g} ns at 10 GHz and reads the last {(SWEEP_STEP - SWEEP_SETTLE) * 1e9:g} ns. "

@@ -12,15 +12,18 @@ module nisla_front_model(rfin, rfout);
     parameter real nf1_db = 1.5 from [0:inf);
     parameter real ip1db1_dbm = -4.0;
     parameter real c31 = -4.0;
+    parameter real q31 = 0.0;
 
     // stage 2, output compression
     parameter real gain2_db = 10.1;
     parameter real nf2_db = 6.0 from [0:inf);
     parameter real ip1db2_dbm = 2.0;
     parameter real c32 = -0.5;
+    parameter real q32 = 0.0;
 
-    // reference impedance of every port
+    // reference impedance of every port, and the frequency of the quadrature terms
     parameter real r0 = 50.0 from (0:inf);
+    parameter real f0 = 10.0e9 from (0:inf);
 
     real a1, b3, b5, xt, x, y;
     real a2, d3, d5, zt, u, w;
@@ -70,6 +73,15 @@ module nisla_front_model(rfin, rfout);
         end
     endfunction
 
+    // Input held at the turning point
+    analog function real clamp;
+        input x, xt;
+        real x, xt;
+        begin
+            clamp = (x > xt) ? xt : ((x < -xt) ? -xt : x);
+        end
+    endfunction
+
     analog begin
         kt0 = `P_K * 290.0;
 
@@ -86,15 +98,17 @@ module nisla_front_model(rfin, rfout);
         zt = turning(d3, d5);
 
         // stage 1
+        // The cube's derivative over 2 pi f0 is its quadrature at f0, so q31
+        // gives the third order's part 90 degrees from the input.
         x = V(rfin);
-        y = a1 * shape(x, b3, b5, xt);
+        y = a1 * (shape(x, b3, b5, xt) + q31 / (2.0 * `M_PI * f0) * ddt(pow(clamp(x, xt), 3)));
         I(rfin) <+ x / r0;
         I(rfin) <+ white_noise(4.0 * kt0 * (pow(10.0, nf1_db / 10.0) - 1.0) / r0, "stage1");
         I(mid) <+ (V(mid) - y) / r0;
 
         // stage 2
         u = V(mid);
-        w = a2 * shape(u, d3, d5, zt);
+        w = a2 * (shape(u, d3, d5, zt) + q32 / (2.0 * `M_PI * f0) * ddt(pow(clamp(u, zt), 3)));
         I(mid) <+ u / r0;
         I(mid) <+ white_noise(4.0 * kt0 * (pow(10.0, nf2_db / 10.0) - 1.0) / r0, "stage2");
         I(rfout) <+ (V(rfout) - w) / r0;

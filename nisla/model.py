@@ -4,7 +4,7 @@ from dataclasses import asdict, dataclass
 
 import numpy as np
 
-from nisla import p1db, power
+from nisla import p1db, power, waveform
 from nisla.constants import REFERENCE_OHM
 from nisla.errors import MeasurementError
 
@@ -12,6 +12,8 @@ ONE_DB_DOWN = 10.0 ** (-1.0 / 20.0)
 MIN_FIT_STEPS = 4
 HOLD_LIMIT = 1e3
 LOW_DRIVE_DB = 0.1
+THIRD_ORDER_SPREAD_DB = 20.0
+TONE_BALANCE_DB = 3.0
 
 
 @dataclass(frozen=True)
@@ -19,14 +21,15 @@ class Stage:
     """One stage between REFERENCE_OHM ports, as models/nisla_front.va takes it.
 
     gain_db is the transducer gain, ip1db_dbm the available input power at
-    1 dB compression, and c3 the third-order term of the input amplitude in
-    1/V^2 (negative compresses).
+    1 dB compression, c3 the third-order term of the input amplitude in 1/V^2
+    (negative compresses) and q3 its part 90 degrees from the input, at f0.
     """
 
     gain_db: float
     nf_db: float
     ip1db_dbm: float
     c3: float
+    q3: float = 0.0
 
     def __post_init__(self):
         for name, value in asdict(self).items():
@@ -41,10 +44,11 @@ class Stage:
 
     @property
     def iip3_dbm(self):
-        """Input intercept of the third-order term alone."""
-        if self.c3 == 0.0:
+        """Input intercept of the third-order terms alone."""
+        size = np.hypot(self.c3, self.q3)
+        if size == 0.0:
             return float("inf")
-        return float(power.load_power_dbm(np.sqrt(4.0 / (3.0 * abs(self.c3)))))
+        return float(power.load_power_dbm(np.sqrt(4.0 / (3.0 * size))))
 
 
 def amplitude_of(dbm):
@@ -143,6 +147,56 @@ def fit_stage(input_amplitude, output_amplitude, gain_db, nf_db):
     c3 = third_order(input_amplitude, output_amplitude)
     return Stage(gain_db=float(gain_db), nf_db=float(nf_db), ip1db_dbm=float(ip1db_dbm),
                  c3=float(c3))
+
+
+def phasor(signal, frequency, start, stop):
+    """Complex amplitude at frequency over the last whole periods of [start, stop].
+
+    signal is a waveform.Waveform; a cosine of phase p gives exp(j p).
+    """
+    start, stop = waveform.check_span(signal.time, start, stop)
+    period = 1.0 / frequency
+    periods = int(np.floor((stop - start) / period * (1 + 1e-9)))
+    if periods < 1:
+        raise MeasurementError(f"window of {(stop - start) * 1e9:g} ns is shorter than one "
+                               f"period of {frequency / 1e9:g} GHz")
+    count = periods * waveform.GRID_POINTS_PER_PERIOD
+    grid = stop - periods * period + np.arange(count) * (period / waveform.GRID_POINTS_PER_PERIOD)
+    return complex(np.sum(signal.spline(grid) * np.exp(-2j * np.pi * frequency * grid))
+                   * 2.0 / count)
+
+
+def tone_terms(drive, output, low_hz, high_hz, start, stop, drive_scale=1.0):
+    """Third-order terms (c3, q3) of one stage from a two-tone of it.
+
+    drive times drive_scale is the stage's input and output its output, both
+    waveform.Waveform. For each product, such as 2 f1 - f2, the product times
+    the far tone's output over the near tone's output squared, over the far
+    tone's input amplitude squared, is 3/4 (c3 + j q3). Gain and delay cancel
+    in that ratio, and the two products are averaged.
+    """
+    tones = [phasor(output, frequency, start, stop) for frequency in (low_hz, high_hz)]
+    inputs = [abs(phasor(drive, frequency, start, stop)) * drive_scale
+              for frequency in (low_hz, high_hz)]
+    products = [phasor(output, frequency, start, stop)
+                for frequency in (2 * low_hz - high_hz, 2 * high_hz - low_hz)]
+    if not np.all(np.isfinite(tones + inputs + products)):
+        raise MeasurementError("a tone or product is not finite")
+    if min(abs(tone) for tone in tones) <= 0.0 or min(inputs) <= 0.0:
+        raise MeasurementError("a tone is missing from the drive or the output")
+    for name, pair in (("input", inputs), ("output", np.abs(tones))):
+        if abs(20.0 * np.log10(pair[0] / pair[1])) > TONE_BALANCE_DB:
+            raise MeasurementError(f"the two tones differ by more than {TONE_BALANCE_DB:g} dB "
+                                   f"at the {name}")
+    spread_db = 20.0 * np.log10(np.mean(np.abs(tones)) / max(np.mean(np.abs(products)), 1e-300))
+    if spread_db < THIRD_ORDER_SPREAD_DB:
+        raise MeasurementError(f"third-order products only {spread_db:.1f} dB below the tones, "
+                               f"less than {THIRD_ORDER_SPREAD_DB:g} dB, so the drive is past "
+                               f"the third-order range")
+    ratios = [products[0] * tones[1] / (tones[0] ** 2 * inputs[1] ** 2),
+              products[1] * tones[0] / (tones[1] ** 2 * inputs[0] ** 2)]
+    term = np.mean(ratios) / 0.75
+    return float(term.real), float(term.imag)
 
 
 def second_stage_nf_db(total_nf_db, first):

@@ -140,6 +140,62 @@ def test_third_order_refuses_bad_steps():
         model.third_order(STEPS[6:], outputs[6:])
 
 
+def stage_tones(c3, q3, amplitude=0.03, gain=2.0, delay=13e-12):
+    """Input and output of a stage with known third-order terms, driven by two tones."""
+    time = np.arange(0, 22e-9 + 0.25e-12, 0.5e-12)
+
+    def drive(at):
+        return amplitude * (np.cos(2 * np.pi * 9.95e9 * at) + np.cos(2 * np.pi * 10.05e9 * at))
+
+    # The cube's derivative over 2 pi f0 is its quadrature at f0
+    late = time - delay
+    step = 1e-15
+    slope = (drive(late + step) ** 3 - drive(late - step) ** 3) / (2 * step)
+    output = gain * (drive(late) + c3 * drive(late) ** 3 + q3 / (2 * np.pi * 10e9) * slope)
+    return waveform.Waveform(time, drive(time)), waveform.Waveform(time, output)
+
+
+@pytest.mark.parametrize("c3, q3", [(-4.0, 0.0), (0.3, 0.0), (-5.0, 1.7), (-0.08, -0.73)])
+def test_tone_terms_of_a_known_stage(c3, q3):
+    # The tones themselves compress by 9/4 c3 A^2, under 1 % here
+    drive, output = stage_tones(c3, q3)
+    found = model.tone_terms(drive, output, 9.95e9, 10.05e9, 2e-9, 22e-9)
+    size = np.hypot(c3, q3)
+    assert found[0] == pytest.approx(c3, abs=0.02 * size)
+    assert found[1] == pytest.approx(q3, abs=0.02 * size)
+
+    # Halving the drive of an EMF input gives the same terms
+    half = waveform.Waveform(drive.time, 2.0 * drive.value)
+    assert model.tone_terms(half, output, 9.95e9, 10.05e9, 2e-9, 22e-9, 0.5) == \
+        pytest.approx(found, abs=1e-9)
+
+
+def test_tone_terms_refuse_bad_tones():
+    drive, output = stage_tones(-4.0, 1.0)
+
+    # Tones past the third-order range
+    strong_drive, strong_output = stage_tones(-4.0, 1.0, amplitude=0.2)
+    with pytest.raises(MeasurementError):
+        model.tone_terms(strong_drive, strong_output, 9.95e9, 10.05e9, 2e-9, 22e-9)
+
+    # No drive, an output that lost a tone, or a window past the data
+    silent = waveform.Waveform(drive.time, np.zeros_like(drive.value))
+    with pytest.raises(MeasurementError):
+        model.tone_terms(silent, output, 9.95e9, 10.05e9, 2e-9, 22e-9)
+    lost = output.value - 2.0 * 0.03 * np.cos(2 * np.pi * 10.05e9 * (output.time - 13e-12))
+    with pytest.raises(MeasurementError):
+        model.tone_terms(drive, waveform.Waveform(drive.time, lost), 9.95e9, 10.05e9,
+                         2e-9, 22e-9)
+    with pytest.raises(MeasurementError):
+        model.tone_terms(drive, output, 9.95e9, 10.05e9, 2e-9, 30e-9)
+
+
+def test_intercept_of_both_terms():
+    # Only the size of c3 + j q3 sets the intercept
+    stage = model.Stage(gain_db=7.2, nf_db=1.6, ip1db_dbm=-4.4, c3=-3.0, q3=4.0)
+    assert stage.iip3_dbm == pytest.approx(model.Stage(7.2, 1.6, -4.4, -5.0).iip3_dbm, abs=1e-9)
+
+
 def test_second_stage_noise_by_friis():
     first = model.Stage(gain_db=7.2, nf_db=1.5, ip1db_dbm=-4.4, c3=-3.9)
     total = 10 * np.log10(10 ** 0.15 + (10 ** 0.6 - 1) / 10 ** 0.72)
