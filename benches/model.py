@@ -25,6 +25,11 @@ TONE_LOW = 9.95e9
 TONE_HIGH = 10.05e9
 TONE_WINDOW = 20e-9
 
+# Order of each stage's compression term
+# Stage 2 keeps its gain flat up to near P1dB and then clips at its output,
+# a bend that a fifth order only follows by adding its own products at low drive.
+ORDERS = (5, 7)
+
 
 def environment_file(name):
     value = os.environ.get(name, "")
@@ -84,9 +89,10 @@ def card(first, second):
     values = {
         "gain1_db": first.gain_db, "nf1_db": first.nf_db,
         "ip1db1_dbm": first.ip1db_dbm, "c31": first.c3, "q31": first.q3,
+        "order1": first.order,
         "gain2_db": second.gain_db, "nf2_db": second.nf_db,
         "ip1db2_dbm": second.ip1db_dbm, "c32": second.c3, "q32": second.q3,
-        "f0": F0,
+        "order2": second.order, "f0": F0,
     }
     words = " ".join(f"{name}={value:.9g}" for name, value in values.items())
     return f"* fitted by benches/model.py\n.model nisla_front_fitted nisla_front_model {words}\n"
@@ -136,9 +142,9 @@ def main():
     # so their c3 is only printed beside it.
     steps_c3 = {"stage1": first.c3, "stage2": second.c3}
     c3, q3 = third_order(folder / "stage1_twotone.dat", "v(src)", "v(x1.xrx.b2)", 0.5)
-    first = replace(first, c3=c3, q3=q3)
+    first = replace(first, c3=c3, q3=q3, order=ORDERS[0])
     c3, q3 = third_order(folder / "stage2_twotone.dat", "v(x1.xrx.b2)", "v(rfout)", 1.0)
-    second = replace(second, c3=c3, q3=q3)
+    second = replace(second, c3=c3, q3=q3, order=ORDERS[1])
     for label, stage in (("stage 1", first), ("stage 2", second)):
         bench.progress(SCRIPT, f"{label}: gain {stage.gain_db:.3f} dB, NF {stage.nf_db:.3f} dB, "
                                f"P1dB {stage.ip1db_dbm:.2f} dBm, c3 {stage.c3:.4g} /V^2, "

@@ -17,10 +17,10 @@ rload rfout 0 50
 * Hold stage 2's collector at AC ground
 cshort x1.xrx.c2 vcc 100p
 
-* two tones at 9.95 and 10.05 GHz behind 50 ohm, -20 dBm available each
+* two tones at 9.95 and 10.05 GHz behind 50 ohm, -25 dBm available each
 * The level of the whole front end's two-tone, in stage 1's third-order range.
-vlow src tone sin(0 0.0632456 9.95e9)
-vhigh tone 0 sin(0 0.0632456 10.05e9)
+vlow src tone sin(0 0.0355656 9.95e9)
+vhigh tone 0 sin(0 0.0355656 10.05e9)
 rsrc src rfin 50
 
 .control

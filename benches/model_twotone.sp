@@ -13,11 +13,11 @@ rdn det_n 0 1meg
 rrp ref_p 0 1meg
 rrn ref_n 0 1meg
 
-* two tones at 9.95 and 10.05 GHz behind 50 ohm, -20 dBm available each
-* At -25 and -15 dBm the products rise 3.0 dB per dB here, so -20 dBm is
-* in the third-order range with products far above the solver's error.
-vlow src tone sin(0 0.0632456 9.95e9)
-vhigh tone 0 sin(0 0.0632456 10.05e9)
+* two tones at 9.95 and 10.05 GHz behind 50 ohm, -25 dBm available each
+* From -25 to -20 dBm the products rise 2.9 to 3.1 dB per dB over the corners,
+* and up to 3.25 dB per dB from -20 to -15 dBm, where the fifth order sets in.
+vlow src tone sin(0 0.0355656 9.95e9)
+vhigh tone 0 sin(0 0.0355656 10.05e9)
 rsrc src rfin 50
 rload rfout 0 50
 

@@ -9,11 +9,11 @@ rsrc src rfin 50 noisy=0
 n1 rfin rfout nisla_front_fitted
 rload rfout 0 50 noisy=0
 
-* two tones at 9.95 and 10.05 GHz, -20 dBm available each
+* two tones at 9.95 and 10.05 GHz, -25 dBm available each
 * The same tones as the transistor two-tone. 20 ns holds a whole number of
 * periods of both tones and both products.
-vlow tones high sin(0 0.0632456 9.95e9)
-vhigh high 0 sin(0 0.0632456 10.05e9)
+vlow tones high sin(0 0.0355656 9.95e9)
+vhigh high 0 sin(0 0.0355656 10.05e9)
 
 .control
 ac lin 1 10e9 10e9

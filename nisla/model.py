@@ -1,6 +1,7 @@
 """Two-stage model: each stage's fit, its transfer curve and the two-tone intercept."""
 
 from dataclasses import asdict, dataclass
+from math import comb
 
 import numpy as np
 
@@ -11,6 +12,7 @@ from nisla.errors import MeasurementError
 ONE_DB_DOWN = 10.0 ** (-1.0 / 20.0)
 MIN_FIT_STEPS = 4
 HOLD_LIMIT = 1e3
+SCAN_LIMIT = 10.0
 LOW_DRIVE_DB = 0.1
 THIRD_ORDER_SPREAD_DB = 20.0
 TONE_BALANCE_DB = 3.0
@@ -23,6 +25,7 @@ class Stage:
     gain_db is the transducer gain, ip1db_dbm the available input power at
     1 dB compression, c3 the third-order term of the input amplitude in 1/V^2
     (negative compresses) and q3 its part 90 degrees from the input, at f0.
+    order is the odd power of the term that sets the 1 dB point.
     """
 
     gain_db: float
@@ -30,6 +33,7 @@ class Stage:
     ip1db_dbm: float
     c3: float
     q3: float = 0.0
+    order: int = 5
 
     def __post_init__(self):
         for name, value in asdict(self).items():
@@ -37,10 +41,13 @@ class Stage:
                 raise MeasurementError(f"stage {name} is not finite: {value}")
         if self.nf_db < 0.0:
             raise MeasurementError(f"stage noise figure {self.nf_db:.3f} dB is negative")
+        if self.order < 5 or self.order % 2 != 1 or self.order != int(self.order):
+            raise MeasurementError(f"stage order {self.order} is not an odd power of 5 or more")
 
     @property
-    def c5(self):
-        return fifth_order(self.c3, self.ip1db_dbm)
+    def cn(self):
+        """Coefficient of the term of the stage's order."""
+        return compression_term(self.c3, self.ip1db_dbm, self.order)
 
     @property
     def iip3_dbm(self):
@@ -56,33 +63,44 @@ def amplitude_of(dbm):
     return np.sqrt(2.0 * REFERENCE_OHM * 1e-3 * 10.0 ** (np.asarray(dbm) / 10.0))
 
 
-def fifth_order(c3, ip1db_dbm):
-    """Fifth-order term that puts the 1 dB point at ip1db_dbm, given c3."""
+def fundamental_share(order):
+    """Share of x^order that falls on the fundamental of a unit sine."""
+    return comb(order, (order - 1) // 2) / 2.0 ** (order - 1)
+
+
+def compression_term(c3, ip1db_dbm, order=5):
+    """Coefficient of x^order that puts the 1 dB point at ip1db_dbm, given c3."""
     amplitude = float(amplitude_of(ip1db_dbm))
-    return (ONE_DB_DOWN - 1.0 - 0.75 * c3 * amplitude ** 2) * 8.0 / (5.0 * amplitude ** 4)
+    return (ONE_DB_DOWN - 1.0 - 0.75 * c3 * amplitude ** 2) \
+        / (fundamental_share(order) * amplitude ** (order - 1))
 
 
-def turning_point(c3, c5):
-    """First input where x + c3 x^3 + c5 x^5 stops rising, or HOLD_LIMIT."""
-    if c5 == 0.0:
-        return np.sqrt(-1.0 / (3.0 * c3)) if c3 < 0.0 else HOLD_LIMIT
-    roots = np.roots([5.0 * c5, 3.0 * c3, 1.0])
-    squares = [root.real for root in roots if abs(root.imag) < 1e-12 and root.real > 0.0]
-    return float(np.sqrt(min(squares))) if squares else HOLD_LIMIT
+def turning_point(c3, cn, order=5):
+    """First input where x + c3 x^3 + cn x^order stops rising, or HOLD_LIMIT past SCAN_LIMIT."""
+    slope = np.zeros((order - 1) // 2 + 1)
+    slope[0] = order * cn
+    slope[-2] += 3.0 * c3
+    slope[-1] = 1.0
+    squares = [root.real for root in np.roots(slope)
+               if abs(root.imag) < 1e-9 * max(1.0, abs(root)) and root.real > 0.0]
+    if not squares or min(squares) > SCAN_LIMIT ** 2:
+        return HOLD_LIMIT
+    return float(np.sqrt(min(squares)))
 
 
-def transfer(x, c3, c5):
+def transfer(x, c3, cn, order=5):
     """Normalised stage curve: the odd polynomial, held at its turning point."""
-    held = np.clip(x, -turning_point(c3, c5), turning_point(c3, c5))
-    return held + c3 * held ** 3 + c5 * held ** 5
+    turning = turning_point(c3, cn, order)
+    held = np.clip(x, -turning, turning)
+    return held + c3 * held ** 3 + cn * held ** order
 
 
-def describing_gain(amplitude, c3, c5, points=1024):
+def describing_gain(amplitude, c3, cn, order=5, points=1024):
     """Fundamental out over fundamental in for a sine of each amplitude."""
     phase = 2.0 * np.pi * np.arange(points) / points
     gains = []
     for value in np.atleast_1d(amplitude):
-        output = transfer(value * np.sin(phase), c3, c5)
+        output = transfer(value * np.sin(phase), c3, cn, order)
         gains.append(2.0 * np.mean(output * np.sin(phase)) / value)
     return np.asarray(gains)
 

@@ -15,13 +15,14 @@ SECOND_STEPS = np.array([0.02, 0.04, 0.06, 0.1, 0.15, 0.2, 0.25, 0.32, 0.38, 0.4
 def synthetic_steps(stage, steps=STEPS):
     """Fundamental output of a known stage at each step, from a fine FFT of its curve."""
     gain = 10.0 ** (stage.gain_db / 20.0)
-    return steps * gain * model.describing_gain(steps, stage.c3, stage.c5, points=8192)
+    return steps * gain * model.describing_gain(steps, stage.c3, stage.cn, stage.order,
+                                                points=8192)
 
 
 def test_one_db_point_where_asked():
     # Check the fifth-order term against the closed form of the fundamental
     for c3 in (-3.9, -0.5, 0.8):
-        c5 = model.fifth_order(c3, -4.0)
+        c5 = model.compression_term(c3, -4.0)
         amplitude = model.amplitude_of(-4.0)
         assert model.describing_gain(amplitude, c3, c5, points=8192)[0] == \
             pytest.approx(model.ONE_DB_DOWN, abs=1e-6)
@@ -29,8 +30,32 @@ def test_one_db_point_where_asked():
         assert closed == pytest.approx(model.ONE_DB_DOWN, abs=1e-9)
 
 
+def test_one_db_point_of_a_higher_order():
+    # x^7 puts the 1 dB point where asked, and the curve stops rising once
+    c3, order = -0.15, 7
+    cn = model.compression_term(c3, 2.2, order)
+    amplitude = model.amplitude_of(2.2)
+    closed = 1 + 0.75 * c3 * amplitude ** 2 + 35 / 64 * cn * amplitude ** 6
+    assert closed == pytest.approx(model.ONE_DB_DOWN, abs=1e-9)
+    turning = model.turning_point(c3, cn, order)
+    slope = 1 + 3 * c3 * turning ** 2 + order * cn * turning ** (order - 1)
+    assert slope == pytest.approx(0.0, abs=1e-9)
+    x = np.linspace(0, 2 * turning, 401)
+    assert np.all(np.diff(model.transfer(x, c3, cn, order)) >= -1e-12)
+
+    # The hold just before P1dB moves the 1 dB point by a little
+    gain_db = 20 * np.log10(model.describing_gain(amplitude, c3, cn, order, points=8192)[0])
+    assert gain_db == pytest.approx(-1.0, abs=0.02)
+
+    # The seventh order keeps the low-drive gain flatter than the fifth
+    fifth = model.compression_term(c3, 2.2)
+    low = model.amplitude_of(-5.0)
+    assert abs(1 - model.describing_gain(low, c3, cn, order)[0]) < \
+        abs(1 - model.describing_gain(low, c3, fifth)[0])
+
+
 def test_curve_held_past_its_turning_point():
-    c3, c5 = -3.9, model.fifth_order(-3.9, -4.0)
+    c3, c5 = -3.9, model.compression_term(-3.9, -4.0)
     turning = model.turning_point(c3, c5)
     x = np.linspace(0, 2 * turning, 401)
     curve = model.transfer(x, c3, c5)
