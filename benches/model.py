@@ -74,7 +74,7 @@ def two_tone(path):
     return iip3, float(tone_dbm)
 
 
-def third_order(path, input_name, output_name, input_scale):
+def stage_terms(path, input_name, output_name, input_scale):
     """Third-order terms (c3, q3) of one stage from its two-tone file."""
     table = waveform.read_wrdata(path)
     time = waveform.column(table, "time", path)
@@ -141,9 +141,9 @@ def main():
     # The single-tone steps see only the in-phase part at a constant envelope,
     # so their c3 is only printed beside it.
     steps_c3 = {"stage1": first.c3, "stage2": second.c3}
-    c3, q3 = third_order(folder / "stage1_twotone.dat", "v(src)", "v(x1.xrx.b2)", 0.5)
+    c3, q3 = stage_terms(folder / "stage1_twotone.dat", "v(src)", "v(x1.xrx.b2)", 0.5)
     first = replace(first, c3=c3, q3=q3, order=ORDERS[0])
-    c3, q3 = third_order(folder / "stage2_twotone.dat", "v(x1.xrx.b2)", "v(rfout)", 1.0)
+    c3, q3 = stage_terms(folder / "stage2_twotone.dat", "v(x1.xrx.b2)", "v(rfout)", 1.0)
     second = replace(second, c3=c3, q3=q3, order=ORDERS[1])
     for label, stage in (("stage 1", first), ("stage 2", second)):
         bench.progress(SCRIPT, f"{label}: gain {stage.gain_db:.3f} dB, NF {stage.nf_db:.3f} dB, "

@@ -214,6 +214,11 @@ def test_tone_terms_refuse_bad_tones():
     with pytest.raises(MeasurementError):
         model.tone_terms(drive, output, 9.95e9, 10.05e9, 2e-9, 30e-9)
 
+    # Samples too sparse for a spline through the tones
+    sparse = waveform.Waveform(output.time[::20], output.value[::20])
+    with pytest.raises(MeasurementError):
+        model.tone_terms(drive, sparse, 9.95e9, 10.05e9, 2e-9, 22e-9)
+
 
 def test_intercept_of_both_terms():
     # Only the size of c3 + j q3 sets the intercept
