@@ -16,7 +16,7 @@ Each stage takes its input voltage x across r0 and drives its output through r0 
     y = a1 [p(x) + q3 / (2 pi f0) d/dt h(x)^3],   a1 = 2 * 10^(gain_db/20)
     p(x) = h + c3 h^3 + cn h^n,   h(x) = x up to the first turning point of p, held beyond it
 
-The order n is 5 for stage 1 and 7 for stage 2. For a sine at f0 the derivative of the cube is the cube's fundamental turned by 90 degrees, so a sine of amplitude A has the fundamental gain a1 (1 + 3/4 (c3 + j q3) A^2 + s_n cn A^(n-1)), where s_n is the share of x^n on the fundamental (5/8 for n = 5, 35/64 for n = 7). The model takes cn so that the magnitude of c3 and cn's part is 1 dB down at the stage's input P1dB. Two tones of amplitude A each give products 3/4 |c3 + j q3| A^3, so the stage's IIP3 is that of the third-order terms alone, 4/(3 |c3 + j q3|) = A^2.
+The order n is 5 for stage 1 and 7 for stage 2. For a sine at f0 the derivative of the cube is the cube's fundamental turned by 90 degrees, so a sine of amplitude A has the fundamental gain a1 (1 + 3/4 (c3 + j q3) A^2 + s_n cn A^(n-1)), where s_n is the share of x^n on the fundamental (5/8 for n = 5, 35/64 for n = 7). The model takes cn so that the in-phase part, 1 + 3/4 c3 A^2 + s_n cn A^(n-1), is 1 dB down at the stage's input P1dB. The quadrature part lifts the magnitude there by less than 0.02 dB at the corners below. Two tones of amplitude A each give products 3/4 |c3 + j q3| A^3, so the stage's IIP3 is that of the third-order terms alone, 4/(3 |c3 + j q3|) = A^2.
 
 Stage 2 keeps its gain within 0.1 dB up to 200 mV or more at B2 and then clips at its output. A fifth-order term that puts its P1dB in place bends the curve far below P1dB and adds its own products to a two-tone, so stage 2 uses the seventh order. Its held curve then reaches 1 dB of compression within 0.02 dB of the fitted P1dB. The noise is a current at the stage input with the density 4 k T0 (F - 1)/r0, with T0 = 290 K, which gives the stage its noise factor F against an r0 source.
 
@@ -81,6 +81,10 @@ The figures come from `signoff sim signoff/nisla_front.toml model --corner CORNE
 | fast | -5.60 | 1.21 | -5.63 | -0.164 | 0.312 | -0.115 |
 
 The model falls short of the transistors mostly where stage 2's products differ in place from its fixture. In place, stage 1's second-order products at B2 mix in stage 2, and at slow_hot and fast a two-tone of the whole front end with B2 saved showed stage 2 adding products near 90 degrees from the tones, about 0.3 to 0.4 /V^2 more in q3 than its fixture gives. At slow_hot those products partly cancel stage 1's, so the transistors' IIP3 about equals stage 1's alone. A model of separate memoryless stages can't carry that mixing, so treat a difference of up to about 0.5 dB as the model's limit.
+
+## Large signal
+
+Each stage reaches 1 dB of compression at its fitted P1dB, but the cascade's P1dB also depends on each curve's shape below it. In doc/model_records.md the model's front end reaches P1dB at -6.06 dBm at tt and -6.28 dBm at fast, against -5.72 and -5.11 dBm from the p1db bench with its 25 ns steps (`signoff sim signoff/nisla_front.toml p1db --corner CORNER --samples 0`, extracted). At fast stage 1's gain falls 0.27 dB by 100 mV and then stays nearly flat up to 200 mV before it compresses. A polynomial held to the small-signal c3 can only follow that by compressing early. Take the front end's P1dB from the p1db bench, and trust the model's curve up to about 10 dB below it.
 
 ## Records
 
