@@ -221,7 +221,7 @@ _, (x_qb, x_qa) = npn_row(45.0, 64.5, [(8, ("b", "a", "eb")), (1, ("a", "a", "gn
 
 # capacitors
 cap(94.0, 2.0, "10.5u")      # Q1 base-emitter, between base and emitter stacks
-cap(79.0, 29.0, "25.8u")     # cascode base 1 bypass, beside Q2
+cap(128.5, 39.0, "25.8u")    # cascode base 1 bypass, over Q2
 cap(182.0, 30.0, "31.6u")    # interstage, top plates on c1
 cap(216.2, 30.0, "31.6u")
 CAS2 = [(xs[0] + xs[-1]) / 2 for xs in x_q4]
@@ -262,19 +262,34 @@ _, pull = mos("pmosHV", PX + 5.2, PY + 0.45, "0.3u", "10u", pads=False)
 pmos = [mos("pmosHV", x, y, w, "0.5u", ng) for x, y, w, ng, _ in PMOS]
 
 # ---------------------------------------------------------------- wiring
-for cascodes in ([x_q2], x_q4):
+# Each stage is sized for 1.4 times its slow_hot current (paths table in layout/paths.toml)
+ROWS = ((x_q1a + x_q1b, [x_q2], 150.0), (sum(x_q3, []), x_q4, XW - 13.0))
+for lower, cascodes, port in ROWS:
+    xa, xb = lower[0] - 0.925, lower[-1] + 0.925
+    # common-emitter collectors, Metal1 and Metal2 plates over the row
+    box("M1", xa, Y1 + 1.01, xb, Y1 + 5.3)
+    box("M2", xa, Y1 + 1.0, xb, Y1 + 5.3)
+    array("Via1", xa, Y1 + 1.01, xb, Y1 + 5.3, 0.19, 0.29, 0.06)
+    # common-emitter bases, the same under the row
+    box("M1", xa, Y1 - 5.5, xb, Y1 - 1.02)
+    box("M2", xa, Y1 - 5.5, xb, Y1 - 1.0)
+    array("Via1", xa, Y1 - 5.5, xb, Y1 - 1.02, 0.19, 0.29, 0.06)
+    # straps up into the cascode emitter bars, 1 um at each emitter
     for xs in cascodes:
-        # common-emitter collectors up into the cascode emitter bar, a strap at each emitter
         for x in xs:
-            box("M2", x - 0.4, Y1 + 4.3, x + 0.4, YC)
-            array("Via1", x - 0.4, Y1 + 4.3, x + 0.4, Y1 + 5.3, 0.19, 0.29, 0.05)
-        # cascode collectors onto a Metal3 sheet, between the straps and at the device ends
-        for x in xs[:-1]:
-            stack(x + STEP / 2 - 0.16, YC - 5.3, x + STEP / 2 + 0.16, YC - 4.3, "M1", "M3")
-        for x1, x2 in ((xs[0] - 4.55, xs[0] - 2.15), (xs[-1] + 2.15, xs[-1] + 4.55)):
-            box("M1", x1, YC - 5.3, x2, YC - 4.3)
-            stack(x1, YC - 5.3, x2, YC - 4.3, "M1", "M3")
-    box("M3", cascodes[0][0] - 4.55, YC - 5.3, cascodes[-1][-1] + 4.55, YC + 3.9)
+            box("M2", x - 0.5, Y1 + 1.0, x + 0.5, YC)
+    # cascode collectors, a Metal1 plate with stacks between the straps and at the device ends
+    box("M1", cascodes[0][0] - 4.55, YC - 5.3, cascodes[-1][-1] + 4.55, YC - 1.01)
+    gaps = [(cascodes[0][0] - 4.55, cascodes[0][0] - 0.71), (cascodes[-1][-1] + 0.71, cascodes[-1][-1] + 4.55)]
+    gaps += [(a[-1] + 0.71, b[0] - 0.71) for a, b in zip(cascodes, cascodes[1:])]
+    gaps += [(x + 0.71, x + STEP - 0.71) for xs in cascodes for x in xs[:-1]]
+    for x1, x2 in gaps:
+        stack(x1, YC - 5.3, x2, YC - 1.0, "M1", "M3")
+    # output sheet, Metal3 to Metal5, into the port stack
+    x1, x2 = cascodes[0][0] - 4.55, cascodes[-1][-1] + 4.55
+    stack(x1, YC - 5.3, min(x2, port - 0.5), YC + 3.9, "M3", "M5")
+    for metal in ("M3", "M4", "M5"):
+        box(metal, x1, YC - 5.3, port + 0.5, YC + 3.9)
 
 # emitter returns, wide Metal3 from the emitter buses to the port stacks
 E1, E2 = row1["e1"][0], row3["e2"][0]
@@ -288,7 +303,9 @@ for xs in (x_ref1, x_ref2):
     array("Via2", xs[0] - 0.925, Y1 - 0.785, xs[-1] + 0.925, Y1 + 0.77, 0.19, 0.29, 0.06)
 
 # stage 1 base bus, left under the reference
-box("M1", 84.0, Y1 - 5.5, x_q1a[0], Y1 - 4.5)
+box("M1", 84.0, Y1 - 5.5, x_q1a[0], Y1 - 2.0)
+box("M2", 84.0, Y1 - 5.5, x_q1a[0], Y1 - 2.0)
+array("Via1", 92.5, Y1 - 5.5, x_q1a[0] - 1.3, Y1 - 2.0, 0.19, 0.29, 0.06)
 # Q1 base-emitter cap plates
 box("TM1", 91.5, 10.0, 95.0, 12.0)
 box("M5", 105.0, 2.0, E1[0] + 2.0, 8.0)
@@ -303,10 +320,11 @@ box("Via3", 32.905, TRACK["iref1"] - 0.095, 33.095, TRACK["iref1"] + 0.095)
 
 # cascode base 1, to its cap and divider
 box("M1", 106.6, YC + 4.5, x_q2[0], YC + 5.5)
-stack(106.6, 35.0, 109.6, 38.2, "M1", "TM1")
-box("TM1", 102.0, 35.0, 109.6, 38.2)
-box("M5", 81.0, 54.0, 103.0, 58.0)
-stack(81.0, 56.0, 103.0, 58.0, "M3", "M5")
+stack(106.6, 35.0, 109.6, 38.2, "M1", "M3")
+stack(124.0, 36.1, 127.4, 39.6, "M1", "TM1")
+box("TM1", 124.0, 37.0, 131.0, 41.0)
+box("M5", 121.5, 54.0, 128.5, 58.0)
+stack(121.5, 56.0, 125.0, 58.0, "M3", "M5")
 box("M1", 72.02, top1_hi[1], 72.98, bot1_lo[3])
 stack(72.02, 34.0, 72.98, 35.6, "M1", "M3")
 box("M3", 72.02, 34.3, 109.6, 35.3)
@@ -327,7 +345,9 @@ box("TM1", 213.0, 40.0, 217.0, 50.0)
 box("M5", 212.0, 29.4, 218.0, 62.2)
 box("M5", 218.0, 4.0, 246.0, 30.0)
 # stage 2 base bus, left under reference 2
-box("M1", 240.0, 11.0, x_q3[0][0], Y1 - 4.5)
+box("M1", 240.0, 11.0, x_q3[0][0], Y1 - 2.0)
+box("M2", 240.0, 11.0, x_q3[0][0], Y1 - 2.0)
+array("Via1", 246.5, 11.0, x_q3[0][0] - 1.3, Y1 - 2.0, 0.19, 0.29, 0.06)
 
 # reference 2 to rb2 and up to the iref2 track
 stack(258.0, rb2_hi[1], 259.98, 9.6, "M1", "M4")
@@ -428,7 +448,7 @@ label("TM2", 84.0, -6.0, 92.0, 17.0, "b1")
 stack(E1[0], 2.0, E1[2], 10.0, "M3", "TM2")
 label("TM2", E1[0], -6.0, E1[2], 10.0, "e1")
 stack(150.0, YC - 5.3, 172.0, YC + 4.4, "M3", "TM2")
-label("TM2", 155.0, YC - 5.3, 167.0, YT + 6.0, "c1")
+label("TM2", 154.5, YC - 5.3, 170.5, YT + 6.0, "c1")
 stack(228.0, 4.0, 246.0, 12.0, "M1", "TM2")
 label("TM2", 228.0, -6.0, 246.0, 12.0, "b2")
 stack(E2[0], 2.0, E2[2], 10.0, "M3", "TM2")
