@@ -187,7 +187,9 @@ def rppd(x, y, w, l):
 
 
 # bias core channel, one Metal3 track a net
-TRACK = {"gnd": 71.5, "eb": 72.5, "a": 73.5, "b": 74.5, "nd": 75.5, "st": 76.5, "iref1": 77.5, "iref2": 78.5}
+TRACK = {"gnd": 71.5, "eb": 72.5, "a": 73.5, "b": 74.5, "nd": 75.5, "st": 76.5, "iref1": 80.0, "iref2": 81.7}
+# the mirror outputs carry 1.8 and 1.25 mA at 1.5 times tt, so their tracks are wider
+WIDTH = {"iref1": 1.4, "iref2": 1.0}
 
 
 def drop(x, y, metal, net):
@@ -297,6 +299,10 @@ for x1, y1, x2, y2 in (E1, E2):
     box("M3", x1, 2.0, x2, y2)
     array("Via2", x1, y1, x2, y2, 0.19, 0.29, 0.06)
 
+# reference collectors, a Metal1 plate over each
+for xs in (x_ref1, x_ref2):
+    box("M1", xs[0] - 0.925, Y1 + 1.01, xs[-1] + 0.925, Y1 + 5.3)
+
 # reference emitters down to the ring
 for xs in (x_ref1, x_ref2):
     box("M3", xs[0] - 0.925, -5.0, xs[-1] + 0.925, Y1 + 0.77)
@@ -311,12 +317,12 @@ box("TM1", 91.5, 10.0, 95.0, 12.0)
 box("M5", 105.0, 2.0, E1[0] + 2.0, 8.0)
 
 # reference 1 to rb1 and up to the iref1 track
-box("M1", 19.0, Y1 + 4.3, x_ref1[0], Y1 + 5.3)
+box("M1", 19.0, Y1 + 4.3, x_ref1[0], Y1 + 6.3)
 box("M1", 19.0, Y1 + 4.3, 20.0, rb1_lo[3])
 box("M1", 2.0, rb1_hi[1], rb1_hi[2], 31.6)
-stack(32.6, Y1 + 4.4, 33.4, Y1 + 5.2, "M1", "M4")
-box("M4", 32.6, Y1 + 4.4, 33.4, TRACK["iref1"] + 0.2)
-box("Via3", 32.905, TRACK["iref1"] - 0.095, 33.095, TRACK["iref1"] + 0.095)
+stack(32.3, Y1 + 4.4, 33.7, Y1 + 6.2, "M1", "M4")
+box("M4", 32.3, Y1 + 4.4, 33.7, TRACK["iref1"] + 0.7)
+array("Via3", 32.3, TRACK["iref1"] - 0.7, 33.7, TRACK["iref1"] + 0.7, 0.19, 0.29, 0.06)
 
 # cascode base 1, to its cap and divider
 box("M1", 106.6, YC + 4.5, x_q2[0], YC + 5.5)
@@ -352,9 +358,9 @@ array("Via1", 246.5, 11.0, x_q3[0][0] - 1.3, Y1 - 2.0, 0.19, 0.29, 0.06)
 # reference 2 to rb2 and up to the iref2 track
 stack(258.0, rb2_hi[1], 259.98, 9.6, "M1", "M4")
 box("M4", 258.0, rb2_hi[1], 262.3, 9.6)
-box("M4", 261.7, rb2_hi[1], 262.3, TRACK["iref2"] + 0.2)
-stack(261.6, Y1 + 4.4, 262.4, Y1 + 5.2, "M1", "M4")
-box("Via3", 261.905, TRACK["iref2"] - 0.095, 262.095, TRACK["iref2"] + 0.095)
+box("M4", 261.3, rb2_hi[1], 262.3, TRACK["iref2"] + 0.5)
+stack(261.3, Y1 + 4.0, 262.7, Y1 + 5.3, "M1", "M4")
+array("Via3", 261.3, TRACK["iref2"] - 0.5, 262.3, TRACK["iref2"] + 0.5, 0.19, 0.29, 0.06)
 box("M1", 250.02, 1.0, 258.0, rb2_lo[3])
 
 # cascode base 2, to its three caps and divider
@@ -386,9 +392,10 @@ box("M3", 250.0, 66.0, XW + 5.0, 68.0)
 
 # bias core channel
 for net, y in TRACK.items():
-    x1 = {"gnd": -5.0, "iref1": 32.6}.get(net, 40.0)
+    x1 = {"gnd": -5.0, "iref1": 32.3}.get(net, 40.0)
     x2 = {"iref2": 262.3, "eb": 125.0}.get(net, PX + 49.6)
-    box("M3", x1, y - 0.25, x2, y + 0.25)
+    w = WIDTH.get(net, 0.5) / 2
+    box("M3", x1, y - w, x2, y + w)
 
 # delta-Vbe pair and its resistor
 drop(x_qb[3] + STEP / 2, 69.3, "M1", "b")
@@ -417,6 +424,12 @@ box("M5", PX + 3.3, PY + 21.5, PX + 47.1, 89.0)
 stack(PX + 3.3, PY - 3.0, PX + 47.1, PY - 2.2, "M1", "M2")
 box("M2", PX - 2.8, PY - 3.0, PX + 3.3, PY - 2.2)
 box("M2", PX - 2.8, PY + 0.2, PX + 48.2, PY + 0.9)
+# The bus carries 3.4 mA at 1.5 times tt, so Metal2 fills down to the lower tie
+# and a Metal3 band runs under it, except at the pull-up's drain
+for x1, x2 in ((PX - 2.8, PX + 15.0), (PX + 16.6, PX + 48.2)):
+    box("M2", x1, PY - 3.0, x2, PY + 0.9)
+    array("Via2", max(x1, PX + 0.5), PY - 3.0, x2, PY - 1.2, 0.19, 0.29, 0.06)
+box("M3", PX - 2.8, PY - 3.0, PX + 48.2, PY - 1.2)
 array("Via1", PX + 1.58, PY + 0.2, PX + 2.42, PY + 0.9, 0.19, 0.29, 0.05)
 stack(PX - 2.8, PY - 3.0, PX - 0.2, PY + 0.9, "M2", "M5")
 box("M5", PX - 2.8, PY - 3.0, PX - 0.2, 92.0)
@@ -433,8 +446,17 @@ for (_, _, _, _, drain), (gate_bar, strips) in zip(PMOS, pmos):
     sources = strips["spad"]
     box("M2", sources[0][0], sources[0][1], sources[-1][2], PY + 0.9)
     d = strips["dpad"]
-    box("M2", d[0][0], d[0][1] - 0.05, d[-1][2], d[0][3] + 0.05)
-    drop(strips["d"][-1], (d[0][1] + d[0][3]) / 2, "M2", drain)
+    if drain in WIDTH:
+        # mirror outputs, a wide drain bar and a wide drop to their track
+        w = WIDTH[drain]
+        xd, y1, y2 = strips["d"][-1], d[0][1] - 1.0, d[0][3] + 0.05
+        box("M2", d[0][0], y1, d[-1][2], y2)
+        stack(xd - w / 2, y1, xd + w / 2, y2, "M2", "M4")
+        box("M4", xd - w / 2, TRACK[drain] - w / 2, xd + w / 2, y2)
+        array("Via3", xd - w / 2, TRACK[drain] - w / 2, xd + w / 2, TRACK[drain] + w / 2, 0.19, 0.29, 0.06)
+    else:
+        box("M2", d[0][0], d[0][1] - 0.05, d[-1][2], d[0][3] + 0.05)
+        drop(strips["d"][-1], (d[0][1] + d[0][3]) / 2, "M2", drain)
     if drain == "b":
         xt = strips["d"][0]
         box("M2", xt - 0.15, d[0][1], xt + 0.15, gate_bar[3])
