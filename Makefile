@@ -12,7 +12,7 @@ RUN ?= build/signoff/nisla_front
 CORE_RUN ?= build/signoff/lna_core
 JOBS ?=
 
-.PHONY: typ corners mc testmode crossings test deps pytest signoff layout core model-build model model-records model-fault board datasheet
+.PHONY: typ corners mc testmode crossings test deps pytest signoff layout density core model-build model model-records model-fault board datasheet
 
 # Main job: S-parameters, noise and compression at typical
 typ:
@@ -49,6 +49,10 @@ crossings: layout
 # Draw the core's layout into build/layout/lna_core.gds
 layout:
 	$(LAYOUT_PYTHON) layout/lna_core.py
+
+# Current density of the drawn core's listed paths, after make layout
+density:
+	$(PYTHON) layout/density.py
 
 # Draw the core, extract it, and run the front end's benches on it at typical
 core: layout
