@@ -2,6 +2,7 @@
 
 .include ../models/inductor_q12.sp
 .include ../models/rf_pad.sp
+.include ../models/lna_core_leads.sp
 .include lna_core.sp
 .include test_inject.sp
 .include power_detector.sp
@@ -20,21 +21,23 @@ xrbleed rfout gnd gnd rppd w=1u l=7.5u b=0
 
 * input network: DC block, Lb, base choke on the 50 ohm side of Lb
 xcdc_in rfin n_in cap_cmim w=36.5u l=36.5u
-xlb n_in b1 gnd ind_q12 l=0.79n
+xlb n_in b1_pin gnd ind_q12 l=0.76n
 xlch1 n_in bias1 gnd ind_q12 l=5n
 
 * stage 1 emitter and load
-xle1 e1 gnd gnd ind_q12 l=0.107n
-xlc1 vcc c1 gnd ind_q12 l=0.204n
+xle1 e1_pin gnd gnd ind_q12 l=0.101n
+xlc1 vcc c1_pin gnd ind_q12 l=0.165n
 
 * stage 2 base choke, emitter and load
-xlch2 b2 bias2 gnd ind_q12 l=5n
-xle2 e2 gnd gnd ind_q12 l=0.148n
-xlout vcc c2 gnd ind_q12 l=0.80n
+xlch2 b2_pin bias2 gnd ind_q12 l=5n
+xle2 e2_pin gnd gnd ind_q12 l=0.142n
+xlout vcc c2_pin gnd ind_q12 l=0.78n
 
 * output DC block, 0.48 pF
-xcdc_out c2 rfout cap_cmim w=17.8u l=17.8u
+xcdc_out c2_pin rfout cap_cmim w=17.8u l=17.8u
 
+* drawn leads of the core, estimated from its layout
+xleads b1_pin b1 e1_pin e1 c1_pin c1 b2_pin b2 e2_pin e2 c2_pin c2 lna_core_leads
 xcore b1 e1 c1 b2 e2 c2 bias1 bias2 vcc gnd lna_core
 
 * detector tap
