@@ -26,7 +26,7 @@ xlch1 n_in bias1 gnd ind_q12 l=5n
 
 * stage 1 emitter and load
 xle1 e1_pin gnd gnd ind_q12 l=0.101n
-xlc1 vcc c1_pin gnd ind_q12 l=0.165n
+xlc1 vcc c1_pin gnd ind_q12 l=0.175n
 
 * stage 2 base choke, emitter and load
 xlch2 b2_pin bias2 gnd ind_q12 l=5n
