@@ -497,5 +497,20 @@ for x1, y1, x2, y2, cy1, cy2 in ((-6, -6, XW + 6, -4, -6, -4), (-6, YT + 4, XW +
     array("Via2", x1 + 0.3, cy1 + 0.3, x2 - 0.3, cy2 - 0.3, 0.19, 0.29, 0.1)
 label("M3", -5.7, 40.0, -4.3, 44.0, "gnd")
 
+# ---------------------------------------------------------------- fill exclusion
+# The kit's nofill layers over the RF devices, b1, c1, b2, c2 and the leads,
+# so that chip-level fill adds no metal or active there
+NOFILL = [
+    (82.0, -6.0, 174.0, 40.0),      # stage 1 with the b1, e1 and c1 stacks
+    (127.0, 38.0, 157.0, 66.0),     # cascode base 1 bypass
+    (152.0, 40.0, 173.0, YT + 6.0), # c1 lead
+    (172.0, -6.0, 250.0, 63.0),     # interstage caps and the b2 stack
+    (226.0, -6.0, XW + 6.0, 45.0),  # stage 2 with the b2, e2 and c2 stacks
+    (264.0, 41.0, 337.0, 65.0),     # cascode base 2 bypass
+]
+for x1, y1, x2, y2 in NOFILL:
+    for number in (1, 5, 8, 10, 30, 50, 67, 126, 134):
+        top.shapes(ly.layer(number, 23)).insert(db.DBox(x1, y1, x2, y2))
+
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(OUT)
