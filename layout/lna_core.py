@@ -12,6 +12,7 @@ sys.path.append(os.path.join(KIT, "libs.tech/klayout/python/pycell4klayout-api/s
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 OUT = "build/layout/lna_core.gds"
+OUT_NOFILL = "build/layout/lna_core_nofill.gds"   # the same with fill exclusion, for the chip
 
 # layers
 LAYERS = {
@@ -497,9 +498,15 @@ for x1, y1, x2, y2, cy1, cy2 in ((-6, -6, XW + 6, -4, -6, -4), (-6, YT + 4, XW +
     array("Via2", x1 + 0.3, cy1 + 0.3, x2 - 0.3, cy2 - 0.3, 0.19, 0.29, 0.1)
 label("M3", -5.7, 40.0, -4.3, 44.0, "gnd")
 
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+ly.write(OUT)
+
 # ---------------------------------------------------------------- fill exclusion
 # The kit's nofill layers over the RF devices, b1, c1, b2, c2 and the leads,
-# so that chip-level fill adds no metal or active there
+# so that chip-level fill adds no metal or poly there, into a second GDS.
+# Magic reads them as fill obstructions that shield the wires, and the
+# extraction then loses 427 of the core's 921 fF, so the signed-off GDS has none.
+# Activ.nofill is left out, because Magic then finds no npn13G2 under it.
 NOFILL = [
     (82.0, -6.0, 174.0, 40.0),      # stage 1 with the b1, e1 and c1 stacks
     (127.0, 38.0, 157.0, 66.0),     # cascode base 1 bypass
@@ -509,8 +516,6 @@ NOFILL = [
     (264.0, 41.0, 337.0, 65.0),     # cascode base 2 bypass
 ]
 for x1, y1, x2, y2 in NOFILL:
-    for number in (1, 5, 8, 10, 30, 50, 67, 126, 134):
+    for number in (5, 8, 10, 30, 50, 67, 126, 134):
         top.shapes(ly.layer(number, 23)).insert(db.DBox(x1, y1, x2, y2))
-
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-ly.write(OUT)
+ly.write(OUT_NOFILL)
