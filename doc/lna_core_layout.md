@@ -1,6 +1,6 @@
 # lna_core layout
 
-layout/lna_core.py draws lna_core, both cascode stages with their bias, as a klayout.db script and writes build/layout/lna_core.gds. Each npn13G2 is one device with as many emitters as its Nx in the schematic, drawn by the kit's SG13_dev PCell npn13G2: one base and one collector with Nx emitter stripes 1.85 µm apart, each 0.07 µm by 0.9 µm as in the kit's single-emitter cell. MOS devices, rppd resistors and cap_cmim capacitors are SG13_dev PCells too. The wiring is fixed by coordinates in the script. The GDS is never committed, so you draw it again with `make layout`. The plan drew each npn13G2 from the kit's single-emitter cell, because the kit's npn generator was expected to give GDS that the DRC deck refuses. The SG13_dev PCell passed the kit's DRC deck and LVS here with 1, 2, 8 and 10 emitters, so the core uses it (design note "Single-emitter npn13G2 tiles slowed the extracted core").
+layout/lna_core.py draws lna_core, both cascode stages with their bias, as a klayout.db script and writes build/layout/lna_core.gds. Each npn13G2 is one device with as many emitters as its Nx in the schematic, drawn by the kit's SG13_dev PCell npn13G2: one base and one collector with Nx emitter stripes 1.85 µm apart, each 0.07 µm by 0.9 µm as in the kit's single-emitter cell. MOS devices, rppd resistors and cap_cmim capacitors are SG13_dev PCells too. The wiring is fixed by coordinates in the script. The GDS is never committed, so you draw it again with `make layout`. The script also writes build/layout/lna_core_nofill.gds, the same drawing with the kit's fill exclusion for chip assembly (section Fill exclusion). The plan drew each npn13G2 from the kit's single-emitter cell, because the kit's npn generator was expected to give GDS that the DRC deck refuses. The SG13_dev PCell passed the kit's DRC deck and LVS here with 1, 2, 8 and 10 emitters, so the core uses it (design note "Single-emitter npn13G2 tiles slowed the extracted core").
 
 ![The drawn core](lna_core.png)
 
@@ -13,7 +13,7 @@ The core is 362 µm by 106 µm with its tap ring, 38372 µm². Signal flows from
 | Region | Contents |
 |---|---|
 | Lower middle left | the stage 1 row of qref (Nx=2), Q1a and Q1b (Nx=10 each) from left to right, the b1 stack, the 165 fF base-emitter cap and the e1 stack below it |
-| Above Q1 | Q2 (Nx=10) over Q1b, mirrored so that its base bus faces up, with the c1 stack and rsh1 over its right end, and to its left the 1 pF bypass cap of cas1 and the cas1 divider |
+| Above Q1 | Q2 (Nx=10) over Q1b, mirrored so that its base bus faces up, with the c1 stack and rsh1 over its right end, the 1 pF bypass cap of cas1 directly above it, and further left the cas1 divider |
 | Left | rb1 and the bias1 stack |
 | Middle | the two 31.6 µm interstage caps with the b2 stack below them, and between them and stage 2 the cas2 divider, rb2 and the bias2 stack |
 | Right | the stage 2 row of qref (Nx=1) and Q3a to Q3c (Nx=10 each), the mirrored Q4a to Q4c above them, the three 21 µm bypass caps of cas2 (2 pF together) over the three Q4 devices, and the c2 stack with rsh2 at the right edge |
@@ -21,9 +21,9 @@ The core is 362 µm by 106 µm with its tap ring, 38372 µm². Signal flows from
 | Upper middle | the bias core's pmos row in one NWell, right of the c1 port and above the interstage caps, with from left to right the start-up pull-up, mon, mo1, mpb, mpa and mo2 |
 | Edges | the substrate tap ring on gnd, a Metal5 vcc trunk along the upper edge, and Metal3 gnd trunks into the ring |
 
-Each common-emitter row has its base bus on Metal1 below it, its emitter bus on Metal2 through the devices' emitter bars, and its collector bus on Metal1 above it, with a Metal1 finger from each emitter's base and collector contacts to the buses. Metal2 straps, one over each cascode emitter, carry each collector bus up into the emitter bar of the cascode device above. Each cascode collector bus joins a Metal3 sheet over its row through stacks between the straps and at the device ends.
+Each common-emitter row has its bases on a plate of Metal1 and Metal2 below it, 4.5 µm high, and its collectors on a plate of Metal1 and Metal2 above it, 4.3 µm high, both with Via1 over their whole area. The emitters join on the devices' Metal2 emitter bars. A Metal2 strap 1 µm wide over each cascode emitter carries the collector plate up into the emitter bar of the cascode device above. Each cascode device has its collectors on a Metal1 plate, and between the straps and at the device ends stacks of Via1 and Via2 carry them to an output sheet of Metal3, Metal4 and Metal5 over the row, which ends in the port stack. The Q1a current reaches the straps over Q1b through the collector plates, so Q2 can sit over Q1b alone.
 
-The pmos row draws each 100 µA unit as one upright finger of 20 µm by 0.5 µm, with the sources low on a Metal2 bus to VCC and the drains high. All gates meet one Metal1 bar above the row. mo2's fingers of 20.76 µm start 0.76 µm lower, so that they reach the same bar, and mon's single 5 µm finger stands at the top of the row with a Metal2 strap down to the source bus. The Metal3 tracks of the bias core channel cross the row between the source and drain ends, and each drain reaches its track through a Metal4 drop. The NWell is tied to VCC by an ntap1 along the top of the row, which a Metal1 to Metal5 stack joins to the VCC trunk, by a second ntap1 along the foot of the row and by a short one at its left end. The foot of a 20 µm finger lies more than 20 µm from the upper tie, which LU.a does not allow, so the lower tie is needed. A Metal5 column at the row's left end carries the source bus and the lower tie up to the VCC trunk. The row itself stays right of the c1 port's TopMetal2, and the channel's Metal3 tracks pass under that port on their way to the row. Their capacitance to c1 is in the extracted core.
+The pmos row draws each 100 µA unit as one upright finger of 20 µm by 0.5 µm, with the sources low on a Metal2 bus to VCC and the drains high. All gates meet one Metal1 bar above the row. mo2's fingers of 20.76 µm start 0.76 µm lower, so that they reach the same bar, and mon's single 5 µm finger stands at the top of the row with a Metal2 strap down to the source bus. The Metal3 tracks of the bias core channel cross the row between the source and drain ends, and each drain reaches its track through a Metal4 drop. The NWell is tied to VCC by an ntap1 along the top of the row, which a Metal1 to Metal5 stack joins to the VCC trunk, by a second ntap1 along the foot of the row and by a short one at its left end. The foot of a 20 µm finger lies more than 20 µm from the upper tie, which LU.a does not allow, so the lower tie is needed. A Metal5 column at the row's left end carries the source bus and the lower tie up to the VCC trunk. The row itself stays right of the c1 port's TopMetal2, and the channel's Metal3 tracks pass under that port on their way to the row. Their capacitance to c1 is in the extracted core. The source bus is filled with Metal2 down to the lower tie and has a Metal3 band under it, and the two mirror outputs have wider drain bars, drops and tracks (section Current density).
 
 The emitter returns of Q1 and Q3 are Metal3 sheets as wide as their rows, 42 µm and 65 µm, that run about 18 µm from the emitter bus to a stack of the same width down at the lower edge. Their inductance adds to Le and Le2, so they are kept short and wide.
 
@@ -37,9 +37,135 @@ The emitter returns of Q1 and Q3 are Metal3 sheets as wide as their rows, 42 µm
 | mpb, mpa, mo1, mo2 | one row in one NWell, one gate length of 0.5 µm and one finger of 20 µm a 100 µA unit (20.76 µm for mo2), all in the same orientation, with the two reference fingers mpb and mpa between mo1's 12 fingers and mo2's 8 |
 | mon | in the same row and orientation, one finger of 5 µm |
 
-qb's eight emitters share one base, so qa cannot sit among them as it did among eight unit cells, and the pair is no longer common-centroid. qa's emitter is 13.2 µm from the centre of qb's eight, so a gradient along the row shifts their Vbe difference. The bypass caps of both cascode bases sit beside their cascode devices, and the 165 fF cap of Q1 sits between the b1 stack and the Metal5 strap of e1. The mirror references tie collector to base with a Metal2 strap beside their last emitter, so the Q1 and Q3 base buses pass under them.
+qb's eight emitters share one base, so qa cannot sit among them as it did among eight unit cells, and the pair is no longer common-centroid. qa's emitter is 13.2 µm from the centre of qb's eight, so a gradient along the row shifts their Vbe difference. The 1 pF bypass cap of cascode base 1 sits directly above Q2, 2 µm above its base bus, and the three bypass caps of cascode base 2 sit above Q4a to Q4c. The 165 fF cap of Q1 sits between the b1 stack and the Metal5 strap of e1. The mirror references tie collector to base with a Metal2 strap beside their last emitter, so the Q1 and Q3 base buses pass under them.
 
 The schematic's xmo2 keeps its 166.08 µm, 0.05 % over 166 µm, now as 8 fingers of 20.76 µm, and says so beside the device. The pmos devices stand at least 2.22 µm apart in Activ, so that the ThickGateOx the PCell draws around each of them keeps the 0.86 µm of TGO.e.
+
+## Current density
+
+The kit's limits are those of the SG13G2 Process Specification, section 2.15 "Maximum Current Densities", for 11 years at 105 °C: 1 mA/µm on Metal1, 2 mA/µm on Metal2 to Metal5, 15 mA/µm on TopMetal1 and 16 mA/µm on TopMetal2, 0.4 mA a cut of Via1 to Via4, 1.4 mA a TopVia1 cut and 10 mA a TopVia2 cut. signoff does not check current density, so the project checks it itself. layout/paths.toml lists each collector, emitter and supply path with its design current, a line drawn across the current and the box whose cuts carry it. `make density` (layout/density.py) measures each path on build/layout/lna_core.gds and fails when its drawn width or its cuts carry less than the design current. Run it after `make layout`.
+
+The stages are sized for 18 and 34 mA, 1.45 and 1.46 times their slow_hot currents of 12.41 and 23.22 mA (`signoff sim signoff/nisla_front.toml startup --corner tt,slow,slow_hot,fast --samples 0`, extracted core with the lead model), for the PTAT rise with temperature and the mismatch spread. The bias core's branches are sized for 1.5 times their tt currents, 1.8 mA for iref1, 1.25 mA for iref2 and 3.4 mA for the whole pmos row. The table is the output of `python3 layout/density.py --table` on this tree, and every path is within its limit.
+
+| Path | Current (mA) | Drawn width (um) | Cuts | Limit | Carries (mA) |
+|---|---|---|---|---|---|
+| Q1 collector plate at one emitter | 0.90 | 1.85 M1 |  | 1 mA/um M1 | 1.9 |
+| Q1 collector plate between Q1a and Q1b | 9.00 | 4.29 M1 + 4.30 M2 |  | 1 mA/um M1, 2 mA/um M2 | 12.9 |
+| Q1 collector plate up to the straps | 18.00 |  | 783 Via1 | 0.4 mA a Via1 cut | 313.2 |
+| Stage 1 strap, each | 1.80 | 1.00 M2 |  | 2 mA/um M2 | 2.0 |
+| Q2 collector plate at one emitter | 1.80 | 1.85 M1 |  | 1 mA/um M1 | 1.9 |
+| Q2 collector plate up to the c1 sheet | 18.00 |  | 225 Via1, 225 Via2 | 0.4 mA a Via1 cut, 0.4 mA a Via2 cut | 90.0 |
+| c1 sheet at the port stack | 18.00 | 9.20 M3 + 9.20 M4 + 9.20 M5 |  | 2 mA/um M3, 2 mA/um M4, 2 mA/um M5 | 55.2 |
+| c1 sheet, Metal3 to Metal5 | 18.00 |  | 836 Via3, 836 Via4 | 0.4 mA a Via3 cut, 0.4 mA a Via4 cut | 334.4 |
+| c1 port stack | 18.00 |  | 920 Via3, 920 Via4, 275 TopVia1, 44 TopVia2 | 0.4 mA a Via3 cut, 0.4 mA a Via4 cut, 1.4 mA a TopVia1 cut, 10 mA a TopVia2 cut | 368.0 |
+| c1 lead | 18.00 | 16.00 TM2 |  | 16 mA/um TM2 | 256.0 |
+| Q1 emitter bus to the e1 sheet | 18.00 |  | 261 Via2 | 0.4 mA a Via2 cut | 104.4 |
+| e1 return sheet | 18.00 | 41.85 M3 |  | 2 mA/um M3 | 83.7 |
+| e1 port stack | 18.00 |  | 1479 Via3, 1479 Via4, 441 TopVia1, 84 TopVia2 | 0.4 mA a Via3 cut, 0.4 mA a Via4 cut, 1.4 mA a TopVia1 cut, 10 mA a TopVia2 cut | 591.6 |
+| e1 lead | 18.00 | 41.85 TM2 |  | 16 mA/um TM2 | 669.6 |
+| Q3 collector plate at one emitter | 1.13 | 1.85 M1 |  | 1 mA/um M1 | 1.9 |
+| Q3 collector plate up to the straps | 34.00 |  | 1224 Via1 | 0.4 mA a Via1 cut | 489.6 |
+| Stage 2 strap, each | 1.13 | 1.00 M2 |  | 2 mA/um M2 | 2.0 |
+| Q4 collector plate at one emitter | 1.13 | 1.85 M1 |  | 1 mA/um M1 | 1.9 |
+| Q4 collector plate up to the c2 sheet | 34.00 |  | 585 Via1, 585 Via2 | 0.4 mA a Via1 cut, 0.4 mA a Via2 cut | 234.0 |
+| c2 sheet at the port stack | 34.00 | 9.70 M3 + 9.20 M4 + 9.20 M5 |  | 2 mA/um M3, 2 mA/um M4, 2 mA/um M5 | 56.2 |
+| c2 sheet, Metal3 to Metal5 | 34.00 |  | 2869 Via3, 2869 Via4 | 0.4 mA a Via3 cut, 0.4 mA a Via4 cut | 1147.6 |
+| c2 port stack | 34.00 |  | 525 Via3, 525 Via4, 143 TopVia1, 30 TopVia2 | 0.4 mA a Via3 cut, 0.4 mA a Via4 cut, 1.4 mA a TopVia1 cut, 10 mA a TopVia2 cut | 200.2 |
+| c2 lead | 34.00 | 12.00 TM2 |  | 16 mA/um TM2 | 192.0 |
+| Q3 emitter bus to the e2 sheet | 34.00 |  | 408 Via2 | 0.4 mA a Via2 cut | 163.2 |
+| e2 return sheet | 34.00 | 65.20 M3 |  | 2 mA/um M3 | 130.4 |
+| e2 port stack | 34.00 |  | 2312 Via3, 2312 Via4, 693 TopVia1, 132 TopVia2 | 0.4 mA a Via3 cut, 0.4 mA a Via4 cut, 1.4 mA a TopVia1 cut, 10 mA a TopVia2 cut | 924.8 |
+| e2 lead | 34.00 | 65.20 TM2 |  | 16 mA/um TM2 | 1043.2 |
+| mo1 drain bar | 1.80 | 1.34 M2 |  | 2 mA/um M2 | 2.7 |
+| mo1 drain up to Metal4 | 1.80 |  | 9 Via2, 9 Via3 | 0.4 mA a Via2 cut, 0.4 mA a Via3 cut | 3.6 |
+| mo1 drop to the iref1 track | 1.80 | 1.40 M4 |  | 2 mA/um M4 | 2.8 |
+| mo1 drop onto the iref1 track | 1.80 |  | 9 Via3 | 0.4 mA a Via3 cut | 3.6 |
+| iref1 track | 1.80 | 1.40 M3 |  | 2 mA/um M3 | 2.8 |
+| iref1 track onto its riser | 1.80 |  | 9 Via3 | 0.4 mA a Via3 cut | 3.6 |
+| iref1 riser | 1.80 | 1.40 M4 |  | 2 mA/um M4 | 2.8 |
+| iref1 riser down to Metal1 | 1.80 |  | 12 Via1, 12 Via2, 12 Via3 | 0.4 mA a Via1 cut, 0.4 mA a Via2 cut, 0.4 mA a Via3 cut | 4.8 |
+| iref1 line to reference 1 | 1.80 | 2.00 M1 |  | 1 mA/um M1 | 2.0 |
+| Reference 1 collector plate | 1.80 | 3.70 M1 |  | 1 mA/um M1 | 3.7 |
+| mo2 drain bar | 1.25 | 1.34 M2 |  | 2 mA/um M2 | 2.7 |
+| mo2 drain up to Metal4 | 1.25 |  | 6 Via2, 6 Via3 | 0.4 mA a Via2 cut, 0.4 mA a Via3 cut | 2.4 |
+| mo2 drop onto the iref2 track | 1.25 |  | 4 Via3 | 0.4 mA a Via3 cut | 1.6 |
+| iref2 track | 1.25 | 1.00 M3 |  | 2 mA/um M3 | 2.0 |
+| iref2 track onto its riser | 1.25 |  | 4 Via3 | 0.4 mA a Via3 cut | 1.6 |
+| iref2 riser | 1.25 | 1.00 M4 |  | 2 mA/um M4 | 2.0 |
+| iref2 riser down to Metal1 | 1.25 |  | 9 Via1, 9 Via2, 9 Via3 | 0.4 mA a Via1 cut, 0.4 mA a Via2 cut, 0.4 mA a Via3 cut | 3.6 |
+| Reference 2 collector plate | 1.25 | 1.85 M1 |  | 1 mA/um M1 | 1.9 |
+| pmos source bus beside the pull-up | 3.40 | 1.50 M2 + 1.80 M3 |  | 2 mA/um M2, 2 mA/um M3 | 6.6 |
+| vcc column to the pmos row | 3.40 | 2.60 M5 |  | 2 mA/um M5 | 5.2 |
+| vcc column down to the source bus | 3.40 |  | 40 Via2, 40 Via3, 40 Via4 | 0.4 mA a Via2 cut, 0.4 mA a Via3 cut, 0.4 mA a Via4 cut | 16.0 |
+| vcc trunk | 3.40 | 4.50 M5 |  | 2 mA/um M5 | 9.0 |
+| vcc port stack | 3.40 |  | 33 TopVia1 | 1.4 mA a TopVia1 cut | 46.2 |
+
+The Q2 collector plate carries 1.8 mA an emitter through 1.85 µm of Metal1, 0.97 mA/µm at the design current and 0.67 mA/µm at slow_hot. The npn13G2 PCell's own contacts, strips and emitter vias are the kit's and are not listed. Its eight Via1 cuts an emitter carry 3.2 mA, more than Q2's 1.8 mA. The cascode bases, the divider resistors and the start-up branch carry under 1 mA and are not listed.
+
+## Series leads
+
+The extraction gives capacitance only, so every wire's inductance and resistance is missing from the extracted core. layout/leads.py measures each segment and stack of layout/leads.toml on the drawn GDS and writes models/lna_core_leads.sp, one resistor and one inductor in series for each RF port. cells/nisla_front.sp places that subcircuit between the lumped inductors and lna_core, so every bench of the front end sees it, on the extracted and on the schematic core. Run `python3 layout/leads.py` after you move a lead, and commit the model it writes.
+
+A segment's inductance is the self-inductance of a straight bar of rectangular cross section, L = 0.2 l (ln(2l/(w+t)) + 0.50049 + (w+t)/(3l)) nH with l, w and t in mm (F. W. Grover, Inductance Calculations: Working Formulas and Tables, the section on straight bars of rectangular cross section). w is the widest metal drawn across the segment and t the height of its metal levels. Its resistance is each metal's sheet resistance times l/w, the metals in parallel: 110 mΩ on Metal1, 88 mΩ on Metal2 to Metal5, 18 mΩ on TopMetal1 and 11 mΩ on TopMetal2 (SG13G2 Process Specification, section 2.13). A stack's cuts are in parallel and its levels in series, 9 Ω a cut of Via1 to Via4, 2.2 Ω a TopVia1 and 1.1 Ω a TopVia2 (section 2.14). Layer thicknesses are those of section 2.16. A segment that feeds the devices evenly along its length, such as a base plate or an output sheet, counts a third of its L and R. Mutual inductance between the leads and the return through the substrate are left out, so each figure is an estimate of the lead's partial inductance. The table is the output of `python3 layout/leads.py --table`.
+
+| Port | Part | R (ohm) | L (pH) |
+|---|---|---|---|
+| b1 | TopMetal2 lead | 0.022 | 5.8 |
+| b1 | base bus under reference 1 | 0.289 | 11.2 |
+| b1 | base plate of Q1a and Q1b | 0.152 | 8.9 |
+| b1 | port stack | 0.128 | 0.0 |
+| e1 | emitter return sheet | 0.028 | 2.9 |
+| e1 | TopMetal2 lead | 0.003 | 2.7 |
+| e1 | emitter bus to the sheet | 0.034 | 0.0 |
+| e1 | port stack | 0.030 | 0.0 |
+| c1 | TopMetal2 lead | 0.047 | 35.4 |
+| c1 | output sheet over Q2 | 0.027 | 3.7 |
+| c1 | port stack | 0.053 | 0.0 |
+| c1 | collector plate to the sheet | 0.080 | 0.0 |
+| b2 | TopMetal2 lead | 0.009 | 3.6 |
+| b2 | base bus under reference 2 (inside the core, not in the model) | 0.215 | 15.9 |
+| b2 | base plate of Q3a to Q3c (inside the core, not in the model) | 0.237 | 15.7 |
+| b2 | port stack | 0.100 | 0.0 |
+| e2 | emitter return sheet | 0.018 | 3.3 |
+| e2 | TopMetal2 lead | 0.002 | 3.2 |
+| e2 | emitter bus to the sheet | 0.022 | 0.0 |
+| e2 | port stack | 0.019 | 0.0 |
+| c2 | TopMetal2 lead | 0.013 | 4.1 |
+| c2 | output sheet over Q4a to Q4c | 0.077 | 14.9 |
+| c2 | port stack | 0.086 | 0.0 |
+| c2 | collector plate to the sheet | 0.031 | 0.0 |
+| b1 | in the model | 0.591 | 25.9 |
+| e1 | in the model | 0.096 | 5.6 |
+| c1 | in the model | 0.207 | 39.1 |
+| b2 | in the model | 0.109 | 3.6 |
+| e2 | in the model | 0.061 | 6.5 |
+| c2 | in the model | 0.207 | 19.1 |
+
+The b2 bus and the Q3 base plate lie between the interstage caps and Q3, where the extracted core has one node b2, so the lead model cannot hold them. Their 0.45 Ω and 32 pH stay out of the benches, where the b2 bus of the earlier drawing had about 3.1 Ω. The b1 lead with its base bus drops from about 35 pH and 3.4 Ω in the earlier drawing to 26 pH and 0.59 Ω, because the base bus is now Metal1 and Metal2 3.5 µm high in place of 1 µm of Metal1. The c1 lead is 16 µm of TopMetal2 in place of 12 µm and gives 39 pH in place of about 42 pH. It still runs 64 µm to the upper edge, where Lc1 meets the vcc port. The emitter leads' 0.10 and 0.06 Ω lie in the emitters but not in the mirror references, so the stage currents at tt fall from 12.09 and 23.51 mA to 11.78 and 22.92 mA (startup bench, extracted core).
+
+The lumped inductors were sized again for the whole path with the leads in. Each lost the inductance of its lead, and Lc1 was then raised to 0.175 nH to hold the gain margin at slow_hot.
+
+| Inductor | Before (nH) | Lead (pH) | Now (nH) |
+|---|---|---|---|
+| Lb | 0.79 | 26 | 0.76 |
+| Le | 0.107 | 5.6 | 0.101 |
+| Lc1 | 0.204 | 39 | 0.175 |
+| Le2 | 0.148 | 6.5 | 0.142 |
+| Lout | 0.80 | 19 | 0.78 |
+
+What the leads moved at tt, from `signoff sim signoff/nisla_front.toml sp noise --corner tt --samples 0` on the extracted core of this drawing. The first two rows ran on scratch copies of this tree, the first with the lead model's values set to 1 µΩ and 1 fH and the earlier inductors, the second with the lead model and the earlier inductors.
+
+| Netlist | S21 at 10 GHz (dB) | S21 min, 9 to 11 GHz (dB) | S11 max (dB) | NF at 10 GHz (dB) |
+|---|---|---|---|---|
+| no leads, earlier inductors | 17.29 | 16.84 | -12.38 | 2.04 |
+| leads, earlier inductors | 18.27 | 17.85 | -12.43 | 2.00 |
+| leads, inductors sized again | 17.58 | 17.19 | -12.18 | 2.05 |
+
+## Fill exclusion
+
+The kit's nofill layers of GatPoly and Metal1 to TopMetal2 cover the stages, the b1, e1, c1, b2, e2 and c2 stacks, the c1 lead, the interstage caps and both cascode bypass caps, so that chip-level fill adds nothing there. They are written into build/layout/lna_core_nofill.gds only, the drawing for chip assembly, and not into build/layout/lna_core.gds, which signoff checks and extracts. Magic reads each nofill layer as a fill obstruction that shields the wires above and below it, and with the markers in the signed-off GDS the extracted wiring capacitance fell from 921 to 494 fF, which would have made every extracted bench optimistic (design note "Fill exclusion hid wiring capacitance from the extraction"). Activ.nofill is left out, because Magic then found no npn13G2 under it and lvs failed. The kit's DRC deck and lvs pass on the nofill GDS too, through a copy of signoff/lna_core.toml whose layout key names it (`signoff run build/nofill/lna_core.toml --only drc,lvs -j 2`).
+
+The kit's density rules fail on the core alone, as they did before the exclusion. Each of its metals covers less of the core than the kit's minimum global density, 35 % for Metal1 to Metal5 and 25 % for the two top metals, because the core is a block of 0.04 mm² with wide empty areas around its caps and devices, and rules such as M1Fil.h judge windows of 800 µm by 800 µm that only the chip fills. The exclusion keeps fill off almost half of the core's area, so chip-level fill must reach the density around it. signoff runs the density rules only on cells marked as finished tiles, which lna_core is not.
 
 ## Ports
 
@@ -49,7 +175,7 @@ Positions are in µm from the cell's origin. Every RF port is a TopMetal2 stack 
 |---|---|---|---|---|
 | b1 | TopMetal2 | lower | 84 to 92 | -6 to 17 |
 | e1 | TopMetal2 | lower | 108.73 to 150.57 | -6 to 10 |
-| c1 | TopMetal2 | upper | 155 to 167 | 26.3 to 100 |
+| c1 | TopMetal2 | upper | 154.5 to 170.5 | 26.3 to 100 |
 | b2 | TopMetal2 | lower | 228 to 246 | -6 to 12 |
 | e2 | TopMetal2 | lower | 267.78 to 332.97 | -6 to 10 |
 | c2 | TopMetal2 | right | 337 to 356 | 24 to 36 |
@@ -68,35 +194,52 @@ The tap ring is Activ and pSD with contacts, Metal1, Metal2 and Metal3, 2 µm wi
 | `make core` | draws the core, runs `signoff extract signoff/lna_core.toml lna_core`, simulates the sp bench on the extracted core alone, and runs the front end's benches on it at tt |
 | `signoff run signoff/lna_core.toml --only drc,lvs -j 2` | the kit's DRC deck and the LVS match |
 | `signoff run signoff/lna_core.toml -j 2` | every check, with the s21_core row at four corners and the planted fault |
+| `make density` | checks the listed current paths of build/layout/lna_core.gds |
+| `python3 layout/leads.py` | writes models/lna_core_leads.sp from the drawn leads, and with `--table` prints every part |
 | `$PYTHON_EXE layout/plot_core.py` | writes doc/lna_core.png |
 
 signoff builds nothing, so `make test` and `make signoff` draw the GDS first.
 
 ## Results
 
-From one run of `signoff run signoff/lna_core.toml -j 2` on this tree, which ended in SIGNOFF PASS.
+`signoff run signoff/lna_core.toml --only drc,lvs -j 2` on this tree passes both checks. The fault row is from a scratch copy of this tree with tests/faults/cascode1_bypass_open.patch applied, drawn with `make layout` and checked with the same command.
 
 | Check | Result |
 |---|---|
 | drc | no marker in the kit's main and extra rules |
-| lvs | 38 devices and 10 ports match |
-| pex | 761 fF of wiring capacitance, no wire resistance |
-| faults | tests/faults/cascode1_bypass_open.patch caught by lvs |
+| lvs | 38 devices and 10 ports match, 38372 µm² |
+| wiring capacitance | 921 fF, the sum of the Cw lines that `signoff extract signoff/lna_core.toml lna_core` writes, against 761 fF in the earlier drawing |
+| current density | 50 listed paths within the kit's limits (`make density`) |
+| fault | lvs fails with the bypass cap's top plate on a net of its own and cas1 unmatched, and drc stays clean |
 
-S-parameters come from the sp bench (benches/sp.sp with benches/sp_post.py). The extracted rows are from that run. The schematic rows are from `signoff sim signoff/lna_core.toml sp --corner tt,slow,slow_hot,fast --schematic -j 1` on the same tree.
+The front end's rows at the four corners come from `signoff sim signoff/nisla_front.toml sp noise p1db --corner tt,slow,slow_hot,fast --samples 0 -j 2` on this tree, extracted core with the lead model. Every row is met. The earlier worst figures were S21 15.88 dB at slow_hot, NF 2.92 dB at slow_hot, S11 -8.90 dB at fast and input P1dB -7.66 dBm at slow.
 
-| Corner | Netlist | S21 min, 9 to 11 GHz (dB) | S21 at 9 / 10 / 11 GHz (dB) | S11 max (dB) | mu min |
-|---|---|---|---|---|---|
-| tt | extracted | 16.84 | 17.67 / 17.31 / 16.84 | -11.66 | 1.074 |
-| slow | extracted | 16.30 | 17.10 / 16.77 / 16.30 | -13.10 | 1.069 |
-| slow_hot | extracted | 15.88 | 16.69 / 16.35 / 15.88 | -14.54 | 1.067 |
-| fast | extracted | 17.47 | 18.32 / 17.94 / 17.47 | -8.90 | 1.083 |
-| tt | schematic | 16.45 | 17.34 / 16.95 / 16.45 | -11.25 | 1.074 |
-| slow | schematic | 15.93 | 16.77 / 16.42 / 15.93 | -13.08 | 1.069 |
-| slow_hot | schematic | 15.50 | 16.35 / 15.99 / 15.50 | -14.81 | 1.067 |
-| fast | schematic | 17.07 | 17.99 / 17.58 / 17.07 | -8.43 | 1.083 |
+| Corner | S21 min, 9 to 11 GHz (dB) | S21 at 9 / 10 / 11 GHz (dB) | S11 max (dB) | NF at 10 GHz (dB) | Input P1dB (dBm) | K min | mu min |
+|---|---|---|---|---|---|---|---|
+| tt | 17.19 | 17.86 / 17.58 / 17.19 | -12.18 | 2.05 | -5.80 | 750 | 1.074 |
+| slow | 16.67 | 17.30 / 17.05 / 16.67 | -13.33 | 1.98 | -7.47 | 582 | 1.069 |
+| slow_hot | 16.28 | 16.91 / 16.67 / 16.28 | -14.54 | 2.99 | -6.97 | 528 | 1.067 |
+| fast | 17.79 | 18.49 / 18.19 / 17.79 | -9.52 | 1.33 | -5.29 | 1037 | 1.083 |
+| limit | at least 15 | | at most -8 | at most 3.5 | at least -10 | above 1 | above 1 |
 
-The s21_core row asks for at least 15 dB and is met at every corner, worst at slow_hot with 15.88 dB. Against the schematic, the extracted core gains 0.33 to 0.40 dB across the band at every corner. At tt the startup bench gives both stages 12.09 and 23.51 mA on either netlist, so the gain does not come from the bias, and its cause was not traced. Nothing was retuned for the layout.
+The sp bench of signoff/lna_core.toml is the same deck, so its s21_core row follows the S21 column. With `--schematic` the same sp run gives a worst S21 of 15.81 dB at slow_hot and a worst S11 of -8.38 dB at fast on the schematic core with the lead model (`signoff sim signoff/nisla_front.toml sp --corner tt,slow,slow_hot,fast --samples 0 --schematic -j 2`). The extracted core stays 0.38 to 0.42 dB above the schematic at 10 GHz.
+
+## Gain of the extracted core over the schematic
+
+In the earlier drawing the extracted core gained 0.33 to 0.40 dB over the schematic. The cause is the wiring capacitance on c1 and b2, which the schematic lacks. It loads the interstage, which Lc1 and rsh1 tune with the interstage caps and Q3's input, and moves its peak into the band. b2's part includes the Metal5 bottom plates of the two interstage caps, which the kit's cap_cmim model leaves out, since it holds only the MIM capacitance and 55 mΩ in series. By the kit's Magic extraction rules (7.136 aF/µm² and 27.5 aF/µm for Metal5) the two plates of 32.8 µm add 22.6 fF to substrate.
+
+The runs below added the earlier drawing's extracted wiring capacitances on c1 and b2 to the schematic as capacitors in cells/lna_core.sp, in scratch copies of the earlier tree (the commit before this redraw), and ran `signoff sim signoff/nisla_front.toml sp --corner tt --samples 0 --schematic` there. The extracted row is the same command without `--schematic`.
+
+| Netlist at tt | Added | S21 at 10 GHz (dB) | S21 min (dB) |
+|---|---|---|---|
+| schematic | nothing | 16.95 | 16.45 |
+| schematic | the Metal5 plates, 22.6 fF from b2 to gnd | 17.04 | 16.57 |
+| schematic | the 53.1 fF on c1 | 17.22 | 16.78 |
+| schematic | the 75.9 fF on b2 | 17.20 | 16.79 |
+| schematic | both, 137.5 fF | 17.48 | 17.13 |
+| extracted | all 761 fF | 17.31 | 16.84 |
+
+c1 and b2 alone raise the gain by 0.53 dB at 10 GHz, and the rest of the wiring capacitance, chiefly on b1, e1, c2 and the cascode nodes, takes back about 0.17 dB. The bias is not the cause, because the startup bench gave both stages the same currents on either netlist.
 
 ## What the extraction gives
 
@@ -115,13 +258,13 @@ signoff/nisla_front.toml gives lna_core its layout key, so these benches simulat
 | `signoff sim signoff/nisla_front.toml testmode --corner tt --samples 0 -j 1` | 197 s | output and reference differences 10.84 and 10.34 mV, implied gain 17.05 dB with a 0 nH needle and 17.05 dB with 1 nH, S21 at 10 GHz 17.31 dB, gain error 0.27 dB |
 | the same with `--schematic` | 177 s | output and reference differences 9.96 and 10.34 mV, implied gain 16.68 dB with a 0 nH needle and 16.68 dB with 1 nH, S21 at 10 GHz 16.95 dB, gain error 0.27 dB |
 
-The startup and sp benches on the extracted core at the four corners, from the CI run's `signoff run signoff/nisla_front.toml` on this tree:
+The startup bench on the extracted core with the lead model at the four corners, from `signoff sim signoff/nisla_front.toml startup --corner tt,slow,slow_hot,fast --samples 0 -j 2` on this tree:
 
-| Corner | Settles (ns) | Power (mW) | Stage currents (mA) | Largest Vce (V) | S21 min (dB) | S21 at 9 / 10 / 11 GHz (dB) | S11 max (dB) | K min | mu min |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 44.7 | 79.64 | 12.09 and 23.51 | 1.378 | 16.84 | 17.67 / 17.31 / 16.84 | -11.66 | 1721 | 1.074 |
-| slow | 66.2 | 53.57 | 8.44 and 16.58 | 1.395 | 16.30 | 17.10 / 16.77 / 16.30 | -13.10 | 1427 | 1.069 |
-| slow_hot | 31.1 | 77.16 | 12.68 and 23.67 | 1.362 | 15.88 | 16.69 / 16.35 / 15.88 | -14.54 | 1272 | 1.067 |
-| fast | 43.8 | 73.95 | 10.43 and 20.67 | 1.420 | 17.47 | 18.32 / 17.94 / 17.47 | -8.90 | 2195 | 1.083 |
+| Corner | Settles (ns) | Power (mW) | Stage currents (mA) | Largest Vce (V) |
+|---|---|---|---|---|
+| tt | 42.4 | 77.99 | 11.78 and 22.92 | 1.374 |
+| slow | 51.5 | 52.65 | 8.26 and 16.23 | 1.392 |
+| slow_hot | 30.8 | 75.92 | 12.41 and 23.22 | 1.357 |
+| fast | 38.1 | 72.07 | 10.11 and 20.02 | 1.417 |
 
 At slow_hot the startup bench first stopped at 0.29 ms of the slow supply ramp with "Timestep too small" on one of the Q4 devices. It runs through with its step limited to 0.2 us (design note "Startup bench stopped on the extracted core at slow_hot").
