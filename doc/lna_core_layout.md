@@ -106,7 +106,7 @@ The Q2 collector plate carries 1.8 mA an emitter through 1.85 µm of Metal1, 0.9
 
 The extraction gives capacitance only, so every wire's inductance and resistance is missing from the extracted core. layout/leads.py measures each segment and stack of layout/leads.toml on the drawn GDS and writes models/lna_core_leads.sp, one resistor and one inductor in series for each RF port. cells/nisla_front.sp places that subcircuit between the lumped inductors and lna_core, so every bench of the front end sees it, on the extracted and on the schematic core. Run `python3 layout/leads.py` after you move a lead, and commit the model it writes.
 
-A segment's inductance is the self-inductance of a straight bar of rectangular cross section, L = 0.2 l (ln(2l/(w+t)) + 0.50049 + (w+t)/(3l)) nH with l, w and t in mm (F. W. Grover, Inductance Calculations: Working Formulas and Tables, the section on straight bars of rectangular cross section). w is the widest metal drawn across the segment and t the height of its metal levels. Its resistance is each metal's sheet resistance times l/w, the metals in parallel: 110 mΩ on Metal1, 88 mΩ on Metal2 to Metal5, 18 mΩ on TopMetal1 and 11 mΩ on TopMetal2 (SG13G2 Process Specification, section 2.13). A stack's cuts are in parallel and its levels in series, 9 Ω a cut of Via1 to Via4, 2.2 Ω a TopVia1 and 1.1 Ω a TopVia2 (section 2.14). Layer thicknesses are those of section 2.16. A segment that feeds the devices evenly along its length, such as a base plate or an output sheet, counts a third of its L and R. Mutual inductance between the leads and the return through the substrate are left out, so each figure is an estimate of the lead's partial inductance. The table is the output of `python3 layout/leads.py --table`.
+A segment's inductance is the self-inductance of a straight bar of rectangular cross section, L = 0.2 l (ln(2l/(w+t)) + 0.50049 + (w+t)/(3l)) nH with l, w and t in mm (F. W. Grover, Inductance Calculations: Working Formulas and Tables, the section on straight bars of rectangular cross section). w is the widest metal drawn across the segment and t the height of its metal levels. Its resistance is each metal's sheet resistance times l/w, the metals in parallel: 110 mΩ on Metal1, 88 mΩ on Metal2 to Metal5, 18 mΩ on TopMetal1 and 11 mΩ on TopMetal2 (SG13G2 Process Specification, section 2.13). A stack's cuts are in parallel and its levels in series, 9 Ω a cut of Via1 to Via4, 2.2 Ω a TopVia1 and 1.1 Ω a TopVia2 (section 2.14). Layer thicknesses are those of section 2.16. A segment that feeds the devices evenly along its length, such as a base plate or an output sheet, counts a third of its L and R. The leads' mutual inductance and their return path are left out, so each figure is an estimate of the lead's partial inductance. The table is the output of `python3 layout/leads.py --table`.
 
 | Port | Part | R (ohm) | L (pH) |
 |---|---|---|---|
@@ -141,7 +141,7 @@ A segment's inductance is the self-inductance of a straight bar of rectangular c
 | e2 | in the model | 0.061 | 6.5 |
 | c2 | in the model | 0.207 | 19.1 |
 
-The b2 bus and the Q3 base plate lie between the interstage caps and Q3, where the extracted core has one node b2, so the lead model cannot hold them. Their 0.45 Ω and 32 pH stay out of the benches, where the b2 bus of the earlier drawing had about 3.1 Ω. The b1 lead with its base bus drops from about 35 pH and 3.4 Ω in the earlier drawing to 26 pH and 0.59 Ω, because the base bus is now Metal1 and Metal2 3.5 µm high in place of 1 µm of Metal1. The c1 lead is 16 µm of TopMetal2 in place of 12 µm and gives 39 pH in place of about 42 pH. It still runs 64 µm to the upper edge, where Lc1 meets the vcc port. The emitter leads' 0.10 and 0.06 Ω lie in the emitters but not in the mirror references, so the stage currents at tt fall from 12.09 and 23.51 mA to 11.78 and 22.92 mA (startup bench, extracted core).
+The b2 bus and the Q3 base plate lie between the interstage caps and Q3, where the extracted core has one node b2, so the lead model cannot hold them. Their 0.45 Ω and 32 pH stay out of the benches, where the b2 bus of the earlier drawing had about 3.1 Ω. The b1 lead with its base bus drops from about 35 pH and 3.4 Ω in the earlier drawing to 26 pH and 0.59 Ω, because the base bus is now Metal1 and Metal2 3.5 µm high in place of 1 µm of Metal1. The c1 lead is 16 µm of TopMetal2 in place of 12 µm and gives 39 pH in place of about 42 pH. It still runs 64 µm to the upper edge, where Lc1 meets the vcc port. The stage currents at tt are now 11.78 and 22.92 mA, against 12.09 and 23.51 mA before (startup bench, extracted core). The emitter leads' 0.10 and 0.06 Ω lie in the emitters and not in the mirror references, and their drop of about 1 mV in Vbe is most of that.
 
 The lumped inductors were sized again for the whole path with the leads in. Each lost the inductance of its lead, and Lc1 was then raised to 0.175 nH to hold the gain margin at slow_hot.
 
