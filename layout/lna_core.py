@@ -188,9 +188,9 @@ def rppd(x, y, w, l):
 
 
 # bias core channel, one Metal3 track a net
-TRACK = {"gnd": 71.5, "eb": 72.5, "a": 73.5, "b": 74.5, "nd": 75.5, "st": 76.5, "iref1": 80.0, "iref2": 81.7}
-# the mirror outputs carry 1.8 and 1.25 mA at 1.5 times tt, so their tracks are wider
-WIDTH = {"iref1": 1.4, "iref2": 1.0}
+TRACK = {"gnd": 71.5, "eb": 72.5, "a": 73.5, "b": 74.5, "nd": 75.5, "st": 76.5, "iref1": 80.0, "iref2": 82.0}
+# the mirror outputs carry 1.8 and 2.3 mA at 1.5 times tt, so their tracks are wider
+WIDTH = {"iref1": 1.4, "iref2": 1.4}
 
 
 def drop(x, y, metal, net):
@@ -205,22 +205,31 @@ def drop(x, y, metal, net):
 XW, YT = 350.0, 94.0     # inside of the tap ring
 Y1, YC = 20.0, 31.6      # common-emitter and cascode rows
 
-# stage 1, Q1a and Q1b with the mirror reference (Nx=2) on their left, Q2 over Q1b
+# stage 1, Q1a and Q1b with the two mirror references (Nx=1) on their left, Q2 over Q1b
 X2 = 133.0                                 # first emitter of Q1b and Q2
-X1 = X2 - (GAP + 9 * STEP) - (GAP + STEP)  # first emitter of the reference
-ref1 = (2, ("iref1", "strap", "gnd"))
+X1 = X2 - (GAP + 9 * STEP) - 2 * GAP       # first emitter of the references
+ref1 = (1, ("iref1", "base1", "gnd"))
 q1 = (10, ("q1c", "b1", "e1"))
-row1, (x_ref1, x_q1a, x_q1b) = npn_row(X1, Y1, [ref1, q1, q1])
+row1, (x_ref1a, x_ref1b, x_q1a, x_q1b) = npn_row(X1, Y1, [ref1, ref1, q1, q1])
+x_ref1 = x_ref1a + x_ref1b
 _, (x_q2,) = npn_row(X2, YC, [(10, ("c1", "cas1", "q1c"))], flip=True)
 
-# stage 2, Q3a to Q3c with the mirror reference (Nx=1) on their left, Q4a to Q4c over them
-ref2 = (1, ("iref2", "strap", "gnd"))
+# stage 2, Q3a to Q3c with the two mirror references (Nx=1) on their left, Q4a to Q4c over them
+ref2 = (1, ("iref2", "base2", "gnd"))
 q3 = (10, ("q3c", "b2", "e2"))
-row3, (x_ref2, *x_q3) = npn_row(262.0, Y1, [ref2, q3, q3, q3])
+row3, (x_ref2a, x_ref2b, *x_q3) = npn_row(262.0 - GAP, Y1, [ref2, ref2, q3, q3, q3])
+x_ref2 = x_ref2a + x_ref2b
 _, x_q4 = npn_row(262.0 + GAP, YC, [(10, ("c2", "cas2", "q3c"))] * 3, flip=True)
 
-# delta-Vbe pair, qa beside qb on one emitter line
-_, (x_qb, x_qa) = npn_row(45.0, 64.5, [(8, ("b", "a", "eb")), (1, ("a", "a", "gnd"))])
+# delta-Vbe pair, eight qa (Nx=1) and eight qb (Nx=8) in two like rows of A B B A A B B A,
+# so both sides share one centroid
+PTAT = [("A", (1, ("a", "a", "gnd"))), ("B", (8, ("b", "a", "eb")))]
+ORDER = "ABBAABBA"
+PAIR_ROWS = (64.5, 48.0)
+pair = []
+for y in PAIR_ROWS:
+    _, xs = npn_row(1.0, y, [dict(PTAT)[k] for k in ORDER])
+    pair.append(xs)
 
 # capacitors
 cap(94.0, 2.0, "10.5u")      # Q1 base-emitter, between base and emitter stacks
@@ -233,36 +242,48 @@ for xc in CAS2:
 
 # resistors
 rb1_lo, rb1_hi = rppd(12.0, 30.0, "10u", "0.5u")      # iref1 to bias1
-top1_lo, top1_hi = rppd(72.0, 30.0, "1u", "3.7u")     # vcc to cas1
-bot1_lo, bot1_hi = rppd(72.0, 36.0, "1u", "12.2u")    # cas1 to gnd
+top1_lo, top1_hi = rppd(105.0, 39.0, "1u", "3.7u")    # vcc to cas1
+bot1_lo, bot1_hi = rppd(105.0, 45.3, "1u", "12.2u")   # cas1 to gnd
+rr1_lo, rr1_hi = rppd(90.6, 19.0, "1u", "0.5u")       # iref1 to base1, base current compensation
+rr2_lo, rr2_hi = rppd(250.3, 21.0, "1u", "0.9u")      # iref2 to base2
 rsh1_lo, rsh1_hi = rppd(156.0, 42.73, "10u", "2.4u")  # vcc to c1
 rb2_lo, rb2_hi = rppd(250.0, 8.0, "10u", "0.5u")      # iref2 to bias2
 bot2_lo, bot2_hi = rppd(252.0, 40.0, "1u", "12.2u")   # cas2 to gnd
 top2_lo, top2_hi = rppd(256.0, 54.0, "1u", "3.7u")    # vcc to cas2
 rsh2_lo, rsh2_hi = rppd(XW - 13.5, 40.5, "10u", "3.6u")   # vcc to c2
-rd_lo, rd_hi = rppd(119.0, 61.5, "2u", "3.9u")        # eb to gnd
+rd_lo, rd_hi = rppd(123.0, 61.5, "2u", "4u")          # eb to gnd
 
 # start-up sense and pull-down, (x, w, l, drain, gate)
-NMOS = [(104.0, "2u", "1u", "nd", "nd"), (109.0, "2u", "1u", "st", "nd"), (114.0, "1u", "0.5u", "b", "st")]
+NMOS = [(108.0, "2u", "1u", "nd", "nd"), (113.0, "2u", "1u", "st", "nd"), (118.0, "1u", "0.5u", "b", "st")]
 nmos = [mos("nmosHV", x, 61.5, w, l) for x, w, l, _, _ in NMOS]
 # substrate tie under them on the gnd trunk, for latch-up
-box("Activ", 100.3, 56.5, 117.7, 57.5)
-box("pSD", 100.1, 56.3, 117.9, 57.7)
-array("Cont", 100.3, 56.5, 117.7, 57.5, 0.16, 0.2, 0.15)
-stack(100.0, 56.2, 118.0, 57.8, "M1", "M2")
-stack(100.0, 56.2, 103.0, 57.8, "M2", "M3")
+box("Activ", 107.3, 56.5, 121.7, 57.5)
+box("pSD", 107.1, 56.3, 121.9, 57.7)
+array("Cont", 107.3, 56.5, 121.7, 57.5, 0.16, 0.2, 0.15)
+stack(104.0, 56.2, 122.0, 57.8, "M1", "M2")
+stack(104.0, 56.2, 106.5, 57.8, "M2", "M3")
 
-# pmos mirror in one well, references between the outputs, with the start-up pull-up, (x, y, w, ng, drain)
-PX, PY = 171.0, 66.0     # left edge of the well, foot of the 20 um fingers
-PMOS = [(PX + 18.2, PY + 15.0, "5u", 1, "nd"), (PX + 21.6, PY, "240u", 12, "iref1"),
-        (PX + 34.7, PY, "20u", 1, "b"), (PX + 38.1, PY, "20u", 1, "a"),
-        (PX + 41.5, PY - 0.76, "166.08u", 8, "iref2")]   # 20.76u fingers, tops on one gate bar
-box("NWell", PX, PY - 3.6, PX + 49.6, PY + 22.9)
+# pmos mirror in one well, references between the outputs, (x, y, w, ng, drain)
+# Each finger is about 20 um with L = 2 um; longer fingers start lower, so all tops meet one gate bar
+PX, PY = 165.5, 66.0     # left edge of the well, foot of the 20 um fingers
+# xmo1 and xmo2 are drawn as 250.2u and 338.24u, within 0.1 % of the schematic,
+# so that each finger (20.85u and 21.14u) lies on the 5 nm grid
+PMOS = [(PX + 4.74, PY - 0.85, "250.2u", 12, "iref1"),
+        (PX + 35.84, PY, "20u", 1, "b"), (PX + 40.76, PY, "20u", 1, "a"),
+        (PX + 45.68, PY - 1.14, "338.24u", 16, "iref2")]
+PEND = PX + 84.1         # right end of mo2's Activ
+box("NWell", PX, PY - 3.6, PEND + 1.5, PY + 22.9)
 pcell("ntap1", PX + 1.5, PY, w="1u", l="5u")
-pcell("ntap1", PX + 3.2, PY + 21.4, w="44u", l="1u")    # well ties above and below the row, for latch-up
-pcell("ntap1", PX + 3.2, PY - 3.1, w="44u", l="1u")
-_, pull = mos("pmosHV", PX + 5.2, PY + 0.45, "0.3u", "10u", pads=False)
-pmos = [mos("pmosHV", x, y, w, "0.5u", ng) for x, y, w, ng, _ in PMOS]
+pcell("ntap1", PX + 3.2, PY + 21.4, w="80u", l="1u")    # well ties above and below the row, for latch-up
+pcell("ntap1", PX + 3.2, PY - 3.1, w="80u", l="1u")
+pmos = [mos("pmosHV", x, y, w, "2u", ng) for x, y, w, ng, _ in PMOS]
+
+# start-up copy and pull-up in a small well above the channel
+SX, SY = 126.0, 85.0     # left edge of the small well, foot of mon
+box("NWell", SX, SY - 2.0, SX + 22.0, SY + 9.0)
+pcell("ntap1", SX + 1.2, SY - 1.0, w="1u", l="5u")
+mon_gate, mon = mos("pmosHV", SX + 4.5, SY, "5u", "2u")
+pull_gate, pull = mos("pmosHV", SX + 9.5, SY, "0.3u", "10u", pads=False)
 
 # ---------------------------------------------------------------- wiring
 # Each stage is sized for 1.4 times its slow_hot current (paths table in layout/paths.toml)
@@ -300,45 +321,48 @@ for x1, y1, x2, y2 in (E1, E2):
     box("M3", x1, 2.0, x2, y2)
     array("Via2", x1, y1, x2, y2, 0.19, 0.29, 0.06)
 
-# reference collectors, a Metal1 plate over each
+# reference collectors, a Metal1 plate over each pair
 for xs in (x_ref1, x_ref2):
     box("M1", xs[0] - 0.925, Y1 + 1.01, xs[-1] + 0.925, Y1 + 5.3)
+# compensation resistors, base bus up to the collector bus
+for lo, hi, xs in ((rr1_lo, rr1_hi, x_ref1), (rr2_lo, rr2_hi, x_ref2)):
+    box("M1", lo[0], Y1 - 5.5, lo[2], lo[3])
+    box("M1", lo[0], Y1 - 5.5, xs[0] - 0.5, Y1 - 4.5)
+    box("M1", hi[0], hi[1], hi[2], Y1 + 5.3)
+    box("M1", hi[0], Y1 + 4.3, xs[0] - 0.5, Y1 + 5.3)
 
-# reference emitters down to the ring
-for xs in (x_ref1, x_ref2):
+# reference emitters down to the ring, stage 2's beside the bias2 stack under its second reference
+for xs in (x_ref1, x_ref2b):
     box("M3", xs[0] - 0.925, -5.0, xs[-1] + 0.925, Y1 + 0.77)
     array("Via2", xs[0] - 0.925, Y1 - 0.785, xs[-1] + 0.925, Y1 + 0.77, 0.19, 0.29, 0.06)
 
-# stage 1 base bus, left under the reference
-box("M1", 84.0, Y1 - 5.5, x_q1a[0], Y1 - 2.0)
+# stage 1 base bus, Metal2 under the references
 box("M2", 84.0, Y1 - 5.5, x_q1a[0], Y1 - 2.0)
-array("Via1", 92.5, Y1 - 5.5, x_q1a[0] - 1.3, Y1 - 2.0, 0.19, 0.29, 0.06)
 # Q1 base-emitter cap plates
-box("TM1", 91.5, 10.0, 95.0, 12.0)
+box("TM1", 89.5, 10.0, 95.0, 12.0)
 box("M5", 105.0, 2.0, E1[0] + 2.0, 8.0)
 
 # reference 1 to rb1 and up to the iref1 track
 box("M1", 19.0, Y1 + 4.3, x_ref1[0], Y1 + 6.3)
 box("M1", 19.0, Y1 + 4.3, 20.0, rb1_lo[3])
 box("M1", 2.0, rb1_hi[1], rb1_hi[2], 31.6)
-stack(32.3, Y1 + 4.4, 33.7, Y1 + 6.2, "M1", "M4")
-box("M4", 32.3, Y1 + 4.4, 33.7, TRACK["iref1"] + 0.7)
-array("Via3", 32.3, TRACK["iref1"] - 0.7, 33.7, TRACK["iref1"] + 0.7, 0.19, 0.29, 0.06)
+RISER = (pair[0][2][-1] + pair[0][3][0]) / 2 - 0.7   # between the second qb and the second qa
+stack(RISER, Y1 + 4.4, RISER + 1.4, Y1 + 6.2, "M1", "M4")
+box("M4", RISER, Y1 + 4.4, RISER + 1.4, TRACK["iref1"] + 0.7)
+array("Via3", RISER, TRACK["iref1"] - 0.7, RISER + 1.4, TRACK["iref1"] + 0.7, 0.19, 0.29, 0.06)
 
 # cascode base 1, to its cap and divider
 box("M1", 106.6, YC + 4.5, x_q2[0], YC + 5.5)
-stack(106.6, 35.0, 109.6, 38.2, "M1", "M3")
 stack(123.6, 36.1, 127.0, 39.6, "M1", "TM1")
 box("TM1", 123.6, 37.0, 131.0, 41.0)
 box("M5", 121.5, 54.0, 128.5, 58.0)
 stack(121.5, 56.0, 125.0, 58.0, "M3", "M5")
-box("M1", 72.02, top1_hi[1], 72.98, bot1_lo[3])
-stack(72.02, 34.0, 72.98, 35.6, "M1", "M3")
-box("M3", 72.02, 34.3, 109.6, 35.3)
-box("M1", 72.02, bot1_hi[1], 72.98, 58.0)
-stack(72.02, 56.0, 72.98, 58.0, "M1", "M3")
-stack(72.02, 28.9, 72.98, 29.87, "M1", "M5")
-box("M5", 72.02, 28.9, 72.98, 92.0)
+box("M1", 105.02, top1_hi[1], 105.98, bot1_lo[3])
+box("M1", 105.02, top1_hi[1], 107.5, bot1_lo[3])
+box("M1", 106.6, YC + 4.5, 107.5, bot1_lo[3])
+box("M1", 105.02, bot1_hi[1], 105.98, 57.8)
+stack(105.02, 38.0, 105.98, top1_lo[3], "M1", "M5")
+box("M5", 105.02, 38.0, 105.98, 92.0)
 
 # c1 sheet to rsh1, and rsh1 up to vcc
 box("M3", 150.0, YC - 5.3, 172.0, 42.6)
@@ -351,17 +375,17 @@ box("TM1", 172.0, 30.5, 183.0, 35.5)
 box("TM1", 213.0, 40.0, 217.0, 50.0)
 box("M5", 212.0, 29.4, 218.0, 62.2)
 box("M5", 218.0, 4.0, 246.0, 30.0)
-# stage 2 base bus, left under reference 2
-box("M1", 240.0, 11.0, x_q3[0][0], Y1 - 2.0)
+# stage 2 base bus, Metal2 under the references
+box("M1", 240.0, 11.0, 249.5, Y1 - 2.0)
 box("M2", 240.0, 11.0, x_q3[0][0], Y1 - 2.0)
-array("Via1", 246.5, 11.0, x_q3[0][0] - 1.3, Y1 - 2.0, 0.19, 0.29, 0.06)
+array("Via1", 246.5, 11.0, 249.5, Y1 - 2.0, 0.19, 0.29, 0.06)
 
 # reference 2 to rb2 and up to the iref2 track
 stack(258.0, rb2_hi[1], 259.98, 9.6, "M1", "M4")
 box("M4", 258.0, rb2_hi[1], 262.3, 9.6)
-box("M4", 261.3, rb2_hi[1], 262.3, TRACK["iref2"] + 0.5)
-stack(261.3, Y1 + 4.0, 262.7, Y1 + 5.3, "M1", "M4")
-array("Via3", 261.3, TRACK["iref2"] - 0.5, 262.3, TRACK["iref2"] + 0.5, 0.19, 0.29, 0.06)
+box("M4", 260.9, rb2_hi[1], 262.3, TRACK["iref2"] + 0.7)
+stack(260.9, Y1 + 4.0, 262.3, Y1 + 5.3, "M1", "M4")
+array("Via3", 260.9, TRACK["iref2"] - 0.7, 262.3, TRACK["iref2"] + 0.7, 0.19, 0.29, 0.06)
 box("M1", 250.02, 1.0, 258.0, rb2_lo[3])
 
 # cascode base 2, to its three caps and divider
@@ -393,20 +417,28 @@ box("M3", 250.0, 66.0, XW + 5.0, 68.0)
 
 # bias core channel
 for net, y in TRACK.items():
-    x1 = {"gnd": -5.0, "iref1": 32.3}.get(net, 40.0)
-    x2 = {"iref2": 262.3, "eb": 125.0}.get(net, PX + 49.6)
+    x1 = {"gnd": -5.0, "iref1": RISER}.get(net, -2.0)
+    x2 = {"iref2": 262.3, "eb": 129.0}.get(net, PEND + 1.0)
     w = WIDTH.get(net, 0.5) / 2
     box("M3", x1, y - w, x2, y + w)
 
-# delta-Vbe pair and its resistor
-drop(x_qb[3] + STEP / 2, 69.3, "M1", "b")
-drop(x_qa[0] - 0.8, 69.3, "M1", "a")
-drop(x_qb[1], 64.5, "M2", "eb")
-drop(x_qb[6], 64.5, "M2", "eb")
-drop(x_qa[0] + 0.3, 64.5, "M2", "gnd")
-box("M1", 119.02, 56.2, 120.98, rd_lo[3])
-stack(119.02, 56.2, 120.98, 57.8, "M1", "M3")
-drop(120.0, 65.68, "M1", "eb")
+# delta-Vbe pair: qb collectors and emitters up to their tracks, each row at its own emitters,
+# qa emitters on Metal3 to the gnd trunk, each row's base bus to the a track
+for row, (y, xs_row) in enumerate(zip(PAIR_ROWS, pair)):
+    for kind, xs in zip(ORDER, xs_row):
+        if kind == "B":
+            drop(xs[1 + 4 * row], y, "M2", "eb")
+            drop(xs[3 + 4 * row] + STEP / 2, y + 4.8, "M1", "b")
+        else:
+            box("M3", xs[0] - 0.925, min(y - 0.785, 56.0), xs[0] + 0.925, max(y + 0.77, 58.0))
+            array("Via2", xs[0] - 0.925, y - 0.785, xs[0] + 0.925, y + 0.77, 0.19, 0.29, 0.06)
+drop(pair[0][-1][-1] + 1.6, PAIR_ROWS[0] - 5.0, "M1", "a")
+box("M1", pair[0][-1][-1] + 0.9, PAIR_ROWS[0] - 5.5, pair[0][-1][-1] + 1.9, PAIR_ROWS[0] - 4.5)
+drop(pair[1][0][0] - 2.0, PAIR_ROWS[1] - 5.0, "M1", "a")
+box("M1", pair[1][0][0] - 2.3, PAIR_ROWS[1] - 5.5, pair[1][0][0] - 0.9, PAIR_ROWS[1] - 4.5)
+box("M1", 123.02, 56.2, 124.98, rd_lo[3])
+stack(123.02, 56.2, 124.98, 57.8, "M1", "M3")
+drop(124.0, rd_hi[1] + 0.15, "M1", "eb")
 
 # start-up nmos, sources down to the gnd trunk
 for (_, _, _, drain, gate), (gate_bar, strips) in zip(NMOS, nmos):
@@ -420,28 +452,36 @@ for (_, _, _, drain, gate), (gate_bar, strips) in zip(NMOS, nmos):
     stack(sx - 0.3, 56.2, sx + 0.3, 57.8, "M2", "M3")
 
 # pmos sources and well ties to vcc
-stack(PX + 3.3, PY + 21.5, PX + 47.1, PY + 22.3, "M1", "M5")
-box("M5", PX + 3.3, PY + 21.5, PX + 47.1, 89.0)
-stack(PX + 3.3, PY - 3.0, PX + 47.1, PY - 2.2, "M1", "M2")
-box("M2", PX - 2.8, PY - 3.0, PX + 3.3, PY - 2.2)
-box("M2", PX - 2.8, PY + 0.2, PX + 48.2, PY + 0.9)
+stack(PX + 3.3, PY + 21.5, PEND - 0.5, PY + 22.3, "M1", "M5")
+box("M5", PX + 3.3, PY + 21.5, PEND - 0.5, 89.0)
+stack(PX + 3.3, PY - 3.0, PEND - 0.5, PY - 2.2, "M1", "M2")
 # The bus carries 3.4 mA at 1.5 times tt, so Metal2 fills down to the lower tie
-# and a Metal3 band runs under it, except at the pull-up's drain
-for x1, x2 in ((PX - 2.8, PX + 15.0), (PX + 16.6, PX + 48.2)):
-    box("M2", x1, PY - 3.0, x2, PY + 0.9)
-    array("Via2", max(x1, PX + 0.5), PY - 3.0, x2, PY - 1.2, 0.19, 0.29, 0.06)
-box("M3", PX - 2.8, PY - 3.0, PX + 48.2, PY - 1.2)
+# and a Metal3 band runs under it
+box("M2", PX - 2.8, PY - 3.0, PEND + 0.6, PY + 0.9)
+array("Via2", PX + 0.5, PY - 3.0, PEND + 0.6, PY - 1.2, 0.19, 0.29, 0.06)
+box("M3", PX - 2.8, PY - 3.0, PEND + 0.6, PY - 1.2)
 array("Via1", PX + 1.58, PY + 0.2, PX + 2.42, PY + 0.9, 0.19, 0.29, 0.05)
 stack(PX - 2.8, PY - 3.0, PX - 0.2, PY + 0.9, "M2", "M5")
 box("M5", PX - 2.8, PY - 3.0, PX - 0.2, 92.0)
-# pull-up, drain to st and gate to gnd
+
+# small well: tie and sources up to the vcc trunk, mon's drain to nd and gate to b,
+# the pull-up's drain to st and gate to gnd
+stack(SX + 1.2, SY - 1.0, SX + 2.2, SY + 4.0, "M1", "M2")
+box("M2", SX + 1.2, SY - 1.6, SX + 10.0, SY - 0.9)
+stack(SX + 0.6, SY - 1.6, SX + 2.2, 92.0, "M2", "M5")
+sp = mon["spad"][0]
+box("M2", sp[0], SY - 1.6, sp[2], sp[3])
+dp = mon["dpad"][0]
+drop(mon["d"][0], (dp[1] + dp[3]) / 2, "M2", "nd")
+drop((mon_gate[0] + mon_gate[2]) / 2, mon_gate[3] + 0.25, "M1", "b")
 sx, dx = pull["s"][0], pull["d"][0]
-box("M1", sx - 0.18, PY + 0.4, sx + 0.18, PY + 0.8)
-array("Via1", sx - 0.145, PY + 0.455, sx + 0.145, PY + 0.745, 0.19, 0.29, 0.05)
-box("M1", dx - 0.08, PY - 0.7, dx + 0.08, PY + 0.75)
-box("M1", dx - 0.145, PY - 0.695, dx + 0.145, PY - 0.405)
-drop(dx, PY - 0.55, "M1", "st")
-drop(PX + 10.5, PY + 1.6, "M1", "gnd")
+box("M1", sx - 0.18, SY - 0.05, sx + 0.18, SY + 0.35)
+array("Via1", sx - 0.145, SY + 0.005, sx + 0.145, SY + 0.295, 0.19, 0.29, 0.05)
+box("M2", sx - 0.145, SY - 1.6, sx + 0.145, SY + 0.295)
+box("M1", dx - 0.08, SY - 1.15, dx + 0.08, SY + 0.3)
+box("M1", dx - 0.145, SY - 1.145, dx + 0.145, SY - 0.855)
+drop(dx, SY - 1.0, "M1", "st")
+drop((pull_gate[0] + pull_gate[2]) / 2, pull_gate[3] + 0.25, "M1", "gnd")
 # mirror sources onto the bus, drains to their tracks, gates on one bar, the diode on b
 for (_, _, _, _, drain), (gate_bar, strips) in zip(PMOS, pmos):
     sources = strips["spad"]
@@ -466,8 +506,8 @@ box("M1", pmos[0][0][0], pmos[0][0][1], pmos[-1][0][2], pmos[0][0][3])
 
 # ---------------------------------------------------------------- ports
 # RF ports on TopMetal2 where the inductors connect
-stack(84.0, 3.0, 92.0, 17.0, "M1", "TM2")
-label("TM2", 84.0, -6.0, 92.0, 17.0, "b1")
+stack(84.0, 3.0, 90.0, 17.0, "M1", "TM2")
+label("TM2", 84.0, -6.0, 90.0, 17.0, "b1")
 stack(E1[0], 2.0, E1[2], 10.0, "M3", "TM2")
 label("TM2", E1[0], -6.0, E1[2], 10.0, "e1")
 stack(150.0, YC - 5.3, 172.0, YC + 4.4, "M3", "TM2")
