@@ -12,18 +12,18 @@ The core is 362 µm by 106 µm with its tap ring, 38372 µm². Signal flows from
 
 | Region | Contents |
 |---|---|
-| Lower middle left | the stage 1 row of qref (Nx=2), Q1a and Q1b (Nx=10 each) from left to right, the b1 stack, the 165 fF base-emitter cap and the e1 stack below it |
+| Lower middle left | the stage 1 row of its two references (Nx=1 each), Q1a and Q1b (Nx=10 each) from left to right, the references' compensation resistor between them and the b1 stack, the 165 fF base-emitter cap and the e1 stack below them |
 | Above Q1 | Q2 (Nx=10) over Q1b, mirrored so that its base bus faces up, with the c1 stack and rsh1 over its right end, the 1 pF bypass cap of cas1 directly above it, and further left the cas1 divider |
 | Left | rb1 and the bias1 stack |
 | Middle | the two 31.6 µm interstage caps with the b2 stack below them, and between them and stage 2 the cas2 divider, rb2 and the bias2 stack |
-| Right | the stage 2 row of qref (Nx=1) and Q3a to Q3c (Nx=10 each), the mirrored Q4a to Q4c above them, the three 21 µm bypass caps of cas2 (2 pF together) over the three Q4 devices, and the c2 stack with rsh2 at the right edge |
-| Upper left | the bias core, qb (Nx=8) and qa (Nx=1) in one row, the start-up nmos with a substrate tie below them, rdelta, and a channel of Metal3 tracks that runs right to the pmos row |
-| Upper middle | the bias core's pmos row in one NWell, right of the c1 port and above the interstage caps, with from left to right the start-up pull-up, mon, mo1, mpb, mpa and mo2 |
+| Right | the stage 2 row of its two references (Nx=1 each) with their compensation resistor on the left, and Q3a to Q3c (Nx=10 each), the mirrored Q4a to Q4c above them, the three 21 µm bypass caps of cas2 (2 pF together) over the three Q4 devices, and the c2 stack with rsh2 at the right edge |
+| Upper left | the bias core's delta-Vbe pair, eight qa (Nx=1) and eight qb (Nx=8) in two like rows, the cas1 divider right of them, the start-up nmos with a substrate tie below them, rdelta, a channel of Metal3 tracks that runs right to the pmos row, and above the channel a small NWell with mon and the start-up pull-up |
+| Upper middle | the bias core's pmos row in one NWell, under the right edge of the c1 port and above the interstage caps, with from left to right mo1, mpb, mpa and mo2 |
 | Edges | the substrate tap ring on gnd, a Metal5 vcc trunk along the upper edge, and Metal3 gnd trunks into the ring |
 
 Each common-emitter row has its bases on a plate of Metal1 and Metal2 below it, 4.5 µm high, and its collectors on a plate of Metal1 and Metal2 above it, 4.3 µm high, both with Via1 over their whole area. The emitters join on the devices' Metal2 emitter bars. A Metal2 strap 1 µm wide over each cascode emitter carries the collector plate up into the emitter bar of the cascode device above. Each cascode device has its collectors on a Metal1 plate, and between the straps and at the device ends stacks of Via1 and Via2 carry them to an output sheet of Metal3, Metal4 and Metal5 over the row, which ends in the port stack. The Q1a current reaches the straps over Q1b through the collector plates, so Q2 can sit over Q1b alone.
 
-The pmos row draws each 100 µA unit as one upright finger of 20 µm by 0.5 µm, with the sources low on a Metal2 bus to VCC and the drains high. All gates meet one Metal1 bar above the row. mo2's fingers of 20.76 µm start 0.76 µm lower, so that they reach the same bar, and mon's single 5 µm finger stands at the top of the row with a Metal2 strap down to the source bus. The Metal3 tracks of the bias core channel cross the row between the source and drain ends, and each drain reaches its track through a Metal4 drop. The NWell is tied to VCC by an ntap1 along the top of the row, which a Metal1 to Metal5 stack joins to the VCC trunk, by a second ntap1 along the foot of the row and by a short one at its left end. The foot of a 20 µm finger lies more than 20 µm from the upper tie, which LU.a does not allow, so the lower tie is needed. A Metal5 column at the row's left end carries the source bus and the lower tie up to the VCC trunk. The row itself stays right of the c1 port's TopMetal2, and the channel's Metal3 tracks pass under that port on their way to the row. Their capacitance to c1 is in the extracted core. The source bus is filled with Metal2 down to the lower tie and has a Metal3 band under it, and the two mirror outputs have wider drain bars, drops and tracks (section Current density).
+The pmos row draws each unit of about 98 µA as one upright finger of about 20 µm with a 2 µm gate, with the sources low on a Metal2 bus to VCC and the drains high. All gates meet one Metal1 bar above the row. mo1's fingers of 20.85 µm and mo2's of 21.14 µm start that much lower, so that they reach the same bar. The Metal3 tracks of the bias core channel cross the row between the source and drain ends, and each drain reaches its track through a Metal4 drop. The NWell is tied to VCC by an ntap1 along the top of the row, which a Metal1 to Metal5 stack joins to the VCC trunk, by a second ntap1 along the foot of the row and by a short one at its left end. The foot of a 20 µm finger lies more than 20 µm from the upper tie, which LU.a does not allow, so the lower tie is needed. A Metal5 column at the row's left end carries the source bus and the lower tie up to the VCC trunk. mon and the start-up pull-up, which no longer fit in the row with 2 µm gates, stand in a small NWell of their own above the channel, tied to VCC by its own ntap1 and a stack up to the VCC trunk. The row's left end lies under the c1 port's TopMetal2, and the channel's Metal3 tracks pass under that port on their way to the row. Their capacitance to c1 is in the extracted core. The source bus is filled with Metal2 down to the lower tie and has a Metal3 band under it, and the two mirror outputs have wider drain bars, drops and tracks (section Current density).
 
 The emitter returns of Q1 and Q3 are Metal3 sheets as wide as their rows, 42 µm and 65 µm, that run about 18 µm from the emitter bus to a stack of the same width down at the lower edge. Their inductance adds to Le and Le2, so they are kept short and wide.
 
@@ -31,21 +31,21 @@ The emitter returns of Q1 and Q3 are Metal3 sheets as wide as their rows, 42 µm
 
 | Pair | Arrangement |
 |---|---|
-| qref of stage 1 (Nx=2) and Q1a, Q1b | the same PCell with the same emitter stripe and pitch, in the Q1 row and orientation, its last emitter 6.7 µm from Q1a's first |
-| qref of stage 2 (Nx=1) and Q3a to Q3c | the same PCell with the same emitter stripe, in the Q3 row and orientation, 6.7 µm from Q3a's first emitter |
-| qa and qb (1:8) | one row in the same orientation, with all nine emitter stripes on one line, qa 6.7 µm right of qb's last emitter |
-| mpb, mpa, mo1, mo2 | one row in one NWell, one gate length of 0.5 µm and one finger of 20 µm a 100 µA unit (20.76 µm for mo2), all in the same orientation, with the two reference fingers mpb and mpa between mo1's 12 fingers and mo2's 8 |
-| mon | in the same row and orientation, one finger of 5 µm |
+| the two references of stage 1 (Nx=1 each) and Q1a, Q1b | the same PCell with the same emitter stripe and pitch, in the Q1 row and orientation, 6.7 µm apart and the second 6.7 µm from Q1a's first emitter |
+| the two references of stage 2 (Nx=1 each) and Q3a to Q3c | the same, in the Q3 row and orientation, the second 6.7 µm from Q3a's first emitter |
+| qa1 to qa8 (Nx=1) and qb1 to qb8 (Nx=8) | two rows of eight in the same orientation, each in the order A B B A A B B A, with A a qa and B a qb, one row 16.5 µm above the other and both aligned, so that the qa and the qb share one centroid in both directions |
+| mpb, mpa, mo1, mo2 | one row in one NWell, one gate length of 2 µm and one finger of about 20 µm a unit, all in the same orientation, with the two reference fingers mpb and mpa between mo1's 12 fingers and mo2's 16 |
+| mon | one finger of 5 µm by 2 µm in the same orientation, in the small well above the channel |
 
-qb's eight emitters share one base, so qa cannot sit among them as it did among eight unit cells, and the pair is no longer common-centroid. qa's emitter is 13.2 µm from the centre of qb's eight, so a gradient along the row shifts their Vbe difference. The 1 pF bypass cap of cascode base 1 sits directly above Q2, 2 µm above its base bus, and the three bypass caps of cascode base 2 sit above Q4a to Q4c. The 165 fF cap of Q1 sits between the b1 stack and the Metal5 strap of e1. The mirror references tie collector to base with a Metal2 strap beside their last emitter, so the Q1 and Q3 base buses pass under them.
+The eight qb and the eight qa share one base bus in each row, and each device's collector and emitter reach their tracks through their own drops, the second row's at other emitters than the first's. The mirror fingers are not interleaved, since each device is one PCell, and the row has no dummies. The 1 pF bypass cap of cascode base 1 sits directly above Q2, 2 µm above its base bus, and the three bypass caps of cascode base 2 sit above Q4a to Q4c. The 165 fF cap of Q1 sits between the b1 stack and the Metal5 strap of e1. Each pair of references has its bases on a Metal1 bus below it and its compensation resistor (rppd 1 µm by 0.5 µm for stage 1, by 0.9 µm for stage 2) beside it, from that bus up to the collector bus. The Q1 and Q3 base buses pass under the references on Metal2 alone.
 
-The schematic's xmo2 keeps its 166.08 µm, 0.05 % over 166 µm, now as 8 fingers of 20.76 µm, and says so beside the device. The pmos devices stand at least 2.22 µm apart in Activ, so that the ThickGateOx the PCell draws around each of them keeps the 0.86 µm of TGO.e.
+The layout draws xmo1 as 250.2 µm and xmo2 as 338.24 µm, 0.08 % and 0.01 % over the schematic's 250 µm and 338.2 µm, so that each finger lies on the 5 nm grid, and says so beside the devices. lvs compares widths within 1 %. The pmos devices stand at least 2.22 µm apart in Activ, so that the ThickGateOx the PCell draws around each of them keeps the 0.86 µm of TGO.e.
 
 ## Current density
 
 The kit's limits are those of the SG13G2 Process Specification, section 2.15 "Maximum Current Densities", for 11 years at 105 °C: 1 mA/µm on Metal1, 2 mA/µm on Metal2 to Metal5, 15 mA/µm on TopMetal1 and 16 mA/µm on TopMetal2, 0.4 mA a cut of Via1 to Via4, 1.4 mA a TopVia1 cut and 10 mA a TopVia2 cut. signoff does not check current density, so the project checks it itself. layout/paths.toml lists each collector, emitter and supply path with its design current, a line drawn across the current and the box whose cuts carry it. `make density` (layout/density.py) measures each path on build/layout/lna_core.gds and fails when its drawn width or its cuts carry less than the design current. Run it after `make layout`.
 
-The stages are sized for 18 and 34 mA, 1.45 and 1.46 times their slow_hot currents of 12.41 and 23.22 mA (`signoff sim signoff/nisla_front.toml startup --corner tt,slow,slow_hot,fast --samples 0`, extracted core with the lead model), for the PTAT rise with temperature and the mismatch spread. The bias core's branches are sized for 1.5 times their tt currents, 1.8 mA for iref1, 1.25 mA for iref2 and 3.4 mA for the whole pmos row. The table is the output of `python3 layout/density.py --table` on this tree, and every path is within its limit.
+The stages are sized for 18 and 34 mA, 1.48 and 1.45 times their slow_hot currents of 12.18 and 23.48 mA (`signoff sim signoff/nisla_front.toml startup --corner tt,slow,slow_hot,fast --samples 0`, extracted core with the lead model), for the PTAT rise with temperature and the mismatch spread. The bias core's branches are sized for 1.5 times their tt currents of the schematic, 1.8 mA for iref1 (1.17 mA), 2.33 mA for iref2 (1.55 mA), 0.9 and 1.17 mA for each reference and 4.4 mA for the whole pmos row (2.92 mA). The table is the output of `python3 layout/density.py --table` on this tree, and every path is within its limit.
 
 | Path | Current (mA) | Drawn width (um) | Cuts | Limit | Carries (mA) |
 |---|---|---|---|---|---|
@@ -85,20 +85,20 @@ The stages are sized for 18 and 34 mA, 1.45 and 1.46 times their slow_hot curren
 | iref1 riser | 1.80 | 1.40 M4 |  | 2 mA/um M4 | 2.8 |
 | iref1 riser down to Metal1 | 1.80 |  | 12 Via1, 12 Via2, 12 Via3 | 0.4 mA a Via1 cut, 0.4 mA a Via2 cut, 0.4 mA a Via3 cut | 4.8 |
 | iref1 line to reference 1 | 1.80 | 2.00 M1 |  | 1 mA/um M1 | 2.0 |
-| Reference 1 collector plate | 1.80 | 3.70 M1 |  | 1 mA/um M1 | 3.7 |
-| mo2 drain bar | 1.25 | 1.34 M2 |  | 2 mA/um M2 | 2.7 |
-| mo2 drain up to Metal4 | 1.25 |  | 6 Via2, 6 Via3 | 0.4 mA a Via2 cut, 0.4 mA a Via3 cut | 2.4 |
-| mo2 drop onto the iref2 track | 1.25 |  | 4 Via3 | 0.4 mA a Via3 cut | 1.6 |
-| iref2 track | 1.25 | 1.00 M3 |  | 2 mA/um M3 | 2.0 |
-| iref2 track onto its riser | 1.25 |  | 4 Via3 | 0.4 mA a Via3 cut | 1.6 |
-| iref2 riser | 1.25 | 1.00 M4 |  | 2 mA/um M4 | 2.0 |
-| iref2 riser down to Metal1 | 1.25 |  | 9 Via1, 9 Via2, 9 Via3 | 0.4 mA a Via1 cut, 0.4 mA a Via2 cut, 0.4 mA a Via3 cut | 3.6 |
-| Reference 2 collector plate | 1.25 | 1.85 M1 |  | 1 mA/um M1 | 1.9 |
-| pmos source bus beside the pull-up | 3.40 | 1.50 M2 + 1.80 M3 |  | 2 mA/um M2, 2 mA/um M3 | 6.6 |
-| vcc column to the pmos row | 3.40 | 2.60 M5 |  | 2 mA/um M5 | 5.2 |
-| vcc column down to the source bus | 3.40 |  | 40 Via2, 40 Via3, 40 Via4 | 0.4 mA a Via2 cut, 0.4 mA a Via3 cut, 0.4 mA a Via4 cut | 16.0 |
-| vcc trunk | 3.40 | 4.50 M5 |  | 2 mA/um M5 | 9.0 |
-| vcc port stack | 3.40 |  | 33 TopVia1 | 1.4 mA a TopVia1 cut | 46.2 |
+| Reference 1 collector plate, each | 0.90 | 1.98 M1 |  | 1 mA/um M1 | 2.0 |
+| mo2 drain bar | 2.33 | 1.34 M2 |  | 2 mA/um M2 | 2.7 |
+| mo2 drain up to Metal4 | 2.33 |  | 9 Via2, 9 Via3 | 0.4 mA a Via2 cut, 0.4 mA a Via3 cut | 3.6 |
+| mo2 drop onto the iref2 track | 2.33 |  | 9 Via3 | 0.4 mA a Via3 cut | 3.6 |
+| iref2 track | 2.33 | 1.40 M3 |  | 2 mA/um M3 | 2.8 |
+| iref2 track onto its riser | 2.33 |  | 9 Via3 | 0.4 mA a Via3 cut | 3.6 |
+| iref2 riser | 2.33 | 1.40 M4 |  | 2 mA/um M4 | 2.8 |
+| iref2 riser down to Metal1 | 2.33 |  | 9 Via1, 9 Via2, 9 Via3 | 0.4 mA a Via1 cut, 0.4 mA a Via2 cut, 0.4 mA a Via3 cut | 3.6 |
+| Reference 2 collector plate, each | 1.17 | 2.02 M1 |  | 1 mA/um M1 | 2.0 |
+| pmos source bus beside the vcc column | 4.40 | 3.90 M2 + 1.80 M3 |  | 2 mA/um M2, 2 mA/um M3 | 11.4 |
+| vcc column to the pmos row | 4.40 | 2.60 M5 |  | 2 mA/um M5 | 5.2 |
+| vcc column down to the source bus | 4.40 |  | 40 Via2, 40 Via3, 40 Via4 | 0.4 mA a Via2 cut, 0.4 mA a Via3 cut, 0.4 mA a Via4 cut | 16.0 |
+| vcc trunk | 4.40 | 4.50 M5 |  | 2 mA/um M5 | 9.0 |
+| vcc port stack | 4.40 |  | 33 TopVia1 | 1.4 mA a TopVia1 cut | 46.2 |
 
 The Q2 collector plate carries 1.8 mA an emitter through 1.85 µm of Metal1, 0.97 mA/µm at the design current and 0.67 mA/µm at slow_hot. The npn13G2 PCell's own contacts, strips and emitter vias are the kit's and are not listed. Its eight Via1 cuts an emitter carry 3.2 mA, more than Q2's 1.8 mA. The cascode bases, the divider resistors and the start-up branch carry under 1 mA and are not listed.
 
@@ -110,10 +110,10 @@ A segment's inductance is the self-inductance of a straight bar of rectangular c
 
 | Port | Part | R (ohm) | L (pH) |
 |---|---|---|---|
-| b1 | TopMetal2 lead | 0.022 | 5.8 |
-| b1 | base bus under reference 1 | 0.289 | 11.2 |
+| b1 | TopMetal2 lead | 0.029 | 6.3 |
+| b1 | base bus under the references | 0.546 | 12.8 |
 | b1 | base plate of Q1a and Q1b | 0.152 | 8.9 |
-| b1 | port stack | 0.128 | 0.0 |
+| b1 | port stack | 0.179 | 0.0 |
 | e1 | emitter return sheet | 0.028 | 2.9 |
 | e1 | TopMetal2 lead | 0.003 | 2.7 |
 | e1 | emitter bus to the sheet | 0.034 | 0.0 |
@@ -123,7 +123,8 @@ A segment's inductance is the self-inductance of a straight bar of rectangular c
 | c1 | port stack | 0.053 | 0.0 |
 | c1 | collector plate to the sheet | 0.080 | 0.0 |
 | b2 | TopMetal2 lead | 0.009 | 3.6 |
-| b2 | base bus under reference 2 (inside the core, not in the model) | 0.215 | 15.9 |
+| b2 | base bus beside the b2 stack (inside the core, not in the model) | 0.087 | 4.5 |
+| b2 | base bus under the references (inside the core, not in the model) | 0.230 | 8.1 |
 | b2 | base plate of Q3a to Q3c (inside the core, not in the model) | 0.237 | 15.7 |
 | b2 | port stack | 0.100 | 0.0 |
 | e2 | emitter return sheet | 0.018 | 3.3 |
@@ -134,26 +135,26 @@ A segment's inductance is the self-inductance of a straight bar of rectangular c
 | c2 | output sheet over Q4a to Q4c | 0.077 | 14.9 |
 | c2 | port stack | 0.086 | 0.0 |
 | c2 | collector plate to the sheet | 0.031 | 0.0 |
-| b1 | in the model | 0.591 | 25.9 |
+| b1 | in the model | 0.907 | 28.0 |
 | e1 | in the model | 0.096 | 5.6 |
 | c1 | in the model | 0.207 | 39.1 |
 | b2 | in the model | 0.109 | 3.6 |
 | e2 | in the model | 0.061 | 6.5 |
 | c2 | in the model | 0.207 | 19.1 |
 
-The b2 bus and the Q3 base plate lie between the interstage caps and Q3, where the extracted core has one node b2, so the lead model cannot hold them. Their 0.45 Ω and 32 pH stay out of the benches, where the b2 bus of the earlier drawing had about 3.1 Ω. The b1 lead with its base bus drops from about 35 pH and 3.4 Ω in the earlier drawing to 26 pH and 0.59 Ω, because the base bus is now Metal1 and Metal2 3.5 µm high in place of 1 µm of Metal1. The c1 lead is 16 µm of TopMetal2 in place of 12 µm and gives 39 pH in place of about 42 pH. It still runs 64 µm to the upper edge, where Lc1 meets the vcc port. The stage currents at tt are now 11.78 and 22.92 mA, against 12.09 and 23.51 mA before (startup bench, extracted core). The emitter leads' 0.10 and 0.06 Ω lie in the emitters and not in the mirror references, and their drop of about 1 mV in Vbe is most of that.
+The b2 bus and the Q3 base plate lie between the interstage caps and Q3, where the extracted core has one node b2, so the lead model cannot hold them. Their 0.45 Ω and 32 pH stay out of the benches, where the b2 bus of the earlier drawing had about 3.1 Ω. The b1 lead with its base bus drops from about 35 pH and 3.4 Ω in the earlier drawing to 28 pH and 0.91 Ω, because the base bus is now 3.5 µm high in place of 1 µm, on Metal2 under the two references and on Metal1 and Metal2 over the devices. The c1 lead is 16 µm of TopMetal2 in place of 12 µm and gives 39 pH in place of about 42 pH. It still runs 64 µm to the upper edge, where Lc1 meets the vcc port. With the earlier bias the stage currents at tt fell from 12.09 and 23.51 mA to 11.78 and 22.92 mA when the lead model came in (startup bench, extracted core). The emitter leads' 0.10 and 0.06 Ω lie in the emitters and not in the mirror references, and their drop of about 1 mV in Vbe is most of that.
 
 The lumped inductors were sized again for the whole path with the leads in. Each lost the inductance of its lead, and Lc1 was then raised to 0.175 nH to hold the gain margin at slow_hot.
 
 | Inductor | Before (nH) | Lead (pH) | Now (nH) |
 |---|---|---|---|
-| Lb | 0.79 | 26 | 0.76 |
+| Lb | 0.79 | 28 | 0.76 |
 | Le | 0.107 | 5.6 | 0.101 |
 | Lc1 | 0.204 | 39 | 0.175 |
 | Le2 | 0.148 | 6.5 | 0.142 |
 | Lout | 0.80 | 19 | 0.78 |
 
-What the leads moved at tt, from `signoff sim signoff/nisla_front.toml sp noise --corner tt --samples 0` on the extracted core of this drawing. The first two rows ran on scratch copies of this tree, the first with the lead model's values set to 1 µΩ and 1 fH and the earlier inductors, the second with the lead model and the earlier inductors.
+What the leads moved at tt, from `signoff sim signoff/nisla_front.toml sp noise --corner tt --samples 0` on the extracted core of this drawing before its bias was drawn again, when the b1 lead had 26 pH and 0.59 Ω. The first two rows ran on scratch copies of this tree, the first with the lead model's values set to 1 µΩ and 1 fH and the earlier inductors, the second with the lead model and the earlier inductors.
 
 | Netlist | S21 at 10 GHz (dB) | S21 min, 9 to 11 GHz (dB) | S11 max (dB) | NF at 10 GHz (dB) |
 |---|---|---|---|---|
@@ -207,8 +208,8 @@ signoff builds nothing, so `make test` and `make signoff` draw the GDS first.
 | Check | Result |
 |---|---|
 | drc | no marker in the kit's main and extra rules |
-| lvs | 38 devices and 10 ports match, 38372 µm² |
-| wiring capacitance | 921 fF, the sum of the Cw lines that `signoff extract signoff/lna_core.toml lna_core` writes, against 761 fF in the earlier drawing |
+| lvs | 56 devices and 10 ports match, 38372 µm² |
+| wiring capacitance | 1221 fF, the sum of the Cw lines that `signoff extract signoff/lna_core.toml lna_core` writes, against 761 fF in the earlier drawing and 921 fF before the bias was drawn again |
 | current density | 50 listed paths within the kit's limits (`make density`) |
 | fault | lvs fails with the bypass cap's top plate on a net of its own and cas1 unmatched, and drc stays clean |
 
@@ -243,9 +244,9 @@ c1 and b2 alone raise the gain by 0.53 dB at 10 GHz, and the rest of the wiring 
 
 ## What the extraction gives
 
-`signoff extract signoff/lna_core.toml lna_core` writes build/extracted/lna_core.spice with 13 npn13g2 devices, as many as the schematic has, each with the schematic's nx. Q2 comes back whole as xs1_xq2 with nx=10, and so do qa (nx=1), qb (nx=8) and both qref (nx=2 and nx=1) under their schematic names. Q1a and Q1b, Q3a to Q3c and Q4a to Q4c share all their nets, so they come back as 2, 3 and 3 devices of nx=10 with no schematic names. A bench that probes @q.x1.xrx.xcore.xs2.xq4a.qnpn13g2[ic] finds no such device in the extracted core.
+`signoff extract signoff/lna_core.toml lna_core` writes build/extracted/lna_core.spice with 22 npn13g2 devices, where the schematic has 29 instances. Q2 comes back whole as xs1_xq2 with nx=10. Q1a and Q1b, Q3a to Q3c and Q4a to Q4c share all their nets, so they come back as 2, 3 and 3 devices of nx=10 with no schematic names. The eight qa share all their nets too and come back as one device of nx=8, and the eight qb and the four references come back one by one. The kit draws mismatch once a device, so a mismatch run on the extracted core draws the eight qa once, where the schematic draws them eight times. A bench that probes @q.x1.xrx.xcore.xs2.xq4a.qnpn13g2[ic] finds no such device in the extracted core.
 
-MOS devices come back finger by finger. The pmos row gives 24 sg13_hv_pmos devices (`grep -c sg13_hv_pmos build/extracted/lna_core.spice`), one for each of the 23 fingers of the mirror and its outputs and one for the start-up pull-up, where the schematic has 6.
+MOS devices come back finger by finger. The pmos devices give 32 sg13_hv_pmos devices (`grep -c sg13_hv_pmos build/extracted/lna_core.spice`), one for each of the 30 fingers of the mirror and its outputs, one for mon and one for the start-up pull-up, where the schematic has 6.
 
 Each npn13G2 was first drawn as the kit's single-emitter cell from sg13g2_pr, ten cells for each Nx=10 device. That core extracted as 85 devices, 80 of them with nx=1, and the front end's benches on it ran slower and failed at slow_hot. The design note "Single-emitter npn13G2 tiles slowed the extracted core" gives the bench times on the schematic and on both drawings. The pmos row was then drawn in fingers of 5 µm, 90 sg13_hv_pmos devices in the extracted core, and the design note "Finger-by-finger pmos extraction slowed the transient benches" gives the bench times before and after the 20 µm fingers.
 
@@ -262,9 +263,11 @@ The startup bench on the extracted core with the lead model at the four corners,
 
 | Corner | Settles (ns) | Power (mW) | Stage currents (mA) | Largest Vce (V) |
 |---|---|---|---|---|
-| tt | 42.4 | 77.99 | 11.78 and 22.92 | 1.374 |
-| slow | 51.5 | 52.65 | 8.26 and 16.23 | 1.392 |
-| slow_hot | 30.8 | 75.92 | 12.41 and 23.22 | 1.357 |
-| fast | 38.1 | 72.07 | 10.11 and 20.02 | 1.417 |
+| tt | 234.1 | 77.74 | 11.52 and 22.34 | 1.372 |
+| slow | 225.3 | 52.32 | 8.07 and 15.74 | 1.391 |
+| slow_hot | 310.8 | 77.44 | 12.18 and 23.48 | 1.355 |
+| fast | 176.5 | 71.10 | 9.90 and 19.16 | 1.417 |
+
+The supply now settles in 176 to 311 ns, against 31 to 52 ns before the bias was drawn again, within the 1000 ns of the specification. The cause was not traced. The pmos gates are four times as long as before and the pair has sixteen devices, so the bias core's nodes carry more capacitance.
 
 At slow_hot the startup bench first stopped at 0.29 ms of the slow supply ramp with "Timestep too small" on one of the Q4 devices. It runs through with its step limited to 0.2 us (design note "Startup bench stopped on the extracted core at slow_hot").
