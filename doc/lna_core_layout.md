@@ -174,7 +174,7 @@ Positions are in µm from the cell's origin. Every RF port is a TopMetal2 stack 
 
 | Port | Layer | Edge | x | y |
 |---|---|---|---|---|
-| b1 | TopMetal2 | lower | 84 to 92 | -6 to 17 |
+| b1 | TopMetal2 | lower | 84 to 90 | -6 to 17 |
 | e1 | TopMetal2 | lower | 108.73 to 150.57 | -6 to 10 |
 | c1 | TopMetal2 | upper | 154.5 to 170.5 | 26.3 to 100 |
 | b2 | TopMetal2 | lower | 228 to 246 | -6 to 12 |
@@ -191,7 +191,7 @@ The tap ring is Activ and pSD with contacts, Metal1, Metal2 and Metal3, 2 µm wi
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws build/layout/lna_core.gds |
+| `make layout` | draws build/layout/lna_core.gds, and build/layout/lna_core_nofill.gds with the fill exclusion |
 | `make core` | draws the core, runs `signoff extract signoff/lna_core.toml lna_core`, simulates the sp bench on the extracted core alone, and runs the front end's benches on it at tt |
 | `signoff run signoff/lna_core.toml --only drc,lvs -j 2` | the kit's DRC deck and the LVS match |
 | `signoff run signoff/lna_core.toml -j 2` | every check, with the s21_core row at four corners and the planted fault |
