@@ -45,7 +45,7 @@ The layout draws xmo1 as 250.2 µm and xmo2 as 338.24 µm, 0.08 % and 0.01 % ove
 
 The kit's limits are those of the SG13G2 Process Specification, section 2.15 "Maximum Current Densities", for 11 years at 105 °C: 1 mA/µm on Metal1, 2 mA/µm on Metal2 to Metal5, 15 mA/µm on TopMetal1 and 16 mA/µm on TopMetal2, 0.4 mA a cut of Via1 to Via4, 1.4 mA a TopVia1 cut and 10 mA a TopVia2 cut. signoff does not check current density, so the project checks it itself. layout/paths.toml lists each collector, emitter and supply path with its design current, a line drawn across the current and the box whose cuts carry it. `make density` (layout/density.py) measures each path on build/layout/lna_core.gds and fails when its drawn width or its cuts carry less than the design current. Run it after `make layout`.
 
-The stages are sized for 18 and 34 mA, 1.48 and 1.45 times their slow_hot currents of 12.18 and 23.48 mA (`signoff sim signoff/nisla_front.toml startup --corner tt,slow,slow_hot,fast --samples 0`, extracted core with the lead model), for the PTAT rise with temperature and the mismatch spread. The bias core's branches are sized for 1.5 times their tt currents of the schematic, 1.8 mA for iref1 (1.17 mA), 2.33 mA for iref2 (1.55 mA), 0.9 and 1.17 mA for each reference and 4.4 mA for the whole pmos row (2.92 mA). The table is the output of `python3 layout/density.py --table` on this tree, and every path is within its limit.
+The stages are sized for 18 and 34 mA, 1.48 and 1.45 times their slow_hot currents of 12.18 and 23.48 mA (`signoff sim signoff/nisla_front.toml startup --corner tt,slow,slow_hot,fast --samples 0`, extracted core with the lead model), for the PTAT rise with temperature and the mismatch spread. With mismatch the stages carry at most 16.10 and 28.40 mA at slow_hot over ten draws (`signoff sim signoff/nisla_front.toml startup --corner slow_hot --samples 10 -j 2`, extracted core), so 18 and 34 mA still leave 12 and 20 %. The bias core's branches are sized for 1.5 times their tt currents of the schematic, 1.8 mA for iref1 (1.17 mA), 2.33 mA for iref2 (1.55 mA), 1.17 mA for each stage 2 reference and 4.4 mA for the whole pmos row (2.92 mA). Stage 1's references are sized for 1.0 mA each, the most that one of them carries at slow_hot with mismatch on the schematic, above 1.5 times its 0.59 mA. The table is the output of `python3 layout/density.py --table` on this tree, and every path is within its limit.
 
 | Path | Current (mA) | Drawn width (um) | Cuts | Limit | Carries (mA) |
 |---|---|---|---|---|---|
@@ -85,7 +85,7 @@ The stages are sized for 18 and 34 mA, 1.48 and 1.45 times their slow_hot curren
 | iref1 riser | 1.80 | 1.40 M4 |  | 2 mA/um M4 | 2.8 |
 | iref1 riser down to Metal1 | 1.80 |  | 12 Via1, 12 Via2, 12 Via3 | 0.4 mA a Via1 cut, 0.4 mA a Via2 cut, 0.4 mA a Via3 cut | 4.8 |
 | iref1 line to reference 1 | 1.80 | 2.00 M1 |  | 1 mA/um M1 | 2.0 |
-| Reference 1 collector plate, each | 0.90 | 1.98 M1 |  | 1 mA/um M1 | 2.0 |
+| Reference 1 collector plate, each | 1.00 | 1.98 M1 |  | 1 mA/um M1 | 2.0 |
 | mo2 drain bar | 2.33 | 1.34 M2 |  | 2 mA/um M2 | 2.7 |
 | mo2 drain up to Metal4 | 2.33 |  | 9 Via2, 9 Via3 | 0.4 mA a Via2 cut, 0.4 mA a Via3 cut | 3.6 |
 | mo2 drop onto the iref2 track | 2.33 |  | 9 Via3 | 0.4 mA a Via3 cut | 3.6 |
@@ -213,17 +213,17 @@ signoff builds nothing, so `make test` and `make signoff` draw the GDS first.
 | current density | 50 listed paths within the kit's limits (`make density`) |
 | fault | lvs fails with the bypass cap's top plate on a net of its own and cas1 unmatched, and drc stays clean |
 
-The front end's rows at the four corners come from `signoff sim signoff/nisla_front.toml sp noise p1db --corner tt,slow,slow_hot,fast --samples 0 -j 2` on this tree, extracted core with the lead model. Every row is met. The earlier worst figures were S21 15.88 dB at slow_hot, NF 2.92 dB at slow_hot, S11 -8.90 dB at fast and input P1dB -7.66 dBm at slow.
+The front end's rows at the four corners come from `signoff sim signoff/nisla_front.toml sp noise --corner tt,slow,slow_hot,fast --samples 0 -j 2` and the same command for p1db on this tree, extracted core with the lead model. Every row is met. The earlier worst figures were S21 15.88 dB at slow_hot, NF 2.92 dB at slow_hot, S11 -8.90 dB at fast and input P1dB -7.66 dBm at slow.
 
 | Corner | S21 min, 9 to 11 GHz (dB) | S21 at 9 / 10 / 11 GHz (dB) | S11 max (dB) | NF at 10 GHz (dB) | Input P1dB (dBm) | K min | mu min |
 |---|---|---|---|---|---|---|---|
-| tt | 17.19 | 17.86 / 17.58 / 17.19 | -12.18 | 2.05 | -5.80 | 750 | 1.074 |
-| slow | 16.67 | 17.30 / 17.05 / 16.67 | -13.33 | 1.98 | -7.47 | 582 | 1.069 |
-| slow_hot | 16.28 | 16.91 / 16.67 / 16.28 | -14.54 | 2.99 | -6.97 | 528 | 1.067 |
-| fast | 17.79 | 18.49 / 18.19 / 17.79 | -9.52 | 1.33 | -5.29 | 1037 | 1.083 |
+| tt | 17.12 | 17.79 / 17.51 / 17.12 | -12.25 | 2.13 | -5.69 | 787 | 1.074 |
+| slow | 16.59 | 17.21 / 16.97 / 16.59 | -13.39 | 2.05 | -7.31 | 629 | 1.069 |
+| slow_hot | 16.23 | 16.86 / 16.62 / 16.23 | -14.60 | 3.07 | -6.83 | 566 | 1.067 |
+| fast | 17.72 | 18.41 / 18.12 / 17.72 | -9.59 | 1.40 | -5.17 | 1034 | 1.083 |
 | limit | at least 15 | | at most -8 | at most 3.5 | at least -10 | above 1 | above 1 |
 
-The sp bench of signoff/lna_core.toml is the same deck, so its s21_core row follows the S21 column. With `--schematic` the same sp run gives a worst S21 of 15.81 dB at slow_hot and a worst S11 of -8.38 dB at fast on the schematic core with the lead model (`signoff sim signoff/nisla_front.toml sp --corner tt,slow,slow_hot,fast --samples 0 --schematic -j 2`). The extracted core stays 0.38 to 0.42 dB above the schematic at 10 GHz.
+The sp bench of signoff/lna_core.toml is the same deck, so its s21_core row follows the S21 column. With `--schematic` the same sp run gives a worst S21 of 15.76 dB at slow_hot and a worst S11 of -8.42 dB at fast on the schematic core with the lead model (`signoff sim signoff/nisla_front.toml sp --corner tt,slow,slow_hot,fast --samples 0 --schematic -j 2`). The extracted core stays 0.38 to 0.41 dB above the schematic at 10 GHz.
 
 ## Gain of the extracted core over the schematic
 
