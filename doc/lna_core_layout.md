@@ -45,7 +45,7 @@ The layout draws xmo1 as 250.2 µm and xmo2 as 338.24 µm, 0.08 % and 0.01 % ove
 
 The kit's limits are those of the SG13G2 Process Specification, section 2.15 "Maximum Current Densities", for 11 years at 105 °C: 1 mA/µm on Metal1, 2 mA/µm on Metal2 to Metal5, 15 mA/µm on TopMetal1 and 16 mA/µm on TopMetal2, 0.4 mA a cut of Via1 to Via4, 1.4 mA a TopVia1 cut and 10 mA a TopVia2 cut. signoff does not check current density, so the project checks it itself. layout/paths.toml lists each collector, emitter and supply path with its design current, a line drawn across the current and the box whose cuts carry it. `make density` (layout/density.py) measures each path on build/layout/lna_core.gds and fails when its drawn width or its cuts carry less than the design current. Run it after `make layout`.
 
-The stages are sized for 18 and 34 mA, 1.48 and 1.45 times their slow_hot currents of 12.18 and 23.48 mA (`signoff sim signoff/nisla_front.toml startup --corner tt,slow,slow_hot,fast --samples 0`, extracted core with the lead model), for the PTAT rise with temperature and the mismatch spread. With mismatch the stages carry at most 16.10 and 28.40 mA at slow_hot over ten draws (`signoff sim signoff/nisla_front.toml startup --corner slow_hot --samples 10 -j 2`, extracted core), so 18 and 34 mA still leave 12 and 20 %. The bias core's branches are sized for 1.5 times their tt currents of the schematic, 1.8 mA for iref1 (1.17 mA), 2.33 mA for iref2 (1.55 mA), 1.17 mA for each stage 2 reference and 4.4 mA for the whole pmos row (2.92 mA). Stage 1's references are sized for 1.0 mA each, the most that one of them carries at slow_hot with mismatch on the schematic, above 1.5 times its 0.59 mA. The table is the output of `python3 layout/density.py --table` on this tree, and every path is within its limit.
+The stages are sized for 18 and 34 mA, 1.48 and 1.45 times their slow_hot currents of 12.18 and 23.48 mA (`signoff sim signoff/nisla_front.toml startup --corner tt,slow,slow_hot,fast --samples 0`, extracted core with the lead model), for the PTAT rise with temperature and the mismatch spread. With mismatch the stages carry at most 16.10 and 28.40 mA at slow_hot over ten draws (`signoff sim signoff/nisla_front.toml startup --corner slow_hot --samples 10 -j 2`, extracted core), so 18 and 34 mA still leave 12 and 20 %. The bias core's branches are sized for 1.5 times their tt currents of the schematic, 1.8 mA for iref1 (1.17 mA), 2.33 mA for iref2 (1.55 mA), 1.17 mA for each stage 2 reference and 4.4 mA for the whole pmos row (2.92 mA). Stage 1's references are sized for 1.0 mA each, above 1.5 times their 0.59 mA, for the mismatch between the two. The table is the output of `python3 layout/density.py --table` on this tree, and every path is within its limit.
 
 | Path | Current (mA) | Drawn width (um) | Cuts | Limit | Carries (mA) |
 |---|---|---|---|---|---|
