@@ -256,7 +256,7 @@ signoff/nisla_front.toml gives lna_core its layout key, so these benches simulat
 
 | Command | Wall time | Figures |
 |---|---|---|
-| `signoff sim signoff/nisla_front.toml testmode --corner tt --samples 0 -j 1` | 136 s | output and reference differences 11.57 and 10.34 mV, implied gain 17.33 dB with a 0 nH needle and 17.34 dB with 1 nH, S21 at 10 GHz 17.58 dB, gain error 0.25 dB |
+| `signoff sim signoff/nisla_front.toml testmode --corner tt --samples 0 -j 1` | 144 s | output and reference differences 11.39 and 10.33 mV, implied gain 17.27 dB with a 0 nH needle and 17.27 dB with 1 nH, S21 at 10 GHz 17.51 dB, gain error 0.25 dB |
 | the same with `--schematic`, before the redraw | 177 s | output and reference differences 9.96 and 10.34 mV, implied gain 16.68 dB with a 0 nH needle and 16.68 dB with 1 nH, S21 at 10 GHz 16.95 dB, gain error 0.27 dB |
 
 The startup bench on the extracted core with the lead model at the four corners, from `signoff sim signoff/nisla_front.toml startup --corner tt,slow,slow_hot,fast --samples 0 -j 2` on this tree:
