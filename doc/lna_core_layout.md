@@ -100,7 +100,7 @@ The stages are sized for 18 and 34 mA, 1.48 and 1.45 times their slow_hot curren
 | vcc trunk | 4.40 | 4.50 M5 |  | 2 mA/um M5 | 9.0 |
 | vcc port stack | 4.40 |  | 33 TopVia1 | 1.4 mA a TopVia1 cut | 46.2 |
 
-The Q2 collector plate carries 1.8 mA an emitter through 1.85 µm of Metal1, 0.97 mA/µm at the design current and 0.67 mA/µm at slow_hot. The npn13G2 PCell's own contacts, strips and emitter vias are the kit's and are not listed. Its eight Via1 cuts an emitter carry 3.2 mA, more than Q2's 1.8 mA. The cascode bases, the divider resistors and the start-up branch carry under 1 mA and are not listed.
+The Q2 collector plate carries 1.8 mA an emitter through 1.85 µm of Metal1, 0.97 mA/µm at the design current and 0.66 mA/µm at slow_hot. The npn13G2 PCell's own contacts, strips and emitter vias are the kit's and are not listed. Its eight Via1 cuts an emitter carry 3.2 mA, more than Q2's 1.8 mA. The cascode bases, the divider resistors and the start-up branch carry under 1 mA and are not listed.
 
 ## Series leads
 
