@@ -60,8 +60,8 @@ crossings: layout
 layout:
 	$(LAYOUT_PYTHON) layout/lna_core.py
 
-# Current density of the drawn core's listed paths, after make layout
-density:
+# Current density of the drawn core's listed paths
+density: layout
 	$(PYTHON) layout/density.py
 
 # Draw the core, extract it, and run the front end's benches on it at typical
@@ -122,4 +122,4 @@ signoff: layout model-build
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: pytest signoff
+test: pytest density signoff
