@@ -62,7 +62,7 @@ layout:
 
 # Current density of the drawn core's listed paths
 density: layout
-	$(PYTHON) layout/density.py
+	$(LAYOUT_PYTHON) layout/density.py
 
 # Draw the core, extract it, and run the front end's benches on it at typical
 core: layout
