@@ -4,23 +4,39 @@
 * extracted core, where inner nets of a subcircuit lose their path
 .subckt bias_core vcc iref1 iref2 a b eb gnd
 
-* delta-Vbe pair, 1:8, 100 uA a branch
-* Vt*ln(8)/100u = 538 ohm at 27 C
-xqa a a gnd gnd npn13G2 Nx=1
-xqb b a eb gnd npn13G2 Nx=8
-xrdelta eb gnd gnd rppd w=2u l=3.9u b=0
+* delta-Vbe pair, 1:8, 98 uA a branch
+* The kit draws each instance's saturation current apart, whatever its
+* Nx, so each side is eight instances. Vt*ln(8)/98u = 550 ohm at 27 C.
+xqa1 a a gnd gnd npn13G2 Nx=1
+xqa2 a a gnd gnd npn13G2 Nx=1
+xqa3 a a gnd gnd npn13G2 Nx=1
+xqa4 a a gnd gnd npn13G2 Nx=1
+xqa5 a a gnd gnd npn13G2 Nx=1
+xqa6 a a gnd gnd npn13G2 Nx=1
+xqa7 a a gnd gnd npn13G2 Nx=1
+xqa8 a a gnd gnd npn13G2 Nx=1
+xqb1 b a eb gnd npn13G2 Nx=8
+xqb2 b a eb gnd npn13G2 Nx=8
+xqb3 b a eb gnd npn13G2 Nx=8
+xqb4 b a eb gnd npn13G2 Nx=8
+xqb5 b a eb gnd npn13G2 Nx=8
+xqb6 b a eb gnd npn13G2 Nx=8
+xqb7 b a eb gnd npn13G2 Nx=8
+xqb8 b a eb gnd npn13G2 Nx=8
+xrdelta eb gnd gnd rppd w=2u l=4u b=0
 
-* pmos mirror, one 20/0.5 finger a 100 uA unit
-xmpb b b vcc vcc sg13_hv_pmos w=20u l=0.5u ng=1
-xmpa a b vcc vcc sg13_hv_pmos w=20u l=0.5u ng=1
+* pmos mirror, one 20/2 finger a unit
+* The 2 um length cuts the mirror's share of the stage current spread
+* from 2 % to 0.4 % against 0.5 um.
+xmpb b b vcc vcc sg13_hv_pmos w=20u l=2u ng=1
+xmpa a b vcc vcc sg13_hv_pmos w=20u l=2u ng=1
 
-* reference outputs, 12 and 8.3 units of 100 uA
-xmo1 iref1 b vcc vcc sg13_hv_pmos w=240u l=0.5u ng=12
-* 166.08u, 0.05 % over 166u, as 8 fingers of 20.76u
-xmo2 iref2 b vcc vcc sg13_hv_pmos w=166.08u l=0.5u ng=8
+* reference outputs, 12 and 16 fingers
+xmo1 iref1 b vcc vcc sg13_hv_pmos w=250u l=2u ng=12
+xmo2 iref2 b vcc vcc sg13_hv_pmos w=338.2u l=2u ng=16
 
 * copy of the core current for the start-up sense
-xmon nd b vcc vcc sg13_hv_pmos w=5u l=0.5u
+xmon nd b vcc vcc sg13_hv_pmos w=5u l=2u
 xmnd nd nd gnd gnd sg13_hv_nmos w=2u l=1u
 
 * start-up: pulls the mirror gate down until the mirror carries current

@@ -11,10 +11,13 @@
 xs1 b1 e1 c1 cas1 mid1 gnd noise_stage
 xs2 b2 e2 c2 cas2 mid2 gnd power_stage
 
-* reference and mirrors, 1.2 mA for 10:1 and 0.83 mA for 30:1
+* reference and mirrors, 1.17 mA for 10:1 and 1.55 mA for 15:1
+* Each reference is two instances at its RF devices' density, so the
+* kit's draws of the two average. Stage 2's reference runs at 0.78 mA an
+* emitter, like Q3, and costs 0.7 mA over a 30:1 mirror.
 xcore vcc iref1 iref2 pair_a pair_b pair_e gnd bias_core
-xab1 iref1 bias1 gnd active_bias nx=2
-xab2 iref2 bias2 gnd active_bias nx=1
+xab1 iref1 bias1 gnd active_bias reference_l=0.5u
+xab2 iref2 bias2 gnd active_bias reference_l=0.9u
 
 * cascode bases at 0.76 VCC
 * The top device then holds Vbe plus VCC/4.2, under 1.5 V at 2.1 V and -40 C,
