@@ -107,11 +107,15 @@ def main(arguments):
     bench.progress(SCRIPT, f"largest bias error at {worst_bias}")
 
     # Print the figures
+    # The two copies draw their mismatch apart, so the largest stage current
+    # of a sample is the larger of the two.
     bench.figure("settle_ns", max(settle) * 1e9)
     bench.figure("power_mw", power * 1e3)
     bench.figure("vce_max_v", vce[worst_vce])
     bench.figure("stage1_ma", table["stage1_1"][-1] * 1e3)
     bench.figure("stage2_ma", table["stage2_1"][-1] * 1e3)
+    for stage in STAGES:
+        bench.figure(f"{stage}_max_ma", max(table[f"{stage}_{copy}"][-1] for copy in ramps) * 1e3)
     bench.figure("stage1_op_ma", design["stage1_1"] * 1e3)
     bench.figure("stage2_op_ma", design["stage2_1"] * 1e3)
     bench.figure("bias_error_pct", errors[worst_bias])

@@ -253,7 +253,7 @@ def test_startup_post_known_figures(run_folder, post_script):
     assert status == 0
     assert figures == pytest.approx({
         "settle_ns": 20.0, "power_mw": 78.12, "vce_max_v": 1.38, "stage1_ma": 12.12,
-        "stage2_ma": 23.76, "stage1_op_ma": 12.0, "stage2_op_ma": 24.0, "bias_error_pct": 2.5},
+        "stage2_ma": 23.76, "stage1_max_ma": 12.12, "stage2_max_ma": 24.6, "stage1_op_ma": 12.0, "stage2_op_ma": 24.0, "bias_error_pct": 2.5},
         abs=1e-6)
 
 
@@ -264,6 +264,17 @@ def test_startup_post_picks_the_worst_stage_in_either_copy(run_folder, post_scri
     status, figures, _ = run_startup(post_script, folder)
     assert status == 0
     assert figures["bias_error_pct"] == pytest.approx(0.52 / 11.6 * 100, rel=1e-5)
+
+
+def test_startup_post_largest_stage_current_of_either_copy(run_folder, post_script):
+    # Raise copy 2's stage 1 to 13 mA and lower its stage 2 to 20 mA at the end
+    folder = run_folder(STARTUP_FILES)
+    edit_column(folder, "stage1_2", lambda time, values: values[:-1] + [13e-3])
+    edit_column(folder, "stage2_2", lambda time, values: values[:-1] + [20e-3])
+    status, figures, _ = run_startup(post_script, folder)
+    assert status == 0
+    assert figures["stage1_max_ma"] == pytest.approx(13.0, abs=1e-9)
+    assert figures["stage2_max_ma"] == pytest.approx(23.76, abs=1e-9)
 
 
 def test_startup_post_picks_the_later_settling_copy(run_folder, post_script):
