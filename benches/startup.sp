@@ -40,10 +40,13 @@ save v(vcc_f) v(vcc_s) v(x1.xrx.xdet.emitter_p) v(x1.xrx.xdet.emitter_n) v(x2.xr
 save v(x1.xrx.xdet.bias) v(x1.xrx.xdet.bias_emitter) v(x1.xref.emitter_p) v(x1.xref.emitter_n) v(x1.xref.bias) v(x1.xref.bias_emitter) v(x2.xrx.xdet.bias) v(x2.xrx.xdet.bias_emitter) v(x2.xref.emitter_p) v(x2.xref.emitter_n) v(x2.xref.bias) v(x2.xref.bias_emitter)
 
 * design currents at the operating point
-* At 85 C the operating point's Newton steps sent an HBT's thermal node to
-* NaN in some mismatch samples, and every stepping method then failed.
-* A gmin of 1e-10 S, 10 Gohm across each junction, lets it converge.
-option gmin=1e-10
+* At 85 C and at -40 C the operating point's Newton steps sent an HBT's
+* thermal node to NaN in some mismatch samples, and every stepping method
+* failed. At -40 C ngspice then fell back to a transient operating point at
+* the ramps' zero start and reported the bias core off. A gmin of 1e-10 S
+* across each junction and 1 Gohm from each node to ground let it converge,
+* and move no current by more than a few nA.
+option gmin=1e-10 rshunt=1e9
 op
 let stage1_1 = i(l.x1.xrx.xlc1.lcore)
 let stage2_1 = i(l.x1.xrx.xlout.lcore)
