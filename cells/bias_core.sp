@@ -23,7 +23,7 @@ xqb5 b a eb gnd npn13G2 Nx=8
 xqb6 b a eb gnd npn13G2 Nx=8
 xqb7 b a eb gnd npn13G2 Nx=8
 xqb8 b a eb gnd npn13G2 Nx=8
-xrdelta eb gnd gnd rppd w=2u l=4u b=0
+xrdelta eb gnd gnd rppd w=2u l=4.45u b=0
 
 * pmos mirror, one 20/2 finger a unit
 * The 2 um length cuts the mirror's share of the stage current spread

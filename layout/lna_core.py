@@ -251,7 +251,7 @@ rb2_lo, rb2_hi = rppd(250.0, 8.0, "10u", "0.5u")      # iref2 to bias2
 bot2_lo, bot2_hi = rppd(252.0, 40.0, "1u", "12.2u")   # cas2 to gnd
 top2_lo, top2_hi = rppd(256.0, 54.0, "1u", "3.7u")    # vcc to cas2
 rsh2_lo, rsh2_hi = rppd(XW - 13.5, 40.5, "10u", "3.6u")   # vcc to c2
-rd_lo, rd_hi = rppd(123.0, 61.5, "2u", "4u")          # eb to gnd
+rd_lo, rd_hi = rppd(123.0, 61.5, "2u", "4.45u")          # eb to gnd
 
 # start-up sense and pull-down, (x, w, l, drain, gate)
 NMOS = [(108.0, "2u", "1u", "nd", "nd"), (113.0, "2u", "1u", "st", "nd"), (118.0, "1u", "0.5u", "b", "st")]
