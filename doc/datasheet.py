@@ -25,6 +25,11 @@ CONFIGURATION = "signoff/nisla_front.toml"
 LIMITS = "signoff/nisla_front.limits.toml"
 CORE_CONFIGURATION = "signoff/lna_core.toml"
 README = ROOT / "README.md"
+CONDITIONS = ROOT / "doc" / "testmode_conditions.md"
+CONDITION_COLUMNS = ("Temperature (C)", "Tone (GHz)", "Tone (dBm)", "Implied gain (dB)",
+                     "S21 at 10 GHz (dB)", "S21 at the tone (dB)", "Error (dB)",
+                     "Smallest difference (mV)", "lna_core")
+FREQUENCY_SHARE_DB = 0.1
 OUTPUT = ROOT / "doc" / "datasheet.md"
 FIGURES = ROOT / "doc" / "datasheet"
 CORE_PICTURE = "lna_core.png"
@@ -503,6 +508,41 @@ def core_section(core):
     ]
 
 
+def conditions_text():
+    """The reading away from 27 C and 10 GHz, from the records of make testmode-conditions."""
+    progress(f"reading {CONDITIONS.name}")
+    table = markdown.section(CONDITIONS, "Test mode away from 27 C and 10 GHz")
+    rows = markdown.table(table, CONDITION_COLUMNS, CONDITIONS.name)
+    try:
+        rows = [{name: (float(value) if name != "lna_core" else value) for name, value in row.items()}
+                for row in rows]
+    except ValueError as error:
+        raise InputError(f"{CONDITIONS.name}: not a number ({error})") from None
+    nominal = [row for row in rows if (row["Temperature (C)"], row["Tone (GHz)"], row["Tone (dBm)"])
+               == (27.0, 10.0, -10.0)]
+    by_temperature = [row for row in rows if row["Tone (GHz)"] == 10.0 and row["Tone (dBm)"] == -10.0]
+    by_frequency = [row for row in rows if row["Temperature (C)"] == 27.0 and row["Tone (dBm)"] == -10.0
+                    and row["Tone (GHz)"] != 10.0]
+    if len(nominal) != 1 or len(by_temperature) < 3 or len(by_frequency) < 2:
+        raise InputError(f"{CONDITIONS.name}: needs the nominal run, two other temperatures and "
+                         "two other tone frequencies")
+    centre = nominal[0]["Error (dB)"]
+    slope = max(abs(row["Error (dB)"] - centre) / abs(row["Tone (GHz)"] - 10.0) for row in by_frequency)
+    tolerance_mhz = 10 * int(FREQUENCY_SHARE_DB / slope * 100)
+    moves = " and ".join(f"{row['Error (dB)'] - centre:+.2f} dB at {row['Tone (GHz)']:g} GHz"
+                         for row in sorted(by_frequency, key=lambda row: row["Tone (GHz)"]))
+    errors = [row["Error (dB)"] for row in by_temperature]
+    netlists = sorted({row["lna_core"] for row in rows})
+    return (f"Away from 27 C and 10 GHz the reading was run at tt without mismatch "
+            f"({CONDITIONS.relative_to(ROOT)}, `make testmode-conditions`, {' and '.join(netlists)} core). "
+            f"From {min(row['Temperature (C)'] for row in by_temperature):g} to "
+            f"{max(row['Temperature (C)'] for row in by_temperature):g} C its error against S21 at "
+            f"10 GHz lies between {min(errors):+.2f} and {max(errors):+.2f} dB, against {centre:+.2f} dB "
+            f"at 27 C, because the ratio of two like detectors cancels most of the law's move with temperature. The tone's frequency moves it by "
+            f"{moves}, about {slope:.1f} dB per GHz, so hold the tone within {tolerance_mhz} MHz of "
+            f"10 GHz to keep that share under {FREQUENCY_SHARE_DB:g} dB.")
+
+
 def testmode_section(run, records):
     progress(f"reading the Test mode section of {README.name}")
     steps = markdown.numbered_list(markdown.section(README, "Test mode"), f"{README.name}, Test mode")
@@ -540,8 +580,9 @@ def testmode_section(run, records):
         f"V1 - V0 = law_gain Vt ln I0(A/Vt) at {DESIGN.temperature_c:g} C, and the gain is "
         f"20 log10(A_out/A_ref) less ratio_db. Every die uses the same constants, law_gain of "
         f"{DESIGN.law_gain:g} and ratio_db of {DESIGN.ratio_db:g} dB (nisla/constants.py), with no "
-        "trim. The reading holds at "
-        f"{DESIGN.temperature_c:g} C only, because the detector law moves with temperature.",
+        "trim. The specification holds the reading at 27 C.",
+        "",
+        conditions_text(),
         "",
         "Keep RFIN unconnected while you test. With RFIN also terminated in 50 ohm on a board, "
         "the coupler's current divides into one more load and the reading falls well outside "
@@ -579,7 +620,8 @@ def model_fits(run):
             fit = json.loads(path.read_text())
             first, second = model.Stage(**fit["stage1"]), model.Stage(**fit["stage2"])
             figures = {name: float(fit[name]) for name in
-                       ("whole_s21_db", "model_s21_db", "s21_error_db", "iip3_dbm")}
+                       ("whole_s21_db", "model_s21_db", "s21_error_db", "iip3_dbm",
+                        "twotone_iip3_dbm", "iip3_error_db")}
         except (ValueError, KeyError, TypeError) as error:
             raise InputError(f"{path}: not a model fit ({error})") from None
         own = run.value_at("model_s21", corner)
@@ -627,12 +669,13 @@ def model_section(run):
         "Transistor figures are tagged extracted and the rest are the model's.",
         "",
         "| Corner | S21 at 10 GHz, extracted (dB) | S21 at 10 GHz, model (dB) | Difference (dB) "
-        "| IIP3, model (dBm) |",
-        "|---|---|---|---|---|",
+        "| IIP3, two tones, extracted (dBm) | IIP3, model (dBm) | Difference (dB) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for corner, fit in fits.items():
         lines.append(f"| {corner} | {fit['whole_s21_db']:.2f} | {fit['model_s21_db']:.2f} | "
-                     f"{fit['s21_error_db']:.3f} | {fit['iip3_dbm']:.2f} |")
+                     f"{fit['s21_error_db']:.3f} | {fit['twotone_iip3_dbm']:.2f} | "
+                     f"{fit['iip3_dbm']:.2f} | {fit['iip3_error_db']:.2f} |")
     lines += [
         "",
         "The fitted stages, all from the model (gain between 50 ohm, P1dB as available input "
