@@ -538,7 +538,8 @@ def conditions_text():
             f"From {min(row['Temperature (C)'] for row in by_temperature):g} to "
             f"{max(row['Temperature (C)'] for row in by_temperature):g} C its error against S21 at "
             f"10 GHz lies between {min(errors):+.2f} and {max(errors):+.2f} dB, against {centre:+.2f} dB "
-            f"at 27 C, because the ratio of two like detectors cancels most of the law's move with temperature. The tone's frequency moves it by "
+            f"at 27 C, because the ratio of two like detectors cancels most of the law's move with "
+            f"temperature. The tone's frequency moves it by "
             f"{moves}, about {slope:.1f} dB per GHz, so hold the tone within {tolerance_mhz} MHz of "
             f"10 GHz to keep that share under {FREQUENCY_SHARE_DB:g} dB.")
 
