@@ -326,6 +326,13 @@ def testmode_plot(run, records):
     return finish(figure, run, netlist, "testmode.png"), netlist
 
 
+def row_corners(row, run):
+    """The corners that a row runs at; a row with samples and no corners runs at the first."""
+    if "corners" in row:
+        return row["corners"]
+    return run.corners[:1] if "samples" in row else run.corners
+
+
 def results_table(run, rows):
     """One line a row, the worst at each corner, the limit and the source."""
     lines = ["| Row | Limit | " + " | ".join(run.corners) + " | Source |",
@@ -342,7 +349,7 @@ def results_table(run, rows):
                 value = signoff_run.worst(row, values)
                 text = style.format(value)
                 cells.append(text if signoff_run.meets(row, value) else f"**{text}**")
-            elif "corners" in row and corner not in row["corners"]:
+            elif corner not in row_corners(row, run):
                 cells.append("n/a")
             else:
                 cells.append("not measured in this run")
@@ -365,6 +372,8 @@ def conditions_text(row):
     text = f"at {' and at '.join(parts)}" if parts else ""
     if "samples" in row:
         text += f" with {row['samples']} mismatch samples"
+    if "statistic" in row:
+        text += f", judged on their {row['statistic']}"
     return text.strip()
 
 
@@ -373,7 +382,7 @@ def row_notes(run, rows):
     notes = []
     for row in rows:
         if "at" in row or "samples" in row:
-            corners = row.get("corners", run.corners)
+            corners = row_corners(row, run)
             notes.append(f"The row {row['name']} runs {conditions_text(row)}, on the process and "
                          f"models of the corners {listed(corners)}, and each of its columns gives "
                          f"the worst of that corner's runs.")
@@ -508,7 +517,7 @@ def core_section(core):
     ]
 
 
-def conditions_text():
+def away_text():
     """The reading away from 27 C and 10 GHz, from the records of make testmode-conditions."""
     progress(f"reading {CONDITIONS.name}")
     table = markdown.section(CONDITIONS, "Test mode away from 27 C and 10 GHz")
@@ -583,7 +592,7 @@ def testmode_section(run, records):
         f"{DESIGN.law_gain:g} and ratio_db of {DESIGN.ratio_db:g} dB (nisla/constants.py), with no "
         "trim. The specification holds the reading at 27 C.",
         "",
-        conditions_text(),
+        away_text(),
         "",
         "Keep RFIN unconnected while you test. With RFIN also terminated in 50 ohm on a board, "
         "the coupler's current divides into one more load and the reading falls well outside "

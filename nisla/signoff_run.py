@@ -12,6 +12,7 @@ from nisla.errors import InputError, MeasurementError
 from nisla.text import number_row
 
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
+STATISTIC = re.compile(r"\s*(?:mean|sigma|sigma/mean|3sigma) of \d+ samples\s*")
 FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*) = (\S+)\s*")
 EXTRACTED = re.compile(r"\* (\w+), extracted by (\w+)")
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
@@ -102,8 +103,12 @@ def post_option(configuration, bench, option):
 def split_where(where, corners):
     """Corner, settings and sample of a where field such as 'tt temp=27 vdd=1.9 sample 1'.
 
-    The sample is None for a run without mismatch.
+    The sample is None for a run without mismatch, and for a row judged on a statistic
+    of its samples, whose where field ends in ', sigma/mean of 10 samples'.
     """
+    where, comma, statistic = where.partition(",")
+    if comma and not STATISTIC.fullmatch(statistic):
+        raise InputError(f"'{where},{statistic}': '{statistic.strip()}' is not a statistic of samples")
     words = where.split()
     if not words or words[0] not in corners:
         raise InputError(f"'{where}' names none of the corners {', '.join(corners)}")

@@ -100,6 +100,7 @@ def test_where_splits_into_corner_settings_and_sample():
     assert signoff_run.split_where("slow temp=27 vdd=2.1 sample 6", CORNERS) == (
         "slow", {"temp": 27.0, "vdd": 2.1}, 6)
     assert signoff_run.corner_of("tt sample 2", CORNERS) == "tt"
+    assert signoff_run.split_where("tt, sigma/mean of 10 samples", CORNERS) == ("tt", {}, None)
 
 
 @pytest.mark.parametrize("where, message", [
@@ -108,6 +109,8 @@ def test_where_splits_into_corner_settings_and_sample():
     ("tt temp=hot", "not a number"),
     ("tt sample", "neither NAME=VALUE nor a sample"),
     ("tt mismatch 2", "neither NAME=VALUE nor a sample"),
+    ("tt, median of 10 samples", "not a statistic of samples"),
+    ("tt, sigma/mean of ten samples", "not a statistic of samples"),
 ])
 def test_bad_where_fails(where, message):
     with pytest.raises(InputError, match=message):
