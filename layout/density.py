@@ -38,16 +38,16 @@ class DensityError(Exception):
     """The check cannot run: no GDS, no such layer or a garbled path list."""
 
 
-def load(gds):
+def load(gds, layers=LAYERS, error=DensityError):
     """Flattened regions of every listed layer of the top cell."""
     gds = Path(gds)
     if not gds.is_file():
-        raise DensityError(f"{gds}: no GDS, draw it first with make layout")
+        raise error(f"{gds}: no GDS, draw it first with make layout")
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
     regions = {}
-    for name, number in LAYERS.items():
+    for name, number in layers.items():
         index = layout.find_layer(number, 0)
         region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
         region.merge()

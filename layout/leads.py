@@ -31,6 +31,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import density  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/layout/lna_core.gds"
 LEADS = ROOT / "layout/leads.toml"
@@ -64,19 +67,7 @@ def bar_nh(length, width, thickness):
 
 
 def load(gds):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise LeadError(f"{gds}: no GDS, draw it first with make layout")
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    regions = {}
-    for name, number in LAYERS.items():
-        index = layout.find_layer(number, 0)
-        region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
-        region.merge()
-        regions[name] = region
-    return regions, layout.dbu
+    return density.load(gds, LAYERS, LeadError)
 
 
 def across(region, box, along, dbu):
