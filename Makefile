@@ -12,7 +12,7 @@ RUN ?= build/signoff/nisla_front
 CORE_RUN ?= build/signoff/lna_core
 JOBS ?=
 
-.PHONY: typ corners mc testmode testmode-conditions crossings test deps pytest signoff layout density core model-build model model-records model-fault board datasheet
+.PHONY: typ corners mc testmode testmode-conditions crossings test deps pytest signoff layout density leads-check core model-build model model-records model-fault board datasheet
 
 # Main job: S-parameters, noise and compression at typical
 typ: layout
@@ -63,6 +63,11 @@ layout:
 # Current density of the drawn core's listed paths
 density: layout
 	$(LAYOUT_PYTHON) layout/density.py
+
+# The committed lead model against the one the drawn core gives
+leads-check: layout
+	$(LAYOUT_PYTHON) layout/leads.py --model build/layout/lna_core_leads.sp
+	diff -u models/lna_core_leads.sp build/layout/lna_core_leads.sp
 
 # Draw the core, extract it, and run the front end's benches on it at typical
 core: layout
@@ -122,4 +127,4 @@ signoff: layout model-build
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: pytest density signoff
+test: pytest density leads-check signoff
