@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, a second review of the plan added cases R1 to R5, and a review of the ratio reading added cases 11 to 14. Each finding below has its failing case, its severity, the fix, and the row or run that covers it, with what that run showed. Figures are from the CI run of ``signoff run signoff/nisla_front.toml`` on this tree, with lna_core extracted from its layout and test_inject and power_detector as schematics, unless another bench is named. The named block benches (inject, ratio) are ``signoff sim`` runs on this tree.
+The plan was reviewed against the specification before design work, a second review of the plan added cases R1 to R5, a review of the ratio reading added cases 11 to 14, and a review of the signed-off front end added cases 15 to 19 and R6. Each finding below has its failing case, its severity, the fix, and the row or run that covers it, with what that run showed. Figures are from the CI run of ``signoff run signoff/nisla_front.toml`` on this tree, with lna_core extracted from its layout, the lead model of its drawn leads in place, and test_inject and power_detector as schematics, unless another bench is named. The named block benches (inject, ratio) are ``signoff sim`` runs on this tree.
 
 .. list-table::
    :header-rows: 1
@@ -18,49 +18,49 @@ The plan was reviewed against the specification before design work, a second rev
      - high
      - A PTAT bias core (1:8 delta-Vbe pair, PMOS mirror, current-sensed start-up) feeds plain diode-connected npn13G2 references. No HBT stands on two junctions.
      - rows vce_dc, startup, startup_bias, power, function at slow; the startup bench prints both stage currents
-     - Vce at most 1.42 V (fast); stage 1 8.44 mA and stage 2 16.58 mA at slow; function 16.76 dB at slow.
+     - Vce at most 1.41 V (fast); stage 1 7.33 mA and stage 2 14.31 mA at slow; function 16.71 dB at slow.
    * - 2
      - Input P1dB budgeted from stage 2 alone; with both stages it misses -10 dBm at fast.
      - high
      - Both stages are in the p1db bench. A 165 fF base-emitter pad on Q1 keeps stage 1 from compressing first, and S21 stays below 19 dB at fast.
      - row ip1db at every corner
-     - -5.11 dBm at fast, worst -7.66 dBm at slow.
+     - -4.92 dBm at fast, worst -7.05 dBm at slow.
    * - 3
      - S21 budgeted at 10 GHz only; the 1/f tilt and the interstage shift take 11 GHz below 15 dB at slow_hot.
      - high
      - Resistive loads across Lc1 and Lout keep the interstage and output at low Q; the sp bench prints S21 at 9, 10 and 11 GHz.
      - rows s21 and function at every corner
-     - slow_hot 16.69 / 16.35 / 15.88 dB at 9 / 10 / 11 GHz; fast at most 18.32 dB.
+     - slow_hot 16.62 / 16.38 / 16.00 dB at 9 / 10 / 11 GHz; fast at most 18.20 dB.
    * - 4
      - A tap of like devices cancels none of the coupler's MIM spread, and the 27 C law misreads at -40 and 85 C.
      - high
      - The tap is Lt (3.5 nH) into 23 coupler unit cells, so it goes as 1/C. The row runs at 27 C on tt, ss and ff at 1.9 and 2.1 V with six mismatch samples. The gain is now read as the ratio of two detectors, so the law's temperature and process terms cancel as well.
      - row testmode; ratio bench at tt, slow and fast, 27 C
-     - worst 0.75 dB (ff, 2.1 V, sample 4) of 36 runs. ratio_db moves by -0.19 and +0.21 dB at slow and fast, the coupler's MIM corner being +0.78 and -0.87 dB.
+     - worst 0.74 dB (ff, 2.1 V, sample 6) of 36 runs. ratio_db moves by -0.19 and +0.21 dB at slow and fast, the coupler's MIM corner being +0.78 and -0.87 dB.
    * - 5
      - With RFIN open on the tester the reading follows (50 + Zin)/2 and not S21.
      - high
      - TEST_EN switches a 50 ohm termination onto the RFIN pad node, and the testmode bench leaves RFIN open.
      - row testmode
-     - as in 4. The board case, with RFIN also terminated in 50 ohm off chip, lies outside the specification and reads 3.55 dB low at tt (``make board``, one run), which the README states.
+     - as in 4. The board case, with RFIN also terminated in 50 ohm off chip, lies outside the specification and reads 3.41 dB low at tt (``make board``, one run), which the README states.
    * - 6
      - A series ωL/12 in the inductor model drops 0.1 to 0.3 V of DC and costs stage 2 about 2 dB of output P1dB.
      - medium
      - The inductor model keeps the spiral's DC resistance apart and puts the rest of the loss across L. The cascode bases sit at 0.76 VCC from an rppd divider.
      - rows ip1db and vce_dc at slow and fast
-     - -7.66 dBm at slow; Vce 1.39 V at slow, 1.42 V at fast.
+     - -7.05 dBm at slow; Vce 1.39 V at slow, 1.41 V at fast.
    * - 7
      - Lb at Q of 12 and a 3 nH base choke cost about 0.85 dB, so NF at slow_hot nears the limit.
      - medium
      - The 5 nH choke joins on the 50 ohm side of Lb, and Q1 is two Nx=10 devices to halve rb.
      - row nf at slow_hot
-     - 2.92 dB at slow_hot, 1.98 dB at tt.
+     - 3.09 dB at slow_hot, 2.16 dB at tt, with the b1 lead's 0.91 ohm in the lead model.
    * - 8
      - The bias loop is a feedback loop whose stability must be shown.
      - medium
      - The bias core has no amplifier in its loop. The startup row requires the supply current to settle within 2 %, which a ringing loop never does.
      - row startup
-     - 31 to 66 ns after a 10 ns ramp.
+     - 171 to 321 ns after a 10 ns ramp, and at most 336 ns over 40 mismatch samples.
    * - 9
      - Thermal settling at each drive step and 36 test-mode runs were not in the CI time.
      - medium
@@ -72,7 +72,7 @@ The plan was reviewed against the specification before design work, a second rev
      - medium
      - The coupler switch is 24 um of sg13_lv (26 ohm at tt, 21 to 36 ohm over corners) against the coupler's 500 ohm.
      - row testmode at ss
-     - ss runs within 0.22 dB.
+     - ss runs within 0.65 dB.
    * - R1
      - The RFOUT pad is also open on the tester, so the output sees only the detector tap and the reading is 6 dB high.
      - high
@@ -84,19 +84,19 @@ The plan was reviewed against the specification before design work, a second rev
      - high
      - The startup bench finds the operating point of two copies of the front end, then powers one with a 10 ns ramp and one with a 1 ms ramp. The own row startup_bias requires both stages' currents at the end of each run within 5 % of the operating point, read through the load inductors Lc1 and Lout, which stay outside the core that is to be drawn. An operating point below half of the smallest stage current at any corner of the specification (4.2 and 8.2 mA) is taken for a core near zero and fails the row.
      - row startup_bias
-     - at most 0.00009 % off at the four corners. The first start-up circuit did stick at fast (design note Bias core stuck at the fast corner).
+     - at most 0.00003 % off at the four corners. The first start-up circuit did stick at fast (design note Bias core stuck at the fast corner).
    * - R3
      - 1 nH of needle inductance on TEST moves the reading by more than the whole limit.
      - high
      - A second instance of the power detector reads the tone on the TEST pad through Cref, and the gain is the ratio of the two detectors, so the needle scales both alike. The testmode bench runs 0 and 1 nH with the same sample and keeps the worse.
      - row testmode
-     - 1 nH raises both detectors' differences about 2.2-fold, and the implied gain moves by -0.004 to +0.018 dB over the 36 runs.
+     - 1 nH raises both detectors' differences 2.1 to 2.3-fold, and the implied gain moves by -0.002 to +0.015 dB over the 36 runs.
    * - R4
      - NF has no reference temperature, so a failing part can pass at 85 C.
      - high
      - The noise bench's source resistor is noiseless, so inoise is the front end's own noise, and nf_db = 10 log(1 + Na/(4k 290 K 50 ohm)) at every temperature.
      - row nf at slow_hot (85 C)
-     - 2.92 dB at slow_hot.
+     - 3.09 dB at slow_hot.
    * - R5
      - The stage gains do not add up to the S21 target, and 11 GHz misses at slow_hot.
      - high
@@ -120,11 +120,47 @@ The plan was reviewed against the specification before design work, a second rev
      - medium
      - The rectifier's emitter current rises into an NMOS diode and a mirror carries the rise into a 44 kohm load, for about ten times the emitter follower's rise. Cref puts the reference within about 1 dB of the output detector's amplitude at the nominal gain.
      - own row testmode_delta, the smallest of both detectors and both needles
-     - at least 8.70 mV (ss, 1.9 V, sample 4) of 36 runs.
+     - at least 8.40 mV (ss, 1.9 V, sample 1) of 36 runs.
    * - 14
      - The budget booked one termination, and the RFOUT load's 41 ohm with a VDDL gate left the typical reading 0.5 dB low.
      - medium
      - Both terminations are sized for 50 ohm added at 10 GHz and tt, switch included, and the RFOUT load's switch has a VCC gate.
      - row testmode at tt, slow and fast; inject bench
-     - added real parts of 49.9 and 49.6 ohm at tt. The tt runs read 0.19 to 0.42 dB below S21.
+     - added real parts of 49.9 and 49.6 ohm at tt. The tt runs read from 0.43 dB below to 0.23 dB above S21.
 
+   * - 15
+     - Straps of the drawn core carry more than the kit's current-density limits at the tt currents: the stage 1 Metal1 collector bus 6 times, Q2's collector bus 2.8 times, Q4's 1.8 times, the c2 Metal3 sheet 1.25 times, the PMOS source bus 1.6 times, and one stage 1 Via1 cut 0.48 mA against 0.4 mA. DRC and LVS do not see this.
+     - high
+     - The stage collectors, emitters and bases are stacked plates and sheets drawn for 18 and 34 mA, about 1.5 times the slow_hot currents, and the bias branches for 1.5 times their tt currents. layout/paths.toml lists 50 paths with their currents, doc/lna_core_layout.md tables them, and ``make density`` fails when a drawn width or cut count falls below what a path needs.
+     - ``make density`` in CI
+     - 50 paths within the limits. Over 10 mismatch samples at slow_hot the stages carry at most 14.8 and 26.7 mA (startup_mismatch runs), below the 18 and 34 mA drawn for.
+   * - 16
+     - The capacitance-only extraction leaves out the leads in series: about 42 pH on c1 beside Lc1's 0.204 nH, about 3.4 ohm on the b1 bus, and 3.1 ohm on the b2 bus. Added by hand, c1 alone moved S21 at 10 GHz by +1.8 dB and the leads together took NF at tt from 1.98 to 2.28 dB.
+     - high
+     - The base buses are wider and stacked, layout/leads.py estimates each port lead, emitter return and base bus from the drawn geometry into the generated models/lna_core_leads.sp, cells/nisla_front.sp places it between the lumped inductors and lna_core, and the inductors are sized for the whole path. The b2 bus between the interstage caps and Q3 (0.45 ohm, 32 pH) lies inside one extracted node and stays out of the model. The fill exclusion is drawn into a second GDS for the chip, because Magic reads it as shields. The extracted core's gain over the schematic comes from the wiring capacitance on c1 and b2 (doc/lna_core_layout.md).
+     - every front-end row on the extracted core with the lead model
+     - b1 0.91 ohm and 28 pH, c1 39 pH. NF 2.16 dB at tt and 3.09 dB at slow_hot, S21 at least 16.00 dB at slow_hot.
+   * - 17
+     - Each npn13G2 instance draws its own 10 % saturation-current factor. One-instance mirror references and a two-instance PTAT pair spread each stage's current by 11 to 14 %, 2 of 10 samples exceed 90 mW at tt, and at slow_hot the startup bench stops in 2 of 10 samples.
+     - high
+     - Two-instance references, an eight-against-eight PTAT pair and a 2 um PMOS mirror average the draws. Degeneration cost input P1dB (-11.7 dBm at slow) and was left out (design note Degenerated bias feed lost input compression). The extraction draws the eight qa once, and the core current was lowered by 10 % so that every extracted sample holds 90 mW (design note Mismatch power on the extracted core). The startup bench relaxes gmin and rshunt for its operating point, with self-heating on.
+     - own rows power_mismatch, s21_mismatch and startup_mismatch; stretch rows stage1_spread and stage2_spread
+     - at most 88.0 mW at tt and at least 15.53 dB at slow_hot over 10 samples; all 40 startup samples run through. Stage sigma 12.7 and 10.6 % on the extracted core (stretch rows missed) and 7.7 and 8.0 % on the schematic.
+   * - 18
+     - The model's IIP3 was 8.66 dBm at tt against 4.1 dBm from a two-tone of the transistors, because c3 came from a least-squares fit past P1dB and stage 2's came out expanding.
+     - medium
+     - Each stage's third-order terms come from a low-level two-tone in its fixture, with a quadrature term, and stage 2's compression term is seventh order. The model bench runs a two-tone of the whole front end on transistors at -25 dBm a tone at each corner.
+     - own row model_iip3
+     - within 0.65 dB at every corner (slow_hot); the stretch row iip3 is 0.20 dBm at slow.
+   * - 19
+     - The reading moves with the tone's frequency by about 2 dB per GHz against S21's 0.4 dB per GHz, and the README said, without a run, that it holds only at 27 C.
+     - low
+     - The testmode bench takes the tone frequency as a parameter, and ``make testmode-conditions`` runs it at tt at -40 and 85 C, at 9.9 and 10.1 GHz and at -13 and -7 dBm. The README and the datasheet give the tone's tolerance and the move with temperature.
+     - ``make testmode-conditions``, recorded in doc/testmode_conditions.md
+     - at tt the error against S21 at 10 GHz is -0.30, -0.25 and -0.15 dB at -40, 27 and 85 C, a tone 0.1 GHz off moves it by 0.23 dB, so the tone's tolerance is 40 MHz, and at -13, -10 and -7 dBm the implied gain lies within 0.012 dB with either needle.
+   * - R6
+     - On a fresh clone ``make typ`` stopped at once, because only ``make test`` drew the core that the configuration's layout key names.
+     - medium
+     - Every target that simulates the front end draws the core first.
+     - tests/test_make.py, which dry-runs each such target in a copy of the tracked files
+     - every target draws the core before its first simulation.

@@ -1,6 +1,6 @@
 # Bias
 
-The bias of lna_core is a PTAT reference current (bias_core) copied into two npn13G2 mirrors (active_bias), one for each stage. Each mirror's reference is diode-connected and feeds its stage's base through a 20 ohm rppd and the 5 nH choke outside the core, so each stage sees a stiff base voltage that follows the reference. The core current is Vt ln(8) over rdelta, about 98 uA a branch at tt, and a PMOS mirror copies it into 1.17 mA for the stage 1 reference and 1.55 mA for the stage 2 reference. The stage currents are then 11.8 mA and 22.9 mA at tt, and they rise with temperature so that the gain holds at 85 C.
+The bias of lna_core is a PTAT reference current (bias_core) copied into two npn13G2 mirrors (active_bias), one for each stage. Each mirror's reference is diode-connected and feeds its stage's base through a 20 ohm rppd and the 5 nH choke outside the core, so each stage sees a stiff base voltage that follows the reference. The core current is Vt ln(8) over rdelta, about 88 uA a branch at tt, and a PMOS mirror copies it into about 1.05 mA for the stage 1 reference and 1.4 mA for the stage 2 reference. The stage currents are then 10.5 mA and 20.3 mA at tt on the extracted core with its lead model, and they rise with temperature so that the gain holds at 85 C.
 
 ## Matching
 
@@ -21,7 +21,18 @@ The RF devices' own draws are not divided by any of this. A feed resistor of a f
 
 ## Mismatch figures
 
-The figures below are from the startup and sp benches with 10 fixed-seed samples on the schematic core, because the drawn core does not yet carry this bias. The stage currents are copy 1's currents through Lc1 and Lout at the end of the 10 ns ramp run.
+The rows judge the extracted core. Its figures below are from the startup and sp benches of the CI run of `signoff run signoff/nisla_front.toml`, 10 fixed-seed samples at each corner, with rdelta at 4.45 um.
+
+| Corner | Stage 1 mean, sigma (mA) | Stage 2 mean, sigma (mA) | Power, mean and worst (mW) | Settling, worst (ns) | Stage 1 and 2 at most (mA) |
+|---|---|---|---|---|---|
+| tt | 11.10, 1.41 (12.7 %) | 21.59, 2.30 (10.6 %) | 74.8, 88.0 (sample 7) | 265 | 14.06, 25.70 |
+| slow | 7.77, 1.00 (12.9 %) | 15.20, 1.65 (10.8 %) | 50.3, 59.2 | 252 | 9.87, 18.18 |
+| slow_hot | 11.73, 1.45 (12.4 %) | 22.65, 2.34 (10.3 %) | 74.4, 87.3 | 336 | 14.76, 26.73 |
+| fast | 9.56, 1.23 (12.8 %) | 18.55, 1.98 (10.7 %) | 68.6, 80.5 | 190 | 12.12, 22.17 |
+
+S21 from 9 to 11 GHz at slow_hot is at least 15.53 dB in every sample (sample 9), against 16.00 dB with no mismatch. The extraction returns the eight qa as one device of nx=8, while every other instance comes back alone, so these runs draw qa once where the chip has eight, and the spread above is pessimistic against the chip. With the same rdelta the schematic core gives 7.7 and 8.0 % at tt and a worst power of 78.6 mW (`signoff sim signoff/nisla_front.toml startup --corner tt --samples 10 --schematic`). The core current was lowered by 10 % from the design below so that the extracted samples hold 90 mW (design note Mismatch power on the extracted core).
+
+The figures below are from the startup and sp benches with 10 fixed-seed samples on the schematic core, with rdelta at 4 um, before the core current was lowered and before the drawn core carried this bias. The stage currents are copy 1's currents through Lc1 and Lout at the end of the 10 ns ramp run.
 
     signoff sim signoff/nisla_front.toml startup --corner fast,tt,slow,slow_hot --samples 10 --schematic
     signoff sim signoff/nisla_front.toml sp --corner slow_hot --samples 10 --schematic
@@ -35,8 +46,8 @@ The figures below are from the startup and sp benches with 10 fixed-seed samples
 
 Every one of the 40 samples runs through both ramps, and every operating point agrees with the end of its runs within 0.003 %. With a single-instance reference for each stage and a two-instance PTAT pair, the same bench at tt gave a spread of 13 % and 14 % and a worst power of 92.1 mW (sigma 7.9 mW). S21 from 9 to 11 GHz at slow_hot is at least 15.39 dB in every sample (sample 9), against 15.48 dB with no mismatch.
 
-The largest stage currents at slow_hot over both copies of the 10 samples are 14.75 mA (stage 1) and 27.99 mA (stage 2), the figures stage1_max_ma and stage2_max_ma.
+On that schematic the largest stage currents at slow_hot over both copies of the 10 samples were 14.75 mA (stage 1) and 27.99 mA (stage 2), the figures stage1_max_ma and stage2_max_ma.
 
 ## Start-up
 
-The startup bench finds the operating point of two front ends and then powers one with a 10 ns and one with a 1 ms VCC ramp. In some mismatch samples at 85 C and at -40 C the operating point's Newton steps sent an HBT's thermal node to NaN, and ngspice then either stopped or fell back to a transient operating point at the ramps' zero start, which reports the bias core off. The bench therefore sets gmin to 1e-10 S and rshunt to 10 Gohm before its operating point, which moves no current by more than a few nA. Self-heating stays on. The core now settles in about 200 ns at tt, against 19 ns before, because the 2 um PMOS mirror has four times the gate capacitance.
+The startup bench finds the operating point of two front ends and then powers one with a 10 ns and one with a 1 ms VCC ramp. In some mismatch samples at 85 C and at -40 C the operating point's Newton steps sent an HBT's thermal node to NaN, and ngspice then either stopped or fell back to a transient operating point at the ramps' zero start, which reports the bias core off. The bench therefore sets gmin to 1e-10 S and rshunt to 10 Gohm before its operating point, which moves no current by more than a few nA. Self-heating stays on. The core now settles in about 250 ns at tt on the extracted core, against 19 ns before on the schematic, because the 2 um PMOS mirror has four times the gate capacitance.

@@ -45,7 +45,7 @@ The layout draws xmo1 as 250.2 µm and xmo2 as 338.24 µm, 0.08 % and 0.01 % ove
 
 The kit's limits are those of the SG13G2 Process Specification, section 2.15 "Maximum Current Densities", for 11 years at 105 °C: 1 mA/µm on Metal1, 2 mA/µm on Metal2 to Metal5, 15 mA/µm on TopMetal1 and 16 mA/µm on TopMetal2, 0.4 mA a cut of Via1 to Via4, 1.4 mA a TopVia1 cut and 10 mA a TopVia2 cut. signoff does not check current density, so the project checks it itself. layout/paths.toml lists each collector, emitter and supply path with its design current, a line drawn across the current and the box whose cuts carry it. `make density` (layout/density.py) measures each path on build/layout/lna_core.gds and fails when its drawn width or its cuts carry less than the design current. Run it after `make layout`.
 
-The stages are sized for 18 and 34 mA, 1.48 and 1.45 times their slow_hot currents of 12.18 and 23.48 mA (`signoff sim signoff/nisla_front.toml startup --corner tt,slow,slow_hot,fast --samples 0`, extracted core with the lead model), for the PTAT rise with temperature and the mismatch spread. With mismatch the stages carry at most 16.10 and 28.40 mA at slow_hot over ten draws (`signoff sim signoff/nisla_front.toml startup --corner slow_hot --samples 10 -j 2`, extracted core), so 18 and 34 mA still leave 12 and 20 %. The bias core's branches are sized for 1.5 times their tt currents of the schematic, 1.8 mA for iref1 (1.17 mA), 2.33 mA for iref2 (1.55 mA), 1.17 mA for each stage 2 reference and 4.4 mA for the whole pmos row (2.92 mA). Stage 1's references are sized for 1.0 mA each, above 1.5 times their 0.59 mA, for the mismatch between the two. The table is the output of `python3 layout/density.py --table` on this tree, and every path is within its limit.
+The stages are sized for 18 and 34 mA, 1.6 times their slow_hot currents of 11.09 and 21.42 mA, for the PTAT rise with temperature and the mismatch spread. With mismatch the stages carry at most 14.76 and 26.73 mA at slow_hot over ten draws, so 18 and 34 mA still leave 22 and 27 %. Both sets of currents are from the startup bench of the CI run of `signoff run signoff/nisla_front.toml`, extracted core with the lead model, the nominal run and the ten samples of the row startup_mismatch. Drawn with rdelta at 4 um, before the core current was lowered by 10 %, the stages carried 12.18 and 23.48 mA and at most 16.10 and 28.40 mA at slow_hot. The bias core's branches are sized for 1.5 times their tt currents of the schematic, 1.8 mA for iref1 (1.17 mA), 2.33 mA for iref2 (1.55 mA), 1.17 mA for each stage 2 reference and 4.4 mA for the whole pmos row (2.92 mA). Stage 1's references are sized for 1.0 mA each, above 1.5 times their 0.59 mA, for the mismatch between the two. The table is the output of `python3 layout/density.py --table` on this tree, and every path is within its limit.
 
 | Path | Current (mA) | Drawn width (um) | Cuts | Limit | Carries (mA) |
 |---|---|---|---|---|---|
@@ -213,17 +213,17 @@ signoff builds nothing, so `make test` and `make signoff` draw the GDS first.
 | current density | 50 listed paths within the kit's limits (`make density`) |
 | fault | lvs fails with the bypass cap's top plate on a net of its own and cas1 unmatched, and drc stays clean |
 
-The front end's rows at the four corners come from `signoff sim signoff/nisla_front.toml sp noise --corner tt,slow,slow_hot,fast --samples 0 -j 2` and the same command for p1db on this tree, extracted core with the lead model. Every row is met. The earlier worst figures were S21 15.88 dB at slow_hot, NF 2.92 dB at slow_hot, S11 -8.90 dB at fast and input P1dB -7.66 dBm at slow.
+The front end's rows at the four corners come from the CI run of `signoff run signoff/nisla_front.toml` on this tree, extracted core with the lead model. Every row is met. The earlier worst figures were S21 15.88 dB at slow_hot, NF 2.92 dB at slow_hot, S11 -8.90 dB at fast and input P1dB -7.66 dBm at slow.
 
 | Corner | S21 min, 9 to 11 GHz (dB) | S21 at 9 / 10 / 11 GHz (dB) | S11 max (dB) | NF at 10 GHz (dB) | Input P1dB (dBm) | K min | mu min |
 |---|---|---|---|---|---|---|---|
-| tt | 17.12 | 17.79 / 17.51 / 17.12 | -12.25 | 2.13 | -5.69 | 787 | 1.074 |
-| slow | 16.59 | 17.21 / 16.97 / 16.59 | -13.39 | 2.05 | -7.31 | 629 | 1.069 |
-| slow_hot | 16.23 | 16.86 / 16.62 / 16.23 | -14.60 | 3.07 | -6.83 | 566 | 1.067 |
-| fast | 17.72 | 18.41 / 18.12 / 17.72 | -9.59 | 1.40 | -5.17 | 1034 | 1.083 |
+| tt | 16.90 | 17.55 / 17.29 / 16.90 | -12.33 | 2.16 | -5.54 | 794 | 1.074 |
+| slow | 16.35 | 16.96 / 16.72 / 16.35 | -13.23 | 2.09 | -7.05 | 633 | 1.069 |
+| slow_hot | 16.00 | 16.62 / 16.38 / 16.00 | -14.28 | 3.09 | -6.68 | 582 | 1.067 |
+| fast | 17.52 | 18.20 / 17.92 / 17.52 | -9.79 | 1.42 | -4.92 | 1039 | 1.083 |
 | limit | at least 15 | | at most -8 | at most 3.5 | at least -10 | above 1 | above 1 |
 
-The sp bench of signoff/lna_core.toml is the same deck, so its s21_core row follows the S21 column. With `--schematic` the same sp run gives a worst S21 of 15.76 dB at slow_hot and a worst S11 of -8.42 dB at fast on the schematic core with the lead model (`signoff sim signoff/nisla_front.toml sp --corner tt,slow,slow_hot,fast --samples 0 --schematic -j 2`). The extracted core stays 0.38 to 0.41 dB above the schematic at 10 GHz.
+The sp bench of signoff/lna_core.toml is the same deck, so its s21_core row follows the S21 column. Before the core current was lowered, `signoff sim signoff/nisla_front.toml sp --corner tt,slow,slow_hot,fast --samples 0 --schematic -j 2` gave a worst S21 of 15.76 dB at slow_hot and a worst S11 of -8.42 dB at fast on the schematic core with the lead model, and the extracted core stayed 0.38 to 0.41 dB above the schematic at 10 GHz.
 
 ## Gain of the extracted core over the schematic
 
@@ -244,7 +244,7 @@ c1 and b2 alone raise the gain by 0.53 dB at 10 GHz, and the rest of the wiring 
 
 ## What the extraction gives
 
-`signoff extract signoff/lna_core.toml lna_core` writes build/extracted/lna_core.spice with 22 npn13g2 devices, where the schematic has 29 instances. Q2 comes back whole as xs1_xq2 with nx=10. Q1a and Q1b, Q3a to Q3c and Q4a to Q4c share all their nets, so they come back as 2, 3 and 3 devices of nx=10 with no schematic names. The eight qa share all their nets too and come back as one device of nx=8, and the eight qb and the four references come back one by one. The kit draws mismatch once a device, so a mismatch run on the extracted core draws the eight qa once, where the schematic draws them eight times. A bench that probes @q.x1.xrx.xcore.xs2.xq4a.qnpn13g2[ic] finds no such device in the extracted core.
+`signoff extract signoff/lna_core.toml lna_core` writes build/extracted/lna_core.spice with 22 npn13g2 devices, where the schematic has 29 instances. Q2 comes back whole as xs1_xq2 with nx=10. Q1a and Q1b, Q3a to Q3c and Q4a to Q4c share all their nets, so they come back as 2, 3 and 3 devices of nx=10 with no schematic names. The eight qa come back as one device of nx=8, while the eight qb and the four references, which also share all their nets, come back one by one. Why only the diode-connected qa merge was not traced. The kit draws mismatch once a device, so a mismatch run on the extracted core draws the eight qa once, where the schematic draws them eight times. A bench that probes @q.x1.xrx.xcore.xs2.xq4a.qnpn13g2[ic] finds no such device in the extracted core.
 
 MOS devices come back finger by finger. The pmos devices give 32 sg13_hv_pmos devices (`grep -c sg13_hv_pmos build/extracted/lna_core.spice`), one for each of the 30 fingers of the mirror and its outputs, one for mon and one for the start-up pull-up, where the schematic has 6.
 
@@ -252,22 +252,23 @@ Each npn13G2 was first drawn as the kit's single-emitter cell from sg13g2_pr, te
 
 ## Front-end benches on the extracted core
 
-signoff/nisla_front.toml gives lna_core its layout key, so these benches simulate the extracted core. One ngspice thread a run, on a machine shared with other jobs. The testmode row is from this tree, and the schematic row from the tree before the redraw and the lead model.
+signoff/nisla_front.toml gives lna_core its layout key, so these benches simulate the extracted core. One ngspice thread a run, on a machine shared with other jobs. The first row is from this drawing before the core current was lowered, the second from this tree, and the schematic row from the tree before the redraw and the lead model.
 
 | Command | Wall time | Figures |
 |---|---|---|
-| `signoff sim signoff/nisla_front.toml testmode --corner tt --samples 0 -j 1` | 144 s | output and reference differences 11.39 and 10.33 mV, implied gain 17.27 dB with a 0 nH needle and 17.27 dB with 1 nH, S21 at 10 GHz 17.51 dB, gain error 0.25 dB |
+| `signoff sim signoff/nisla_front.toml testmode --corner tt --samples 0 -j 1`, before the core current was lowered | 144 s | output and reference differences 11.39 and 10.33 mV, implied gain 17.27 dB with a 0 nH needle and 17.27 dB with 1 nH, S21 at 10 GHz 17.51 dB, gain error 0.25 dB |
+| the 27 C run of `make testmode-conditions` on this tree | not timed, run beside others | output and reference differences 10.82 and 10.33 mV, implied gain 17.04 dB with a 0 nH needle and 17.05 dB with 1 nH, S21 at 10 GHz 17.29 dB, gain error 0.25 dB |
 | the same with `--schematic`, before the redraw | 177 s | output and reference differences 9.96 and 10.34 mV, implied gain 16.68 dB with a 0 nH needle and 16.68 dB with 1 nH, S21 at 10 GHz 16.95 dB, gain error 0.27 dB |
 
-The startup bench on the extracted core with the lead model at the four corners, from `signoff sim signoff/nisla_front.toml startup --corner tt,slow,slow_hot,fast --samples 0 -j 2` on this tree:
+The startup bench on the extracted core with the lead model at the four corners, from the CI run of `signoff run signoff/nisla_front.toml` on this tree:
 
 | Corner | Settles (ns) | Power (mW) | Stage currents (mA) | Largest Vce (V) |
 |---|---|---|---|---|
-| tt | 234.1 | 77.74 | 11.52 and 22.34 | 1.372 |
-| slow | 225.3 | 52.32 | 8.07 and 15.74 | 1.391 |
-| slow_hot | 310.8 | 77.44 | 12.18 and 23.48 | 1.355 |
-| fast | 176.5 | 71.10 | 9.90 and 19.16 | 1.417 |
+| tt | 246.6 | 71.00 | 10.47 and 20.35 | 1.366 |
+| slow | 230.5 | 47.76 | 7.33 and 14.31 | 1.386 |
+| slow_hot | 320.8 | 70.76 | 11.09 and 21.42 | 1.343 |
+| fast | 170.8 | 65.11 | 9.01 and 17.47 | 1.413 |
 
-The supply now settles in 176 to 311 ns, against 31 to 52 ns before the bias was drawn again, within the 1000 ns of the specification. The cause was not traced. The pmos gates are four times as long as before and the pair has sixteen devices, so the bias core's nodes carry more capacitance.
+The supply now settles in 171 to 321 ns, against 31 to 52 ns before the bias was drawn again, within the 1000 ns of the specification. The cause was not traced. The pmos gates are four times as long as before and the pair has sixteen devices, so the bias core's nodes carry more capacitance.
 
 At slow_hot the startup bench first stopped at 0.29 ms of the slow supply ramp with "Timestep too small" on one of the Q4 devices. It runs through with its step limited to 0.2 us (design note "Startup bench stopped on the extracted core at slow_hot").

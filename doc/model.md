@@ -66,25 +66,25 @@ The tones are 100 MHz apart, and the products lie on the same 50 MHz grid, so 20
 
 | Corner | Transistors' IIP3 (dBm) | Model's IIP3 (dBm) | Difference (dB) | S21 difference (dB) |
 |---|---|---|---|---|
-| tt | 4.34 | 4.01 | 0.33 | 0.005 |
-| slow | 1.26 | 0.81 | 0.45 | 0.010 |
-| slow_hot | 4.19 | 3.65 | 0.54 | 0.011 |
-| fast | 2.40 | 2.47 | 0.07 | 0.000 |
+| tt | 3.59 | 3.48 | 0.11 | 0.020 |
+| slow | 0.61 | 0.20 | 0.41 | 0.031 |
+| slow_hot | 3.87 | 3.22 | 0.65 | 0.034 |
+| fast | 1.54 | 1.63 | 0.09 | 0.011 |
 
-The figures come from `signoff sim signoff/nisla_front.toml model --corner CORNER --samples 0 -j 1` at each corner, on the extracted lna_core. The transistors' column is the extracted front end and the model's column the compiled model. The fitted terms were these (1/V^2).
+The figures come from the model bench of the CI run of `signoff run signoff/nisla_front.toml` on this tree, on the extracted lna_core with its lead model. The transistors' column is the extracted front end and the model's column the compiled model. The fitted terms were these (1/V^2).
 
 | Corner | Stage 1 c3 | Stage 1 q3 | Stage 1 c3 from steps | Stage 2 c3 | Stage 2 q3 | Stage 2 c3 from steps |
 |---|---|---|---|---|---|---|
-| tt | -4.37 | 0.04 | -4.31 | -0.147 | 0.157 | -0.134 |
-| slow | -8.77 | -0.56 | -8.99 | -0.462 | 0.598 | -0.279 |
-| slow_hot | -4.65 | -1.82 | -5.32 | -0.244 | 0.047 | -0.197 |
-| fast | -5.60 | 1.21 | -5.63 | -0.164 | 0.312 | -0.115 |
+| tt | -5.11 | -0.17 | -5.15 | -0.158 | 0.159 | -0.151 |
+| slow | -10.10 | -1.10 | -10.36 | -0.614 | 0.592 | -0.330 |
+| slow_hot | -5.27 | -2.46 | -6.00 | -0.197 | -0.042 | -0.168 |
+| fast | -6.92 | 1.05 | -6.95 | -0.217 | 0.387 | -0.150 |
 
-The model falls short of the transistors mostly where stage 2's products differ in place from its fixture. In place, stage 1's second-order products at B2 mix in stage 2, and at slow_hot and fast a two-tone of the whole front end with B2 saved showed stage 2 adding products near 90 degrees from the tones, about 0.3 to 0.4 /V^2 more in q3 than its fixture gives. At slow_hot those products partly cancel stage 1's, so the transistors' IIP3 about equals stage 1's alone. A model of separate memoryless stages can't carry that mixing, so treat a difference of up to about 0.5 dB as the model's limit.
+The model falls short of the transistors mostly where stage 2's products differ in place from its fixture. In place, stage 1's second-order products at B2 mix in stage 2, and at slow_hot and fast a two-tone of the whole front end with B2 saved, run by hand on the drawing before the lead model and the averaged bias, showed stage 2 adding products near 90 degrees from the tones, about 0.3 to 0.4 /V^2 more in q3 than its fixture gives. At slow_hot those products partly cancel stage 1's, so the transistors' IIP3 about equals stage 1's alone. A model of separate memoryless stages can't carry that mixing, so treat a difference of up to about 0.7 dB as the model's limit.
 
 ## Large signal
 
-Each stage reaches 1 dB of compression at its fitted P1dB, but the cascade's P1dB also depends on each curve's shape below it. In doc/model_records.md the model's front end reaches P1dB at -6.06 dBm at tt and -6.28 dBm at fast, against -5.72 and -5.11 dBm from the p1db bench with its 25 ns steps (`signoff sim signoff/nisla_front.toml p1db --corner CORNER --samples 0`, extracted). At fast stage 1's gain falls 0.27 dB by 100 mV and then stays nearly flat up to 200 mV before it compresses. A polynomial held to the small-signal c3 can only follow that by compressing early. Take the front end's P1dB from the p1db bench, and trust the model's curve up to about 10 dB below it.
+Each stage reaches 1 dB of compression at its fitted P1dB, but the cascade's P1dB also depends on each curve's shape below it. In doc/model_records.md the model's front end reaches P1dB at @MR_TT@ dBm at tt and @MR_FAST@ dBm at fast, against -5.54 and -4.92 dBm from the p1db bench of the CI run with its 25 ns steps (extracted). At fast stage 1's gain falls 0.27 dB by 100 mV and then stays nearly flat up to 200 mV before it compresses. A polynomial held to the small-signal c3 can only follow that by compressing early. Take the front end's P1dB from the p1db bench, and trust the model's curve up to about 10 dB below it.
 
 ## Records
 

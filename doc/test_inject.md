@@ -66,21 +66,21 @@ Test mode with both RF pads open, TEST driven from 50 Ω through a needle of 0 n
 
 | Process, VCC | Gain error, worse needle | Implied gain, 0 nH | S21 at 10 GHz | Smallest difference |
 |---|---|---|---|---|
-| tt, 1.9 V | 0.19 to 0.41 dB | 16.68 to 17.36 dB | 17.09 to 17.61 dB | 9.54 mV |
-| tt, 2.1 V | 0.23 to 0.42 dB | 16.75 to 17.40 dB | 17.17 to 17.68 dB | 10.67 mV |
-| ss, 1.9 V | 0.03 to 0.22 dB | 16.38 to 17.11 dB | 16.41 to 16.94 dB | 8.70 mV |
-| ss, 2.1 V | 0.04 to 0.18 dB | 16.45 to 17.16 dB | 16.49 to 17.03 dB | 9.86 mV |
-| ff, 1.9 V | 0.54 to 0.73 dB | 16.85 to 17.46 dB | 17.58 to 18.07 dB | 9.74 mV |
-| ff, 2.1 V | 0.58 to 0.75 dB | 16.91 to 17.50 dB | 17.66 to 18.14 dB | 10.84 mV |
+| tt, 1.9 V | 0.01 to 0.43 dB | 16.67 to 17.66 dB | 16.83 to 17.66 dB | 9.33 mV |
+| tt, 2.1 V | 0.03 to 0.43 dB | 16.70 to 17.67 dB | 16.90 to 17.72 dB | 10.46 mV |
+| ss, 1.9 V | 0.04 to 0.65 dB | 16.32 to 17.40 dB | 16.12 to 17.00 dB | 8.40 mV |
+| ss, 2.1 V | 0.05 to 0.56 dB | 16.35 to 17.41 dB | 16.19 to 17.07 dB | 9.47 mV |
+| ff, 1.9 V | 0.13 to 0.74 dB | 16.90 to 17.79 dB | 17.38 to 18.13 dB | 9.53 mV |
+| ff, 2.1 V | 0.21 to 0.74 dB | 16.93 to 17.79 dB | 17.44 to 18.19 dB | 10.64 mV |
 
-The worst gain error is 0.75 dB (ff, 2.1 V, sample 4) against the row's 1.5 dB, and the smallest difference of either detector at either needle is 8.70 mV (ss, 1.9 V, sample 4) against the own row's 5 mV. The implied gain reads from 0.05 dB low to 0.22 dB high on ss, and low on tt and ff, by up to 0.42 and 0.75 dB. Most of this follows the terminations, whose rppd corner moves both added resistances the same way by about 7 %, and a tenth of it is ratio_db's own corner (Power detector, section Figures). The implied gain with 1 nH differs from that with 0 nH by −0.004 to +0.018 dB over the 36 runs. With mismatch, DET_P − DET_N and REF_P − REF_N read from −157 to +25 mV with the tone off, which the tone-off reading removes.
+The worst gain error is 0.74 dB (ff, 2.1 V, sample 6) against the row's 1.5 dB, and the smallest difference of either detector at either needle is 8.40 mV (ss, 1.9 V, sample 1) against the own row's 5 mV. The implied gain reads from 0.05 dB low to 0.65 dB high on ss, from 0.43 dB low to 0.23 dB high on tt, and low on ff, by 0.12 to 0.74 dB. Most of this follows the terminations, whose rppd corner moves both added resistances the same way by about 7 %, and a tenth of it is ratio_db's own corner (Power detector, section Figures). The implied gain with 1 nH differs from that with 0 nH by −0.002 to +0.015 dB over the 36 runs. With mismatch, DET_P − DET_N and REF_P − REF_N read from −122 to +52 mV with the tone off, which the tone-off reading removes.
 
-Tone level at tt (2.0 V, 27 C, no mismatch), from `make testmode TONE=-13dBm` and likewise for −10 and −7 dBm (testmode bench, lna_core extracted, test_inject and power_detector schematic):
+Tone level at tt (2.0 V, 27 C, no mismatch), from `make testmode-conditions` (testmode bench, lna_core extracted, test_inject and power_detector schematic):
 
 | Tone | Output difference, 0 / 1 nH | Reference difference, 0 / 1 nH | Implied gain, 0 / 1 nH | S21 at 10 GHz |
 |---|---|---|---|---|
-| −13 dBm | 5.45 / 12.19 mV | 5.20 / 11.64 mV | 17.045 / 17.044 dB | 17.312 dB |
-| −10 dBm | 10.84 / 24.15 mV | 10.34 / 23.02 mV | 17.045 / 17.052 dB | 17.312 dB |
-| −7 dBm | 21.47 / 47.44 mV | 20.48 / 45.29 mV | 17.049 / 17.049 dB | 17.312 dB |
+| −13 dBm | 5.45 / 12.20 mV | 5.20 / 11.64 mV | 17.039 / 17.047 dB | 17.289 dB |
+| −10 dBm | 10.82 / 24.15 mV | 10.33 / 23.03 mV | 17.043 / 17.051 dB | 17.289 dB |
+| −7 dBm | 21.46 / 47.45 mV | 20.48 / 45.34 mV | 17.048 / 17.046 dB | 17.289 dB |
 
-From −13 to −7 dBm the implied gain moves by +0.004 dB with 0 nH and +0.005 dB with 1 nH, so the tester needs the tone's power only roughly. At −13 dBm the reference detector's difference is already down to 5.2 mV at tt, so keep the tone at −10 dBm or above to hold 5 mV at every process and supply.
+Over the three tone levels the implied gain lies between 17.039 and 17.051 dB with either needle, within 0.012 dB, so the tester needs the tone's power only roughly. At −13 dBm the reference detector's difference is already down to 5.2 mV at tt, so keep the tone at −10 dBm or above to hold 5 mV at every process and supply.
