@@ -132,7 +132,7 @@ models/nisla_front.va models the two stages in cascade at 10 GHz, each with a ga
 | slow_hot | 16.38 / 16.35 | 3.87 / 3.22 |
 | fast | 17.92 / 17.91 | 1.54 / 1.63 |
 
-These are from the model bench of the CI run, extracted core. The model holds S21 within 0.034 dB and IIP3 within 0.65 dB at every corner. Its input P1dB of the whole front end lies up to about 1.2 dB below the p1db bench's at fast, so take the front end's P1dB from the p1db bench. Power sweeps and two-tone spectra come from the model (doc/model_records.md).
+These are from the model bench of the CI run, extracted core. The model holds S21 within 0.034 dB and IIP3 within 0.65 dB at every corner. Its input P1dB of the whole front end lies 0.6 dB below the p1db bench's at tt, 1.3 dB at slow and 2.0 dB at fast (doc/model_records.md), so take the front end's P1dB from the p1db bench. Power sweeps and two-tone spectra come from the model (doc/model_records.md).
 
 ## Planted faults
 
@@ -144,7 +144,7 @@ Each planted fault is a patch that `signoff run` applies to a copy of the projec
 | tests/faults/shift_pullup_on_vddl.patch | the test load's level shifter pulls up to VDDL instead of VCC | row vddl_absent |
 | tests/faults/output_block_dropped_digit.patch | the output DC block is 7.8 um square in place of 17.8 um | row s21 |
 
-The output block slip also moves the model. At tt the model bench then fits stage 2 at @MF_GAIN@ dB of gain and @MF_P1@ dBm of input P1dB, in place of 10.09 dB and 2.14 dBm, and the model follows the transistors' S21 of @MF_S21@ dB within @MF_ERR@ dB (`make model-fault`, extracted core). The model's IIP3 then lies @MF_IIP3ERR@ dB from the transistors' two-tone, outside the own row model_iip3, so `make model-fault` ends with that row missed. A cascade of two stages fitted alone does not follow this slip's change of stage 2's load in its third order.
+The output block slip also moves the model. At tt the model bench then fits stage 2 at 4.15 dB of gain and 0.89 dBm of input P1dB, in place of 10.09 dB and 2.14 dBm, and the model follows the transistors' S21 of 11.38 dB within 0.06 dB and their two-tone IIP3 of 3.96 dBm within 0.62 dB (`make model-fault`, extracted core).
 
 ## Layout
 

@@ -84,7 +84,7 @@ The model falls short of the transistors mostly where stage 2's products differ 
 
 ## Large signal
 
-Each stage reaches 1 dB of compression at its fitted P1dB, but the cascade's P1dB also depends on each curve's shape below it. In doc/model_records.md the model's front end reaches P1dB at @MR_TT@ dBm at tt and @MR_FAST@ dBm at fast, against -5.54 and -4.92 dBm from the p1db bench of the CI run with its 25 ns steps (extracted). At fast stage 1's gain falls 0.27 dB by 100 mV and then stays nearly flat up to 200 mV before it compresses. A polynomial held to the small-signal c3 can only follow that by compressing early. Take the front end's P1dB from the p1db bench, and trust the model's curve up to about 10 dB below it.
+Each stage reaches 1 dB of compression at its fitted P1dB, but the cascade's P1dB also depends on each curve's shape below it. In doc/model_records.md the model's front end reaches P1dB at -6.15 dBm at tt and -6.95 dBm at fast, against -5.54 and -4.92 dBm from the p1db bench of the CI run with its 25 ns steps (extracted). In the stage 1 fixture at fast, on the drawing before the lead model and the averaged bias, stage 1's gain fell 0.27 dB by 100 mV and then stayed nearly flat up to 200 mV before it compressed. A polynomial held to the small-signal c3 can only follow that by compressing early. Take the front end's P1dB from the p1db bench, and trust the model's curve up to about 10 dB below it.
 
 ## Records
 
