@@ -4,9 +4,11 @@
 * extracted core, where inner nets of a subcircuit lose their path
 .subckt bias_core vcc iref1 iref2 a b eb gnd
 
-* delta-Vbe pair, 1:8, 98 uA a branch
+* delta-Vbe pair, 1:8, 89 uA a branch
 * The kit draws each instance's saturation current apart, whatever its
-* Nx, so each side is eight instances. Vt*ln(8)/98u = 550 ohm at 27 C.
+* Nx, so each side is eight instances. Vt*ln(8)/89u = 605 ohm at 27 C.
+* The current is held this low so that every mismatch sample of the
+* extracted core stays within 90 mW at tt.
 xqa1 a a gnd gnd npn13G2 Nx=1
 xqa2 a a gnd gnd npn13G2 Nx=1
 xqa3 a a gnd gnd npn13G2 Nx=1

@@ -11,7 +11,7 @@
 xs1 b1 e1 c1 cas1 mid1 gnd noise_stage
 xs2 b2 e2 c2 cas2 mid2 gnd power_stage
 
-* reference and mirrors, 1.17 mA for 10:1 and 1.55 mA for 15:1
+* reference and mirrors, 1.06 mA for 10:1 and 1.41 mA for 15:1
 * Each reference is two instances at its RF devices' density, so the
 * kit's draws of the two average. Stage 2's reference runs at 0.78 mA an
 * emitter, like Q3, and costs 0.7 mA over a 30:1 mirror.
