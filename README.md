@@ -176,7 +176,7 @@ The noise bench's nf_switch compares two copies of the front end, which draw the
 
 ## Corner crossings
 
-`make crossings` runs every bench of the front end once, outside CI, at four crossings of the specification's ranges: fast and hot at low supply, slow and cold at high supply, and passives against bipolars both ways at typical MOS. doc/crossings.md holds every figure. Every row that the specification holds at all four corners is met at every crossing. The power, 98.2 mW at ff, bcs, 1.9 V and 85 C, is above the 90 mW that the specification sets at typical only, because the PTAT bias raises the stage currents with temperature to hold the gain. @CROSSINGS@
+`make crossings` runs every bench of the front end once, outside CI, at four crossings of the specification's ranges: fast and hot at low supply, slow and cold at high supply, and passives against bipolars both ways at typical MOS. doc/crossings.md holds every figure. Every row that the specification holds at all four corners is met at every crossing. With no mismatch the power is highest at ff, bcs, 1.9 V and 85 C, 87.5 mW, because the PTAT bias raises the stage currents with temperature to hold the gain. With two mismatch samples at each crossing, one sample there reaches 102.2 mW, above the 90 mW that the specification sets at typical only, so it is a record and not a missed row. Each stage's current moves with its own mirror reference's and RF devices' draws, and the PTAT pair adds a share common to both stages (section Bias over mismatch). The spread rows stage1_spread and stage2_spread, taken over two samples there, say little. The crossings were run on this tree with `make crossings`, extracted core with its lead model.
 
 ## Layout of the repository
 
