@@ -66,7 +66,7 @@ The plan was reviewed against the specification before design work, a second rev
      - medium
      - Each drive step lasts 25 ns (five thermal time constants) and the last 10 ns are measured.
      - CI run time
-     - the whole CI run took 1499 s on eight cores, 1388 s of it the front end's rows with the model bench and 17 s its two planted circuit slips. The extracted core first ran the transient benches 2.5 to 5 times slower than the schematic, and its multi-emitter HBTs and 20 um PMOS unit fingers brought the test-mode run to within 12 % of it (design notes on single-emitter tiling and on the PMOS unit fingers).
+     - the whole CI run took 1331 s on eight cores, 1227 s of it the front end's rows with the model bench, the 40 startup and 10 sp mismatch samples, and 11 s its two planted circuit slips. The extracted core first ran the transient benches 2.5 to 5 times slower than the schematic, and its multi-emitter HBTs and 20 um PMOS unit fingers brought the test-mode run to within 12 % of it (design notes on single-emitter tiling and on the PMOS unit fingers).
    * - 10
      - Switch on-resistance at ss with a 1.08 V gate moves the coupler current.
      - medium

@@ -47,7 +47,7 @@ Every figure below is from the CI run of `make test` on this tree (`signoff run 
 | Model against transistors, IIP3 (dB), own row | at most 1 | 0.11 | 0.65 | slow_hot | model against extracted core |
 | IIP3 at 10 GHz (dBm), stretch | at least -1 | 3.48 | 0.20 | slow | model |
 
-The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS (56 devices, 10 ports), every listed strap is within the kit's current-density limits (`make density`, 50 paths), and the planted layout fault (tests/faults/cascode1_bypass_open.patch) is caught by lvs. signoff/lna_core.toml ends SIGNOFF PASS. signoff/nisla_front.toml ends SIGNOFF OPEN, because the five rows of the gain-trim logic (logic_bench, logic_reset, flow_violations, flow_setup_slack and flow_hold_slack) have no bench yet and stand in signoff/pending with the cells gain_trim and trim_ctrl and the logic's planted fault. Every other row is met. The two stretch rows stage1_spread and stage2_spread are missed on the extracted core, as the section Bias over mismatch explains. In the two test-mode rows the tt column is the worst of the tt process's 12 runs. The whole CI run took @CITIME@ s on eight cores.
+The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS (56 devices, 10 ports), every listed strap is within the kit's current-density limits (`make density`, 50 paths), and the planted layout fault (tests/faults/cascode1_bypass_open.patch) is caught by lvs. signoff/lna_core.toml ends SIGNOFF PASS. signoff/nisla_front.toml ends SIGNOFF OPEN, because the five rows of the gain-trim logic (logic_bench, logic_reset, flow_violations, flow_setup_slack and flow_hold_slack) have no bench yet and stand in signoff/pending with the cells gain_trim and trim_ctrl and the logic's planted fault. Every other row is met. The two stretch rows stage1_spread and stage2_spread are missed on the extracted core, as the section Bias over mismatch explains. In the two test-mode rows the tt column is the worst of the tt process's 12 runs. The whole CI run took 1331 s on eight cores.
 
 doc/datasheet.md gives every figure of this run at every corner, tagged model, schematic or extracted, with the curves, the test-mode procedure and the model. `make datasheet` writes it and its plots in doc/datasheet/ from the run in build/signoff, and CI writes it again from its own run.
 

@@ -127,14 +127,14 @@ The drawn core alone is judged by signoff/lna_core.toml in the run in `build/sig
 
 A production tester confirms the gain with one CW source on TEST and a DC meter on the two differential outputs, with RFIN and RFOUT left uncontacted. You follow these steps, from the Test mode section of the nisla-front README:
 
-1. Set TEST_EN high and wait at least 1 us. The mode change moves the RFOUT pad node through the test load's DC block, and the output detector's reading settles within 20 uV of its final value in at most 327 ns over the four corners (`signoff sim signoff/nisla_front.toml mode_change --corner tt,slow,slow_hot,fast --samples 0`, extracted core). That bench has no row, so `signoff run` leaves it out.
+1. Set TEST_EN high and wait at least 1 us. The mode change moves the RFOUT pad node through the test load's DC block, and the output detector's reading settles within 20 uV of its final value in at most 326 ns over the four corners (`signoff sim signoff/nisla_front.toml mode_change --corner tt,slow,slow_hot,fast --samples 0`, extracted core). That bench has no row, so `signoff run` leaves it out.
 2. Read V0 = DET_P - DET_N and R0 = REF_P - REF_N with the tone off.
 3. Turn on a 10 GHz tone of -10 dBm available at TEST, or up to -7 dBm, and wait at least 1 us. The testmode bench reads 75 ns after the tone starts.
 4. Read V1 and R1 again, and form the differences V1 - V0 and R1 - R0. Each difference removes that detector's offset and its replica's mismatch.
 
 Each tap amplitude A follows from its detector's difference through the law V1 - V0 = law_gain Vt ln I0(A/Vt) at 27 C, and the gain is 20 log10(A_out/A_ref) less ratio_db. Every die uses the same constants, law_gain of 10.44 and ratio_db of -16.84 dB (nisla/constants.py), with no trim. The specification holds the reading at 27 C.
 
-Away from 27 C and 10 GHz the reading was run at tt without mismatch (doc/testmode_conditions.md, `make testmode-conditions`, extracted core). From -40 to 85 C its error against S21 at 10 GHz lies between -0.32 and -0.17 dB, against -0.27 dB at 27 C, because the ratio of two like detectors cancels most of the law's move with temperature. The tone's frequency moves it by +0.24 dB at 9.9 GHz and -0.24 dB at 10.1 GHz, about 2.4 dB per GHz, so hold the tone within 40 MHz of 10 GHz to keep that share under 0.1 dB.
+Away from 27 C and 10 GHz the reading was run at tt without mismatch (doc/testmode_conditions.md, `make testmode-conditions`, extracted core). From -40 to 85 C its error against S21 at 10 GHz lies between -0.30 and -0.15 dB, against -0.25 dB at 27 C, because the ratio of two like detectors cancels most of the law's move with temperature. The tone's frequency moves it by +0.23 dB at 9.9 GHz and -0.23 dB at 10.1 GHz, about 2.3 dB per GHz, so hold the tone within 40 MHz of 10 GHz to keep that share under 0.1 dB.
 
 Keep RFIN unconnected while you test. With RFIN also terminated in 50 ohm on a board, the coupler's current divides into one more load and the reading falls well outside the specification's accuracy. The README's Test mode section gives that case's run (`make board`), which is not part of this signoff run.
 
