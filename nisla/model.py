@@ -168,31 +168,8 @@ def fit_stage(input_amplitude, output_amplitude, gain_db, nf_db):
 
 
 def phasor(signal, frequency, start, stop):
-    """Complex amplitude at frequency over the last whole periods of [start, stop].
-
-    signal is a waveform.Waveform; a cosine of phase p gives exp(j p).
-    """
-    start, stop = waveform.check_span(signal.time, start, stop)
-    period = 1.0 / frequency
-    periods = int(np.floor((stop - start) / period * (1 + 1e-9)))
-    if periods < 1:
-        raise MeasurementError(f"window of {(stop - start) * 1e9:g} ns is shorter than one "
-                               f"period of {frequency / 1e9:g} GHz")
-    first = stop - periods * period
-
-    # Check the sampling density
-    low = max(np.searchsorted(signal.time, first, side="right") - 1, 0)
-    high = np.searchsorted(signal.time, stop, side="left")
-    largest_step = np.max(np.diff(signal.time[low:high + 1]))
-    if largest_step > period / waveform.MIN_SAMPLES_PER_PERIOD:
-        raise MeasurementError(f"time step of {largest_step * 1e12:g} ps near {first * 1e9:g} ns "
-                               f"is coarser than a {waveform.MIN_SAMPLES_PER_PERIOD}th of a period")
-
-    # Sum a uniform grid over whole periods
-    count = periods * waveform.GRID_POINTS_PER_PERIOD
-    grid = first + np.arange(count) * (period / waveform.GRID_POINTS_PER_PERIOD)
-    return complex(np.sum(signal.spline(grid) * np.exp(-2j * np.pi * frequency * grid))
-                   * 2.0 / count)
+    """Complex amplitude of a waveform.Waveform at frequency; a cosine of phase p gives exp(j p)."""
+    return signal.phasor(frequency, start, stop)
 
 
 def tone_terms(drive, output, low_hz, high_hz, start, stop, drive_scale=1.0):

@@ -84,6 +84,13 @@ class Waveform:
 
     def fundamental(self, frequency, start, stop):
         """Amplitude at frequency over the last whole periods of [start, stop]."""
+        return float(np.abs(self.phasor(frequency, start, stop)))
+
+    def phasor(self, frequency, start, stop):
+        """Complex amplitude at frequency over the last whole periods of [start, stop].
+
+        A cosine of phase p gives exp(j p).
+        """
         start, stop = check_span(self.time, start, stop)
         period = 1.0 / frequency
         periods = int(np.floor((stop - start) / period * (1 + 1e-9)))
@@ -104,8 +111,8 @@ class Waveform:
         # Sum a uniform grid over whole periods, so harmonics and offset drop out
         count = periods * GRID_POINTS_PER_PERIOD
         grid = first + np.arange(count) * (period / GRID_POINTS_PER_PERIOD)
-        phasor = np.sum(self.spline(grid) * np.exp(-2j * np.pi * frequency * grid)) * 2.0 / count
-        return float(np.abs(phasor))
+        return complex(np.sum(self.spline(grid) * np.exp(-2j * np.pi * frequency * grid))
+                       * 2.0 / count)
 
     def mean(self, start, stop):
         """Time average over [start, stop]."""
