@@ -12,7 +12,7 @@ RUN ?= build/signoff/nisla_front
 CORE_RUN ?= build/signoff/lna_core
 JOBS ?=
 
-.PHONY: typ corners mc testmode testmode-conditions crossings test deps pytest signoff layout density leads-check core model-build model model-records model-fault board datasheet
+.PHONY: typ corners mc testmode testmode-conditions p1db-settling crossings test deps pytest signoff layout density leads-check core model-build model model-records model-fault board datasheet
 
 # Main job: S-parameters, noise and compression at typical
 typ: layout
@@ -41,6 +41,15 @@ testmode-conditions: layout
 	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at tone_dbm=-13,-7 \
 	  --out build/testmode_conditions/power $(if $(JOBS),-j $(JOBS))
 	$(PYTHON) doc/testmode_conditions.py
+
+# The p1db bench with its own step lengths and with 25 ns steps, written to doc/p1db_settling.md
+SETTLING_CORNERS := tt,slow,slow_hot,fast
+p1db-settling: layout
+	$(SIGNOFF) sim $(CONFIG) p1db --corner $(SETTLING_CORNERS) --samples 0 \
+	  --out build/p1db_settling/short $(if $(JOBS),-j $(JOBS))
+	$(SIGNOFF) sim $(CONFIG) p1db --corner $(SETTLING_CORNERS) --samples 0 \
+	  --at low_ns=25 --at near_ns=25 --at top_ns=25 --out build/p1db_settling/long $(if $(JOBS),-j $(JOBS))
+	$(PYTHON) doc/p1db_settling.py
 
 # The test mode with RFIN also terminated in 50 ohm on the board, at typical
 board: layout

@@ -17,26 +17,26 @@ SCRIPT = "p1db_post"
 def parse_arguments():
     parser = argparse.ArgumentParser(description="Input P1dB from a stepped-drive transient.")
     parser.add_argument("--f0", type=float, required=True, help="drive frequency in Hz")
-    parser.add_argument("--step-ns", type=float, required=True, help="length of each step")
-    parser.add_argument("--settle-ns", type=float, required=True,
-                        help="time left out at the start of each step")
+    parser.add_argument("--settle-share", type=float, required=True,
+                        help="share of each step left out at its start")
     return parser.parse_args()
 
 
 def main(arguments):
     # Measure each step over its settled window
-    path = bench.run_folder() / "p1db.dat"
+    folder = bench.run_folder()
+    path = folder / "p1db.dat"
     bench.progress(SCRIPT, f"reading {path}")
-    sweep = p1db.read_sweep(path, arguments.f0, arguments.step_ns * 1e-9, arguments.settle_ns * 1e-9)
+    sweep = p1db.read_sweep(path, folder / "p1db_steps.txt", arguments.f0, arguments.settle_share)
     time = sweep.table["time"]
     junctions = {name: waveform.Waveform(time, values)
                  for name, values in sweep.table.items() if name.startswith("vcb_")}
     if not junctions:
         raise InputError(f"{path}: no vcb_* vector among {', '.join(sweep.table)}")
-    bench.progress(SCRIPT, f"{len(sweep.windows)} steps of {arguments.step_ns:g} ns at "
-                           f"{arguments.f0 / 1e9:g} GHz, {len(junctions)} vcb vectors")
-    for (start, _), available, gain in zip(sweep.windows, sweep.input_dbm, sweep.gain_db):
-        bench.progress(SCRIPT, f"  {start * 1e9:8.3f} ns  in {available:8.3f} dBm  "
+    bench.progress(SCRIPT, f"{len(sweep.windows)} steps at {arguments.f0 / 1e9:g} GHz, "
+                           f"{len(junctions)} vcb vectors")
+    for (start, stop), available, gain in zip(sweep.windows, sweep.input_dbm, sweep.gain_db):
+        bench.progress(SCRIPT, f"  {start * 1e9:8.3f} to {stop * 1e9:8.3f} ns  in {available:8.3f} dBm  "
                                f"gain {gain:7.3f} dB")
 
     # Fit the compression

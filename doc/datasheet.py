@@ -232,22 +232,21 @@ def noise_plot(run):
 
 
 def p1db_settings(run):
-    """Drive frequency, step and settling time of the p1db bench's post script."""
-    frequency, step_ns, settle_ns = (signoff_run.post_option(run.configuration, "p1db", name)
-                                     for name in ("--f0", "--step-ns", "--settle-ns"))
-    return frequency, step_ns * 1e-9, settle_ns * 1e-9
+    """Drive frequency and settling share of the p1db bench's post script."""
+    return tuple(signoff_run.post_option(run.configuration, "p1db", name)
+                 for name in ("--f0", "--settle-share"))
 
 
 def compression_plot(run):
     """Gain against available input power at 10 GHz, each corner's P1dB marked."""
-    frequency, step, settle = p1db_settings(run)
+    frequency, settle_share = p1db_settings(run)
     folders = corner_folders(run, "p1db")
 
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
     for index, (corner, folder) in enumerate(folders.items()):
         path = folder / "p1db.dat"
         progress(f"reading {path}")
-        sweep = p1db.read_sweep(path, frequency, step, settle)
+        sweep = p1db.read_sweep(path, folder / "p1db_steps.txt", frequency, settle_share)
         ip1db = p1db.input_p1db(sweep.input_dbm, sweep.gain_db)
 
         # Check against the ip1db row
@@ -644,7 +643,7 @@ def model_fits(run):
 
 def model_plot(run, fits):
     """Model's gain curve against the transistors' stepped drive at each corner."""
-    frequency, step, settle = p1db_settings(run)
+    frequency, settle_share = p1db_settings(run)
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
     for index, corner in enumerate(fits):
         card = signoff_run.run_folder(run.folder, "model", corner) / "model_card.sp"
@@ -655,7 +654,7 @@ def model_plot(run, fits):
         axis.plot([row[0] for row in rows], [row[2] for row in rows], "-", color=f"C{index}",
                   label=f"{corner}, model")
         path = signoff_run.run_folder(run.folder, "p1db", corner) / "p1db.dat"
-        sweep = p1db.read_sweep(path, frequency, step, settle)
+        sweep = p1db.read_sweep(path, path.parent / "p1db_steps.txt", frequency, settle_share)
         axis.plot(sweep.input_dbm, sweep.gain_db, "o", color=f"C{index}", ms=4, mfc="none",
                   label=f"{corner}, transistors")
     axis.set_xlabel(f"available input power at {frequency / 1e9:g} GHz (dBm)")

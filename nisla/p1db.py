@@ -4,8 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from nisla import power, waveform
-from nisla.errors import MeasurementError
+from nisla import power, text, waveform
+from nisla.errors import InputError, MeasurementError
 
 REFERENCE_STEPS = 2
 FLATNESS_DB = 0.05
@@ -22,6 +22,45 @@ def step_windows(end_time, step, settle):
         raise MeasurementError(f"data ends at {end_time * 1e9:g} ns, not at the end of a "
                                f"{step * 1e9:g} ns step (truncated run?)")
     return [(k * step + settle, (k + 1) * step) for k in range(count)]
+
+
+def read_schedule(path):
+    """Step lengths in seconds from the 'step_K_ns = length' lines a p1db deck echoed."""
+    printed = text.read_printed(path)
+    names = [f"step_{k}_ns" for k in range(1, len(printed) + 1)]
+    if sorted(printed) != sorted(names):
+        raise InputError(f"{path}: expected the lines {', '.join(names)}, found {', '.join(printed)}")
+    lengths = np.array([printed[name] for name in names]) * 1e-9
+    if np.any(lengths <= 0.0):
+        raise InputError(f"{path}: a step length is not positive")
+    return lengths
+
+
+def schedule_windows(end_time, lengths, settle_share):
+    """Settled window (start, stop) of each step of a schedule of step lengths.
+
+    Each window is the last (1 - settle_share) of its step.
+    """
+    if not 0.0 <= settle_share < 1.0:
+        raise MeasurementError(f"settling share of {settle_share:g} must lie from 0 to below 1")
+    stops = np.cumsum(lengths)
+    if abs(end_time - stops[-1]) > 1e-6 * np.min(lengths):
+        raise MeasurementError(f"data ends at {end_time * 1e9:g} ns, not at the end of the "
+                               f"{len(lengths)} steps of {stops[-1] * 1e9:g} ns in all (truncated run?)")
+    return [(stop - (1.0 - settle_share) * length, stop) for stop, length in zip(stops, lengths)]
+
+
+def check_steady(source, frequency, windows, tolerance=0.005):
+    """Fail where the source's amplitude moves within a window, which a schedule that
+    differs from the deck's drive would show."""
+    period = 1.0 / frequency
+    for start, stop in windows:
+        first = source.fundamental(frequency, start, start + period)
+        second = source.fundamental(frequency, stop - period, stop)
+        if abs(first - second) > tolerance * max(first, second):
+            raise MeasurementError(f"source amplitude moves from {first:.4g} to {second:.4g} V "
+                                   f"within the window from {start * 1e9:g} to {stop * 1e9:g} ns, "
+                                   f"so the steps do not match the drive")
 
 
 def step_gains(source, output, frequency, windows):
@@ -48,13 +87,16 @@ class Sweep:
     gain_db: np.ndarray
 
 
-def read_sweep(path, frequency, step, settle):
-    """Each step's window, input power and gain from a p1db bench's wrdata table."""
+def read_sweep(path, schedule_path, frequency, settle_share):
+    """Each step's window, input power and gain from a p1db bench's wrdata table
+    and the step lengths that its deck echoed."""
+    lengths = read_schedule(schedule_path)
     table = waveform.read_wrdata(path)
     time = waveform.column(table, "time", path)
     source = waveform.Waveform(time, waveform.column(table, "v(src)", path))
     output = waveform.Waveform(time, waveform.column(table, "v(rfout)", path))
-    windows = step_windows(time[-1], step, settle)
+    windows = schedule_windows(time[-1], lengths, settle_share)
+    check_steady(source, frequency, windows)
     input_dbm, gain_db = step_gains(source, output, frequency, windows)
     return Sweep(table, windows, input_dbm, gain_db)
 

@@ -7,7 +7,7 @@ import pytest
 
 from conftest import ROOT
 
-SIMULATING = ("typ", "corners", "mc", "testmode", "testmode-conditions", "board", "model", "crossings", "core",
+SIMULATING = ("typ", "corners", "mc", "testmode", "testmode-conditions", "p1db-settling", "board", "model", "crossings", "core",
               "model-fault", "model-records")
 
 

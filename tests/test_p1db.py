@@ -126,7 +126,7 @@ def test_step_gains_of_known_levels():
 
 def test_read_sweep_of_known_case(cases):
     # The p1db case of the post script tests, P1dB -11 dBm from steps of 0.2 ns
-    sweep = p1db.read_sweep(cases / "p1db_known.dat", F0, 0.2e-9, 0.1e-9)
+    sweep = p1db.read_sweep(cases / "p1db_known.dat", cases / "p1db_steps_known.txt", F0, 0.5)
     assert len(sweep.windows) == len(sweep.input_dbm) == len(sweep.gain_db) == 9
     assert sweep.input_dbm[0] == pytest.approx(-24.0, abs=0.01)
     assert sweep.gain_db[0] == pytest.approx(20.0, abs=0.01)
@@ -142,9 +142,43 @@ def test_read_sweep_bad_input_fails(cases, tmp_path, change, error, message):
     path = tmp_path / "p1db.dat"
     path.write_text(change((cases / "p1db_known.dat").read_text()))
     with pytest.raises(error, match=message):
-        p1db.read_sweep(path, F0, 0.2e-9, 0.1e-9)
+        p1db.read_sweep(path, cases / "p1db_steps_known.txt", F0, 0.5)
 
 
-def test_read_sweep_without_file_fails(tmp_path):
+def test_read_sweep_without_file_fails(cases, tmp_path):
     with pytest.raises(InputError, match="no such wrdata file"):
-        p1db.read_sweep(tmp_path / "p1db.dat", F0, 0.2e-9, 0.1e-9)
+        p1db.read_sweep(tmp_path / "p1db.dat", cases / "p1db_steps_known.txt", F0, 0.5)
+    with pytest.raises(InputError, match="no such print file"):
+        p1db.read_sweep(cases / "p1db_known.dat", tmp_path / "p1db_steps.txt", F0, 0.5)
+
+
+def test_schedule_windows_of_unequal_steps():
+    windows = p1db.schedule_windows(40e-9, np.array([5, 10, 25]) * 1e-9, 0.6)
+    assert np.array(windows) == pytest.approx(np.array([[3, 5], [11, 15], [30, 40]]) * 1e-9)
+
+    with pytest.raises(MeasurementError, match="truncated run"):
+        p1db.schedule_windows(35e-9, np.array([5, 10, 25]) * 1e-9, 0.6)
+    with pytest.raises(MeasurementError, match="settling share"):
+        p1db.schedule_windows(40e-9, np.array([5, 10, 25]) * 1e-9, 1.0)
+
+
+def test_read_schedule(tmp_path):
+    path = tmp_path / "p1db_steps.txt"
+    path.write_text("step_2_ns = 10\nstep_1_ns = 5\nstep_3_ns = 25\n")
+    assert p1db.read_schedule(path) == pytest.approx(np.array([5, 10, 25]) * 1e-9)
+
+    path.write_text("step_1_ns = 5\nstep_3_ns = 25\n")
+    with pytest.raises(InputError, match="expected the lines step_1_ns, step_2_ns"):
+        p1db.read_schedule(path)
+    path.write_text("step_1_ns = 0\n")
+    with pytest.raises(InputError, match="not positive"):
+        p1db.read_schedule(path)
+
+
+def test_unsteady_window_fails():
+    # Step the EMF from 0.1 to 0.2 V at 1 ns, read with windows that straddle the step
+    time = np.linspace(0.0, 2e-9, 4001)
+    source = waveform.Waveform(time, np.where(time < 1e-9, 0.1, 0.2) * np.sin(2 * np.pi * F0 * time))
+    p1db.check_steady(source, F0, [(0.5e-9, 1e-9), (1.5e-9, 2e-9)])
+    with pytest.raises(MeasurementError, match="steps do not match the drive"):
+        p1db.check_steady(source, F0, [(0.5e-9, 1.2e-9)])

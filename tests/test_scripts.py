@@ -6,7 +6,8 @@ from test_detector import independent_gain_db
 
 from nisla.constants import DESIGN
 
-P1DB_ARGUMENTS = ("--f0", "10e9", "--step-ns", "0.2", "--settle-ns", "0.1")
+P1DB_ARGUMENTS = ("--f0", "10e9", "--settle-share", "0.5")
+P1DB_FILES = {"p1db.dat": "p1db_known.dat", "p1db_steps.txt": "p1db_steps_known.txt"}
 MODE_CHANGE_ARGUMENTS = ("--edge-ns", "10", "--band-uv", "20")
 TESTMODE_ARGUMENTS = ("--off-ns", "4", "8", "--on-ns", "14", "18")
 TESTMODE_FILES = {"testmode.s2p": "testmode_known.s2p", "testmode_0nh.dat": "testmode_0nh_known.dat",
@@ -63,7 +64,7 @@ def test_sp_post_without_run_folder_fails(post_script):
 # In the -10 dBm step vcb_q4 peaks at 1.9 V, after a 2.8 V spike on vcb_q3 in the settling time,
 # and vcb_q4 reaches 2.5 V in the step after.
 def test_p1db_post_known_figures(run_folder, post_script):
-    folder = run_folder({"p1db.dat": "p1db_known.dat"})
+    folder = run_folder(P1DB_FILES)
     status, figures, _ = post_script("p1db_post.py", folder, *P1DB_ARGUMENTS)
     assert status == 0
     assert figures["ip1db_dbm"] == pytest.approx(-11.0, abs=0.01)
@@ -71,7 +72,7 @@ def test_p1db_post_known_figures(run_folder, post_script):
 
 
 def test_p1db_post_peak_in_either_column(run_folder, post_script):
-    folder = run_folder({"p1db.dat": "p1db_known.dat"})
+    folder = run_folder(P1DB_FILES)
     path = folder / "p1db.dat"
     header, rest = path.read_text().split("\n", 1)
     header = header.replace("vcb_q3", "vcb_swap").replace("vcb_q4", "vcb_q3").replace("vcb_swap", "vcb_q4")
@@ -90,7 +91,7 @@ def test_p1db_post_peak_in_either_column(run_folder, post_script):
     (lambda text: text.replace("v(src)", "v(in)"), "no vector 'v(src)'"),
 ])
 def test_p1db_post_bad_input_fails(run_folder, post_script, change, message):
-    folder = run_folder({"p1db.dat": "p1db_known.dat"})
+    folder = run_folder(P1DB_FILES)
     path = folder / "p1db.dat"
     path.write_text(change(path.read_text()))
 
@@ -99,16 +100,34 @@ def test_p1db_post_bad_input_fails(run_folder, post_script, change, message):
     assert message in errors
 
 
-def test_p1db_post_wrong_step_fails(run_folder, post_script):
-    folder = run_folder({"p1db.dat": "p1db_known.dat"})
-    status, figures, errors = post_script("p1db_post.py", folder, "--f0", "10e9",
-                                          "--step-ns", "0.25", "--settle-ns", "0.1")
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("0.2", "0.25"), "not at the end of the 9 steps of 2.25 ns"),
+    (lambda text: text.replace("step_2_ns = 0.2", "step_2_ns = 0.3").replace("step_3_ns = 0.2",
+                                                                         "step_3_ns = 0.1"),
+     "steps do not match the drive"),
+    (lambda text: text.replace("step_9_ns", "step_10_ns"), "expected the lines"),
+    (lambda text: text.replace("step_1_ns = 0.2", "step_1_ns = -0.2"), "not positive"),
+])
+def test_p1db_post_wrong_schedule_fails(run_folder, post_script, change, message):
+    folder = run_folder(P1DB_FILES)
+    path = folder / "p1db_steps.txt"
+    path.write_text(change(path.read_text()))
+
+    status, figures, errors = post_script("p1db_post.py", folder, *P1DB_ARGUMENTS)
     assert status != 0 and not figures
-    assert "not at the end of a 0.25 ns step" in errors
+    assert message in errors
 
 
-def test_p1db_post_without_file_fails(tmp_path, post_script):
-    status, figures, errors = post_script("p1db_post.py", tmp_path, *P1DB_ARGUMENTS)
+def test_p1db_post_without_schedule_fails(run_folder, post_script):
+    folder = run_folder({"p1db.dat": "p1db_known.dat"})
+    status, figures, errors = post_script("p1db_post.py", folder, *P1DB_ARGUMENTS)
+    assert status != 0 and not figures
+    assert "no such print file" in errors
+
+
+def test_p1db_post_without_file_fails(run_folder, post_script):
+    folder = run_folder({"p1db_steps.txt": "p1db_steps_known.txt"})
+    status, figures, errors = post_script("p1db_post.py", folder, *P1DB_ARGUMENTS)
     assert status != 0 and not figures
     assert "no such wrdata file" in errors
 

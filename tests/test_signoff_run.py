@@ -75,7 +75,7 @@ def test_configuration_takes_its_include(cases):
     configuration = signoff_run.read_configuration(cases / "run_configuration.toml", cases)
     assert [corner["name"] for corner in configuration["corners"]] == ["tt", "slow"]
     assert [row["name"] for row in configuration["rows"]] == ["s21", "testmode", "delta"]
-    assert signoff_run.post_option(configuration, "p1db", "--step-ns") == 25.0
+    assert signoff_run.post_option(configuration, "p1db", "--settle-share") == 0.6
     assert signoff_run.post_option(configuration, "p1db", "--f0") == 10e9
 
 

@@ -3,7 +3,7 @@ include = "run_limits.toml"
 [[bench]]
 name = "p1db"
 deck = "benches/p1db.sp"
-post = "python3 benches/p1db_post.py --f0 10e9 --step-ns 25 --settle-ns 15"
+post = "python3 benches/p1db_post.py --f0 10e9 --settle-share 0.6"
 
 [[spec]]
 name = "delta"
