@@ -60,9 +60,9 @@ crossings: layout
 layout:
 	$(LAYOUT_PYTHON) layout/lna_core.py
 
-# Current density of the drawn core's listed paths
+# Current density of the drawn core's stages and listed paths, with the pinned Python for scipy
 density: layout
-	$(LAYOUT_PYTHON) layout/density.py
+	$(PYTHON) layout/density.py
 
 # The committed lead model against the one the drawn core gives
 leads-check: layout

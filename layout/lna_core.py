@@ -286,34 +286,66 @@ mon_gate, mon = mos("pmosHV", SX + 4.5, SY, "5u", "2u")
 pull_gate, pull = mos("pmosHV", SX + 9.5, SY, "0.3u", "10u", pads=False)
 
 # ---------------------------------------------------------------- wiring
-# Each stage is sized for 1.4 times its slow_hot current (paths table in layout/paths.toml)
-ROWS = ((x_q1a + x_q1b, [x_q2], 150.0), (sum(x_q3, []), x_q4, XW - 13.0))
-for lower, cascodes, port in ROWS:
+# Each stage is sized for its design current (paths and networks in layout/paths.toml).
+# A row gives the common-emitter emitters, the cascode devices, the left edge of the
+# port stack, the strap metals, and the top metals of the common-emitter collector
+# plate and of the output sheet.
+ROWS = ((x_q1a + x_q1b, [x_q2], 151.0, ("M2", "M3"), "M4", "M5"),
+        (sum(x_q3, []), x_q4, XW - 13.0, ("M2",), "M2", "TM2"))
+for lower, cascodes, port, strap_metals, plate_top, sheet_top in ROWS:
     xa, xb = lower[0] - 0.925, lower[-1] + 0.925
-    # common-emitter collectors, Metal1 and Metal2 plates over the row
+    # common-emitter collectors, a plate of Metal1 up to plate_top over the row
     box("M1", xa, Y1 + 1.01, xb, Y1 + 5.3)
     box("M2", xa, Y1 + 1.0, xb, Y1 + 5.3)
     array("Via1", xa, Y1 + 1.01, xb, Y1 + 5.3, 0.19, 0.29, 0.06)
+    # Metal3 and above keep 0.6 um from the wide emitter return sheet (M3.f)
+    stack(xa, Y1 + 1.4, xb, Y1 + 5.3, "M2", plate_top)
     # common-emitter bases, the same under the row
     box("M1", xa, Y1 - 5.5, xb, Y1 - 1.02)
     box("M2", xa, Y1 - 5.5, xb, Y1 - 1.0)
     array("Via1", xa, Y1 - 5.5, xb, Y1 - 1.02, 0.19, 0.29, 0.06)
     # straps up into the cascode emitter bars, 1 um at each emitter
-    for xs in cascodes:
-        for x in xs:
-            box("M2", x - 0.5, Y1 + 1.0, x + 0.5, YC)
-    # cascode collectors, a Metal1 plate with stacks between the straps and at the device ends
-    box("M1", cascodes[0][0] - 4.55, YC - 5.3, cascodes[-1][-1] + 4.55, YC - 1.01)
-    gaps = [(cascodes[0][0] - 4.55, cascodes[0][0] - 0.71), (cascodes[-1][-1] + 0.71, cascodes[-1][-1] + 4.55)]
-    gaps += [(a[-1] + 0.71, b[0] - 0.71) for a, b in zip(cascodes, cascodes[1:])]
-    gaps += [(x + 0.71, x + STEP - 0.71) for xs in cascodes for x in xs[:-1]]
-    for x1, x2 in gaps:
-        stack(x1, YC - 5.3, x2, YC - 1.0, "M1", "M3")
-    # output sheet, Metal3 to Metal5, into the port stack
+    emitters = [x for xs in cascodes for x in xs]
+    straps = emitters
+    if "M3" in strap_metals:
+        # Q1a's current arrives from the left, so one more strap stands left of Q2, on the emitter bar drawn out to it
+        straps = [emitters[0] - STEP] + emitters
+        box("M2", straps[0] - 0.5, YC - 0.77, emitters[0], YC + 0.785)
+    for x in straps:
+        box("M2", x - 0.5, Y1 + 1.0, x + 0.5, YC)
+        if "M3" in strap_metals:
+            box("M3", x - 0.5, Y1 + 5.3, x + 0.5, YC - 0.79)
+            array("Via2", x - 0.5, Y1 + 5.3, x + 0.5, YC - 0.79, 0.19, 0.29, 0.06)
+    if "M3" in strap_metals:
+        # a Metal3 bar over the emitter bar, so that the Metal3 straps reach every emitter
+        box("M3", straps[0] - 0.5, YC - 0.79, straps[-1] + 0.5, YC + 0.785)
+        array("Via2", straps[0] - 0.5, YC - 0.77, straps[-1] + 0.5, YC + 0.785, 0.19, 0.29, 0.06)
+    # cascode collectors, a Metal1 plate with a stack of one column beside each emitter,
+    # so that every stack takes the same share and none draws current along the plate
     x1, x2 = cascodes[0][0] - 4.55, cascodes[-1][-1] + 4.55
-    stack(x1, YC - 5.3, min(x2, port - 0.5), YC + 3.9, "M3", "M5")
-    for metal in ("M3", "M4", "M5"):
+    box("M1", x1, YC - 5.3, x2, YC - 1.01)
+    columns = [(x + 0.71, x + 1.14) for x in emitters] + [(xs[0] - 1.14, xs[0] - 0.71) for xs in cascodes]
+    for c1, c2 in columns:
+        stack(c1, YC - 5.3, c2, YC - 1.0, "M1", "M3")
+    # output sheet, Metal3 up to sheet_top, into the port stack
+    for metal in METALS[METALS.index("M4"):METALS.index(sheet_top) + 1]:
         box(metal, x1, YC - 5.3, port + 0.5, YC + 3.9)
+    stack(x1, YC - 5.3, min(x2, port - 0.5), YC + 3.9, "M4", sheet_top)
+    if "M3" in strap_metals:
+        # Metal3 keeps its space from the Metal3 straps up to the emitter bar and covers the row above.
+        # Each column's Metal3 ends at the plate and passes its current straight up to Metal4, since a
+        # column joined to the sheet above carried it along its narrow Metal3 instead.
+        for a, b in ((x1, straps[0] - 0.71), (emitters[-1] + 1.35, port + 0.5)):
+            box("M3", a, YC - 5.3, b, YC + 1.0)
+            if min(b, port - 0.5) > a:
+                array("Via3", a, YC - 5.3, min(b, port - 0.5), YC + 1.0, 0.19, 0.29, 0.06)
+        for c1, c2 in columns:
+            array("Via3", c1, YC - 5.3, c2, YC - 1.0, 0.19, 0.29, 0.06)
+        box("M3", x1, YC + 1.0, port + 0.5, YC + 3.9)
+        array("Via3", x1, YC + 1.0, min(x2, port - 0.5), YC + 3.9, 0.19, 0.29, 0.06)
+    else:
+        box("M3", x1, YC - 5.3, port + 0.5, YC + 3.9)
+        array("Via3", x1, YC - 5.3, min(x2, port - 0.5), YC + 3.9, 0.19, 0.29, 0.06)
 
 # emitter returns, wide Metal3 from the emitter buses to the port stacks
 E1, E2 = row1["e1"][0], row3["e2"][0]
@@ -365,7 +397,7 @@ stack(105.02, 38.0, 105.98, top1_lo[3], "M1", "M5")
 box("M5", 105.02, 38.0, 105.98, 92.0)
 
 # c1 sheet to rsh1, and rsh1 up to vcc
-box("M3", 150.0, YC - 5.3, 172.0, 42.6)
+box("M3", 151.0, YC - 5.3, 172.0, 42.6)
 stack(156.02, 41.3, 165.98, rsh1_lo[3], "M1", "M3")
 stack(156.02, rsh1_hi[1], 165.98, 46.2, "M1", "M5")
 box("M5", 160.0, 45.0, 162.0, 92.0)
@@ -510,7 +542,7 @@ stack(84.0, 3.0, 90.0, 17.0, "M1", "TM2")
 label("TM2", 84.0, -6.0, 90.0, 17.0, "b1")
 stack(E1[0], 2.0, E1[2], 10.0, "M3", "TM2")
 label("TM2", E1[0], -6.0, E1[2], 10.0, "e1")
-stack(150.0, YC - 5.3, 172.0, YC + 4.4, "M3", "TM2")
+stack(151.0, YC - 5.3, 172.0, YC + 4.4, "M3", "TM2")
 label("TM2", 154.5, YC - 5.3, 170.5, YT + 6.0, "c1")
 stack(228.0, 4.0, 246.0, 12.0, "M1", "TM2")
 label("TM2", 228.0, -6.0, 246.0, 12.0, "b2")
