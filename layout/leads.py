@@ -99,9 +99,11 @@ def segment(item, regions, dbu):
 
 
 def stack(item, regions, dbu):
-    """R in ohm of one stack of cuts."""
-    x1, y1, x2, y2 = (round(v / dbu) for v in item["box"])
-    area = db.Region(db.Box(x1, y1, x2, y2))
+    """R in ohm of one stack of cuts, in its box or count boxes at its pitch along x."""
+    area = db.Region()
+    for box in density.repeated(item):
+        x1, y1, x2, y2 = (round(v / dbu) for v in box)
+        area.insert(db.Box(x1, y1, x2, y2))
     total = 0.0
     for name in item["cuts"]:
         count = regions[name].inside(area).count()

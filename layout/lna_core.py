@@ -286,13 +286,9 @@ mon_gate, mon = mos("pmosHV", SX + 4.5, SY, "5u", "2u")
 pull_gate, pull = mos("pmosHV", SX + 9.5, SY, "0.3u", "10u", pads=False)
 
 # ---------------------------------------------------------------- wiring
-# Each stage is sized for its design current (paths and networks in layout/paths.toml).
-# A row gives the common-emitter emitters, the cascode devices, the left edge of the
-# port stack, the strap metals, and the top metals of the common-emitter collector
-# plate and of the output sheet.
-ROWS = ((x_q1a + x_q1b, [x_q2], 151.0, ("M2", "M3"), "M4", "M5"),
-        (sum(x_q3, []), x_q4, XW - 13.0, ("M2",), "M2", "TM2"))
-for lower, cascodes, port, strap_metals, plate_top, sheet_top in ROWS:
+# Each stage is sized for its design current (networks in layout/paths.toml).
+XQ1, XQ3 = x_q1a + x_q1b, sum(x_q3, [])
+for lower, plate_top in ((XQ1, "M4"), (XQ3, "M2")):
     xa, xb = lower[0] - 0.925, lower[-1] + 0.925
     # common-emitter collectors, a plate of Metal1 up to plate_top over the row
     box("M1", xa, Y1 + 1.01, xb, Y1 + 5.3)
@@ -304,48 +300,71 @@ for lower, cascodes, port, strap_metals, plate_top, sheet_top in ROWS:
     box("M1", xa, Y1 - 5.5, xb, Y1 - 1.02)
     box("M2", xa, Y1 - 5.5, xb, Y1 - 1.0)
     array("Via1", xa, Y1 - 5.5, xb, Y1 - 1.02, 0.19, 0.29, 0.06)
-    # straps up into the cascode emitter bars, 1 um at each emitter
-    emitters = [x for xs in cascodes for x in xs]
-    straps = emitters
-    if "M3" in strap_metals:
-        # Q1a's current arrives from the left, so one more strap stands left of Q2, on the emitter bar drawn out to it
-        straps = [emitters[0] - STEP] + emitters
-        box("M2", straps[0] - 0.5, YC - 0.77, emitters[0], YC + 0.785)
-    for x in straps:
-        box("M2", x - 0.5, Y1 + 1.0, x + 0.5, YC)
-        if "M3" in strap_metals:
-            box("M3", x - 0.5, Y1 + 5.3, x + 0.5, YC - 0.79)
-            array("Via2", x - 0.5, Y1 + 5.3, x + 0.5, YC - 0.79, 0.19, 0.29, 0.06)
-    if "M3" in strap_metals:
-        # a Metal3 bar over the emitter bar, so that the Metal3 straps reach every emitter
-        box("M3", straps[0] - 0.5, YC - 0.79, straps[-1] + 0.5, YC + 0.785)
-        array("Via2", straps[0] - 0.5, YC - 0.77, straps[-1] + 0.5, YC + 0.785, 0.19, 0.29, 0.06)
-    # cascode collectors, a Metal1 plate with a stack of one column beside each emitter,
-    # so that every stack takes the same share and none draws current along the plate
-    x1, x2 = cascodes[0][0] - 4.55, cascodes[-1][-1] + 4.55
-    box("M1", x1, YC - 5.3, x2, YC - 1.01)
-    columns = [(x + 0.71, x + 1.14) for x in emitters] + [(xs[0] - 1.14, xs[0] - 0.71) for xs in cascodes]
-    for c1, c2 in columns:
-        stack(c1, YC - 5.3, c2, YC - 1.0, "M1", "M3")
-    # output sheet, Metal3 up to sheet_top, into the port stack
-    for metal in METALS[METALS.index("M4"):METALS.index(sheet_top) + 1]:
-        box(metal, x1, YC - 5.3, port + 0.5, YC + 3.9)
-    stack(x1, YC - 5.3, min(x2, port - 0.5), YC + 3.9, "M4", sheet_top)
-    if "M3" in strap_metals:
-        # Metal3 keeps its space from the Metal3 straps up to the emitter bar and covers the row above.
-        # Each column's Metal3 ends at the plate and passes its current straight up to Metal4, since a
-        # column joined to the sheet above carried it along its narrow Metal3 instead.
-        for a, b in ((x1, straps[0] - 0.71), (emitters[-1] + 1.35, port + 0.5)):
-            box("M3", a, YC - 5.3, b, YC + 1.0)
-            if min(b, port - 0.5) > a:
-                array("Via3", a, YC - 5.3, min(b, port - 0.5), YC + 1.0, 0.19, 0.29, 0.06)
-        for c1, c2 in columns:
-            array("Via3", c1, YC - 5.3, c2, YC - 1.0, 0.19, 0.29, 0.06)
-        box("M3", x1, YC + 1.0, port + 0.5, YC + 3.9)
-        array("Via3", x1, YC + 1.0, min(x2, port - 0.5), YC + 3.9, 0.19, 0.29, 0.06)
-    else:
-        box("M3", x1, YC - 5.3, port + 0.5, YC + 3.9)
-        array("Via3", x1, YC - 5.3, min(x2, port - 0.5), YC + 3.9, 0.19, 0.29, 0.06)
+
+
+def columns_of(cascodes):
+    """One column beside each emitter and one before each device's first, so that every
+    column takes the same share of the collector current."""
+    return [(x + 0.71, x + 1.14) for xs in cascodes for x in xs] + [(xs[0] - 1.14, xs[0] - 0.71) for xs in cascodes]
+
+
+def sheet(x1, x2, port, y2, low, high):
+    """Output sheet from metal low up to high over the row, into the port stack at port."""
+    for metal in METALS[METALS.index(low):METALS.index(high) + 1]:
+        box(metal, x1, YC - 5.3, port + 0.5, y2)
+    stack(x1, YC - 5.3, min(x2, port - 0.5), y2, low, high)
+
+
+# Stage 2: Metal2 straps, 1 um at each emitter of Q4, and the Q4 collectors on a Metal1 plate
+# whose columns rise between the straps to a sheet of Metal3 to TopMetal2
+emitters = [x for xs in x_q4 for x in xs]
+for x in emitters:
+    box("M2", x - 0.5, Y1 + 1.0, x + 0.5, YC)
+x1, x2, port = x_q4[0][0] - 4.55, x_q4[-1][-1] + 4.55, XW - 13.0
+box("M1", x1, YC - 5.3, x2, YC - 1.01)
+for c1, c2 in columns_of(x_q4):
+    stack(c1, YC - 5.3, c2, YC - 1.0, "M1", "M3")
+sheet(x1, x2, port, YC + 3.9, "M3", "TM2")
+
+# Stage 1: Metal3 and Metal4 straps, so that Metal2 is free to join the Q2 collector plate.
+# Q1a's current arrives from the left, so one more strap stands left of Q2, on the emitter
+# bar drawn out to it.
+emitters = list(x_q2)
+straps = [emitters[0] - STEP] + emitters
+box("M2", straps[0] - 0.5, YC - 0.77, emitters[0], YC + 0.785)
+for x in straps:
+    box("M3", x - 0.5, Y1 + 5.3, x + 0.5, YC - 0.79)
+    box("M4", x - 0.5, Y1 + 5.3, x + 0.5, YC - 0.79)
+    array("Via3", x - 0.5, Y1 + 5.6, x + 0.5, YC - 1.1, 0.19, 0.29, 0.06)
+# Metal3 and Metal4 bars over the emitter bar, where the straps reach every emitter
+box("M3", straps[0] - 0.5, YC - 0.79, straps[-1] + 0.5, YC + 0.785)
+box("M4", straps[0] - 0.5, YC - 0.79, straps[-1] + 0.5, YC + 0.785)
+array("Via2", straps[0] - 0.5, YC - 0.77, straps[-1] + 0.5, YC + 0.785, 0.19, 0.29, 0.06)
+array("Via3", straps[0] - 0.5, YC - 0.79, straps[-1] + 0.5, YC + 0.785, 0.19, 0.29, 0.06)
+# Q2 collectors on Metal1 and Metal2, with columns up to Metal4 between the straps.
+# The end columns have half the cuts, since each is fed from one side only and a full
+# one drew current along the Metal1 plate from the next emitter.
+x1, x2, port = emitters[0] - 4.55, emitters[-1] + 4.55, 151.0
+box("M1", emitters[0] - 0.925, YC - 2.5, emitters[-1] + 0.925, YC - 1.01)
+box("M2", x1, YC - 5.3, x2, YC - 0.98)
+array("Via1", emitters[0] - 0.925, YC - 2.5, emitters[-1] + 0.925, YC - 1.01, 0.19, 0.29, 0.06)
+for c1, c2 in columns_of([x_q2]):
+    y1 = YC - 3.15 if c1 < emitters[0] or c1 > emitters[-1] else YC - 5.3
+    stack(c1, y1, c2, YC - 1.0, "M2", "M4")
+    array("Via4", c1, y1, c2, YC - 1.0, 0.19, 0.29, 0.06)
+# Metal3 and Metal4 of the output sheet keep their space from the straps and the bar,
+# and TopMetal1 keeps 1.64 um from the bypass cap's plate above (TM1.b)
+for a, b in ((x1, straps[0] - 0.71), (emitters[-1] + 1.35, port + 0.5)):
+    box("M3", a, YC - 5.3, b, YC + 3.9)
+    box("M4", a, YC - 5.3, b, YC + 3.9)
+    if min(b, port - 0.5) > a:
+        stack(a, YC - 5.3, min(b, port - 0.5), YC + 3.9, "M3", "M5")
+box("M3", x1, YC + 1.0, port + 0.5, YC + 3.9)
+box("M4", x1, YC + 1.0, port + 0.5, YC + 3.9)
+# the cuts over the straps stand 0.3 um in from the end pieces' own, so the two grids keep their space
+inner = (straps[0] - 0.41, emitters[-1] + 1.05)
+stack(inner[0], YC + 1.0, inner[1], YC + 3.9, "M3", "M5")
+sheet(x1, x2, port, YC + 3.7, "M5", "TM2")
 
 # emitter returns, wide Metal3 from the emitter buses to the port stacks
 E1, E2 = row1["e1"][0], row3["e2"][0]
