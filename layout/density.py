@@ -163,6 +163,9 @@ class Network:
                 cut = (bbox.left * dbu, bbox.bottom * dbu, bbox.right * dbu, bbox.top * dbu)
                 rows, columns = pixels(self.mask[lower] & self.mask[upper], self.origin, cut)
                 if len(rows) == 0:
+                    if x1 < cut[0] and cut[2] < x2 and y1 < cut[1] and cut[3] < y2:
+                        raise DensityError(f"{self.name}: the {via} cut at ({cut[0]:.3f}, {cut[1]:.3f}) "
+                                           f"joins no {lower} to {upper}")
                     continue
                 share = 1.0 / CUT_OHM[via] / len(rows)
                 a, b = self.node[lower][rows, columns], self.node[upper][rows, columns]
@@ -228,11 +231,14 @@ class Network:
         voltage = np.zeros(n)
         voltage[free] = spsolve(laplacian[free][:, free].tocsc(), self.injected[free])
         self.voltage = voltage
+        self.spread = {}
 
     def density(self, metal):
         """Current per width in mA/um over the metal's grid, averaged over WINDOW."""
         from scipy.ndimage import uniform_filter
 
+        if metal in self.spread:
+            return self.spread[metal]
         node, mask, cover = self.node[metal], self.mask[metal], self.cover[metal]
         volts = np.where(mask, self.voltage[node], 0.0)
         # Current per width across each cell edge, in mA/um
@@ -249,7 +255,8 @@ class Network:
         size = max(1, round(WINDOW / STEP))
         weight = uniform_filter(cover, size, mode="constant")
         spread = uniform_filter(np.hypot(jx, jy) * cover, size, mode="constant")
-        return np.where(mask, spread / np.where(weight > 0, weight, 1.0), 0.0)
+        self.spread[metal] = np.where(mask, spread / np.where(weight > 0, weight, 1.0), 0.0)
+        return self.spread[metal]
 
     def cut_currents(self, via):
         """Each cut's centre and its current in mA."""

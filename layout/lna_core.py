@@ -595,8 +595,9 @@ ly.write(OUT)
 # ---------------------------------------------------------------- fill exclusion
 # The kit's nofill layers over the RF devices, b1, c1, b2, c2 and the leads,
 # so that chip-level fill adds no metal or poly there, into a second GDS.
-# Magic reads them as fill obstructions that shield the wires, and the
-# extraction then loses 427 of the core's 921 fF, so the signed-off GDS has none.
+# The kit's Magic rules read them as fill obstructions on each metal plane that
+# shield the wires, and the extraction then falls from 1275 to 780 fF (1221 to
+# 783 fF before the collectors were redrawn), so the signed-off GDS has none.
 # Activ.nofill is left out, because Magic then finds no npn13G2 under it.
 NOFILL = [
     (82.0, -6.0, 174.0, 40.0),      # stage 1 with the b1, e1 and c1 stacks

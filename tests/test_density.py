@@ -196,3 +196,13 @@ def test_current_with_no_way_out_fails(tmp_path):
                     ['name = "strip"\nmetals = ["M1"]\nbox = [0.0, 0.0, 21.0, 2.0]'], metals='["M1"]')
     with pytest.raises(density.DensityError, match="no ground"):
         density.run(gds, paths)
+
+
+def test_cut_on_no_metal_fails(tmp_path):
+    gds = shapes(tmp_path / "a.gds", [(M1, (0, 0, 21, 2)), (M2, (0, 0, 10, 2)), (VIA1, (15.0, 0.9, 15.19, 1.09))])
+    paths = network(tmp_path / "p.toml", 1.0,
+                    ['{name = "feed", metal = "M1", box = [0.0, 0.0, 1.0, 2.0], share = 1.0}'],
+                    ['{name = "end", metal = "M1", box = [20.9, 0.0, 21.0, 2.0]}'],
+                    ['name = "strip"\nmetals = ["M1"]\nbox = [0.0, 0.0, 21.0, 2.0]'])
+    with pytest.raises(density.DensityError, match="joins no M1 to M2"):
+        density.run(gds, paths)

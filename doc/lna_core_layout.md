@@ -21,7 +21,7 @@ The core is 362 µm by 106 µm with its tap ring, 38372 µm². Signal flows from
 | Upper middle | the bias core's pmos row in one NWell, under the right edge of the c1 port and above the interstage caps, with from left to right mo1, mpb, mpa and mo2 |
 | Edges | the substrate tap ring on gnd, a Metal5 vcc trunk along the upper edge, and Metal3 gnd trunks into the ring |
 
-Each common-emitter row has its bases on a plate of Metal1 and Metal2 below it, 4.5 µm high, and its collectors on a plate of Metal1 and Metal2 above it, 4.3 µm high, both with Via1 over their whole area. The emitters join on the devices' Metal2 emitter bars. A Metal2 strap 1 µm wide over each cascode emitter carries the collector plate up into the emitter bar of the cascode device above. Each cascode device has its collectors on a Metal1 plate, and between the straps and at the device ends stacks of Via1 and Via2 carry them to an output sheet of Metal3, Metal4 and Metal5 over the row, which ends in the port stack. The Q1a current reaches the straps over Q1b through the collector plates, so Q2 can sit over Q1b alone.
+Each common-emitter row has its bases on a plate of Metal1 and Metal2 below it, 4.5 µm high, and its collectors on a plate above it, 4.3 µm high, with Via1 over its whole area. Stage 1's collector plate carries Metal1 to Metal4, stage 2's Metal1 and Metal2. The emitters join on the devices' Metal2 emitter bars. In stage 2 a Metal2 strap 1 µm wide over each cascode emitter carries the collector plate up into the emitter bar of the cascode device above, and the Q4 collectors lie on a Metal1 plate with a column of Via1 and Via2 beside every emitter, up to an output sheet of Metal3 to TopMetal2 over the row, which ends in the port stack. In stage 1 the straps are Metal3 and Metal4, 1 µm wide, at each emitter of Q2 and one more left of it, and they end on Metal3 and Metal4 bars over Q2's emitter bar, joined to it by Via2. Metal2 is then free to join the Q2 collectors, which lie on a Metal1 strip 1.5 µm high under the device's collector contacts and a Metal2 plate 4.3 µm high. A column of Via2 to Via4 beside every emitter, between the straps, carries them to the output sheet of Metal5 to TopMetal2, with Metal3 and Metal4 above the emitter bar and at the ends. The Q1a current reaches the straps over Q1b through the collector plate, so Q2 can sit over Q1b alone.
 
 The pmos row draws each unit of about 98 µA as one upright finger of about 20 µm with a 2 µm gate, with the sources low on a Metal2 bus to VCC and the drains high. All gates meet one Metal1 bar above the row. mo1's fingers of 20.85 µm and mo2's of 21.14 µm start that much lower, so that they reach the same bar. The Metal3 tracks of the bias core channel cross the row between the source and drain ends, and each drain reaches its track through a Metal4 drop. The NWell is tied to VCC by an ntap1 along the top of the row, which a Metal1 to Metal5 stack joins to the VCC trunk, by a second ntap1 along the foot of the row and by a short one at its left end. The foot of a 20 µm finger lies more than 20 µm from the upper tie, which LU.a does not allow, so the lower tie is needed. A Metal5 column at the row's left end carries the source bus and the lower tie up to the VCC trunk. mon and the start-up pull-up, which no longer fit in the row with 2 µm gates, stand in a small NWell of their own above the channel, tied to VCC by its own ntap1 and a stack up to the VCC trunk. The row's left end lies under the c1 port's TopMetal2, and the channel's Metal3 tracks pass under that port on their way to the row. Their capacitance to c1 is in the extracted core. The source bus is filled with Metal2 down to the lower tie and has a Metal3 band under it, and the two mirror outputs have wider drain bars, drops and tracks (section Current density).
 
@@ -43,39 +43,101 @@ The layout draws xmo1 as 250.2 µm and xmo2 as 338.24 µm, 0.08 % and 0.01 % ove
 
 ## Current density
 
-The kit's limits are those of the SG13G2 Process Specification, section 2.15 "Maximum Current Densities", for 11 years at 105 °C: 1 mA/µm on Metal1, 2 mA/µm on Metal2 to Metal5, 15 mA/µm on TopMetal1 and 16 mA/µm on TopMetal2, 0.4 mA a cut of Via1 to Via4, 1.4 mA a TopVia1 cut and 10 mA a TopVia2 cut. signoff does not check current density, so the project checks it itself. layout/paths.toml lists each collector, emitter and supply path with its design current, a line drawn across the current and the box whose cuts carry it. `make density` (layout/density.py) measures each path on build/layout/lna_core.gds and fails when its drawn width or its cuts carry less than the design current. Run it after `make layout`.
+The kit's limits are those of the SG13G2 Process Specification, section 2.15 "Maximum Current Densities", for 11 years at 105 °C: 1 mA/µm on Metal1, 2 mA/µm on Metal2 to Metal5, 15 mA/µm on TopMetal1 and 16 mA/µm on TopMetal2, 0.4 mA a cut of Via1 to Via4, 1.4 mA a TopVia1 cut and 10 mA a TopVia2 cut. signoff does not check current density, so the project checks it itself with `make density` (layout/density.py), which CI runs. Run it after `make layout`.
 
-The stages are sized for 18 and 34 mA, 1.6 times their slow_hot currents of 11.09 and 21.42 mA, for the PTAT rise with temperature and the mismatch spread. With mismatch the stages carry at most 14.76 and 26.73 mA at slow_hot over ten draws, so 18 and 34 mA still leave 22 and 27 %. Both sets of currents are from the startup bench of the CI run of `signoff run signoff/nisla_front.toml`, extracted core with the lead model, the nominal run and the ten samples of the row startup_mismatch. Drawn with rdelta at 4 um, before the core current was lowered by 10 %, the stages carried 12.18 and 23.48 mA and at most 16.10 and 28.40 mA at slow_hot. The bias core's branches are sized for 1.5 times their tt currents of the schematic, 1.8 mA for iref1 (1.17 mA), 2.33 mA for iref2 (1.55 mA), 1.17 mA for each stage 2 reference and 4.4 mA for the whole pmos row (2.92 mA). Stage 1's references are sized for 1.0 mA each, above 1.5 times their 0.59 mA, for the mismatch between the two. The table is the output of `python3 layout/density.py --table` on this tree, and every path is within its limit.
+### Design currents
+
+Each stage is sized for mean plus three sigma of its own current at the corner or crossing where it is largest, with margin beyond it. The largest is fast, 85 °C and 1.9 V (the crossing fast_hot_low of signoff/crossings/crossings.toml).
+
+| Stage | Corner | Mean (mA) | Sigma (mA) | Mean plus 3 sigma (mA) | Largest sample (mA) | Design current (mA) |
+|---|---|---|---|---|---|---|
+| 1 | fast_hot_low | 13.71 | 1.64 | 18.6 | 18.30 | 22 |
+| 2 | fast_hot_low | 26.45 | 3.04 | 35.6 | 32.38 | 42 |
+| 1 | slow_hot | 11.11 | 1.31 | 15.0 | 14.76 | |
+| 2 | slow_hot | 21.34 | 2.41 | 28.6 | 26.06 | |
+
+The figures are stage1_ma and stage2_ma of the startup bench, extracted core with the lead model, over 20 mismatch samples, from `signoff sim signoff/crossings/crossings.toml startup --corner fast_hot_low --samples 20 -j 2` on this tree and `signoff sim signoff/nisla_front.toml startup --corner slow_hot --samples 20 -j 2` on the drawing before the collectors were redrawn, where fast_hot_low gave the same to 0.1 mA. The bench's second copy of the front end, whose stage currents its log also prints, gives 18.5 and 34.7 mA at fast_hot_low. The design currents stand 18 % above three sigma, so that a run with other seeds, whose sigma may come out larger, still finds the core within its limits. The bias core's branches are sized for 1.5 times their tt currents of the schematic, 1.8 mA for iref1 (1.17 mA), 2.33 mA for iref2 (1.55 mA), 1.17 mA for each stage 2 reference and 4.4 mA for the whole pmos row (2.92 mA). Stage 1's references are sized for 1.0 mA each, above 1.5 times their 0.59 mA, for the mismatch between the two.
+
+### Solved stages
+
+The current does not spread evenly over a plate that feeds several via stacks, and the first strap of a row fed from one end carries more than the average. layout/density.py therefore cuts each stage's metals and cuts out of the drawn GDS on a 0.1 µm grid and solves them as a resistor network, with the sheet resistances of section 2.13 (110 mΩ on Metal1, 88 mΩ on Metal2 to Metal5, 18 and 11 mΩ on the top metals) and the cut resistances of section 2.14 (9 Ω a cut of Via1 to Via4, 2.2 Ω a TopVia1, 1.1 Ω a TopVia2). A cell at a shape's edge conducts by the share of it that the shape covers. The design current enters at each device's collector strip, leaves at each cascode emitter pad, evenly over the emitters, and leaves the collector sheet at the port lead, held at ground. Each listed part of the network is judged at its densest point: the current per width on each metal, averaged over a square micron of metal, and the current in each cut. layout/paths.toml lists each network with its sources, its port and its parts.
+
+The table is the output of `python3 layout/density.py --table` on this tree. The last column is the stage current at which that point reaches its limit. Stage 1 reaches the first limit at 24.9 mA, on Metal1 of the Q1 collector plate at the right end of Q1a and on Metal3 at the foot of the strap left of Q2, where Q1a's current turns up into the straps. Stage 2 reaches it at 56.0 mA, on the Metal2 straps. The same solve on a 0.05 µm grid moved stage 1's densest points by at most 8 % (Metal1 of the Q2 collector plate, 0.583 to 0.629 mA/µm) and the limiting ones by under 2 %. A part's box can hold more than one net, so the column's Metal3 and the straps' Metal3 both count in the strap part.
+
+| Stage | Part | Layer | Stage current (mA) | Densest point | At x, y (um) | Limit | Stage current at the limit (mA) |
+|---|---|---|---|---|---|---|---|
+| Stage 1 | Q1 collector plate | M1 | 22 | 0.882 mA/um | 127.0, 21.0 | 1 mA/um | 24.9 |
+| Stage 1 | Q1 collector plate | M2 | 22 | 0.597 mA/um | 127.3, 21.1 | 2 mA/um | 73.7 |
+| Stage 1 | Q1 collector plate | M3 | 22 | 1.640 mA/um | 130.6, 25.3 | 2 mA/um | 26.8 |
+| Stage 1 | Q1 collector plate | M4 | 22 | 1.286 mA/um | 130.4, 25.3 | 2 mA/um | 34.2 |
+| Stage 1 | Q1 collector plate | Via1 | 22 | 0.043 mA a cut | 147.9, 21.2 | 0.4 mA a cut | 205.6 |
+| Stage 1 | Q1 collector plate | Via2 | 22 | 0.054 mA a cut | 147.9, 25.0 | 0.4 mA a cut | 163.0 |
+| Stage 1 | Q1 collector plate | Via3 | 22 | 0.014 mA a cut | 148.8, 21.7 | 0.4 mA a cut | 620.7 |
+| Stage 1 | Straps, emitter bar and collector columns | M3 | 22 | 1.764 mA/um | 130.7, 25.7 | 2 mA/um | 24.9 |
+| Stage 1 | Straps, emitter bar and collector columns | M4 | 22 | 1.259 mA/um | 130.7, 25.5 | 2 mA/um | 34.9 |
+| Stage 1 | Straps, emitter bar and collector columns | Via2 | 22 | 0.257 mA a cut | 148.7, 30.4 | 0.4 mA a cut | 34.3 |
+| Stage 1 | Straps, emitter bar and collector columns | Via3 | 22 | 0.251 mA a cut | 148.7, 30.4 | 0.4 mA a cut | 35.1 |
+| Stage 1 | Q2 collector plate and columns | M1 | 22 | 0.583 mA/um | 133.1, 30.0 | 1 mA/um | 37.8 |
+| Stage 1 | Q2 collector plate and columns | M2 | 22 | 0.706 mA/um | 139.7, 28.9 | 2 mA/um | 62.3 |
+| Stage 1 | Q2 collector plate and columns | Via1 | 22 | 0.201 mA a cut | 150.2, 30.3 | 0.4 mA a cut | 43.7 |
+| Stage 1 | Q2 collector plate and columns | Via2 | 22 | 0.257 mA a cut | 148.7, 30.4 | 0.4 mA a cut | 34.3 |
+| Stage 1 | Q2 collector plate and columns | Via3 | 22 | 0.253 mA a cut | 150.6, 30.2 | 0.4 mA a cut | 34.8 |
+| Stage 1 | Q2 collector plate and columns | Via4 | 22 | 0.254 mA a cut | 150.6, 30.2 | 0.4 mA a cut | 34.6 |
+| Stage 1 | c1 sheet | M5 | 22 | 0.609 mA/um | 149.2, 26.3 | 2 mA/um | 72.2 |
+| Stage 1 | c1 sheet | TM1 | 22 | 0.757 mA/um | 150.6, 35.3 | 15 mA/um | 435.7 |
+| Stage 1 | c1 sheet | TM2 | 22 | 1.844 mA/um | 150.7, 35.3 | 16 mA/um | 190.9 |
+| Stage 1 | c1 sheet | Via4 | 22 | 0.254 mA a cut | 150.6, 30.2 | 0.4 mA a cut | 34.6 |
+| Stage 1 | c1 sheet | TopVia1 | 22 | 0.121 mA a cut | 141.2, 27.0 | 1.4 mA a cut | 253.7 |
+| Stage 1 | c1 sheet | TopVia2 | 22 | 0.270 mA a cut | 145.4, 27.9 | 10 mA a cut | 815.9 |
+| Stage 1 | c1 sheet above the emitter bar | M3 | 22 | 0.217 mA/um | 135.2, 32.6 | 2 mA/um | 202.3 |
+| Stage 1 | c1 sheet above the emitter bar | M4 | 22 | 0.196 mA/um | 150.8, 32.7 | 2 mA/um | 224.0 |
+| Stage 1 | c1 sheet above the emitter bar | Via3 | 22 | 0.002 mA a cut | 142.6, 32.9 | 0.4 mA a cut | 4468.6 |
+| Stage 1 | c1 port stack | M3 | 22 | 0.171 mA/um | 151.1, 32.9 | 2 mA/um | 258.0 |
+| Stage 1 | c1 port stack | TM1 | 22 | 0.709 mA/um | 151.1, 34.9 | 15 mA/um | 465.3 |
+| Stage 1 | c1 port stack | TM2 | 22 | 4.278 mA/um | 154.6, 36.1 | 16 mA/um | 82.3 |
+| Stage 1 | c1 port stack | Via3 | 22 | 0.002 mA a cut | 151.2, 26.6 | 0.4 mA a cut | 4669.7 |
+| Stage 1 | c1 port stack | Via4 | 22 | 0.012 mA a cut | 151.2, 26.6 | 0.4 mA a cut | 753.8 |
+| Stage 1 | c1 port stack | TopVia1 | 22 | 0.046 mA a cut | 151.8, 27.0 | 1.4 mA a cut | 663.5 |
+| Stage 1 | c1 port stack | TopVia2 | 22 | 0.301 mA a cut | 156.6, 34.1 | 10 mA a cut | 730.1 |
+| Stage 2 | Q3 collector plate | M1 | 42 | 0.624 mA/um | 314.9, 21.2 | 1 mA/um | 67.3 |
+| Stage 2 | Q3 collector plate | M2 | 42 | 1.220 mA/um | 308.9, 25.3 | 2 mA/um | 68.9 |
+| Stage 2 | Q3 collector plate | Via1 | 42 | 0.045 mA a cut | 272.3, 21.2 | 0.4 mA a cut | 369.9 |
+| Stage 2 | Straps and collector columns | M2 | 42 | 1.500 mA/um | 291.6, 25.8 | 2 mA/um | 56.0 |
+| Stage 2 | Q4 collector plate and columns | M1 | 42 | 0.690 mA/um | 309.1, 30.3 | 1 mA/um | 60.9 |
+| Stage 2 | Q4 collector plate and columns | Via1 | 42 | 0.158 mA a cut | 331.1, 30.4 | 0.4 mA a cut | 106.0 |
+| Stage 2 | Q4 collector plate and columns | Via2 | 42 | 0.154 mA a cut | 333.0, 30.4 | 0.4 mA a cut | 109.1 |
+| Stage 2 | c2 sheet | M3 | 42 | 0.559 mA/um | 333.6, 27.0 | 2 mA/um | 150.3 |
+| Stage 2 | c2 sheet | M4 | 42 | 0.305 mA/um | 336.6, 26.3 | 2 mA/um | 275.5 |
+| Stage 2 | c2 sheet | M5 | 42 | 0.247 mA/um | 336.6, 26.3 | 2 mA/um | 340.4 |
+| Stage 2 | c2 sheet | TM1 | 42 | 1.220 mA/um | 336.6, 26.3 | 15 mA/um | 516.4 |
+| Stage 2 | c2 sheet | TM2 | 42 | 4.068 mA/um | 336.6, 26.3 | 16 mA/um | 165.2 |
+| Stage 2 | c2 sheet | Via3 | 42 | 0.021 mA a cut | 321.9, 26.6 | 0.4 mA a cut | 801.8 |
+| Stage 2 | c2 sheet | Via4 | 42 | 0.015 mA a cut | 322.9, 27.1 | 0.4 mA a cut | 1116.5 |
+| Stage 2 | c2 sheet | TopVia1 | 42 | 0.047 mA a cut | 323.8, 27.1 | 1.4 mA a cut | 1264.2 |
+| Stage 2 | c2 sheet | TopVia2 | 42 | 0.353 mA a cut | 334.6, 28.0 | 10 mA a cut | 1191.3 |
+| Stage 2 | c2 port stack and lead | TM1 | 42 | 1.247 mA/um | 336.6, 26.3 | 15 mA/um | 505.2 |
+| Stage 2 | c2 port stack and lead | TM2 | 42 | 4.159 mA/um | 336.6, 26.3 | 16 mA/um | 161.6 |
+| Stage 2 | c2 port stack and lead | Via3 | 42 | 0.007 mA a cut | 337.2, 35.8 | 0.4 mA a cut | 2344.6 |
+| Stage 2 | c2 port stack and lead | Via4 | 42 | 0.010 mA a cut | 337.2, 29.0 | 0.4 mA a cut | 1721.0 |
+| Stage 2 | c2 port stack and lead | TopVia1 | 42 | 0.048 mA a cut | 346.2, 35.0 | 1.4 mA a cut | 1223.7 |
+| Stage 2 | c2 port stack and lead | TopVia2 | 42 | 0.580 mA a cut | 345.9, 25.1 | 10 mA a cut | 723.5 |
+
+### Listed paths
+
+The emitter returns, the port leads and the bias branches carry their current along one straight path. layout/paths.toml gives each a line drawn across the current, or a box whose cuts all carry it, and the check divides the current evenly over the drawn width or the cuts. The npn13G2 PCell's own contacts, strips and emitter vias are the kit's and are not listed. The cascode bases, the divider resistors and the start-up branch carry under 1 mA and are not listed.
 
 | Path | Current (mA) | Drawn width (um) | Cuts | Limit | Carries (mA) |
 |---|---|---|---|---|---|
-| Q1 collector plate at one emitter | 0.90 | 1.85 M1 |  | 1 mA/um M1 | 1.9 |
-| Q1 collector plate between Q1a and Q1b | 9.00 | 4.29 M1 + 4.30 M2 |  | 1 mA/um M1, 2 mA/um M2 | 12.9 |
-| Q1 collector plate up to the straps | 18.00 |  | 783 Via1 | 0.4 mA a Via1 cut | 313.2 |
-| Stage 1 strap, each | 1.80 | 1.00 M2 |  | 2 mA/um M2 | 2.0 |
-| Q2 collector plate at one emitter | 1.80 | 1.85 M1 |  | 1 mA/um M1 | 1.9 |
-| Q2 collector plate up to the c1 sheet | 18.00 |  | 225 Via1, 225 Via2 | 0.4 mA a Via1 cut, 0.4 mA a Via2 cut | 90.0 |
-| c1 sheet at the port stack | 18.00 | 9.20 M3 + 9.20 M4 + 9.20 M5 |  | 2 mA/um M3, 2 mA/um M4, 2 mA/um M5 | 55.2 |
-| c1 sheet, Metal3 to Metal5 | 18.00 |  | 836 Via3, 836 Via4 | 0.4 mA a Via3 cut, 0.4 mA a Via4 cut | 334.4 |
-| c1 port stack | 18.00 |  | 920 Via3, 920 Via4, 275 TopVia1, 44 TopVia2 | 0.4 mA a Via3 cut, 0.4 mA a Via4 cut, 1.4 mA a TopVia1 cut, 10 mA a TopVia2 cut | 368.0 |
-| c1 lead | 18.00 | 16.00 TM2 |  | 16 mA/um TM2 | 256.0 |
-| Q1 emitter bus to the e1 sheet | 18.00 |  | 261 Via2 | 0.4 mA a Via2 cut | 104.4 |
-| e1 return sheet | 18.00 | 41.85 M3 |  | 2 mA/um M3 | 83.7 |
-| e1 port stack | 18.00 |  | 1479 Via3, 1479 Via4, 441 TopVia1, 84 TopVia2 | 0.4 mA a Via3 cut, 0.4 mA a Via4 cut, 1.4 mA a TopVia1 cut, 10 mA a TopVia2 cut | 591.6 |
-| e1 lead | 18.00 | 41.85 TM2 |  | 16 mA/um TM2 | 669.6 |
-| Q3 collector plate at one emitter | 1.13 | 1.85 M1 |  | 1 mA/um M1 | 1.9 |
-| Q3 collector plate up to the straps | 34.00 |  | 1224 Via1 | 0.4 mA a Via1 cut | 489.6 |
-| Stage 2 strap, each | 1.13 | 1.00 M2 |  | 2 mA/um M2 | 2.0 |
-| Q4 collector plate at one emitter | 1.13 | 1.85 M1 |  | 1 mA/um M1 | 1.9 |
-| Q4 collector plate up to the c2 sheet | 34.00 |  | 585 Via1, 585 Via2 | 0.4 mA a Via1 cut, 0.4 mA a Via2 cut | 234.0 |
-| c2 sheet at the port stack | 34.00 | 9.70 M3 + 9.20 M4 + 9.20 M5 |  | 2 mA/um M3, 2 mA/um M4, 2 mA/um M5 | 56.2 |
-| c2 sheet, Metal3 to Metal5 | 34.00 |  | 2869 Via3, 2869 Via4 | 0.4 mA a Via3 cut, 0.4 mA a Via4 cut | 1147.6 |
-| c2 port stack | 34.00 |  | 525 Via3, 525 Via4, 143 TopVia1, 30 TopVia2 | 0.4 mA a Via3 cut, 0.4 mA a Via4 cut, 1.4 mA a TopVia1 cut, 10 mA a TopVia2 cut | 200.2 |
-| c2 lead | 34.00 | 12.00 TM2 |  | 16 mA/um TM2 | 192.0 |
-| Q3 emitter bus to the e2 sheet | 34.00 |  | 408 Via2 | 0.4 mA a Via2 cut | 163.2 |
-| e2 return sheet | 34.00 | 65.20 M3 |  | 2 mA/um M3 | 130.4 |
-| e2 port stack | 34.00 |  | 2312 Via3, 2312 Via4, 693 TopVia1, 132 TopVia2 | 0.4 mA a Via3 cut, 0.4 mA a Via4 cut, 1.4 mA a TopVia1 cut, 10 mA a TopVia2 cut | 924.8 |
-| e2 lead | 34.00 | 65.20 TM2 |  | 16 mA/um TM2 | 1043.2 |
+| c1 lead | 22.00 | 16.00 TM2 |  | 16 mA/um TM2 | 256.0 |
+| Q1 emitter bus to the e1 sheet | 22.00 |  | 261 Via2 | 0.4 mA a Via2 cut | 104.4 |
+| e1 return sheet | 22.00 | 41.85 M3 |  | 2 mA/um M3 | 83.7 |
+| e1 port stack | 22.00 |  | 1479 Via3, 1479 Via4, 441 TopVia1, 84 TopVia2 | 0.4 mA a Via3 cut, 0.4 mA a Via4 cut, 1.4 mA a TopVia1 cut, 10 mA a TopVia2 cut | 591.6 |
+| e1 lead | 22.00 | 41.85 TM2 |  | 16 mA/um TM2 | 669.6 |
+| c2 lead | 42.00 | 12.00 TM2 |  | 16 mA/um TM2 | 192.0 |
+| Q3 emitter bus to the e2 sheet | 42.00 |  | 408 Via2 | 0.4 mA a Via2 cut | 163.2 |
+| e2 return sheet | 42.00 | 65.20 M3 |  | 2 mA/um M3 | 130.4 |
+| e2 port stack | 42.00 |  | 2312 Via3, 2312 Via4, 693 TopVia1, 132 TopVia2 | 0.4 mA a Via3 cut, 0.4 mA a Via4 cut, 1.4 mA a TopVia1 cut, 10 mA a TopVia2 cut | 924.8 |
+| e2 lead | 42.00 | 65.20 TM2 |  | 16 mA/um TM2 | 1043.2 |
 | mo1 drain bar | 1.80 | 1.34 M2 |  | 2 mA/um M2 | 2.7 |
 | mo1 drain up to Metal4 | 1.80 |  | 9 Via2, 9 Via3 | 0.4 mA a Via2 cut, 0.4 mA a Via3 cut | 3.6 |
 | mo1 drop to the iref1 track | 1.80 | 1.40 M4 |  | 2 mA/um M4 | 2.8 |
@@ -100,7 +162,9 @@ The stages are sized for 18 and 34 mA, 1.6 times their slow_hot currents of 11.0
 | vcc trunk | 4.40 | 4.50 M5 |  | 2 mA/um M5 | 9.0 |
 | vcc port stack | 4.40 |  | 33 TopVia1 | 1.4 mA a TopVia1 cut | 46.2 |
 
-The Q2 collector plate carries 1.8 mA an emitter through 1.85 µm of Metal1, 0.97 mA/µm at the design current and 0.66 mA/µm at slow_hot. The npn13G2 PCell's own contacts, strips and emitter vias are the kit's and are not listed. Its eight Via1 cuts an emitter carry 3.2 mA, more than Q2's 1.8 mA. The cascode bases, the divider resistors and the start-up branch carry under 1 mA and are not listed.
+### Before the redraw
+
+The same solver on the drawing before this one, at 18 and 34 mA, its design currents then, found Metal1 of the Q2 collector plate at 1.64 mA/µm beside its end stack, which had 72 cuts against 9 in each inner stack, Metal2 of the first stage 1 strap at 2.64 mA/µm, Metal1 of the Q1 collector plate at 1.19 mA/µm and of the Q4 collector plate at 1.38 mA/µm, and Metal5 of the c2 sheet at 2.03 mA/µm where it meets the port stack. At 22 and 42 mA the same points reach 2.00, 3.22, 1.45, 1.70 and 2.51 mA/µm. The design note "Collector current crowded the plates and the first strap" gives the steps from that drawing to this one.
 
 ## Series leads
 
@@ -119,9 +183,10 @@ A segment's inductance is the self-inductance of a straight bar of rectangular c
 | e1 | emitter bus to the sheet | 0.034 | 0.0 |
 | e1 | port stack | 0.030 | 0.0 |
 | c1 | TopMetal2 lead | 0.047 | 35.4 |
-| c1 | output sheet over Q2 | 0.027 | 3.7 |
-| c1 | port stack | 0.053 | 0.0 |
-| c1 | collector plate to the sheet | 0.080 | 0.0 |
+| c1 | output sheet over Q2 | 0.005 | 2.5 |
+| c1 | port stack | 0.056 | 0.0 |
+| c1 | collector plate to Metal2 | 0.079 | 0.0 |
+| c1 | collector columns to the sheet | 0.318 | 0.0 |
 | b2 | TopMetal2 lead | 0.009 | 3.6 |
 | b2 | base bus beside the b2 stack (inside the core, not in the model) | 0.087 | 4.5 |
 | b2 | base bus under the references (inside the core, not in the model) | 0.230 | 8.1 |
@@ -132,19 +197,19 @@ A segment's inductance is the self-inductance of a straight bar of rectangular c
 | e2 | emitter bus to the sheet | 0.022 | 0.0 |
 | e2 | port stack | 0.019 | 0.0 |
 | c2 | TopMetal2 lead | 0.013 | 4.1 |
-| c2 | output sheet over Q4a to Q4c | 0.077 | 14.9 |
+| c2 | output sheet over Q4a to Q4c | 0.015 | 12.4 |
 | c2 | port stack | 0.086 | 0.0 |
-| c2 | collector plate to the sheet | 0.031 | 0.0 |
+| c2 | collector columns to the sheet | 0.061 | 0.0 |
 | b1 | in the model | 0.907 | 28.0 |
 | e1 | in the model | 0.096 | 5.6 |
-| c1 | in the model | 0.207 | 39.1 |
+| c1 | in the model | 0.505 | 37.9 |
 | b2 | in the model | 0.109 | 3.6 |
 | e2 | in the model | 0.061 | 6.5 |
-| c2 | in the model | 0.207 | 19.1 |
+| c2 | in the model | 0.174 | 16.6 |
 
-The b2 bus and the Q3 base plate lie between the interstage caps and Q3, where the extracted core has one node b2, so the lead model cannot hold them. Their 0.45 Ω and 32 pH stay out of the benches, where the b2 bus of the earlier drawing had about 3.1 Ω. The b1 lead with its base bus drops from about 35 pH and 3.4 Ω in the earlier drawing to 28 pH and 0.91 Ω, because the base bus is now 3.5 µm high in place of 1 µm, on Metal2 under the two references and on Metal1 and Metal2 over the devices. The c1 lead is 16 µm of TopMetal2 in place of 12 µm and gives 39 pH in place of about 42 pH. It still runs 64 µm to the upper edge, where Lc1 meets the vcc port. With the earlier bias the stage currents at tt fell from 12.09 and 23.51 mA to 11.78 and 22.92 mA when the lead model came in (startup bench, extracted core). The emitter leads' 0.10 and 0.06 Ω lie in the emitters and not in the mirror references, and their drop of about 1 mV in Vbe is most of that.
+The b2 bus and the Q3 base plate lie between the interstage caps and Q3, where the extracted core has one node b2, so the lead model cannot hold them. Their 0.45 Ω and 32 pH stay out of the benches, where the b2 bus of the earlier drawing had about 3.1 Ω. The b1 lead with its base bus drops from about 35 pH and 3.4 Ω in the earlier drawing to 28 pH and 0.91 Ω, because the base bus is now 3.5 µm high in place of 1 µm, on Metal2 under the two references and on Metal1 and Metal2 over the devices. The c1 lead is 16 µm of TopMetal2 in place of 12 µm and gives 39 pH in place of about 42 pH. It still runs 64 µm to the upper edge, where Lc1 meets the vcc port. The collectors redrawn for their current density (section Current density) reach the c1 sheet through ten columns of Via2 to Via4 in place of wide stacks of Via1 and Via2, which raises the c1 lead from 0.21 to 0.51 Ω and lowers it from 39.1 to 37.9 pH. The TopMetal2 sheet over Q4 takes the c2 lead from 0.21 to 0.17 Ω and from 19.1 to 16.6 pH. With the earlier bias the stage currents at tt fell from 12.09 and 23.51 mA to 11.78 and 22.92 mA when the lead model came in (startup bench, extracted core). The emitter leads' 0.10 and 0.06 Ω lie in the emitters and not in the mirror references, and their drop of about 1 mV in Vbe is most of that.
 
-The lumped inductors were sized again for the whole path with the leads in. Each lost the inductance of its lead, and Lc1 was then raised to 0.175 nH to hold the gain margin at slow_hot.
+The lumped inductors were sized again for the whole path with the leads in. Each lost the inductance of its lead, and Lc1 was then raised to 0.175 nH to hold the gain margin at slow_hot. The redrawn collectors moved S21 by 0.05 dB and S11 by 0.05 dB at tt, slow_hot and fast (section Results), so the inductors were not sized again for them.
 
 | Inductor | Before (nH) | Lead (pH) | Now (nH) |
 |---|---|---|---|
@@ -164,7 +229,7 @@ What the leads moved at tt, from `signoff sim signoff/nisla_front.toml sp noise 
 
 ## Fill exclusion
 
-The kit's nofill layers of GatPoly and Metal1 to TopMetal2 cover the stages, the b1, e1, c1, b2, e2 and c2 stacks, the c1 lead, the interstage caps and both cascode bypass caps, so that chip-level fill adds nothing there. They are written into build/layout/lna_core_nofill.gds only, the drawing for chip assembly, and not into build/layout/lna_core.gds, which signoff checks and extracts. Magic reads each nofill layer as a fill obstruction that shields the wires above and below it, and with the markers in the signed-off GDS the extracted wiring capacitance fell from 921 to 494 fF, which would have made every extracted bench optimistic (design note "Fill exclusion hid wiring capacitance from the extraction"). Activ.nofill is left out, because Magic then found no npn13G2 under it and lvs failed. The kit's DRC deck and lvs pass on the nofill GDS too, through a copy of signoff/lna_core.toml whose layout key names it (`signoff run build/nofill/lna_core.toml --only drc,lvs -j 2`).
+The kit's nofill layers of GatPoly and Metal1 to TopMetal2 cover the stages, the b1, e1, c1, b2, e2 and c2 stacks, the c1 lead, the interstage caps and both cascode bypass caps, so that chip-level fill adds nothing there. They are written into build/layout/lna_core_nofill.gds only, the drawing for chip assembly, and not into build/layout/lna_core.gds, which signoff checks and extracts. The kit's Magic rules read each nofill layer as a fill obstruction on that metal's plane, which shields the wires above and below it, and with the markers in the signed-off GDS the extracted wiring capacitance of the drawing before the collectors were redrawn fell from 1221 to 783 fF, and that of this drawing from 1275 to 780 fF, which would have made every extracted bench optimistic (design note "Fill exclusion hid wiring capacitance from the extraction"). Activ.nofill is left out, because Magic then found no npn13G2 under it and lvs failed. The kit's DRC deck and lvs pass on the nofill GDS too, through a copy of signoff/lna_core.toml whose layout key names it (`signoff run build/nofill/lna_core.toml --only drc,lvs,pex -j 2`, which also gave the 780 fF).
 
 The kit's density rules fail on the core alone, as they did before the exclusion. Each of its metals covers less of the core than the kit's minimum global density, 35 % for Metal1 to Metal5 and 25 % for the two top metals, because the core is a block of 0.04 mm² with wide empty areas around its caps and devices, and rules such as M1Fil.h judge windows of 800 µm by 800 µm that only the chip fills. The exclusion keeps fill off almost half of the core's area, so chip-level fill must reach the density around it. signoff runs the density rules only on cells marked as finished tiles, which lna_core is not.
 
@@ -195,7 +260,7 @@ The tap ring is Activ and pSD with contacts, Metal1, Metal2 and Metal3, 2 µm wi
 | `make core` | draws the core, runs `signoff extract signoff/lna_core.toml lna_core`, simulates the sp bench on the extracted core alone, and runs the front end's benches on it at tt |
 | `signoff run signoff/lna_core.toml --only drc,lvs -j 2` | the kit's DRC deck and the LVS match |
 | `signoff run signoff/lna_core.toml -j 2` | every check, with the s21_core row at four corners and the planted fault |
-| `make density` | checks the listed current paths of build/layout/lna_core.gds |
+| `make density` | solves the stages' plates, straps and via stacks of build/layout/lna_core.gds and checks them and the listed paths against the kit's current limits |
 | `python3 layout/leads.py` | writes models/lna_core_leads.sp from the drawn leads, and with `--table` prints every part |
 | `$PYTHON_EXE layout/plot_core.py` | writes doc/lna_core.png |
 
@@ -203,17 +268,27 @@ signoff builds nothing, so `make test` and `make signoff` draw the GDS first.
 
 ## Results
 
-`signoff run signoff/lna_core.toml --only drc,lvs -j 2` on this tree passes both checks. The fault row is from a scratch copy of this tree with tests/faults/cascode1_bypass_open.patch applied, drawn with `make layout` and checked with the same command.
+`signoff run signoff/lna_core.toml -j 2 --out build/core` on this tree ends SIGNOFF PASS, with drc, lvs, pex, the s21_core row at the four corners and the planted fault. The fault is tests/faults/cascode1_bypass_open.patch, which signoff applies to a copy and draws with `make layout`.
 
 | Check | Result |
 |---|---|
 | drc | no marker in the kit's main and extra rules |
 | lvs | 56 devices and 10 ports match, 38372 µm² |
-| wiring capacitance | 1221 fF, the sum of the Cw lines that `signoff extract signoff/lna_core.toml lna_core` writes, against 761 fF in the earlier drawing and 921 fF before the bias was drawn again |
-| current density | 50 listed paths within the kit's limits (`make density`) |
+| wiring capacitance | 1275 fF, the sum of the capacitors of the extracted lna_core in that run, against 1221 fF in the drawing before the collectors were redrawn, 761 fF in the earlier drawing and 921 fF before the bias was drawn again |
+| current density | 55 solved parts of the two stages and 33 listed paths within the kit's limits (`make density`) |
+| s21_core | 16.85, 16.30, 15.94 and 17.47 dB at tt, slow, slow_hot and fast, at least 15 dB |
 | fault | lvs fails with the bypass cap's top plate on a net of its own and cas1 unmatched, and drc stays clean |
 
-The front end's rows at the four corners come from the CI run of `signoff run signoff/nisla_front.toml` on this tree, extracted core with the lead model. Every row is met. The earlier worst figures were S21 15.88 dB at slow_hot, NF 2.92 dB at slow_hot, S11 -8.90 dB at fast and input P1dB -7.66 dBm at slow.
+The front end's rows below are on the extracted core with the lead model, from `signoff sim signoff/nisla_front.toml sp --corner tt,slow_hot,fast --samples 0 -j 2` and `signoff sim signoff/nisla_front.toml noise --corner slow_hot --samples 0 -j 2` on this tree. The p1db, tran, startup and testmode benches and the mismatch rows were not run again after the collectors were redrawn. Every figure here is met.
+
+| Corner | S21 min, 9 to 11 GHz (dB) | S21 at 9 / 10 / 11 GHz (dB) | S11 max (dB) | NF at 10 GHz (dB) | K min | mu min |
+|---|---|---|---|---|---|---|
+| tt | 16.85 | 17.53 / 17.25 / 16.85 | -12.26 | | 456 | 1.075 |
+| slow_hot | 15.94 | 16.59 / 16.34 / 15.94 | -14.23 | 3.12 | 330 | 1.067 |
+| fast | 17.47 | 18.18 / 17.88 / 17.47 | -9.74 | | 622 | 1.083 |
+| limit | at least 15 | | at most -8 | at most 3.5 | above 1 | above 1 |
+
+The front end's rows at the four corners on the drawing before the collectors were redrawn come from the CI run of `signoff run signoff/nisla_front.toml` on that tree, extracted core with the lead model. Every row was met. The earlier worst figures were S21 15.88 dB at slow_hot, NF 2.92 dB at slow_hot, S11 -8.90 dB at fast and input P1dB -7.66 dBm at slow.
 
 | Corner | S21 min, 9 to 11 GHz (dB) | S21 at 9 / 10 / 11 GHz (dB) | S11 max (dB) | NF at 10 GHz (dB) | Input P1dB (dBm) | K min | mu min |
 |---|---|---|---|---|---|---|---|
