@@ -279,13 +279,13 @@ signoff builds nothing, so `make test` and `make signoff` draw the GDS first.
 | s21_core | 16.85, 16.30, 15.94 and 17.47 dB at tt, slow, slow_hot and fast, at least 15 dB |
 | fault | lvs fails with the bypass cap's top plate on a net of its own and cas1 unmatched, and drc stays clean |
 
-The front end's rows below are on the extracted core with the lead model, from `signoff sim signoff/nisla_front.toml sp --corner tt,slow_hot,fast --samples 0 -j 2` and `signoff sim signoff/nisla_front.toml noise --corner slow_hot --samples 0 -j 2` on this tree. The p1db, tran, startup and testmode benches and the mismatch rows were not run again after the collectors were redrawn. Every figure here is met.
+The front end's rows below are on the extracted core with the lead model, from `signoff sim signoff/nisla_front.toml sp --corner tt,slow_hot,fast --samples 0 -j 2`, `signoff sim signoff/nisla_front.toml noise --corner slow_hot --samples 0 -j 2` and the same with `--corner tt,fast` on this tree. The p1db, tran, startup and testmode benches and the mismatch rows were not run again after the collectors were redrawn. Every figure here is met.
 
 | Corner | S21 min, 9 to 11 GHz (dB) | S21 at 9 / 10 / 11 GHz (dB) | S11 max (dB) | NF at 10 GHz (dB) | K min | mu min |
 |---|---|---|---|---|---|---|
-| tt | 16.85 | 17.53 / 17.25 / 16.85 | -12.26 | | 456 | 1.075 |
+| tt | 16.85 | 17.53 / 17.25 / 16.85 | -12.26 | 2.18 | 456 | 1.075 |
 | slow_hot | 15.94 | 16.59 / 16.34 / 15.94 | -14.23 | 3.12 | 330 | 1.067 |
-| fast | 17.47 | 18.18 / 17.88 / 17.47 | -9.74 | | 622 | 1.083 |
+| fast | 17.47 | 18.18 / 17.88 / 17.47 | -9.74 | 1.44 | 622 | 1.083 |
 | limit | at least 15 | | at most -8 | at most 3.5 | above 1 | above 1 |
 
 The front end's rows at the four corners on the drawing before the collectors were redrawn come from the CI run of `signoff run signoff/nisla_front.toml` on that tree, extracted core with the lead model. Every row was met. The earlier worst figures were S21 15.88 dB at slow_hot, NF 2.92 dB at slow_hot, S11 -8.90 dB at fast and input P1dB -7.66 dBm at slow.
