@@ -342,8 +342,9 @@ box("M4", straps[0] - 0.5, YC - 0.79, straps[-1] + 0.5, YC + 0.785)
 array("Via2", straps[0] - 0.5, YC - 0.77, straps[-1] + 0.5, YC + 0.785, 0.19, 0.29, 0.06)
 array("Via3", straps[0] - 0.5, YC - 0.79, straps[-1] + 0.5, YC + 0.785, 0.19, 0.29, 0.06)
 # Q2 collectors on Metal1 and Metal2, with columns up to Metal4 between the straps.
-# The end columns have half the cuts, since each is fed from one side only and a full
-# one drew current along the Metal1 plate from the next emitter.
+# Metal1 is 1.5 um high under the device's collector strips and no wider than the device,
+# since Metal1 carried the current down to the lower cuts and in from beyond the device.
+# The end columns have half the cuts, since each is fed from one side only.
 x1, x2, port = emitters[0] - 4.55, emitters[-1] + 4.55, 151.0
 box("M1", emitters[0] - 0.925, YC - 2.5, emitters[-1] + 0.925, YC - 1.01)
 box("M2", x1, YC - 5.3, x2, YC - 0.98)
