@@ -286,34 +286,86 @@ mon_gate, mon = mos("pmosHV", SX + 4.5, SY, "5u", "2u")
 pull_gate, pull = mos("pmosHV", SX + 9.5, SY, "0.3u", "10u", pads=False)
 
 # ---------------------------------------------------------------- wiring
-# Each stage is sized for 1.4 times its slow_hot current (paths table in layout/paths.toml)
-ROWS = ((x_q1a + x_q1b, [x_q2], 150.0), (sum(x_q3, []), x_q4, XW - 13.0))
-for lower, cascodes, port in ROWS:
+# Each stage is sized for its design current (networks in layout/paths.toml).
+XQ1, XQ3 = x_q1a + x_q1b, sum(x_q3, [])
+for lower, plate_top in ((XQ1, "M4"), (XQ3, "M2")):
     xa, xb = lower[0] - 0.925, lower[-1] + 0.925
-    # common-emitter collectors, Metal1 and Metal2 plates over the row
+    # common-emitter collectors, a plate of Metal1 up to plate_top over the row
     box("M1", xa, Y1 + 1.01, xb, Y1 + 5.3)
     box("M2", xa, Y1 + 1.0, xb, Y1 + 5.3)
     array("Via1", xa, Y1 + 1.01, xb, Y1 + 5.3, 0.19, 0.29, 0.06)
+    # Metal3 and above keep 0.6 um from the wide emitter return sheet (M3.f)
+    stack(xa, Y1 + 1.4, xb, Y1 + 5.3, "M2", plate_top)
     # common-emitter bases, the same under the row
     box("M1", xa, Y1 - 5.5, xb, Y1 - 1.02)
     box("M2", xa, Y1 - 5.5, xb, Y1 - 1.0)
     array("Via1", xa, Y1 - 5.5, xb, Y1 - 1.02, 0.19, 0.29, 0.06)
-    # straps up into the cascode emitter bars, 1 um at each emitter
-    for xs in cascodes:
-        for x in xs:
-            box("M2", x - 0.5, Y1 + 1.0, x + 0.5, YC)
-    # cascode collectors, a Metal1 plate with stacks between the straps and at the device ends
-    box("M1", cascodes[0][0] - 4.55, YC - 5.3, cascodes[-1][-1] + 4.55, YC - 1.01)
-    gaps = [(cascodes[0][0] - 4.55, cascodes[0][0] - 0.71), (cascodes[-1][-1] + 0.71, cascodes[-1][-1] + 4.55)]
-    gaps += [(a[-1] + 0.71, b[0] - 0.71) for a, b in zip(cascodes, cascodes[1:])]
-    gaps += [(x + 0.71, x + STEP - 0.71) for xs in cascodes for x in xs[:-1]]
-    for x1, x2 in gaps:
-        stack(x1, YC - 5.3, x2, YC - 1.0, "M1", "M3")
-    # output sheet, Metal3 to Metal5, into the port stack
-    x1, x2 = cascodes[0][0] - 4.55, cascodes[-1][-1] + 4.55
-    stack(x1, YC - 5.3, min(x2, port - 0.5), YC + 3.9, "M3", "M5")
-    for metal in ("M3", "M4", "M5"):
-        box(metal, x1, YC - 5.3, port + 0.5, YC + 3.9)
+
+
+def columns_of(cascodes):
+    """One column beside each emitter and one before each device's first, so that every
+    column takes the same share of the collector current."""
+    return [(x + 0.71, x + 1.14) for xs in cascodes for x in xs] + [(xs[0] - 1.14, xs[0] - 0.71) for xs in cascodes]
+
+
+def sheet(x1, x2, port, y2, low, high):
+    """Output sheet from metal low up to high over the row, into the port stack at port."""
+    for metal in METALS[METALS.index(low):METALS.index(high) + 1]:
+        box(metal, x1, YC - 5.3, port + 0.5, y2)
+    stack(x1, YC - 5.3, min(x2, port - 0.5), y2, low, high)
+
+
+# Stage 2: Metal2 straps, 1 um at each emitter of Q4, and the Q4 collectors on a Metal1 plate
+# whose columns rise between the straps to a sheet of Metal3 to TopMetal2
+emitters = [x for xs in x_q4 for x in xs]
+for x in emitters:
+    box("M2", x - 0.5, Y1 + 1.0, x + 0.5, YC)
+x1, x2, port = x_q4[0][0] - 4.55, x_q4[-1][-1] + 4.55, XW - 13.0
+box("M1", x1, YC - 5.3, x2, YC - 1.01)
+for c1, c2 in columns_of(x_q4):
+    stack(c1, YC - 5.3, c2, YC - 1.0, "M1", "M3")
+sheet(x1, x2, port, YC + 3.9, "M3", "TM2")
+
+# Stage 1: Metal3 and Metal4 straps, so that Metal2 is free to join the Q2 collector plate.
+# Q1a's current arrives from the left, so one more strap stands left of Q2, on the emitter
+# bar drawn out to it.
+emitters = list(x_q2)
+straps = [emitters[0] - STEP] + emitters
+box("M2", straps[0] - 0.5, YC - 0.77, emitters[0], YC + 0.785)
+for x in straps:
+    box("M3", x - 0.5, Y1 + 5.3, x + 0.5, YC - 0.79)
+    box("M4", x - 0.5, Y1 + 5.3, x + 0.5, YC - 0.79)
+    array("Via3", x - 0.5, Y1 + 5.6, x + 0.5, YC - 1.1, 0.19, 0.29, 0.06)
+# Metal3 and Metal4 bars over the emitter bar, where the straps reach every emitter
+box("M3", straps[0] - 0.5, YC - 0.79, straps[-1] + 0.5, YC + 0.785)
+box("M4", straps[0] - 0.5, YC - 0.79, straps[-1] + 0.5, YC + 0.785)
+array("Via2", straps[0] - 0.5, YC - 0.77, straps[-1] + 0.5, YC + 0.785, 0.19, 0.29, 0.06)
+array("Via3", straps[0] - 0.5, YC - 0.79, straps[-1] + 0.5, YC + 0.785, 0.19, 0.29, 0.06)
+# Q2 collectors on Metal1 and Metal2, with columns up to Metal4 between the straps.
+# Metal1 is 1.5 um high under the device's collector strips and no wider than the device,
+# since Metal1 carried the current down to the lower cuts and in from beyond the device.
+# The end columns have half the cuts, since each is fed from one side only.
+x1, x2, port = emitters[0] - 4.55, emitters[-1] + 4.55, 151.0
+box("M1", emitters[0] - 0.925, YC - 2.5, emitters[-1] + 0.925, YC - 1.01)
+box("M2", x1, YC - 5.3, x2, YC - 0.98)
+array("Via1", emitters[0] - 0.925, YC - 2.5, emitters[-1] + 0.925, YC - 1.01, 0.19, 0.29, 0.06)
+for c1, c2 in columns_of([x_q2]):
+    y1 = YC - 3.15 if c1 < emitters[0] or c1 > emitters[-1] else YC - 5.3
+    stack(c1, y1, c2, YC - 1.0, "M2", "M4")
+    array("Via4", c1, y1, c2, YC - 1.0, 0.19, 0.29, 0.06)
+# Metal3 and Metal4 of the output sheet keep their space from the straps and the bar,
+# and TopMetal1 keeps 1.64 um from the bypass cap's plate above (TM1.b)
+for a, b in ((x1, straps[0] - 0.71), (emitters[-1] + 1.35, port + 0.5)):
+    box("M3", a, YC - 5.3, b, YC + 3.9)
+    box("M4", a, YC - 5.3, b, YC + 3.9)
+    if min(b, port - 0.5) > a:
+        stack(a, YC - 5.3, min(b, port - 0.5), YC + 3.9, "M3", "M5")
+box("M3", x1, YC + 1.0, port + 0.5, YC + 3.9)
+box("M4", x1, YC + 1.0, port + 0.5, YC + 3.9)
+# the cuts over the straps stand 0.3 um in from the end pieces' own, so the two grids keep their space
+inner = (straps[0] - 0.41, emitters[-1] + 1.05)
+stack(inner[0], YC + 1.0, inner[1], YC + 3.9, "M3", "M5")
+sheet(x1, x2, port, YC + 3.7, "M5", "TM2")
 
 # emitter returns, wide Metal3 from the emitter buses to the port stacks
 E1, E2 = row1["e1"][0], row3["e2"][0]
@@ -365,7 +417,7 @@ stack(105.02, 38.0, 105.98, top1_lo[3], "M1", "M5")
 box("M5", 105.02, 38.0, 105.98, 92.0)
 
 # c1 sheet to rsh1, and rsh1 up to vcc
-box("M3", 150.0, YC - 5.3, 172.0, 42.6)
+box("M3", 151.0, YC - 5.3, 172.0, 42.6)
 stack(156.02, 41.3, 165.98, rsh1_lo[3], "M1", "M3")
 stack(156.02, rsh1_hi[1], 165.98, 46.2, "M1", "M5")
 box("M5", 160.0, 45.0, 162.0, 92.0)
@@ -510,7 +562,7 @@ stack(84.0, 3.0, 90.0, 17.0, "M1", "TM2")
 label("TM2", 84.0, -6.0, 90.0, 17.0, "b1")
 stack(E1[0], 2.0, E1[2], 10.0, "M3", "TM2")
 label("TM2", E1[0], -6.0, E1[2], 10.0, "e1")
-stack(150.0, YC - 5.3, 172.0, YC + 4.4, "M3", "TM2")
+stack(151.0, YC - 5.3, 172.0, YC + 4.4, "M3", "TM2")
 label("TM2", 154.5, YC - 5.3, 170.5, YT + 6.0, "c1")
 stack(228.0, 4.0, 246.0, 12.0, "M1", "TM2")
 label("TM2", 228.0, -6.0, 246.0, 12.0, "b2")
@@ -544,8 +596,9 @@ ly.write(OUT)
 # ---------------------------------------------------------------- fill exclusion
 # The kit's nofill layers over the RF devices, b1, c1, b2, c2 and the leads,
 # so that chip-level fill adds no metal or poly there, into a second GDS.
-# Magic reads them as fill obstructions that shield the wires, and the
-# extraction then loses 427 of the core's 921 fF, so the signed-off GDS has none.
+# The kit's Magic rules read them as fill obstructions on each metal plane that
+# shield the wires, and the extraction then falls from 1275 to 780 fF (1221 to
+# 783 fF before the collectors were redrawn), so the signed-off GDS has none.
 # Activ.nofill is left out, because Magic then finds no npn13G2 under it.
 NOFILL = [
     (82.0, -6.0, 174.0, 40.0),      # stage 1 with the b1, e1 and c1 stacks
