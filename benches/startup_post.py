@@ -22,6 +22,12 @@ SETTLE_BAND = 0.02
 # current, so the stage is then measured against the floor and misses.
 FLOOR_MA = {"stage1": 4.2, "stage2": 8.2}
 
+# Diode-connected HBTs, left out of the smallest Vce
+# Each holds its collector at its own base, or one compensation drop above
+# it, so its Vce is a Vbe and says nothing of headroom. Every other vce_*
+# vector counts.
+DIODES = ("qref1", "qref2", "qa", "qdet_bias", "qreference_bias")
+
 
 def parse_arguments():
     parser = argparse.ArgumentParser(description="Figures of the startup bench.")
@@ -44,6 +50,19 @@ def settle_time(time, current, ramp_end):
     if final == 0:
         raise MeasurementError("final supply current is zero")
     return waveform.settle_time(time, current, ramp_end, SETTLE_BAND * abs(final), "supply current")
+
+
+def device(name):
+    """The HBT of a vce_<device>_<copy> vector."""
+    return name[len("vce_"):].rsplit("_", 1)[0]
+
+
+def smallest_vce(vce, path):
+    """The vector of the smallest Vce among the HBTs that are not diode-connected."""
+    headroom = {name: value for name, value in vce.items() if device(name) not in DIODES}
+    if not headroom:
+        raise InputError(f"{path}: no vce_* vector of an HBT that is not diode-connected")
+    return min(headroom, key=headroom.get)
 
 
 def bias_error_pct(current_ma, design_ma, floor_ma):
@@ -89,6 +108,8 @@ def main(arguments):
         raise InputError(f"{path}: no vce_* vector")
     worst_vce = max(vce, key=vce.get)
     bench.progress(SCRIPT, f"largest Vce {vce[worst_vce]:.3f} V at {worst_vce}")
+    least_vce = smallest_vce(vce, path)
+    bench.progress(SCRIPT, f"smallest Vce {vce[least_vce]:.3f} V at {least_vce}, diode-connected HBTs left out")
 
     # Stage currents at the end of the run against the operating point
     errors = {}
@@ -112,6 +133,7 @@ def main(arguments):
     bench.figure("settle_ns", max(settle) * 1e9)
     bench.figure("power_mw", power * 1e3)
     bench.figure("vce_max_v", vce[worst_vce])
+    bench.figure("vce_min_v", vce[least_vce])
     bench.figure("stage1_ma", table["stage1_1"][-1] * 1e3)
     bench.figure("stage2_ma", table["stage2_1"][-1] * 1e3)
     for stage in STAGES:

@@ -233,7 +233,9 @@ def test_testmode_post_window_outside_data_fails(run_folder, post_script):
 # ramp, and copy 2's rises with its ramp to -39 mA and settles at its end. VDDL draws 0.1 mA, so
 # the power at 2.0 and 1.2 V is 78.12 mW. The operating point gives 12 and 24 mA, which the run
 # ends 1 % above and 1 % below on copy 1 and 1.5 % below and 2.5 % above on copy 2. The largest
-# final Vce is 1.38 V on vce_q4_1, after a 1.6 V spike on vce_q2_1 at 12 ns.
+# final Vce is 1.38 V on vce_q4_1, after a 1.6 V spike on vce_q2_1 at 12 ns. The smallest of an
+# HBT that is not diode-connected is 0.41 V on vce_qb_1 (0.45 V on vce_qb_2), below which the
+# diode-connected vce_qa_1 holds 0.25 V.
 STARTUP_ARGUMENTS = ("--fast-ramp-ns", "10", "--slow-ramp-ns", "1000")
 STARTUP_SUPPLIES = {"SIGNOFF_VDD": "2.0", "SIGNOFF_VDDL": "1.2"}
 STARTUP_FILES = {"startup.dat": "startup_known.dat", "startup_op.txt": "startup_op_known.txt"}
@@ -267,7 +269,7 @@ def test_startup_post_known_figures(run_folder, post_script):
     status, figures, _ = run_startup(post_script, run_folder(STARTUP_FILES))
     assert status == 0
     assert figures == pytest.approx({
-        "settle_ns": 20.0, "power_mw": 78.12, "vce_max_v": 1.38, "stage1_ma": 12.12,
+        "settle_ns": 20.0, "power_mw": 78.12, "vce_max_v": 1.38, "vce_min_v": 0.41, "stage1_ma": 12.12,
         "stage2_ma": 23.76, "stage1_max_ma": 12.12, "stage2_max_ma": 24.6, "stage1_op_ma": 12.0, "stage2_op_ma": 24.0, "bias_error_pct": 2.5},
         abs=1e-6)
 
@@ -312,6 +314,44 @@ def test_startup_post_vce_in_either_column(run_folder, post_script):
     status, figures, _ = run_startup(post_script, folder)
     assert status == 0
     assert figures["vce_max_v"] == pytest.approx(1.38, abs=1e-9)
+
+
+@pytest.mark.parametrize("final, expected", [
+    ({"vce_qb_1": 0.45, "vce_qb_2": 0.41}, 0.41),
+    ({"vce_qb_1": 0.41, "vce_qb_2": 0.45}, 0.41),
+    ({"vce_q2_2": 0.2}, 0.2),
+    ({"vce_qa_1": 0.5, "vce_qb_1": 0.6, "vce_qb_2": 0.7}, 0.6),
+])
+def test_startup_post_smallest_vce_in_either_copy(run_folder, post_script, final, expected):
+    folder = run_folder(STARTUP_FILES)
+    for name, value in final.items():
+        edit_column(folder, name, lambda time, values, value=value: values[:-1] + [value])
+    status, figures, _ = run_startup(post_script, folder)
+    assert status == 0
+    assert figures["vce_min_v"] == pytest.approx(expected, abs=1e-9)
+
+
+def test_startup_post_smallest_vce_leaves_diodes_out(run_folder, post_script):
+    # A diode-connected qref1 at 0.1 V is not headroom
+    folder = run_folder(STARTUP_FILES)
+    path = folder / "startup.dat"
+    path.write_text(path.read_text().replace("vce_qa_1", "vce_qref1_1"))
+    edit_column(folder, "vce_qref1_1", lambda time, values: values[:-1] + [0.1])
+    status, figures, _ = run_startup(post_script, folder)
+    assert status == 0
+    assert figures["vce_min_v"] == pytest.approx(0.41, abs=1e-9)
+
+
+def test_startup_post_only_diodes_fails(run_folder, post_script):
+    folder = run_folder(STARTUP_FILES)
+    path = folder / "startup.dat"
+    text = path.read_text()
+    for old, new in (("vce_q2_", "vce_qref1_"), ("vce_q4_", "vce_qref2_"), ("vce_qb_", "vce_qdet_bias_")):
+        text = text.replace(old, new)
+    path.write_text(text)
+    status, figures, errors = run_startup(post_script, folder)
+    assert status != 0 and not figures
+    assert "no vce_* vector of an HBT that is not diode-connected" in errors
 
 
 def test_startup_post_operating_point_near_zero_fails(run_folder, post_script):
