@@ -60,8 +60,11 @@ let stage1_1 = i(l.x1.xrx.xlc1.lcore)
 let stage2_1 = i(l.x1.xrx.xlout.lcore)
 let stage1_2 = i(l.x2.xrx.xlc1.lcore)
 let stage2_2 = i(l.x2.xrx.xlout.lcore)
-let vce_q1a_1 = v(x1.xrx.xcore.mid1) - v(x1.xrx.e1)
-let vce_q1b_1 = v(x1.xrx.xcore.mid1) - v(x1.xrx.e1)
+* Vce of every HBT at the end of both runs
+* One vector stands for each group of devices that share every node:
+* vce_q1 for Q1a and Q1b, vce_q3 for Q3a to Q3c, vce_q4 for Q4a to Q4c,
+* vce_qa and vce_qb for the eight of each side of the pair.
+let vce_q1_1 = v(x1.xrx.xcore.mid1) - v(x1.xrx.e1)
 let vce_q2_1 = v(x1.xrx.c1) - v(x1.xrx.xcore.mid1)
 let vce_q3_1 = v(x1.xrx.xcore.mid2) - v(x1.xrx.e2)
 let vce_q4_1 = v(x1.xrx.c2) - v(x1.xrx.xcore.mid2)
@@ -75,8 +78,7 @@ let vce_qdet_bias_1 = v(x1.xrx.xdet.bias) - v(x1.xrx.xdet.bias_emitter)
 let vce_qreference_p_1 = v(vcc_f) - v(x1.xref.emitter_p)
 let vce_qreference_n_1 = v(vcc_f) - v(x1.xref.emitter_n)
 let vce_qreference_bias_1 = v(x1.xref.bias) - v(x1.xref.bias_emitter)
-let vce_q1a_2 = v(x2.xrx.xcore.mid1) - v(x2.xrx.e1)
-let vce_q1b_2 = v(x2.xrx.xcore.mid1) - v(x2.xrx.e1)
+let vce_q1_2 = v(x2.xrx.xcore.mid1) - v(x2.xrx.e1)
 let vce_q2_2 = v(x2.xrx.c1) - v(x2.xrx.xcore.mid1)
 let vce_q3_2 = v(x2.xrx.xcore.mid2) - v(x2.xrx.e2)
 let vce_q4_2 = v(x2.xrx.c2) - v(x2.xrx.xcore.mid2)
@@ -92,6 +94,6 @@ let vce_qreference_n_2 = v(vcc_s) - v(x2.xref.emitter_n)
 let vce_qreference_bias_2 = v(x2.xref.bias) - v(x2.xref.bias_emitter)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat i(vcc_f) i(vcc_s) i(vddl_f) i(vddl_s) stage1_1 stage2_1 stage1_2 stage2_2 vce_q1a_1 vce_q1b_1 vce_q2_1 vce_q3_1 vce_q4_1 vce_qref1_1 vce_qref2_1 vce_qa_1 vce_qb_1 vce_qdet_p_1 vce_qdet_n_1 vce_qdet_bias_1 vce_qreference_p_1 vce_qreference_n_1 vce_qreference_bias_1 vce_q1a_2 vce_q1b_2 vce_q2_2 vce_q3_2 vce_q4_2 vce_qref1_2 vce_qref2_2 vce_qa_2 vce_qb_2 vce_qdet_p_2 vce_qdet_n_2 vce_qdet_bias_2 vce_qreference_p_2 vce_qreference_n_2 vce_qreference_bias_2
+wrdata startup.dat i(vcc_f) i(vcc_s) i(vddl_f) i(vddl_s) stage1_1 stage2_1 stage1_2 stage2_2 vce_q1_1 vce_q2_1 vce_q3_1 vce_q4_1 vce_qref1_1 vce_qref2_1 vce_qa_1 vce_qb_1 vce_qdet_p_1 vce_qdet_n_1 vce_qdet_bias_1 vce_qreference_p_1 vce_qreference_n_1 vce_qreference_bias_1 vce_q1_2 vce_q2_2 vce_q3_2 vce_q4_2 vce_qref1_2 vce_qref2_2 vce_qa_2 vce_qb_2 vce_qdet_p_2 vce_qdet_n_2 vce_qdet_bias_2 vce_qreference_p_2 vce_qreference_n_2 vce_qreference_bias_2
 .endc
 .end
