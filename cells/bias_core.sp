@@ -27,18 +27,21 @@ xqb7 b a eb gnd npn13G2 Nx=8
 xqb8 b a eb gnd npn13G2 Nx=8
 xrdelta eb gnd gnd rppd w=2u l=4.45u b=0
 
-* pmos mirror, one 20/2 finger a unit
-* The 2 um length cuts the mirror's share of the stage current spread
-* from 2 % to 0.4 % against 0.5 um.
-xmpb b b vcc vcc sg13_hv_pmos w=20u l=2u ng=1
-xmpa a b vcc vcc sg13_hv_pmos w=20u l=2u ng=1
+* pmos mirror, two 20/2 fingers a unit
+* qb's collector sits at VCC less mpb's Vsg. Twice the width at the same
+* current cuts the overdrive by the root of two, so qb keeps about 0.5 V
+* at 1.9 V and 85 C, where one finger a unit left it 0.24 V. The mirror's
+* share of each stage current's spread stays near 0.3 %; a 1 um gate
+* would have given the same headroom at 0.8 %.
+xmpb b b vcc vcc sg13_hv_pmos w=40u l=2u ng=2
+xmpa a b vcc vcc sg13_hv_pmos w=40u l=2u ng=2
 
-* reference outputs, 12 and 16 fingers
-xmo1 iref1 b vcc vcc sg13_hv_pmos w=250u l=2u ng=12
-xmo2 iref2 b vcc vcc sg13_hv_pmos w=338.2u l=2u ng=16
+* reference outputs, 24 and 32 fingers
+xmo1 iref1 b vcc vcc sg13_hv_pmos w=500u l=2u ng=24
+xmo2 iref2 b vcc vcc sg13_hv_pmos w=676.4u l=2u ng=32
 
 * copy of the core current for the start-up sense
-xmon nd b vcc vcc sg13_hv_pmos w=5u l=2u
+xmon nd b vcc vcc sg13_hv_pmos w=10u l=2u ng=2
 xmnd nd nd gnd gnd sg13_hv_nmos w=2u l=1u
 
 * start-up: pulls the mirror gate down until the mirror carries current

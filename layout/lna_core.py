@@ -266,24 +266,25 @@ stack(104.0, 56.2, 106.5, 57.8, "M2", "M3")
 # pmos mirror in one well, references between the outputs, (x, y, w, ng, drain)
 # Each finger is about 20 um with L = 2 um; longer fingers start lower, so all tops meet one gate bar
 PX, PY = 165.5, 66.0     # left edge of the well, foot of the 20 um fingers
-# xmo1 and xmo2 are drawn as 250.2u and 338.24u, within 0.1 % of the schematic,
+# xmo1 and xmo2 are drawn as 500.4u and 676.48u, within 0.1 % of the schematic,
 # so that each finger (20.85u and 21.14u) lies on the 5 nm grid
-PMOS = [(PX + 4.74, PY - 0.85, "250.2u", 12, "iref1"),
-        (PX + 35.84, PY, "20u", 1, "b"), (PX + 40.76, PY, "20u", 1, "a"),
-        (PX + 45.68, PY - 1.14, "338.24u", 16, "iref2")]
-PEND = PX + 84.1         # right end of mo2's Activ
+PMOS = [(PX + 4.74, PY - 0.85, "500.4u", 24, "iref1"),
+        (PX + 64.4, PY, "40u", 2, "b"), (PX + 71.7, PY, "40u", 2, "a"),
+        (PX + 79.0, PY - 1.14, "676.48u", 32, "iref2")]
+PEND = PX + 155.5        # right end of mo2's Activ
+TRACK_END = PX + 85.1    # the bias tracks end past mpa, short of the stage 2 side
 box("NWell", PX, PY - 3.6, PEND + 1.5, PY + 22.9)
 pcell("ntap1", PX + 1.5, PY, w="1u", l="5u")
-pcell("ntap1", PX + 3.2, PY + 21.4, w="80u", l="1u")    # well ties above and below the row, for latch-up
-pcell("ntap1", PX + 3.2, PY - 3.1, w="80u", l="1u")
+pcell("ntap1", PX + 3.2, PY + 21.4, w="151u", l="1u")    # well ties above and below the row, for latch-up
+pcell("ntap1", PX + 3.2, PY - 3.1, w="151u", l="1u")
 pmos = [mos("pmosHV", x, y, w, "2u", ng) for x, y, w, ng, _ in PMOS]
 
 # start-up copy and pull-up in a small well above the channel
 SX, SY = 126.0, 85.0     # left edge of the small well, foot of mon
-box("NWell", SX, SY - 2.0, SX + 22.0, SY + 9.0)
+box("NWell", SX, SY - 2.0, SX + 23.5, SY + 9.0)
 pcell("ntap1", SX + 1.2, SY - 1.0, w="1u", l="5u")
-mon_gate, mon = mos("pmosHV", SX + 4.5, SY, "5u", "2u")
-pull_gate, pull = mos("pmosHV", SX + 9.5, SY, "0.3u", "10u", pads=False)
+mon_gate, mon = mos("pmosHV", SX + 4.5, SY, "10u", "2u", 2)
+pull_gate, pull = mos("pmosHV", SX + 10.8, SY, "0.3u", "10u", pads=False)
 
 # ---------------------------------------------------------------- wiring
 # Each stage is sized for 1.4 times its slow_hot current (paths table in layout/paths.toml)
@@ -399,8 +400,11 @@ box("M1", 252.02, YC + 4.5, x_q4[0][0], YC + 5.5)
 box("M1", 252.02, YC + 5.5, 252.98, bot2_lo[3])
 box("M1", 252.02, bot2_lo[1], 256.98, bot2_lo[3])
 box("M1", 256.02, bot2_lo[1], 256.98, top2_lo[3])
-box("M1", 252.02, bot2_hi[1], 252.98, 68.0)
-stack(252.02, 66.0, 252.98, 68.0, "M1", "M3")
+# up on Metal4 over the pmos row's foot to the gnd trunk
+box("M1", 252.02, bot2_hi[1], 252.98, 56.0)
+stack(252.02, 54.0, 252.98, 56.0, "M1", "M4")
+box("M4", 252.02, 54.0, 252.98, 68.0)
+array("Via3", 252.02, 66.0, 252.98, 68.0, 0.19, 0.29, 0.06)
 stack(256.02, top2_hi[1], 256.98, 59.0, "M1", "M5")
 box("M5", 256.02, top2_hi[1], 256.98, 92.0)
 
@@ -418,7 +422,7 @@ box("M3", 250.0, 66.0, XW + 5.0, 68.0)
 # bias core channel
 for net, y in TRACK.items():
     x1 = {"gnd": -5.0, "iref1": RISER}.get(net, -2.0)
-    x2 = {"iref2": 262.3, "eb": 129.0}.get(net, PEND + 1.0)
+    x2 = {"iref2": PEND + 1.0, "eb": 129.0}.get(net, TRACK_END)
     w = WIDTH.get(net, 0.5) / 2
     box("M3", x1, y - w, x2, y + w)
 
@@ -467,13 +471,14 @@ box("M5", PX - 2.8, PY - 3.0, PX - 0.2, 92.0)
 # small well: tie and sources up to the vcc trunk, mon's drain to nd and gate to b,
 # the pull-up's drain to st and gate to gnd
 stack(SX + 1.2, SY - 1.0, SX + 2.2, SY + 4.0, "M1", "M2")
-box("M2", SX + 1.2, SY - 1.6, SX + 10.0, SY - 0.9)
+box("M2", SX + 1.2, SY - 1.6, SX + 11.3, SY - 0.9)
 stack(SX + 0.6, SY - 1.6, SX + 2.2, 92.0, "M2", "M5")
-sp = mon["spad"][0]
-box("M2", sp[0], SY - 1.6, sp[2], sp[3])
+for sp in mon["spad"]:
+    box("M2", sp[0], SY - 1.6, sp[2], sp[3])
 dp = mon["dpad"][0]
 drop(mon["d"][0], (dp[1] + dp[3]) / 2, "M2", "nd")
-drop((mon_gate[0] + mon_gate[2]) / 2, mon_gate[3] + 0.25, "M1", "b")
+# the gate's drop sits left of the drain's, which is at the bar's middle
+drop(mon_gate[0] + 0.6, mon_gate[3] + 0.25, "M1", "b")
 sx, dx = pull["s"][0], pull["d"][0]
 box("M1", sx - 0.18, SY - 0.05, sx + 0.18, SY + 0.35)
 array("Via1", sx - 0.145, SY + 0.005, sx + 0.145, SY + 0.295, 0.19, 0.29, 0.05)
