@@ -44,8 +44,9 @@ save v(x1.xrx.xdet.bias) v(x1.xrx.xdet.bias_emitter) v(x1.xref.emitter_p) v(x1.x
 * thermal node to NaN in some mismatch samples, and every stepping method
 * failed. At -40 C ngspice then fell back to a transient operating point at
 * the ramps' zero start and reported the bias core off. A gmin of 1e-10 S
-* across each junction and 10 Gohm from each node to ground let it converge,
-* and move no current by more than a few nA.
+* across each junction and 10 Gohm from each node to ground let it converge.
+* They raise the stage currents by up to 1.9 uA (0.009 %), against the same
+* bench without them, at tt and slow_hot with no mismatch.
 option gmin=1e-10 rshunt=1e10
 op
 let stage1_1 = i(l.x1.xrx.xlc1.lcore)

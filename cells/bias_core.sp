@@ -7,8 +7,9 @@
 * delta-Vbe pair, 1:8, 89 uA a branch
 * The kit draws each instance's saturation current apart, whatever its
 * Nx, so each side is eight instances. Vt*ln(8)/89u = 605 ohm at 27 C.
-* The current is held this low so that every mismatch sample of the
-* extracted core stays within 90 mW at tt.
+* The current is held this low for the power at tt: the nominal 71 mW
+* lies about 3.5 sigma of the extracted core's mismatch spread (5.2 mW)
+* below the 90 mW limit.
 xqa1 a a gnd gnd npn13G2 Nx=1
 xqa2 a a gnd gnd npn13G2 Nx=1
 xqa3 a a gnd gnd npn13G2 Nx=1
