@@ -22,7 +22,7 @@ rload rfout 0 50
 * The two copies draw their own mismatch, so in a run with samples nf_switch_db
 * mixes the switch's share with the difference of two draws and means nothing.
 * The nf_switch row runs without samples.
-x2 rfin_rx rfout_rx det_p_rx det_n_rx vcc 0 nisla_rx
+x2 rfin_rx rfout_rx det_p_rx det_n_rx detector_bias_rx vcc 0 nisla_rx
 rdp_rx det_p_rx 0 1meg
 rdn_rx det_n_rx 0 1meg
 vin_rx src_rx 0 dc 0 ac 1

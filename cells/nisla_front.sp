@@ -8,7 +8,7 @@
 .include power_detector.sp
 
 * receive path, everything but the test tone
-.subckt nisla_rx rfin rfout det_p det_n vcc gnd
+.subckt nisla_rx rfin rfout det_p det_n detector_bias vcc gnd
 
 * pads
 xpad_in rfin gnd rf_pad
@@ -40,29 +40,21 @@ xcdc_out c2_pin rfout cap_cmim w=17.8u l=17.8u
 xleads b1_pin b1 e1_pin e1 c1_pin c1 b2_pin b2 e2_pin e2 c2_pin c2 lna_core_leads
 xcore b1 e1 c1 b2 e2 c2 bias1 bias2 vcc gnd lna_core
 
-* detector tap
+* detector tap, Lt into the detector's Ct
 xlt rfout tap gnd ind_q12 l=3.5n
-xdet tap det_p det_n vcc gnd power_detector
+xdet tap det_p det_n detector_bias vcc gnd power_detector
 .ends nisla_rx
 
 .subckt nisla_front rfin rfout test test_en det_p det_n ref_p ref_n vcc vddl gnd
-xrx rfin rfout det_p det_n vcc gnd nisla_rx
+xrx rfin rfout det_p det_n detector_bias vcc gnd nisla_rx
 
 * test tone and terminations
 xpad_test test gnd rf_pad
-xtest test rfin rfout test_en vcc vddl gnd test_inject
+xtest test rfin rfout replica test_en vcc vddl gnd test_inject
 
-* reference tap Cref, 1.5 coupler unit cells, 24 fF
-* Cref into the reference detector's own 23-cell shunt is a ratio of like
-* devices, 0.06, which puts the reference near the output detector's
-* amplitude at the nominal gain.
-xcref_a test reference_tap cap_cmim w=3.2u l=3.2u
-xcref_b test reference_series cap_cmim w=3.2u l=3.2u
-xcref_c reference_series reference_tap cap_cmim w=3.2u l=3.2u
+* reference tap on the replica node, the same design as the output's
+xlt_reference replica reference_tap gnd ind_q12 l=3.5n
 
-* series node DC return, 100 kohm across 1 kohm of xcref_c
-xrref_series reference_series reference_tap gnd rppd w=0.5u l=192u b=0
-
-* reference detector, the same cell as the output detector
-xref reference_tap ref_p ref_n vcc gnd power_detector
+* reference detector, the same cell on the output detector's bias line
+xref reference_tap ref_p ref_n detector_bias vcc gnd power_detector
 .ends nisla_front

@@ -1,11 +1,11 @@
 * RF power detector
 
-.subckt power_detector tap det_p det_n vcc gnd
+.subckt power_detector tap det_p det_n bias_line vcc gnd
 
-* tap shunt Ct, 23 coupler unit cells, 365 fF
-* With Lt of 3.5 nH, w^2*Lt*Ct is 5.0 at 10 GHz, so the tap ratio goes as 1/Ct
-* and cancels the coupler's MIM spread. The reference instance reads TEST
-* through Cref into the same shunt, a ratio of like devices.
+* tap shunt Ct, 12 coupler unit cells, 190 fF
+* With Lt of 3.5 nH, w^2*Lt*Ct is 2.6 at 10 GHz, so the tap passes 6.5 dB more
+* of its node's tone than 23 cells did. Both taps are this design, so their MIM
+* corner and dispersion cancel in the ratio.
 xct1 tap gnd cap_cmim w=3.2u l=3.2u
 xct2 tap gnd cap_cmim w=3.2u l=3.2u
 xct3 tap gnd cap_cmim w=3.2u l=3.2u
@@ -18,20 +18,9 @@ xct9 tap gnd cap_cmim w=3.2u l=3.2u
 xct10 tap gnd cap_cmim w=3.2u l=3.2u
 xct11 tap gnd cap_cmim w=3.2u l=3.2u
 xct12 tap gnd cap_cmim w=3.2u l=3.2u
-xct13 tap gnd cap_cmim w=3.2u l=3.2u
-xct14 tap gnd cap_cmim w=3.2u l=3.2u
-xct15 tap gnd cap_cmim w=3.2u l=3.2u
-xct16 tap gnd cap_cmim w=3.2u l=3.2u
-xct17 tap gnd cap_cmim w=3.2u l=3.2u
-xct18 tap gnd cap_cmim w=3.2u l=3.2u
-xct19 tap gnd cap_cmim w=3.2u l=3.2u
-xct20 tap gnd cap_cmim w=3.2u l=3.2u
-xct21 tap gnd cap_cmim w=3.2u l=3.2u
-xct22 tap gnd cap_cmim w=3.2u l=3.2u
-xct23 tap gnd cap_cmim w=3.2u l=3.2u
 
 * tap DC return, 20 kohm
-* The tap reaches a pad through Lt or Cref, so the rectifier base sits behind
+* The tap reaches its pad node through Lt, so the rectifier base sits behind
 * a DC block and this resistor holds the tap at ground.
 xrtap tap gnd gnd rppd w=1u l=77u b=0
 
@@ -41,28 +30,50 @@ xcblock_p tap base_p cap_cmim w=26u l=26u
 xcblock_n base_n gnd cap_cmim w=26u l=26u
 
 * base bias resistors, 10 kohm
-xrbase_p bias base_p gnd rppd w=1u l=38.6u b=0
-xrbase_n bias base_n gnd rppd w=1u l=38.6u b=0
+xrbase_p bias_line base_p gnd rppd w=1u l=38.6u b=0
+xrbase_n bias_line base_n gnd rppd w=1u l=38.6u b=0
 
-* rectifier and unfed replica, 18 uA
-* The collectors sit on VCC and each emitter on an NMOS diode, so the mean
-* emitter current rises with the tone and the diode mirrors the rise out.
-xq_p vcc base_p emitter_p gnd npn13G2 Nx=1
-xq_n vcc base_n emitter_n gnd npn13G2 Nx=1
+* rectifier, eight instances at 2.25 uA, 18 uA in all
+* The kit draws one saturation-current factor for each instance, so eight
+* average its 10 % spread to 3.5 %. The collectors sit on VCC and the emitters on an NMOS
+* diode, so the mean emitter current rises with the tone and the diode
+* mirrors the rise out.
+xq_p1 vcc base_p emitter_p gnd npn13G2 Nx=1
+xq_p2 vcc base_p emitter_p gnd npn13G2 Nx=1
+xq_p3 vcc base_p emitter_p gnd npn13G2 Nx=1
+xq_p4 vcc base_p emitter_p gnd npn13G2 Nx=1
+xq_p5 vcc base_p emitter_p gnd npn13G2 Nx=1
+xq_p6 vcc base_p emitter_p gnd npn13G2 Nx=1
+xq_p7 vcc base_p emitter_p gnd npn13G2 Nx=1
+xq_p8 vcc base_p emitter_p gnd npn13G2 Nx=1
 
-* emitter hold capacitors, 2 pF, 8 ohm at 10 GHz against 1.4 kohm of 1/gm
+* unfed replica, the same eight
+xq_n1 vcc base_n emitter_n gnd npn13G2 Nx=1
+xq_n2 vcc base_n emitter_n gnd npn13G2 Nx=1
+xq_n3 vcc base_n emitter_n gnd npn13G2 Nx=1
+xq_n4 vcc base_n emitter_n gnd npn13G2 Nx=1
+xq_n5 vcc base_n emitter_n gnd npn13G2 Nx=1
+xq_n6 vcc base_n emitter_n gnd npn13G2 Nx=1
+xq_n7 vcc base_n emitter_n gnd npn13G2 Nx=1
+xq_n8 vcc base_n emitter_n gnd npn13G2 Nx=1
+
+* emitter hold capacitors, 2 pF
 xcemitter_p emitter_p gnd cap_cmim w=36u l=36u
 xcemitter_n emitter_n gnd cap_cmim w=36u l=36u
 
-* emitter diodes, 0.67 to 0.77 V
+* emitter diodes, 80 um / 3 um, 0.6 V or more
 * The diode's 1/gm degenerates the rectifier, so it is kept near weak
-* inversion, and its drop holds each HBT under 1.5 V at 2.1 V.
-xmdiode_p emitter_p emitter_p gnd gnd sg13_hv_nmos w=40u l=1u
-xmdiode_n emitter_n emitter_n gnd gnd sg13_hv_nmos w=40u l=1u
+* inversion, and its drop holds each HBT under 1.5 V at 2.1 V and 85 C.
+xmdiode_p emitter_p emitter_p gnd gnd sg13_hv_nmos w=80u l=3u ng=8
+xmdiode_n emitter_n emitter_n gnd gnd sg13_hv_nmos w=80u l=3u ng=8
 
 * current mirrors, 1 to 2
-xmmirror_p load_p emitter_p gnd gnd sg13_hv_nmos w=80u l=1u
-xmmirror_n load_n emitter_n gnd gnd sg13_hv_nmos w=80u l=1u
+* The ratio sets the responsivity. At the diode's gm/I of about 10 per volt,
+* diode and mirror spread it by 0.55 % (Pelgrom, 7 mV um for sg13_hv_nmos),
+* under the 0.7 % that the eight rectifier HBTs leave, and their gate
+* capacitance keeps the emitter's time constant near 7 ns.
+xmmirror_p load_p emitter_p gnd gnd sg13_hv_nmos w=160u l=3u ng=16
+xmmirror_n load_n emitter_n gnd gnd sg13_hv_nmos w=160u l=3u ng=16
 
 * mirror loads, 44 kohm and 18 uA, 0.8 V drop
 * A PMOS source carries half of the mirror's standing current, so the
@@ -88,12 +99,16 @@ xmref gate_n gate_n gnd gnd sg13_hv_nmos w=10u l=2u
 xmpbias gate_p gate_n gnd gnd sg13_hv_nmos w=10u l=2u
 xmpref gate_p gate_p vcc vcc sg13_hv_pmos w=20u l=1u
 
-* base bias, a copy of the rectifier's stack at 18 uA
-* The rectifiers carry the stack's current whatever the HBT and MOS corners.
-xmbias bias gate_p vcc vcc sg13_hv_pmos w=20u l=1u
+* base bias, one rectifier instance's stack at 2.25 uA
+* Both detectors join their copies on bias_line, so both rectifiers take
+* the same base voltage and the copies' draws cancel in the ratio.
+xmbias bias gate_p vcc vcc sg13_hv_pmos w=2.5u l=1u
 xqbias bias bias bias_emitter gnd npn13G2 Nx=1
-xmbias_diode bias_emitter bias_emitter gnd gnd sg13_hv_nmos w=40u l=1u
-xcbias bias gnd cap_cmim w=26u l=26u
+xmbias_diode bias_emitter bias_emitter gnd gnd sg13_hv_nmos w=10u l=3u
+
+* shared bias line, joined through 1 kohm, 1 pF
+xrbias_link bias bias_line gnd rppd w=1u l=3.5u b=0
+xcbias bias_line gnd cap_cmim w=26u l=26u
 
 * collector decoupling
 xcsupply vcc gnd cap_cmim w=26u l=26u

@@ -1,6 +1,6 @@
 * Test-tone injection and test terminations
 
-.subckt test_inject test rfin rfout test_en vcc vddl gnd
+.subckt test_inject test rfin rfout replica test_en vcc vddl gnd
 
 * Buffer the enable
 xinput_n enable_bar test_en gnd gnd sg13_lv_nmos w=1u l=0.13u
@@ -22,6 +22,25 @@ xcoupler_switch coupled coupler_gate rfin gnd sg13_lv_nmos w=24u l=0.13u ng=6
 xtermination_gate_resistor enable termination_gate gnd rppd w=0.5u l=19u b=0
 xtermination_switch rfin termination_gate termination_tail gnd sg13_lv_nmos w=64u l=0.13u ng=16
 xtermination termination_tail gnd gnd rppd w=4.85u l=0.5u b=0
+
+* Couple the reference's tone, one coupler unit
+* It is a copy of the coupler and its switch, so the replica node follows the
+* MIM corner and the switch's on-resistance as the RFIN node does.
+xreplica_coupler_a replica_coupled test cap_cmim w=3.2u l=3.2u
+xreplica_coupler_b replica_coupled test cap_cmim w=3.2u l=3.2u
+xreplica_gate_resistor enable replica_gate gnd rppd w=0.5u l=19u b=0
+xreplica_switch replica_coupled replica_gate replica gnd sg13_lv_nmos w=24u l=0.13u ng=6
+
+* Terminate the replica, two RFIN terminations in series
+* Two units lift the replica node by 6 dB. Three, or two behind two coupler
+* units, let the node follow C and R less than linearly, and the reading then
+* spreads by plus or minus 0.36 dB or more over the corners.
+xreplica_termination_gate_resistor_1 enable replica_termination_gate_1 gnd rppd w=0.5u l=19u b=0
+xreplica_termination_switch_1 replica replica_termination_gate_1 replica_termination_tail_1 gnd sg13_lv_nmos w=64u l=0.13u ng=16
+xreplica_termination_1 replica_termination_tail_1 replica_termination_middle gnd rppd w=4.85u l=0.5u b=0
+xreplica_termination_gate_resistor_2 enable replica_termination_gate_2 gnd rppd w=0.5u l=19u b=0
+xreplica_termination_switch_2 replica_termination_middle replica_termination_gate_2 replica_termination_tail_2 gnd sg13_lv_nmos w=64u l=0.13u ng=16
+xreplica_termination_2 replica_termination_tail_2 gnd gnd rppd w=4.85u l=0.5u b=0
 
 * Block DC at RFOUT, 4 pF
 xload_block rfout load_drain cap_cmim w=51.6u l=51.6u
