@@ -25,9 +25,10 @@ class TestConstants:
 
 # Shared by every die, because the test mode has no trim
 # law_gain: DET_P - DET_N rises law_gain times Vt*ln(I0(A/Vt)) for a tap tone A,
-# at 10 mV and 27 C (detector_law bench, tt). Both detectors are the same cell,
-# so it cancels in the ratio wherever the law is square.
-# ratio_db: 20*log10(25 ohm * |Yc| * r_output / r_reference) at 10 GHz and tt
-# (ratio bench), with Yc the coupler's short-circuit current into RFIN over the
-# TEST voltage and r each tap's voltage over its pad's.
-DESIGN = TestConstants(law_gain=10.44, ratio_db=-16.84, temperature_c=27.0)
+# fitted at 10 mV and 27 C (detector_law bench, tt). Both detectors are the same
+# cell, so it cancels in the ratio wherever the law is square.
+# ratio_db: 20*log10(A_output/A_reference) less S21 at 10 GHz, the mean of the
+# 0 and 1 nH needles in the testmode bench at tt with no mismatch sample. It
+# holds the replica's coupling against the amplified path's and the offset of
+# the law between the two amplitudes.
+DESIGN = TestConstants(law_gain=10.22, ratio_db=-11.30, temperature_c=27.0)

@@ -8,6 +8,14 @@ from scipy.special import i0e
 from nisla.constants import DESIGN
 from nisla.errors import MeasurementError
 
+# Law range of a reading, tone on less tone off, in volts
+# Below 5 mV the meter's resolution and drift take more than 0.1 dB. At 150 mV
+# the tap tone is about 40 mV, where the detector_law bench at tt (27 C) reads a
+# rise of 156 mV and law_gain stands 3 % above its 10 mV fit, and beyond it the
+# follower runs out of headroom and the reading clips.
+RISE_MIN_V = 5e-3
+RISE_MAX_V = 150e-3
+
 
 def thermal_voltage(temperature_c):
     return Boltzmann * (temperature_c + zero_Celsius) / elementary_charge
@@ -48,11 +56,26 @@ def amplitude_from_rise(rise, constants=DESIGN):
                   0.0, high, xtol=1e-15, rtol=1e-12, maxiter=200)
 
 
+def check_range(name, rise):
+    """Reject a reading outside the law's range, with the way back into it."""
+    if not np.isfinite(rise) or rise <= 0.0:
+        raise MeasurementError(f"{name} detector rise of {rise * 1e3:g} mV is not positive, "
+                               f"so no tone reached the detector")
+    if rise < RISE_MIN_V:
+        raise MeasurementError(f"{name} detector rise of {rise * 1e3:.3g} mV is below "
+                               f"{RISE_MIN_V * 1e3:g} mV: raise the tone")
+    if rise > RISE_MAX_V:
+        raise MeasurementError(f"{name} detector rise of {rise * 1e3:.4g} mV is above "
+                               f"{RISE_MAX_V * 1e3:g} mV, the top of the law: lower the tone")
+
+
 def implied_gain_db(output_rise, reference_rise, constants=DESIGN):
     """Gain implied by the output and reference detectors, each tone on less tone off.
 
     G = 20*log10(A_output / A_reference) - ratio_db
     """
+    check_range("output", output_rise)
+    check_range("reference", reference_rise)
     output = amplitude_from_rise(output_rise, constants)
     reference = amplitude_from_rise(reference_rise, constants)
     return 20.0 * np.log10(output / reference) - constants.ratio_db

@@ -99,23 +99,23 @@ def series_rise(amplitude, constants):
 
 
 def test_implied_gain_of_known_case():
-    # 10 mV at the output tap and 5 mV at the reference tap, 6.0206 dB apart
-    output = series_rise(10e-3, DESIGN)
-    reference = series_rise(5e-3, DESIGN)
-    print(f"10 mV reads {output * 1e3:.4f} mV and 5 mV reads {reference * 1e3:.4f} mV")
+    # 20 mV at the output tap and 10 mV at the reference tap, 6.0206 dB apart
+    output = series_rise(20e-3, DESIGN)
+    reference = series_rise(10e-3, DESIGN)
+    print(f"20 mV reads {output * 1e3:.4f} mV and 10 mV reads {reference * 1e3:.4f} mV")
 
     expected = 20 * math.log10(2.0) - DESIGN.ratio_db
     assert detector.implied_gain_db(output, reference, DESIGN) == pytest.approx(expected, abs=1e-6)
 
 
 def test_implied_gain_in_both_orders():
-    output = series_rise(12e-3, DESIGN)
-    reference = series_rise(7e-3, DESIGN)
+    output = series_rise(14e-3, DESIGN)
+    reference = series_rise(8e-3, DESIGN)
     forward = detector.implied_gain_db(output, reference, DESIGN)
     backward = detector.implied_gain_db(reference, output, DESIGN)
 
     # Swapping the detectors turns the ratio over about the constant
-    ratio_db = 20 * math.log10(12.0 / 7.0)
+    ratio_db = 20 * math.log10(14.0 / 8.0)
     assert forward == pytest.approx(ratio_db - DESIGN.ratio_db, abs=1e-6)
     assert backward == pytest.approx(-ratio_db - DESIGN.ratio_db, abs=1e-6)
 
@@ -127,9 +127,9 @@ def test_equal_readings_give_the_constant():
 
 def test_implied_gain_uses_every_constant():
     constants = TestConstants(law_gain=8.0, ratio_db=-12.0, temperature_c=40.0)
-    output, reference = 9e-3, 4e-3
+    output, reference = 19e-3, 7e-3
     expected = independent_gain_db(output, reference, constants)
-    print(f"9 and 4 mV imply {expected:.4f} dB")
+    print(f"19 and 7 mV imply {expected:.4f} dB")
     assert detector.implied_gain_db(output, reference, constants) == pytest.approx(expected, abs=1e-6)
     assert detector.implied_gain_db(output, reference, DESIGN) != pytest.approx(expected, abs=0.1)
 
@@ -150,6 +150,37 @@ def test_bad_constants_fail(law_gain, ratio_db):
 
 
 def test_design_constants_are_fixed():
-    assert (DESIGN.law_gain, DESIGN.ratio_db, DESIGN.temperature_c) == (10.44, -16.84, 27.0)
+    assert (DESIGN.law_gain, DESIGN.ratio_db, DESIGN.temperature_c) == (10.22, -11.30, 27.0)
     with pytest.raises(dataclasses.FrozenInstanceError):
         DESIGN.ratio_db = -10.0
+
+
+def test_range_bounds():
+    assert (detector.RISE_MIN_V, detector.RISE_MAX_V) == (5e-3, 150e-3)
+
+
+@pytest.mark.parametrize("low, high", [(4.9e-3, 20e-3), (20e-3, 4.9e-3)])
+def test_reading_below_the_law_fails(low, high):
+    # Either detector under 5 mV, in both orders, asks for more tone
+    with pytest.raises(MeasurementError, match="below 5 mV: raise the tone"):
+        detector.implied_gain_db(low, high, DESIGN)
+
+
+@pytest.mark.parametrize("low, high", [(151e-3, 20e-3), (20e-3, 151e-3)])
+def test_reading_above_the_law_fails(low, high):
+    # Either detector over 150 mV, in both orders, asks for less tone
+    with pytest.raises(MeasurementError, match="above 150 mV, the top of the law: lower the tone"):
+        detector.implied_gain_db(low, high, DESIGN)
+
+
+def test_clipped_readings_fail():
+    # Both detectors at the rail read alike and would imply the constant whatever the gain
+    with pytest.raises(MeasurementError, match="lower the tone"):
+        detector.implied_gain_db(0.4, 0.4, DESIGN)
+
+
+@pytest.mark.parametrize("output, reference", [(5.1e-3, 5.1e-3), (149e-3, 149e-3), (5.1e-3, 149e-3),
+                                               (149e-3, 5.1e-3)])
+def test_readings_inside_the_law_pass(output, reference):
+    expected = independent_gain_db(output, reference, DESIGN)
+    assert detector.implied_gain_db(output, reference, DESIGN) == pytest.approx(expected, abs=1e-6)

@@ -228,6 +228,50 @@ def test_testmode_post_window_outside_data_fails(run_folder, post_script):
     assert "outside the data" in errors
 
 
+def scale_rise(path, positive, negative, factor):
+    """Scale one detector's reading about its tone-off mean (4 to 8 ns), so its rise scales by factor."""
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    table = np.array([[float(value) for value in line.split()] for line in lines[1:]])
+    time = table[:, names.index("time")]
+    reading = table[:, names.index(positive)] - table[:, names.index(negative)]
+    off = reading[(time >= 4e-9) & (time <= 8e-9)].mean()
+    table[:, names.index(positive)] = table[:, names.index(negative)] + off + (reading - off) * factor
+    path.write_text(lines[0] + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in table) + "\n")
+
+
+# The 1 nH case's output rises 20 mV and its reference 25 mV, so these factors take one
+# detector just outside or just inside the law's range of 5 to 150 mV.
+@pytest.mark.parametrize("columns, factor, message", [
+    (("v(det_p)", "v(det_n)"), 0.24, "output detector rise of 4.8 mV is below 5 mV: raise the tone"),
+    (("v(ref_p)", "v(ref_n)"), 0.19, "reference detector rise of 4.75 mV is below 5 mV: raise the tone"),
+    (("v(det_p)", "v(det_n)"), 7.6, "output detector rise of 152 mV is above 150 mV"),
+    (("v(ref_p)", "v(ref_n)"), 6.08, "reference detector rise of 152 mV is above 150 mV"),
+])
+def test_testmode_post_reading_outside_the_law_fails(run_folder, post_script, columns, factor, message):
+    folder = run_folder(TESTMODE_FILES)
+    scale_rise(folder / "testmode_1nh.dat", *columns, factor)
+
+    status, figures, errors = post_script("testmode_post.py", folder, *TESTMODE_ARGUMENTS)
+    assert status != 0 and not figures
+    assert message in errors
+    assert ("raise the tone" if factor < 1 else "lower the tone") in errors
+
+
+@pytest.mark.parametrize("columns, factor, rise_mv", [
+    (("v(det_p)", "v(det_n)"), 0.26, 5.2), (("v(ref_p)", "v(ref_n)"), 0.21, 5.25),
+    (("v(det_p)", "v(det_n)"), 7.4, 148.0), (("v(ref_p)", "v(ref_n)"), 5.92, 148.0),
+])
+def test_testmode_post_reading_inside_the_law_passes(run_folder, post_script, columns, factor, rise_mv):
+    folder = run_folder(TESTMODE_FILES)
+    scale_rise(folder / "testmode_1nh.dat", *columns, factor)
+
+    status, figures, _ = post_script("testmode_post.py", folder, *TESTMODE_ARGUMENTS)
+    assert status == 0
+    name = "output" if columns[0] == "v(det_p)" else "reference"
+    assert figures[f"{name}_delta_1nh_mv"] == pytest.approx(rise_mv, abs=1e-6)
+
+
 # The startup case runs to 1.1 us after a 10 ns ramp on copy 1 and a 1000 ns ramp on copy 2.
 # Copy 1's supply current holds -50 mA until 30 ns and then -39 mA, so it settles 20 ns after its
 # ramp, and copy 2's rises with its ramp to -39 mA and settles at its end. VDDL draws 0.1 mA, so
