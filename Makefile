@@ -12,7 +12,7 @@ RUN ?= build/signoff/nisla_front
 CORE_RUN ?= build/signoff/lna_core
 JOBS ?=
 
-.PHONY: typ corners mc testmode testmode-conditions crossings test deps pytest signoff layout density leads-check core model-build model model-records model-fault board datasheet
+.PHONY: typ corners mc testmode testmode-conditions testmode-terms crossings test deps pytest signoff layout density leads-check core model-build model model-records model-fault board datasheet
 
 # Main job: S-parameters, noise and compression at typical
 typ: layout
@@ -32,15 +32,23 @@ testmode: layout
 	@tone=$$($(PYTHON) -m nisla.cli tone $(TONE)) && \
 	  $(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at tone_dbm=$$tone
 
-# The test mode at tt away from 27 C, 10 GHz and -10 dBm, written to doc/testmode_conditions.md
+# The test mode away from 27 C, 10 GHz and -10 dBm, written to doc/testmode_conditions.md
+# It runs tt, ss at 1.9 V and ff at 2.1 V at -40, 27 and 85 C, the same three at 27 C
+# at both edges of the tone's 100 MHz tolerance, and tt at -12 and -8 dBm, two at a time.
 testmode-conditions: layout
-	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at temp=-40,27,85 \
-	  --out build/testmode_conditions/temperature $(if $(JOBS),-j $(JOBS))
-	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at tone_hz=9.9e9,10.1e9 \
-	  --out build/testmode_conditions/frequency $(if $(JOBS),-j $(JOBS))
-	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at tone_dbm=-13,-7 \
-	  --out build/testmode_conditions/power $(if $(JOBS),-j $(JOBS))
+	$(SIGNOFF) sim $(CONFIG) testmode --corner tt,slow,fast --samples 0 --at temp=-40,27,85 \
+	  --out build/testmode_conditions/temperature -j $(or $(JOBS),2)
+	$(SIGNOFF) sim $(CONFIG) testmode --corner tt,slow,fast --samples 0 --at temp=27 \
+	  --at tone_hz=9.9e9,10.1e9 --out build/testmode_conditions/frequency -j $(or $(JOBS),2)
+	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --samples 0 --at tone_dbm=-12,-8 \
+	  --out build/testmode_conditions/power -j $(or $(JOBS),2)
 	$(PYTHON) doc/testmode_conditions.py
+
+# The small-signal ratio with one group of devices moved at a time, the test-mode error's terms
+TERMS := tt,res_wcs,res_bcs,cap_wcs,cap_bcs,hbt_wcs,hbt_bcs,mos_ss,mos_ff,supply_low,supply_high
+testmode-terms: layout
+	$(SIGNOFF) sim signoff/crossings/testmode_terms.toml ratio --corner $(TERMS) --samples 0 \
+	  --out build/testmode_terms -j $(or $(JOBS),2)
 
 # The test mode with RFIN also terminated in 50 ohm on the board, at typical
 board: layout
