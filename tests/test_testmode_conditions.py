@@ -1,5 +1,6 @@
 """Conditions of the test-mode runs away from 27 C, 10 GHz and -10 dBm."""
 
+import ast
 import importlib.util
 from pathlib import Path
 
@@ -61,14 +62,32 @@ def figures(gain_0nh, gain_1nh, output=(30.0, 60.0), reference=(8.0, 16.0)):
 
 @pytest.mark.parametrize("gains, error", [((17.1, 16.8), "-0.200"), ((16.8, 17.1), "-0.200"),
                                           ((17.3, 16.9), "+0.300"), ((16.9, 17.3), "+0.300")])
-def test_line_takes_the_worse_needle(gains, error):
-    cells = conditions.line("ss", 1.9, -40.0, -10.0, figures(*gains), "extracted").split(" | ")
+def test_lines_take_the_worse_needle(gains, error):
+    cells = conditions.process_line("ss", 1.9, -40.0, -10.0, figures(*gains), "extracted").split(" | ")
     print(cells)
-    assert cells[8] == error
+    assert cells[7] == error
     assert cells[:3] == ["| ss", "1.9", "-40"]
+    cells = conditions.line("tt", 2.0, 27.0, -12.0, figures(*gains), "extracted").split(" | ")
+    assert cells[6] == error
+    assert cells[:3] == ["| 27", "10.00", "-12"]
 
 
 @pytest.mark.parametrize("output, reference", [((30.0, 60.0), (8.0, 16.0)), ((60.0, 30.0), (16.0, 8.0))])
-def test_line_takes_the_smaller_difference(output, reference):
-    cells = conditions.line("tt", 2.0, 27.0, -10.0, figures(17.0, 17.0, output, reference), "extracted").split(" | ")
-    assert (cells[9], cells[10]) == ("30.00", "8.00")
+def test_lines_take_the_smaller_difference(output, reference):
+    row = figures(17.0, 17.0, output, reference)
+    cells = conditions.process_line("ff", 2.1, 27.0, -10.0, row, "extracted").split(" | ")
+    assert (cells[8], cells[9]) == ("30.00", "8.00")
+    cells = conditions.line("tt", 2.0, 27.0, -10.0, row, "extracted").split(" | ")
+    assert cells[7] == "8.00"
+
+
+def test_typical_table_has_the_datasheet_columns():
+    # doc/datasheet.py reads the first table of the generated page by these columns
+    tree = ast.parse((ROOT / "doc" / "datasheet.py").read_text())
+    found = [ast.literal_eval(node.value) for node in tree.body if isinstance(node, ast.Assign)
+             and any(isinstance(target, ast.Name) and target.id == "CONDITION_COLUMNS" for target in node.targets)]
+    assert found == [conditions.TYPICAL_COLUMNS]
+
+
+def test_header():
+    assert conditions.header(("A", "B (dB)")) == ["| A | B (dB) |", "|---|---|"]
