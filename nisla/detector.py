@@ -9,10 +9,11 @@ from nisla.constants import DESIGN
 from nisla.errors import MeasurementError
 
 # Law range of a reading, tone on less tone off, in volts
-# Below 5 mV the meter's resolution and drift take more than 0.1 dB. At 150 mV
-# the tap tone is about 40 mV, where the detector_law bench at tt (27 C) reads a
-# rise of 156 mV and law_gain stands 3 % above its 10 mV fit, and beyond it the
-# follower runs out of headroom and the reading clips.
+# Below 5 mV the meter's resolution and drift take more than 0.1 dB. 150 mV is a
+# tap tone of about 41 mV: the detector_law bench at tt and 27 C reads 144 mV for
+# 40 mV, where law_gain stands 3.4 % above its 10 mV fit. Further up the law
+# bends, and from about 300 mV the followers' sinks run out of headroom and both
+# readings clip.
 RISE_MIN_V = 5e-3
 RISE_MAX_V = 150e-3
 

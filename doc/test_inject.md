@@ -1,6 +1,8 @@
 # Test-tone injection
 
-test_inject lets a tester without RF probes drive a 10 GHz tone into the LNA and read the gain on the two power detectors. With TEST_EN high, three things happen at once. The tone on the TEST pad is coupled into the RFIN pad node through a 32 fF cap_cmim coupler (two separate 3.2 µm × 3.2 µm unit cells) and an sg13_lv_nmos switch. An rppd termination is switched onto the RFIN pad node, so that the node is held at about 50 Ω in parallel with the LNA input. The coupler's 500 Ω reactance is large against the 25 Ω node, so the coupler acts as a current source and, with the termination, as a 50 Ω source, and the reading follows S21. A 50 Ω rppd load is switched onto the RFOUT pad node in place of the next stage, which is missing on the tester. With TEST_EN low, every switch is off and the coupler is disconnected from RFIN.
+test_inject lets a tester without RF probes drive a 10 GHz tone into the LNA and read the gain on the two power detectors. With TEST_EN high, four things happen at once. The tone on the TEST pad is coupled into the RFIN pad node through a 32 fF cap_cmim coupler (two separate 3.2 µm × 3.2 µm unit cells) and an sg13_lv_nmos switch. An rppd termination is switched onto the RFIN pad node, so that the node is held at about 50 Ω in parallel with the LNA input. The coupler's 500 Ω reactance is large against the 25 Ω node, so the coupler acts as a current source and, with the termination, as a 50 Ω source, and the reading follows S21. A 50 Ω rppd load is switched onto the RFOUT pad node in place of the next stage, which is missing on the tester. A replica of the input test path is switched on for the reference detector: one more coupler unit of two cells, with a copy of the coupler's switch, drives the `replica` node, which two copies of the RFIN termination in series hold at about 100 Ω. With TEST_EN low, every switch is off, the coupler is disconnected from RFIN and the replica from the tone.
+
+The replica repeats the parts of the input path that set the tone on the RFIN node: the coupler's cap_cmim cells, its switch's on-resistance and the termination's rppd and switch. Their corners then move both detectors' tones alike. The amplified path follows the terminations' resistance about as R to the power 0.77, because the input termination sits in parallel with the amplifier's input and the output load against its output resistance, while the replica follows it nearly as R, so part of the rppd corner stays in the reading. Two terminations in series raise the replica node by 6 dB over one. More coupler units or terminations raise it further but make it follow C and R less than linearly, and the reading then spreads more over the corners (design note Replica reference: accuracy against amplitude).
 
 Two sg13_lv inverters on VDDL buffer the enable. They drive the RFIN switch gates through large rppd resistors, so the gates float at 10 GHz and the gate capacitance bridges each switch instead of loading the pad node. The RFIN switches see only millivolts in test mode and the LNA's input swing in receive mode, so they are sg13_lv_nmos.
 
@@ -13,12 +15,13 @@ The RFOUT pad node is DC free but swings up to 1 V in receive mode, which no sg1
 | test | input | TEST pad node, driven by the tester's 50 Ω source |
 | rfin | inout | RFIN pad node, ahead of the LNA's input DC block |
 | rfout | inout | RFOUT pad node, after the LNA's output DC block |
+| replica | output | replica node, to the reference detector's Lt |
 | test_en | input | 1.2 V logic, high for test mode |
 | vcc | supply | 1.9 to 2.1 V, biases the blocked RFOUT node and drives the load switch |
 | vddl | supply | 1.08 to 1.32 V, enable inverters only |
 | gnd | ground | substrate and return |
 
-The block has no pads. The top level places rf_pad on TEST, RFIN and RFOUT. The block gives RFIN and RFOUT no DC path of their own, so the top level must provide one. The output detector's 20 kΩ tap return does this for RFOUT.
+The block has no pads. The top level places rf_pad on TEST, RFIN and RFOUT. The block gives RFIN and RFOUT no DC path of their own, so the top level must provide one. The output detector's 20 kΩ tap return does this for RFOUT, and the reference detector's for the replica node.
 
 ## Sizes
 
@@ -26,6 +29,8 @@ The block has no pads. The top level places rf_pad on TEST, RFIN and RFOUT. The 
 |---|---|---|
 | Coupler | 2 × cap_cmim 3.2 µm × 3.2 µm, 32 fF | about −20 dB, bottom plates on TEST |
 | Coupler switch | sg13_lv_nmos 24 µm / 0.13 µm, 6 fingers | small against the coupler's 500 Ω reactance |
+| Replica coupler and switch | the same as the coupler and its switch | one unit of the input path |
+| Replica termination | two × the termination and its switch, in series | 100 Ω, the reference tone 6 dB below the output's at the nominal gain |
 | Termination switch | sg13_lv_nmos 64 µm / 0.13 µm, 16 fingers | VDDL gate, small against the termination |
 | Termination | rppd 4.85 µm × 0.5 µm | 50 Ω added at 10 GHz and tt, switch included |
 | Load DC block | cap_cmim 51.6 µm × 51.6 µm, 4 pF | 4 Ω in series at 10 GHz |
@@ -62,25 +67,15 @@ Load switch gate with VDDL at 0 V, after VCC has settled (row vddl_absent, at mo
 | slow_hot | 18.7 µV | 1.9 V | vddl_absent |
 | fast | 0.8 µV | 2.1 V | vddl_absent |
 
-Test mode with both RF pads open, TEST driven from 50 Ω through a needle of 0 nH and then 1 nH, −10 dBm at 10 GHz, at 27 C with six mismatch samples at each process and supply (testmode bench, rows testmode and testmode_delta, 36 runs of the CI run's `signoff run signoff/nisla_front.toml`, lna_core extracted):
+Test mode with both RF pads open, TEST driven from 50 Ω through a needle of 0 nH and then 1 nH, −10 dBm at 10 GHz, at 27 C with six mismatch samples at each process and supply (testmode bench, rows testmode, testmode_delta and testmode_accuracy, 36 runs of `signoff sim signoff/nisla_front.toml testmode -j 2`, lna_core extracted):
 
-| Process, VCC | Gain error, worse needle | Implied gain, 0 nH | S21 at 10 GHz | Smallest difference |
-|---|---|---|---|---|
-| tt, 1.9 V | 0.01 to 0.43 dB | 16.67 to 17.66 dB | 16.83 to 17.66 dB | 9.33 mV |
-| tt, 2.1 V | 0.03 to 0.43 dB | 16.70 to 17.67 dB | 16.90 to 17.72 dB | 10.46 mV |
-| ss, 1.9 V | 0.04 to 0.65 dB | 16.32 to 17.40 dB | 16.12 to 17.00 dB | 8.40 mV |
-| ss, 2.1 V | 0.05 to 0.56 dB | 16.35 to 17.41 dB | 16.19 to 17.07 dB | 9.47 mV |
-| ff, 1.9 V | 0.13 to 0.74 dB | 16.90 to 17.79 dB | 17.38 to 18.13 dB | 9.53 mV |
-| ff, 2.1 V | 0.21 to 0.74 dB | 16.93 to 17.79 dB | 17.44 to 18.19 dB | 10.64 mV |
+| Process, VCC | Gain error, worse needle | Implied gain, 0 nH | S21 at 10 GHz | Smallest output difference | Smallest reference difference |
+|---|---|---|---|---|---|
+| tt, 1.9 V | 0.019 to 0.141 dB | 16.86 to 17.70 dB | 16.81 to 17.63 dB | 26.33 mV | 7.44 mV |
+| tt, 2.1 V | 0.052 to 0.180 dB | 16.90 to 17.73 dB | 16.88 to 17.70 dB | 30.05 mV | 8.44 mV |
+| ss, 1.9 V | 0.011 to 0.176 dB | 16.08 to 17.00 dB | 16.09 to 16.98 dB | 22.70 mV | 7.65 mV |
+| ss, 2.1 V | 0.023 to 0.219 dB | 16.12 to 17.03 dB | 16.16 to 17.05 dB | 26.02 mV | 8.72 mV |
+| ff, 1.9 V | 0.041 to 0.168 dB | 17.41 to 18.15 dB | 17.36 to 18.11 dB | 29.44 mV | 7.37 mV |
+| ff, 2.1 V | 0.059 to 0.206 dB | 17.44 to 18.18 dB | 17.42 to 18.17 dB | 33.45 mV | 8.33 mV |
 
-The worst gain error is 0.74 dB (ff, 2.1 V, sample 6) against the row's 1.5 dB, and the smallest difference of either detector at either needle is 8.40 mV (ss, 1.9 V, sample 1) against the own row's 5 mV. The implied gain reads from 0.05 dB low to 0.65 dB high on ss, from 0.43 dB low to 0.23 dB high on tt, and low on ff, by 0.12 to 0.74 dB. Most of this follows the terminations, whose rppd corner moves both added resistances the same way by about 7 %, and a tenth of it is ratio_db's own corner (Power detector, section Figures). The implied gain with 1 nH differs from that with 0 nH by −0.002 to +0.015 dB over the 36 runs. With mismatch, DET_P − DET_N and REF_P − REF_N read from −122 to +52 mV with the tone off, which the tone-off reading removes.
-
-Tone level at tt (2.0 V, 27 C, no mismatch), from `make testmode-conditions` (testmode bench, lna_core extracted, test_inject and power_detector schematic):
-
-| Tone | Output difference, 0 / 1 nH | Reference difference, 0 / 1 nH | Implied gain, 0 / 1 nH | S21 at 10 GHz |
-|---|---|---|---|---|
-| −13 dBm | 5.45 / 12.20 mV | 5.20 / 11.64 mV | 17.039 / 17.047 dB | 17.289 dB |
-| −10 dBm | 10.82 / 24.15 mV | 10.33 / 23.03 mV | 17.043 / 17.051 dB | 17.289 dB |
-| −7 dBm | 21.46 / 47.45 mV | 20.48 / 45.34 mV | 17.048 / 17.046 dB | 17.289 dB |
-
-Over the three tone levels the implied gain lies between 17.039 and 17.051 dB with either needle, within 0.012 dB, so the tester needs the tone's power only roughly. At −13 dBm the reference detector's difference is already down to 5.2 mV at tt, so keep the tone at −10 dBm or above to hold 5 mV at every process and supply.
+The worst gain error is 0.219 dB (ss, 2.1 V, sample 5) against the row's 1.5 dB and the stretch row's 0.35 dB. The implied gain reads from 0.219 dB low to 0.096 dB high. Sample 5 reads lowest at every process and supply, so most of the error is one mismatch draw. The smallest difference is 7.37 mV for the reference detector (ff, 1.9 V, sample 1) and 22.70 mV for the output detector (ss, 1.9 V, sample 1), against the own row's 5 mV. The implied gain with 1 nH differs from that with 0 nH by +0.012 to +0.052 dB, and the largest difference, 84.1 mV (ff, 2.1 V, 1 nH), stays under the law's top of 150 mV. With mismatch, DET_P − DET_N and REF_P − REF_N read from −29.3 to +36.1 mV with the tone off, which the tone-off reading removes.
