@@ -79,3 +79,21 @@ Test mode with both RF pads open, TEST driven from 50 Ω through a needle of 0 n
 | ff, 2.1 V | 0.059 to 0.206 dB | 17.44 to 18.18 dB | 17.42 to 18.17 dB | 33.45 mV | 8.33 mV |
 
 The worst gain error is 0.219 dB (ss, 2.1 V, sample 5) against the row's 1.5 dB and the stretch row's 0.35 dB. The implied gain reads from 0.219 dB low to 0.096 dB high. Sample 5 reads lowest at every process and supply, so most of the error is one mismatch draw. The smallest difference is 7.37 mV for the reference detector (ff, 1.9 V, sample 1) and 22.70 mV for the output detector (ss, 1.9 V, sample 1), against the own row's 5 mV. The implied gain with 1 nH differs from that with 0 nH by +0.012 to +0.052 dB, and the largest difference, 84.1 mV (ff, 2.1 V, 1 nH), stays under the law's top of 150 mV. With mismatch, DET_P − DET_N and REF_P − REF_N read from −29.3 to +36.1 mV with the tone off, which the tone-off reading removes.
+
+Away from 27 C and 10 GHz, `make testmode-conditions` runs the testmode bench with no mismatch sample on tt at 2.0 V, ss at 1.9 V and ff at 2.1 V (doc/testmode_conditions.md, lna_core extracted). From −40 to 85 C the error stays between −0.128 dB (ss, −40 C) and +0.051 dB (tt, 85 C), and moves by at most 0.088 dB from its own process's value at 27 C. A tone of 9.9 or 10.1 GHz moves it by at most 0.083 dB (ff, 9.9 GHz), so the tone's tolerance is 100 MHz. At 85 C the reference difference falls to 5.71 mV on ss, and at −12 dBm to 5.02 mV on tt, so the tone must be −10 dBm or more. At −8 dBm the reading moves by +0.032 dB at tt.
+
+Each term of the error, measured. The small-signal terms are the ratio bench with one group of devices moved from typical at a time (`make testmode-terms`, signoff/crossings/testmode_terms.toml), each against the tt run's ratio less S21 of −11.348 dB. The mismatch term is each sample's error at 0 and 1 nH less the error of the same process and supply with no mismatch sample, over the 18 runs at tt 1.9 V, ss 1.9 V and ff 2.1 V.
+
+| Term | Plan's bound | Measured | Run |
+|---|---|---|---|
+| rppd terminations, res wcs and bcs | 0.1 dB | −0.013, +0.001 dB | testmode-terms, small signal |
+| cap_cmim couplers and taps, cap wcs and bcs | 0.1 dB with the switches | +0.015, −0.001 dB | testmode-terms, small signal |
+| Switches, MOS ss and ff | | +0.034, −0.051 dB | testmode-terms, small signal |
+| Bipolars wcs and bcs, the amplifier's own gain | | +0.023, −0.020 dB | testmode-terms, small signal |
+| Mismatch, both detectors' responsivities included | 0.1 dB | −0.162 to +0.079 dB | testmode, 18 runs with mismatch against 3 without |
+| Temperature, −40 to 85 C, from 27 C | 0.05 dB | −0.088 to +0.080 dB | testmode-conditions |
+| Tone at 9.9 and 10.1 GHz | 0.03 dB | −0.051 to +0.083 dB | testmode-conditions |
+| Needle, 1 nH against 0 nH | 0.02 dB with the supply | +0.012 to +0.052 dB | testmode, 36 runs |
+| VCC and VDDL low and high together | | −0.075, +0.045 dB | testmode-terms, small signal |
+
+The mismatch term is the largest, and the 36 runs' worst error of 0.219 dB is mostly that term. The reading's drift with VDDL comes from the switches' on-resistance, which the replica's two terminations in series follow as R and the RFIN node only in part.
