@@ -52,6 +52,7 @@ p1db-settling: layout
 	$(SIGNOFF) sim $(CONFIG) p1db --corner $(SETTLING_CORNERS) --samples 0 \
 	  --at low_ns=25 --at near_ns=25 --at top_ns=25 --out build/p1db_settling/long $(if $(JOBS),-j $(JOBS))
 	$(PYTHON) doc/p1db_settling.py
+
 # The small-signal ratio with one group of devices moved at a time, the test-mode error's terms
 TERMS := tt,res_wcs,res_bcs,cap_wcs,cap_bcs,hbt_wcs,hbt_bcs,mos_ss,mos_ff,supply_low,supply_high
 testmode-terms: layout
