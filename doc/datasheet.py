@@ -536,7 +536,9 @@ def away_text():
                          "two other tone frequencies")
     centre = nominal[0]["Error (dB)"]
     slope = max(abs(row["Error (dB)"] - centre) / abs(row["Tone (GHz)"] - 10.0) for row in by_frequency)
-    tolerance_mhz = 10 * int(FREQUENCY_SHARE_DB / slope * 100)
+    # Hold the tolerance within the offsets that were run
+    measured_mhz = min(abs(row["Tone (GHz)"] - 10.0) for row in by_frequency) * 1e3
+    tolerance_mhz = min(10 * int(FREQUENCY_SHARE_DB / slope * 100), round(measured_mhz))
     moves = " and ".join(f"{row['Error (dB)'] - centre:+.2f} dB at {row['Tone (GHz)']:g} GHz"
                          for row in sorted(by_frequency, key=lambda row: row["Tone (GHz)"]))
     errors = [row["Error (dB)"] for row in by_temperature]
