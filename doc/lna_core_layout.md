@@ -23,7 +23,7 @@ The core is 362 µm by 106 µm with its tap ring, 38372 µm². Signal flows from
 
 Each common-emitter row has its bases on a plate of Metal1 and Metal2 below it, 4.5 µm high, and its collectors on a plate above it, 4.3 µm high, with Via1 over its whole area. Stage 1's collector plate carries Metal1 to Metal4, stage 2's Metal1 and Metal2. The emitters join on the devices' Metal2 emitter bars. In stage 2 a Metal2 strap 1 µm wide over each cascode emitter carries the collector plate up into the emitter bar of the cascode device above, and the Q4 collectors lie on a Metal1 plate with a column of Via1 and Via2 beside every emitter, up to an output sheet of Metal3 to TopMetal2 over the row, which ends in the port stack. In stage 1 the straps are Metal3 and Metal4, 1 µm wide, at each emitter of Q2 and one more left of it, and they end on Metal3 and Metal4 bars over Q2's emitter bar, joined to it by Via2. Metal2 is then free to join the Q2 collectors, which lie on a Metal1 strip 1.5 µm high under the device's collector contacts and a Metal2 plate 4.3 µm high. A column of Via2 to Via4 beside every emitter, between the straps, carries them to the output sheet of Metal5 to TopMetal2, with Metal3 and Metal4 above the emitter bar and at the ends. The Q1a current reaches the straps over Q1b through the collector plate, so Q2 can sit over Q1b alone.
 
-The pmos row draws each unit of about 98 µA as one upright finger of about 20 µm with a 2 µm gate, with the sources low on a Metal2 bus to VCC and the drains high. All gates meet one Metal1 bar above the row. mo1's fingers of 20.85 µm and mo2's of 21.14 µm start that much lower, so that they reach the same bar. The Metal3 tracks of the bias core channel cross the row between the source and drain ends, and each drain reaches its track through a Metal4 drop. The NWell is tied to VCC by an ntap1 along the top of the row, which a Metal1 to Metal5 stack joins to the VCC trunk, by a second ntap1 along the foot of the row and by a short one at its left end. The foot of a 20 µm finger lies more than 20 µm from the upper tie, which LU.a does not allow, so the lower tie is needed. A Metal5 column at the row's left end carries the source bus and the lower tie up to the VCC trunk. mon and the start-up pull-up, which no longer fit in the row with 2 µm gates, stand in a small NWell of their own above the channel, tied to VCC by its own ntap1 and a stack up to the VCC trunk. The row's left end lies under the c1 port's TopMetal2, and the channel's Metal3 tracks pass under that port on their way to the row. Their capacitance to c1 is in the extracted core. The source bus is filled with Metal2 down to the lower tie and has a Metal3 band under it, and the two mirror outputs have wider drain bars, drops and tracks (section Current density).
+The pmos row draws each unit of about 98 µA as two upright fingers of about 20 µm with a 2 µm gate, with the sources low on a Metal2 bus to VCC and the drains high. All gates meet one Metal1 bar above the row. mo1's fingers of 20.85 µm and mo2's of 21.14 µm start that much lower, so that they reach the same bar. The Metal3 tracks of the bias core channel cross the row between the source and drain ends, and each drain reaches its track through a Metal4 drop. The NWell is tied to VCC by an ntap1 along the top of the row, which a Metal1 to Metal5 stack joins to the VCC trunk, by a second ntap1 along the foot of the row and by a short one at its left end. The foot of a 20 µm finger lies more than 20 µm from the upper tie, which LU.a does not allow, so the lower tie is needed. A Metal5 column at the row's left end carries the source bus and the lower tie up to the VCC trunk. mon and the start-up pull-up, which no longer fit in the row with 2 µm gates, stand in a small NWell of their own above the channel, tied to VCC by its own ntap1 and a stack up to the VCC trunk. The row's left end lies under the c1 port's TopMetal2, and the channel's Metal3 tracks pass under that port on their way to the row. Their capacitance to c1 is in the extracted core. The source bus is filled with Metal2 down to the lower tie and has a Metal3 band under it, and the two mirror outputs have wider drain bars, drops and tracks (section Current density).
 
 The emitter returns of Q1 and Q3 are Metal3 sheets as wide as their rows, 42 µm and 65 µm, that run about 18 µm from the emitter bus to a stack of the same width down at the lower edge. Their inductance adds to Le and Le2, so they are kept short and wide.
 
@@ -34,12 +34,12 @@ The emitter returns of Q1 and Q3 are Metal3 sheets as wide as their rows, 42 µm
 | the two references of stage 1 (Nx=1 each) and Q1a, Q1b | the same PCell with the same emitter stripe and pitch, in the Q1 row and orientation, 6.7 µm apart and the second 6.7 µm from Q1a's first emitter |
 | the two references of stage 2 (Nx=1 each) and Q3a to Q3c | the same, in the Q3 row and orientation, the second 6.7 µm from Q3a's first emitter |
 | qa1 to qa8 (Nx=1) and qb1 to qb8 (Nx=8) | two rows of eight in the same orientation, each in the order A B B A A B B A, with A a qa and B a qb, one row 16.5 µm above the other and both aligned, so that the qa and the qb share one centroid in both directions |
-| mpb, mpa, mo1, mo2 | one row in one NWell, one gate length of 2 µm and one finger of about 20 µm a unit, all in the same orientation, with the two reference fingers mpb and mpa between mo1's 12 fingers and mo2's 16 |
-| mon | one finger of 5 µm by 2 µm in the same orientation, in the small well above the channel |
+| mpb, mpa, mo1, mo2 | one row in one NWell, one gate length of 2 µm and two fingers of about 20 µm a unit, all in the same orientation, with the reference fingers of mpb and mpa between mo1's 24 fingers and mo2's 32 |
+| mon | two fingers of 5 µm by 2 µm in the same orientation, in the small well above the channel |
 
 The eight qb and the eight qa share one base bus in each row, and each device's collector and emitter reach their tracks through their own drops, the second row's at other emitters than the first's. The mirror fingers are not interleaved, since each device is one PCell, and the row has no dummies. The 1 pF bypass cap of cascode base 1 sits directly above Q2, 2 µm above its base bus, and the three bypass caps of cascode base 2 sit above Q4a to Q4c. The 165 fF cap of Q1 sits between the b1 stack and the Metal5 strap of e1. Each pair of references has its bases on a Metal1 bus below it and its compensation resistor (rppd 1 µm by 0.5 µm for stage 1, by 0.9 µm for stage 2) beside it, from that bus up to the collector bus. The Q1 and Q3 base buses pass under the references on Metal2 alone.
 
-The layout draws xmo1 as 250.2 µm and xmo2 as 338.24 µm, 0.08 % and 0.01 % over the schematic's 250 µm and 338.2 µm, so that each finger lies on the 5 nm grid, and says so beside the devices. lvs compares widths within 1 %. The pmos devices stand at least 2.22 µm apart in Activ, so that the ThickGateOx the PCell draws around each of them keeps the 0.86 µm of TGO.e.
+The layout draws xmo1 as 500.4 µm and xmo2 as 676.48 µm, 0.08 % and 0.01 % over the schematic's 500 µm and 676.4 µm, so that each finger lies on the 5 nm grid, and says so beside the devices. lvs compares widths within 1 %. The pmos devices stand at least 2.22 µm apart in Activ, so that the ThickGateOx the PCell draws around each of them keeps the 0.86 µm of TGO.e.
 
 ## Current density
 
@@ -268,15 +268,15 @@ signoff builds nothing, so `make test` and `make signoff` draw the GDS first.
 
 ## Results
 
-`signoff run signoff/lna_core.toml -j 2 --out build/core` on this tree ends SIGNOFF PASS, with drc, lvs, pex, the s21_core row at the four corners and the planted fault. The fault is tests/faults/cascode1_bypass_open.patch, which signoff applies to a copy and draws with `make layout`.
+`signoff run signoff/lna_core.toml` on this tree ends SIGNOFF PASS (CI run), with drc, lvs, pex, the s21_core row at the four corners and the planted fault. The fault is tests/faults/cascode1_bypass_open.patch, which signoff applies to a copy and draws with `make layout`.
 
 | Check | Result |
 |---|---|
 | drc | no marker in the kit's main and extra rules |
 | lvs | 56 devices and 10 ports match, 38372 µm² |
-| wiring capacitance | 1275 fF, the sum of the capacitors of the extracted lna_core in that run, against 1221 fF in the drawing before the collectors were redrawn, 761 fF in the earlier drawing and 921 fF before the bias was drawn again |
+| wiring capacitance | 1502 fF in the CI run, the sum of the capacitors of the extracted lna_core, with the wider pmos row; 1275 fF with the redrawn collectors and the earlier pmos row, and 1221 fF before the collectors were redrawn |
 | current density | 55 solved parts of the two stages and 33 listed paths within the kit's limits (`make density`) |
-| s21_core | 16.85, 16.30, 15.94 and 17.47 dB at tt, slow, slow_hot and fast, at least 15 dB |
+| s21_core | 16.84, 16.29, 15.94 and 17.47 dB at tt, slow, slow_hot and fast in the CI run, at least 15 dB |
 | fault | lvs fails with the bypass cap's top plate on a net of its own and cas1 unmatched, and drc stays clean |
 
 The front end's rows below are on the extracted core with the lead model, from `signoff sim signoff/nisla_front.toml sp --corner tt,slow_hot,fast --samples 0 -j 2`, `signoff sim signoff/nisla_front.toml noise --corner slow_hot --samples 0 -j 2` and the same with `--corner tt,fast` on this tree. The p1db, tran, startup and testmode benches and the mismatch rows were not run again after the collectors were redrawn. Every figure here is met.
@@ -321,7 +321,7 @@ c1 and b2 alone raise the gain by 0.53 dB at 10 GHz, and the rest of the wiring 
 
 `signoff extract signoff/lna_core.toml lna_core` writes build/extracted/lna_core.spice with 22 npn13g2 devices, where the schematic has 29 instances. Q2 comes back whole as xs1_xq2 with nx=10. Q1a and Q1b, Q3a to Q3c and Q4a to Q4c share all their nets, so they come back as 2, 3 and 3 devices of nx=10 with no schematic names. The eight qa come back as one device of nx=8, while the eight qb and the four references, which also share all their nets, come back one by one. Why only the diode-connected qa merge was not traced. The kit draws mismatch once a device, so a mismatch run on the extracted core draws the eight qa once, where the schematic draws them eight times. A bench that probes @q.x1.xrx.xcore.xs2.xq4a.qnpn13g2[ic] finds no such device in the extracted core.
 
-MOS devices come back finger by finger. The pmos devices give 32 sg13_hv_pmos devices (`grep -c sg13_hv_pmos build/extracted/lna_core.spice`), one for each of the 30 fingers of the mirror and its outputs, one for mon and one for the start-up pull-up, where the schematic has 6.
+MOS devices come back finger by finger. The pmos devices give 63 sg13_hv_pmos devices (`grep -c sg13_hv_pmos build/extracted/lna_core.spice`), one for each of the 60 fingers of the mirror and its outputs, two for mon and one for the start-up pull-up, where the schematic has 6.
 
 Each npn13G2 was first drawn as the kit's single-emitter cell from sg13g2_pr, ten cells for each Nx=10 device. That core extracted as 85 devices, 80 of them with nx=1, and the front end's benches on it ran slower and failed at slow_hot. The design note "Single-emitter npn13G2 tiles slowed the extracted core" gives the bench times on the schematic and on both drawings. The pmos row was then drawn in fingers of 5 µm, 90 sg13_hv_pmos devices in the extracted core, and the design note "Finger-by-finger pmos extraction slowed the transient benches" gives the bench times before and after the 20 µm fingers.
 
