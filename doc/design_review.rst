@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, a second review of the plan added cases R1 to R5, a review of the ratio reading added cases 11 to 14, and a review of the signed-off front end added cases 15 to 19 and R6. Each finding below has its failing case, its severity, the fix, and the row or run that covers it, with what that run showed. Figures are from the CI run of ``signoff run signoff/nisla_front.toml`` on this tree, with lna_core extracted from its layout, the lead model of its drawn leads in place, and test_inject and power_detector as schematics, unless another bench is named. The named block benches (inject, ratio) are ``signoff sim`` runs on this tree.
+The plan was reviewed against the specification before design work, a second review of the plan added cases R1 to R5, a review of the ratio reading added cases 11 to 14, a review of the signed-off front end added cases 15 to 19 and R6, and a review of the core on silicon terms and of the replica reading added cases 25 to 33. The gain trim's cases 20 to 24 and the model's case 29 are not built yet, and signoff/pending lists the trim. Each finding below has its failing case, its severity, the fix, and the row or run that covers it, with what that run showed. Figures are from the CI run of ``signoff run signoff/nisla_front.toml`` on this tree, with lna_core extracted from its layout, the lead model of its drawn leads in place, and test_inject and power_detector as schematics, unless another bench is named. The named block benches (inject, ratio) are ``signoff sim`` runs on this tree.
 
 .. list-table::
    :header-rows: 1
@@ -131,21 +131,21 @@ The plan was reviewed against the specification before design work, a second rev
    * - 15
      - Straps of the drawn core carry more than the kit's current-density limits at the tt currents: the stage 1 Metal1 collector bus 6 times, Q2's collector bus 2.8 times, Q4's 1.8 times, the c2 Metal3 sheet 1.25 times, the PMOS source bus 1.6 times, and one stage 1 Via1 cut 0.48 mA against 0.4 mA. DRC and LVS do not see this.
      - high
-     - The stage collectors, emitters and bases are stacked plates and sheets drawn for 18 and 34 mA, about 1.5 times the slow_hot currents, and the bias branches for 1.5 times their tt currents. layout/paths.toml lists 50 paths with their currents, doc/lna_core_layout.md tables them, and ``make density`` fails when a drawn width or cut count falls below what a path needs.
+     - The stage collectors, emitters and bases are stacked plates and sheets, and the bias branches are drawn for 1.5 times their tt currents. layout/paths.toml lists the stage networks and the bias paths with their currents, doc/lna_core_layout.md tables them, and ``make density`` fails when the densest point of a part or path exceeds the kit's limits.
      - ``make density`` in CI
-     - 50 paths within the limits. Over 10 mismatch samples at slow_hot the stages carry at most 14.8 and 26.7 mA (startup_mismatch runs), below the 18 and 34 mA drawn for.
+     - 55 solved parts and 33 paths within the limits; the stages are drawn for 22 and 42 mA against 18.6 and 35.6 mA at mean plus three sigma at fast, 85 C and 1.9 V over 20 samples (finding 28).
    * - 16
      - The capacitance-only extraction leaves out the leads in series: about 42 pH on c1 beside Lc1's 0.204 nH, about 3.4 ohm on the b1 bus, and 3.1 ohm on the b2 bus. Added by hand, c1 alone moved S21 at 10 GHz by +1.8 dB and the leads together took NF at tt from 1.98 to 2.28 dB.
      - high
      - The base buses are wider and stacked, layout/leads.py estimates each port lead, emitter return and base bus from the drawn geometry into the generated models/lna_core_leads.sp, cells/nisla_front.sp places it between the lumped inductors and lna_core, and the inductors are sized for the whole path. The b2 bus between the interstage caps and Q3 (0.45 ohm, 32 pH) lies inside one extracted node and stays out of the model. The fill exclusion is drawn into a second GDS for the chip, because Magic reads it as shields. The extracted core's gain over the schematic comes from the wiring capacitance on c1 and b2 (doc/lna_core_layout.md).
      - every front-end row on the extracted core with the lead model
-     - b1 0.91 ohm and 28 pH, c1 39 pH. NF 2.16 dB at tt and 3.09 dB at slow_hot, S21 at least 16.00 dB at slow_hot.
+     - NF 2.17 dB at tt and 3.11 dB at slow_hot, S21 at least 15.94 dB at slow_hot, on the core with its collectors redrawn (finding 28); doc/lna_core_layout.md gives each lead.
    * - 17
      - Each npn13G2 instance draws its own 10 % saturation-current factor. One-instance mirror references and a two-instance PTAT pair spread each stage's current by 11 to 14 %, 2 of 10 samples exceed 90 mW at tt, and at slow_hot the startup bench stops in 2 of 10 samples.
      - high
-     - Two-instance references, an eight-against-eight PTAT pair and a 2 um PMOS mirror average the draws. Degeneration cost input P1dB (-11.7 dBm at slow) and was left out (design note Degenerated bias feed lost input compression). The extraction draws the eight qa once, and the core current was lowered by 10 % so that every extracted sample holds 90 mW (design note Mismatch power on the extracted core). The startup bench relaxes gmin and rshunt for its operating point, with self-heating on.
+     - Two-instance references, an eight-against-eight PTAT pair and a 2 um PMOS mirror average the draws. Degeneration cost input P1dB (-11.7 dBm at slow) and was left out (design note Degenerated bias feed lost input compression). signoff's rebuild of the extracted npn13G2 writes the eight diode-connected qa as one device of nx=8, because their count equals qb's Nx, so the extracted mismatch runs draw qa once, and the core current was lowered by 10 % so that the power at tt keeps about 3.5 sigma of the extracted spread below 90 mW (design note Mismatch power on the extracted core). The startup bench relaxes gmin and rshunt for its operating point, with self-heating on.
      - own rows power_mismatch, s21_mismatch and startup_mismatch; stretch rows stage1_spread and stage2_spread
-     - at most 88.0 mW at tt and at least 15.53 dB at slow_hot over 10 samples; all 40 startup samples run through. Stage sigma 12.7 and 10.6 % on the extracted core (stretch rows missed) and 7.7 and 8.0 % on the schematic.
+     - at most 76.7 mW at tt and at least 15.62 dB at slow_hot over 10 samples; all 40 startup samples run through. Stage sigma 10.95 and 8.21 % of the mean on the extracted core (stage1_spread missed) and 8.1 and 8.1 % on the schematic.
    * - 18
      - The model's IIP3 was 8.66 dBm at tt against 4.1 dBm from a two-tone of the transistors, because c3 came from a least-squares fit past P1dB and stage 2's came out expanding.
      - medium
@@ -158,6 +158,54 @@ The plan was reviewed against the specification before design work, a second rev
      - The testmode bench takes the tone frequency as a parameter, and ``make testmode-conditions`` runs it at tt at -40 and 85 C, at 9.9 and 10.1 GHz and at -13 and -7 dBm. The README and the datasheet give the tone's tolerance and the move with temperature.
      - ``make testmode-conditions``, recorded in doc/testmode_conditions.md
      - at tt the error against S21 at 10 GHz is -0.30, -0.25 and -0.15 dB at -40, 27 and 85 C, a tone 0.1 GHz off moves it by 0.23 dB, so the tone's tolerance is 40 MHz, and at -13, -10 and -7 dBm the implied gain lies within 0.012 dB with either needle.
+   * - 25
+     - The test reading erred by -0.88 dB (ff, 2.1 V, -40 C, a mismatch sample, tone at 10.04 GHz) and +0.54 dB (ss, 1.9 V, 85 C). The rppd terminations' corner gave about 0.45 dB, the detectors' bias mismatch up to 0.42 dB, and an offset of 0.15 dB remained at tt, so a trim behind the reading would gain little.
+     - high
+     - The reference detector reads a replica of the input test path, one coupler unit and its switch into two copies of the RFIN termination, through a tap of the same design as the output's. Each rectifier is eight Nx=1 instances, both detectors share one bias line, and the design constant comes from the tt run at 2.0 V with no mismatch.
+     - row testmode, own stretch row testmode_accuracy at 0.35 dB on the same 36 runs; ``make testmode-conditions`` (doc/testmode_conditions.md) and ``make testmode-terms`` (doc/test_inject.md)
+     - over the 36 runs (CI run) the error lies from -0.176 to +0.184 dB, 0.184 dB at worst (tt, 1.9 V, sample 2). Away from 27 C and 10 GHz, with no mismatch, from -0.128 to +0.051 dB, and a tone 100 MHz off moves the reading by at most 0.083 dB.
+   * - 26
+     - With a 25 ohm source and a 2.5 nH needle the TEST pad resonates, and at -4 dBm both detectors clip, so the implied gain reads the design constant whatever the gain. No check rejected the reading.
+     - high
+     - nisla/detector.py rejects a difference below 5 mV or above 150 mV, the top of the law's range (a tap tone of about 41 mV, where the law reads 3.4 % above its 10 mV fit), with a message to raise or lower the tone, and the testmode post script fails the run. The README's procedure says what the tester does.
+     - tests/test_detector.py and tests/test_scripts.py, with known differences on both sides of each bound
+     - every out-of-range case fails with its message, and the in-range cases give their known gains.
+   * - 27
+     - The PTAT pair's qb kept 0.19 to 0.29 V of Vce at 1.9 V and 85 C, and one sample forward-biased its base-collector junction by 0.42 V. The 2 um PMOS mirror's Vsg took the headroom.
+     - high
+     - Each PMOS mirror unit is two 20/2 um fingers, which lowers the overdrive by the root of two at the same current and length and leaves the mirror's share of the stage spread where it was (0.32 and 0.33 %, schematic, tt, 20 samples with mismatch on the mirror alone). The own row vce_min holds the smallest Vce of every HBT that is not diode-connected at 0.3 V.
+     - own row vce_min at every corner with 10 samples; the startup bench with 20 to 30 samples at the corners and 5 at each crossing, recorded in doc/bias.md
+     - at least 0.487 V over the row's 40 samples (qb, slow_hot, sample 6), and 0.476 V over 30 samples at slow_hot; qb at slow_hot has a mean of 0.525 V and a sigma of 19 mV.
+   * - 28
+     - Current does not spread evenly over the drawn plates: each end stack of Q2's collector plate drew about 28 % of the stage current sideways through 4.3 um of Metal1 (1.28 mA/um at 18 mA), Q4's plate reached 1.21 mA/um at 34 mA, and the first stage 1 strap 113 % of its limit. The own check measured an even share at one emitter, and stage 2 reached 33.4 mA in one sample at fast, 85 C and 1.9 V.
+     - high
+     - The stages are drawn for 22 and 42 mA, 18 % above mean plus three sigma at fast, 85 C and 1.9 V (18.6 and 35.6 mA over 20 samples). Every emitter has its own collector stack in place of heavy end stacks, stage 1 has Metal3 and Metal4 straps, and TopMetal sheets carry c1 and c2. ``make density`` solves each stage's plates, straps and via stacks as a resistor network from the drawn GDS, and its solver has known-answer tests.
+     - ``make density`` in CI; tests/test_density.py
+     - 55 solved parts and 33 paths within the limits. Stage 1 reaches its first limit at 24.9 mA and stage 2 at 56.0 mA.
+   * - 30
+     - A larger replica coupler makes the replica node follow C as about C to the power 0.75 against 0.99 on the amplified path, and its switch ten times more, so about 0.3 dB stays at slow.
+     - high
+     - The replica is built from whole units of the input path. Seven arrangements were compared on the ratio bench over 18 conditions, and one coupler unit into two terminations spread least (plus or minus 0.10 dB), so the two detectors see tones about 6 dB apart, which the law's flatness makes cost under 0.03 dB (design note Replica reference: accuracy against amplitude).
+     - own stretch row testmode_accuracy and row testmode; ``make testmode-terms``
+     - rppd terminations -0.013 to +0.001 dB, couplers and taps -0.001 to +0.015 dB, switches -0.051 to +0.034 dB (small-signal, doc/test_inject.md).
+   * - 31
+     - Four instances a rectifier only halve the detectors' term, to about 0.21 dB, and the followers' MOS devices do not average with instance count.
+     - medium
+     - Eight Nx=1 instances a rectifier and replica, one bias copy on a line shared by both detectors, and the emitter diodes and mirrors sized by Pelgrom's law (80 um by 3 um and 160 um by 3 um, about 0.55 % of responsivity spread).
+     - own stretch row testmode_accuracy
+     - the detectors' share, from one condition (ss, 2.1 V) rerun with their mismatch off, is up to 0.17 dB, above the 0.1 dB budget; every mismatch term together -0.16 to +0.08 dB.
+   * - 32
+     - The error budget summed to 0.55 dB against a 0.5 dB aim, and the trim section used its root sum square as the error's range.
+     - medium
+     - The budget is a worst-case sum aimed at plus or minus 0.35 dB over the 36 runs. doc/test_inject.md gives each term as measured. The trimmed spread is measured with the trim, which is not built yet.
+     - own stretch row testmode_accuracy
+     - 0.184 dB at worst over the 36 runs, against 0.35 dB; the terms as measured are in doc/test_inject.md, where the mismatch term (-0.16 to +0.08 dB) and the temperature and tone terms exceed their bounds.
+   * - 33
+     - The replica branch loads the TEST pad and lowers every difference, so the smallest falls near 5 mV, and the trim lowers the output detector's difference by up to 3.4 dB more.
+     - medium
+     - Both tap shunts are cut from 23 to 12 unit cells, which passes 6.5 dB more tone to each detector at 0.02 dB of S21.
+     - row testmode_delta over the 36 runs
+     - at least 7.32 mV on the reference detector and 22.6 mV on the output detector over the 36 runs (CI run), so the output's difference keeps 3.4 dB of room for the trim.
    * - R6
      - On a fresh clone ``make typ`` stopped at once, because only ``make test`` drew the core that the configuration's layout key names.
      - medium

@@ -11,9 +11,9 @@ nisla-front is an X-band receive front end on IHP SG13G2 whose two npn13G2 casco
 | RFIN | input | RF, DC blocked | receive input, driven from 50 ohm |
 | RFOUT | output | RF, DC blocked | to the 50 ohm next-stage input |
 | TEST | input | RF, DC blocked | tester CW tone, -10 dBm available at 10 GHz |
-| TEST_EN | input | 1.2 V logic | high connects the tone and both test terminations |
+| TEST_EN | input | 1.2 V logic | high connects the tone, both test terminations and the replica path |
 | DET_P, DET_N | output | DC | output detector and its replica, read as DET_P minus DET_N |
-| REF_P, REF_N | output | DC | reference detector on TEST and its replica, read as REF_P minus REF_N |
+| REF_P, REF_N | output | DC | reference detector on the replica of the input test path, and its unfed replica, read as REF_P minus REF_N |
 | VCC | supply | 1.9 to 2.1 V | every block |
 | VDDL | supply | 1.08 to 1.32 V | switch drivers only |
 | GND | ground | 0 V | substrate and return |
@@ -33,7 +33,7 @@ You supply VCC from 1.9 to 2.1 V and VDDL from 1.08 to 1.32 V, and the block hol
 
 Each figure below is the worst over this run's simulations at that corner, against the specification's limit from signoff/nisla_front.limits.toml. A figure in bold misses its limit, and a stretch row gates nothing. The Source column gives the netlist that the figure was simulated on.
 
-A figure tagged extracted was simulated with lna_core, the drawn core with both stages and their bias, as the netlist that Magic extracts from its layout, which adds 1221 fF of wiring capacitance in this run. The inductors stay lumped models outside the core, and the blocks that are not drawn, test_inject and power_detector, stay schematics. The tag is read from the cells.spice of every run of the row's bench.
+A figure tagged extracted was simulated with lna_core, the drawn core with both stages and their bias, as the netlist that Magic extracts from its layout, which adds 1502 fF of wiring capacitance in this run. The inductors stay lumped models outside the core, and the blocks that are not drawn, test_inject and power_detector, stay schematics. The tag is read from the cells.spice of every run of the row's bench.
 
 A figure tagged model comes from the Verilog-A model of the two stages.
 
@@ -43,22 +43,22 @@ Note that signoff's own table of this run (spec/values.csv and spec/table.md) gi
 
 | Row | Limit | tt | slow | slow_hot | fast | Source |
 |---|---|---|---|---|---|---|
-| S21 from 9 to 11 GHz, at the pads (s21) | at least 15 dB | 16.90 | 16.35 | 16.00 | 17.52 | extracted |
-| Noise figure at 10 GHz, from .noise (nf) | at most 3.5 dB | 2.158 | 2.085 | 3.095 | 1.423 | extracted |
-| S11 from 9 to 11 GHz, at the pads (s11) | at most -8 dB | -12.33 | -13.23 | -14.28 | -9.79 | extracted |
-| Input P1dB at 10 GHz, from a stepped-drive transient (ip1db) | at least -10 dBm | -5.539 | -7.047 | -6.684 | -4.922 | extracted |
-| Rollett K from 0.1 to 40 GHz, above 1 (stability_k) | at least 1 | 794 | 633 | 582 | 1039 | extracted |
-| Stability factor mu from 0.1 to 40 GHz, above 1 (stability_mu) | at least 1 | 1.074 | 1.069 | 1.067 | 1.083 | extracted |
-| Test-mode gain against S21 at 10 GHz, 27 C, no trim (testmode) | at most 1.5 dB | 0.4305 | 0.6462 | n/a | 0.7440 | extracted |
-| Supply power at typical, from a transient (power) | at most 90 mW | 71.00 | n/a | n/a | n/a | extracted |
-| Largest HBT collector-emitter voltage at DC (vce_dc) | at most 1.5 V | 1.366 | 1.386 | 1.343 | 1.413 | extracted |
-| Largest HBT collector-base peak at P1dB drive (vcb_peak) | at most 3 V | 2.150 | 1.605 | 1.637 | 2.507 | extracted |
-| Whole front end in a transient, gain at 10 GHz, typical (function_typ) | at least 15 dB | 17.28 | n/a | n/a | n/a | extracted |
-| Whole front end in a transient, gain at 10 GHz (function) | at least 15 dB | 17.28 | 16.71 | 16.37 | 17.91 | extracted |
-| Supply current within 2 % of its final value after the supply ramp (startup) | at most 1000 ns | 246.6 | 230.5 | 320.8 | 170.8 | extracted |
-| Model against transistors, S21 at 10 GHz (model_s21) | at most 1 dB | 0.02040 | 0.03100 | 0.03380 | 0.01110 | model |
-| IIP3 at 10 GHz, from the model (iip3, stretch) | at least -1 dBm | 3.482 | 0.199 | 3.224 | 1.628 | model |
-| Noise figure added by the off test switch (nf_switch, stretch) | at most 0.3 dB | 0.05141 | 0.03607 | 0.02452 | 0.05739 | extracted |
+| S21 from 9 to 11 GHz, at the pads (s21) | at least 15 dB | 16.84 | 16.29 | 15.94 | 17.47 | extracted |
+| Noise figure at 10 GHz, from .noise (nf) | at most 3.5 dB | 2.173 | 2.098 | 3.114 | 1.435 | extracted |
+| S11 from 9 to 11 GHz, at the pads (s11) | at most -8 dB | -12.28 | -13.22 | -14.27 | -9.74 | extracted |
+| Input P1dB at 10 GHz, from a stepped-drive transient (ip1db) | at least -10 dBm | -5.537 | -7.054 | -6.643 | -4.839 | extracted |
+| Rollett K from 0.1 to 40 GHz, above 1 (stability_k) | at least 1 | 456.8 | 353.2 | 327.4 | 628.3 | extracted |
+| Stability factor mu from 0.1 to 40 GHz, above 1 (stability_mu) | at least 1 | 1.074 | 1.068 | 1.067 | 1.083 | extracted |
+| Test-mode gain against S21 at 10 GHz, 27 C, no trim (testmode) | at most 1.5 dB | 0.1840 | 0.1758 | n/a | 0.1667 | extracted |
+| Supply power at typical, from a transient (power) | at most 90 mW | 71.13 | n/a | n/a | n/a | extracted |
+| Largest HBT collector-emitter voltage at DC (vce_dc) | at most 1.5 V | 1.363 | 1.383 | 1.340 | 1.411 | extracted |
+| Largest HBT collector-base peak at P1dB drive (vcb_peak) | at most 3 V | 2.109 | 1.584 | 1.624 | 2.461 | extracted |
+| Whole front end in a transient, gain at 10 GHz, typical (function_typ) | at least 15 dB | 17.23 | n/a | n/a | n/a | extracted |
+| Whole front end in a transient, gain at 10 GHz (function) | at least 15 dB | 17.23 | 16.66 | 16.32 | 17.86 | extracted |
+| Supply current within 2 % of its final value after the supply ramp (startup) | at most 1000 ns | 316.8 | 305.9 | 391.6 | 248.1 | extracted |
+| Model against transistors, S21 at 10 GHz (model_s21) | at most 1 dB | 0.01800 | 0.02830 | 0.03070 | 0.00890 | model |
+| IIP3 at 10 GHz, from the model (iip3, stretch) | at least -1 dBm | 3.409 | 0.141 | 3.266 | 1.566 | model |
+| Noise figure added by the off test switch (nf_switch, stretch) | at most 0.3 dB | 0.05161 | 0.03614 | 0.02449 | 0.05771 | extracted |
 | Self-checking bench of the trim logic around the model, failures (logic_bench) | at most 0 | not measured in this run | n/a | n/a | n/a | not measured in this run |
 | Outputs of the trim logic that are unknown after reset, in Icarus (logic_reset) | at most 0 | not measured in this run | n/a | n/a | n/a | not measured in this run |
 | Routing violations of the trim logic after the kit's stock OpenROAD flow (flow_violations) | at most 0 | not measured in this run | n/a | n/a | n/a | not measured in this run |
@@ -85,17 +85,21 @@ The project holds the block to these rows of its own as well, from signoff/nisla
 
 | Row | Limit | tt | slow | slow_hot | fast | Source |
 |---|---|---|---|---|---|---|
-| Both stages' currents through their load inductors within 5 % of the circuit's own operating point after a 10 ns and a 1 ms VCC ramp, and an operating point near zero fails (startup_bias) | at most 5 % | 2.616e-06 | 2.498e-05 | 6.850e-06 | 2.794e-05 | extracted |
-| RFOUT load switch's gate with VCC up and VDDL held at 0 V, so the load stays off (vddl_absent) | at most 0.1 V | 4.998e-06 | 1.459e-05 | 1.853e-05 | 8.329e-07 | extracted |
-| Smallest detector difference, tone on less tone off, at a -10 dBm tone, both detectors and both needles (testmode_delta) | at least 5 mV | 9.33 | 8.40 | n/a | 9.53 | extracted |
-| Model against transistors, IIP3 from two tones at 9.95 and 10.05 GHz and -25 dBm each through the whole front end (model_iip3) | at most 1 dB | 0.1095 | 0.4093 | 0.6467 | 0.0874 | model |
-| Supply power at typical in every fixed-seed mismatch sample (power_mismatch) | at most 90 mW | 88.02 | n/a | n/a | n/a | extracted |
-| S21 from 9 to 11 GHz in every fixed-seed mismatch sample at the corner where it is lowest (s21_mismatch) | at least 15 dB | n/a | n/a | 15.53 | n/a | extracted |
-| Supply current settles after both VCC ramps in every fixed-seed mismatch sample, so every sample must run through (startup_mismatch) | at most 1000 ns | 264.6 | 251.8 | 335.7 | 190.3 | extracted |
-| Stage 1 current through its load inductor, sigma over mean of the mismatch samples (stage1_spread, stretch) | at most 0.1 | **0.1274** | n/a | n/a | n/a | extracted |
-| Stage 2 current through its load inductor, sigma over mean of the mismatch samples (stage2_spread, stretch) | at most 0.1 | **0.1064** | n/a | n/a | n/a | extracted |
+| Both stages' currents through their load inductors within 5 % of the circuit's own operating point after a 10 ns and a 1 ms VCC ramp, and an operating point near zero fails (startup_bias) | at most 5 % | 1.274e-05 | 5.055e-05 | 1.733e-05 | 4.866e-05 | extracted |
+| RFOUT load switch's gate with VCC up and VDDL held at 0 V, so the load stays off (vddl_absent) | at most 0.1 V | 4.835e-06 | 1.462e-05 | 1.828e-05 | 8.090e-07 | extracted |
+| Smallest detector difference, tone on less tone off, at a -10 dBm tone, both detectors and both needles (testmode_delta) | at least 5 mV | 7.384 | 7.584 | n/a | 7.319 | extracted |
+| Test-mode gain against S21 at 10 GHz, 27 C, no trim, the accuracy that the gain trim needs: its trimmed spread is this error's window plus one step (testmode_accuracy, stretch) | at most 0.35 dB | 0.1840 | 0.1758 | n/a | 0.1667 | extracted |
+| Model against transistors, IIP3 from two tones at 9.95 and 10.05 GHz and -25 dBm each through the whole front end (model_iip3) | at most 1 dB | 0.2530 | 0.4277 | 0.7020 | 0.0739 | model |
+| Supply power at typical in every fixed-seed mismatch sample (power_mismatch) | at most 90 mW | 76.69 | n/a | n/a | n/a | extracted |
+| S21 from 9 to 11 GHz in every fixed-seed mismatch sample at the corner where it is lowest (s21_mismatch) | at least 15 dB | n/a | n/a | 15.62 | n/a | extracted |
+| Supply current settles after both VCC ramps in every fixed-seed mismatch sample, so every sample must run through (startup_mismatch) | at most 1000 ns | 342.9 | 334.1 | 441.3 | 254.4 | extracted |
+| Smallest Vce of the HBTs that are not diode-connected, at the end of both VCC ramps: Q1 to Q4, the PTAT pair's qb, and both detectors' rectifiers and replicas. The mirror references, whose collectors reach their bases through the compensation resistor, the pair's qa and the detectors' bias copies are diode-connected and left out (vce_min) | at least 0.3 V | 0.6074 | 0.4926 | 0.4873 | 0.6666 | extracted |
+| Stage 1 current through its load inductor, sigma over mean of the mismatch samples (stage1_spread, stretch) | at most 0.1 | **0.1095** | n/a | n/a | n/a | extracted |
+| Stage 2 current through its load inductor, sigma over mean of the mismatch samples (stage2_spread, stretch) | at most 0.1 | 0.08208 | n/a | n/a | n/a | extracted |
 
 The row testmode_delta runs at 27 C and at 1.9 and 2.1 V with 6 mismatch samples, on the process and models of the corners tt, slow and fast, and each of its columns gives the worst of that corner's runs.
+
+The row testmode_accuracy runs at 27 C and at 1.9 and 2.1 V with 6 mismatch samples, on the process and models of the corners tt, slow and fast, and each of its columns gives the worst of that corner's runs.
 
 The row power_mismatch runs with 10 mismatch samples, on the process and models of the corners tt, and each of its columns gives the worst of that corner's runs.
 
@@ -103,11 +107,13 @@ The row s21_mismatch runs with 10 mismatch samples, on the process and models of
 
 The row startup_mismatch runs with 10 mismatch samples, on the process and models of the corners tt, slow, slow_hot and fast, and each of its columns gives the worst of that corner's runs.
 
+The row vce_min runs with 10 mismatch samples, on the process and models of the corners tt, slow, slow_hot and fast, and each of its columns gives the worst of that corner's runs.
+
 The row stage1_spread runs with 10 mismatch samples, judged on their sigma/mean, on the process and models of the corners tt, and each of its columns gives the worst of that corner's runs.
 
 The row stage2_spread runs with 10 mismatch samples, judged on their sigma/mean, on the process and models of the corners tt, and each of its columns gives the worst of that corner's runs.
 
-The drawn core alone is judged by signoff/lna_core.toml in the run in `build/signoff/lna_core`, whose report.json gives the verdict PASS. There DRC passes (no violation), LVS passes (56 devices and 10 ports match) and PEX passes (1221 fF and 0 resistors of wiring). The core covers 38372 um2, and its row s21_core (S21 from 9 to 11 GHz at the pads, with lna_core extracted from its layout) gives 16 dB at worst, at slow_hot, against at least 15 dB.
+The drawn core alone is judged by signoff/lna_core.toml in the run in `build/signoff/lna_core`, whose report.json gives the verdict PASS. There DRC passes (no violation), LVS passes (56 devices and 10 ports match) and PEX passes (1502 fF and 0 resistors of wiring). The core covers 38372 um2, and its row s21_core (S21 from 9 to 11 GHz at the pads, with lna_core extracted from its layout) gives 15.94 dB at worst, at slow_hot, against at least 15 dB.
 
 ## Curves over the corners
 
@@ -127,29 +133,30 @@ The drawn core alone is judged by signoff/lna_core.toml in the run in `build/sig
 
 A production tester confirms the gain with one CW source on TEST and a DC meter on the two differential outputs, with RFIN and RFOUT left uncontacted. You follow these steps, from the Test mode section of the nisla-front README:
 
-1. Set TEST_EN high and wait at least 1 us. The mode change moves the RFOUT pad node through the test load's DC block, and the output detector's reading settles within 20 uV of its final value in at most 326 ns over the four corners (`signoff sim signoff/nisla_front.toml mode_change --corner tt,slow,slow_hot,fast --samples 0`, extracted core). That bench has no row, so `signoff run` leaves it out.
+1. Set TEST_EN high and wait at least 1 us. The mode change moves the RFOUT pad node through the test load's DC block, and the output detector's reading settles within 20 uV of its final value in at most 350 ns over the four corners (`signoff sim signoff/nisla_front.toml mode_change --corner tt,slow,slow_hot,fast --samples 0`, extracted core). That bench has no row, so `signoff run` leaves it out.
 2. Read V0 = DET_P - DET_N and R0 = REF_P - REF_N with the tone off.
-3. Turn on a 10 GHz tone of -10 dBm available at TEST, or up to -7 dBm, and wait at least 1 us. The testmode bench reads 75 ns after the tone starts.
+3. Turn on a tone of -10 to -8 dBm available at TEST, within 100 MHz of 10 GHz, and wait at least 1 us. The testmode bench reads 75 ns after the tone starts.
 4. Read V1 and R1 again, and form the differences V1 - V0 and R1 - R0. Each difference removes that detector's offset and its replica's mismatch.
+5. If either difference is below 5 mV, raise the tone by 2 dB and go back to step 2. If either is above 150 mV, lower it by 2 dB. Such a reading lies outside the detectors' square-law range and gives no gain, and nisla/detector.py rejects it with a message that says which way to move the tone. On a hot part, near 85 C, start at -8 dBm, because the reference difference there lies near 5.7 mV at -10 dBm.
 
-Each tap amplitude A follows from its detector's difference through the law V1 - V0 = law_gain Vt ln I0(A/Vt) at 27 C, and the gain is 20 log10(A_out/A_ref) less ratio_db. Every die uses the same constants, law_gain of 10.44 and ratio_db of -16.84 dB (nisla/constants.py), with no trim. The specification holds the reading at 27 C.
+Each tap amplitude A follows from its detector's difference through the law V1 - V0 = law_gain Vt ln I0(A/Vt) at 27 C, and the gain is 20 log10(A_out/A_ref) less ratio_db. Every die uses the same constants, law_gain of 10.22 and ratio_db of -11.3 dB (nisla/constants.py), with no trim. The specification holds the reading at 27 C.
 
-Away from 27 C and 10 GHz the reading was run at tt without mismatch (doc/testmode_conditions.md, `make testmode-conditions`, extracted core). From -40 to 85 C its error against S21 at 10 GHz lies between -0.30 and -0.15 dB, against -0.25 dB at 27 C, because the ratio of two like detectors cancels most of the law's move with temperature. The tone's frequency moves it by +0.23 dB at 9.9 GHz and -0.23 dB at 10.1 GHz, about 2.3 dB per GHz, so hold the tone within 40 MHz of 10 GHz to keep that share under 0.1 dB.
+Away from 27 C and 10 GHz the reading was run at tt without mismatch (doc/testmode_conditions.md, `make testmode-conditions`, extracted core). From -40 to 85 C its error against S21 at 10 GHz lies between -0.07 and +0.05 dB, against +0.02 dB at 27 C, because the ratio of two like detectors cancels most of the law's move with temperature. The tone's frequency moves it by +0.02 dB at 9.9 GHz and -0.05 dB at 10.1 GHz, about 0.5 dB per GHz, so hold the tone within 100 MHz of 10 GHz to keep that share under 0.1 dB.
 
 Keep RFIN unconnected while you test. With RFIN also terminated in 50 ohm on a board, the coupler's current divides into one more load and the reading falls well outside the specification's accuracy. The README's Test mode section gives that case's run (`make board`), which is not part of this signoff run.
 
 ### Accuracy in this run
 
-The testmode bench of this run drove a -10 dBm tone into TEST through a needle of 0 nH and then 1 nH with the same mismatch sample, and compared each implied gain with S21 at 10 GHz of that sample, on the extracted netlist. It ran 36 times. The row testmode takes the larger error of the two needles, and its limit is at most 1.5 dB. The largest error, 0.744 dB, is at fast, 27 C, 2.1 V, sample 6.
+The testmode bench of this run drove a -10 dBm tone into TEST through a needle of 0 nH and then 1 nH with the same mismatch sample, and compared each implied gain with S21 at 10 GHz of that sample, on the extracted netlist. It ran 36 times. The row testmode takes the larger error of the two needles, and its limit is at most 1.5 dB. The largest error, 0.184 dB, is at tt, 27 C, 1.9 V, sample 2.
 
 | Corner | VCC (V) | Runs | S21 at 10 GHz (dB) | Implied gain, 0 nH (dB) | Implied gain, 1 nH (dB) | Largest error (dB) |
 |---|---|---|---|---|---|---|
-| tt | 1.9 | 6 | 16.83 to 17.66 | 16.67 to 17.66 | 16.67 to 17.66 | 0.427 |
-| tt | 2.1 | 6 | 16.90 to 17.72 | 16.70 to 17.67 | 16.70 to 17.67 | 0.431 |
-| slow | 1.9 | 6 | 16.12 to 17.00 | 16.32 to 17.40 | 16.32 to 17.41 | 0.646 |
-| slow | 2.1 | 6 | 16.19 to 17.07 | 16.35 to 17.41 | 16.35 to 17.42 | 0.560 |
-| fast | 1.9 | 6 | 17.38 to 18.13 | 16.90 to 17.79 | 16.90 to 17.80 | 0.741 |
-| fast | 2.1 | 6 | 17.44 to 18.19 | 16.93 to 17.79 | 16.93 to 17.80 | 0.744 |
+| tt | 1.9 | 6 | 16.89 to 17.40 | 16.80 to 17.44 | 16.82 to 17.46 | 0.184 |
+| tt | 2.1 | 6 | 16.96 to 17.47 | 16.83 to 17.47 | 16.86 to 17.50 | 0.162 |
+| slow | 1.9 | 6 | 16.17 to 16.72 | 16.04 to 16.74 | 16.06 to 16.76 | 0.138 |
+| slow | 2.1 | 6 | 16.25 to 16.80 | 16.07 to 16.78 | 16.09 to 16.80 | 0.176 |
+| fast | 1.9 | 6 | 17.42 to 17.90 | 17.32 to 17.89 | 17.35 to 17.92 | 0.167 |
+| fast | 2.1 | 6 | 17.49 to 17.97 | 17.35 to 17.92 | 17.39 to 17.96 | 0.155 |
 
 ![Implied test-mode gain against S21](datasheet/testmode.png)
 
@@ -167,23 +174,23 @@ models/nisla_front.va is the front end's two stages in cascade at 10 GHz, each w
 
 | Corner | S21 at 10 GHz, extracted (dB) | S21 at 10 GHz, model (dB) | Difference (dB) | IIP3, two tones, extracted (dBm) | IIP3, model (dBm) | Difference (dB) |
 |---|---|---|---|---|---|---|
-| tt | 17.29 | 17.27 | 0.020 | 3.59 | 3.48 | 0.11 |
-| slow | 16.72 | 16.69 | 0.031 | 0.61 | 0.20 | 0.41 |
-| slow_hot | 16.38 | 16.35 | 0.034 | 3.87 | 3.22 | 0.65 |
-| fast | 17.92 | 17.91 | 0.011 | 1.54 | 1.63 | 0.09 |
+| tt | 17.24 | 17.22 | 0.018 | 3.66 | 3.41 | 0.25 |
+| slow | 16.67 | 16.64 | 0.028 | 0.57 | 0.14 | 0.43 |
+| slow_hot | 16.33 | 16.30 | 0.031 | 3.97 | 3.27 | 0.70 |
+| fast | 17.87 | 17.86 | 0.009 | 1.49 | 1.57 | 0.07 |
 
 The fitted stages, all from the model (gain between 50 ohm, P1dB as available input power, IIP3 of the third-order term alone):
 
 | Corner | Stage | Gain (dB) | NF (dB) | Input P1dB (dBm) | IIP3 (dBm) |
 |---|---|---|---|---|---|
-| tt | 1 | 7.17 | 1.80 | -3.58 | 4.17 |
-| tt | 2 | 10.09 | 2.22 | 2.14 | 17.74 |
-| slow | 1 | 6.41 | 1.69 | -5.91 | 1.18 |
-| slow | 2 | 10.28 | 2.08 | 0.74 | 11.94 |
-| slow_hot | 1 | 6.04 | 2.57 | -5.73 | 3.60 |
-| slow_hot | 2 | 10.31 | 2.86 | 0.78 | 18.21 |
-| fast | 1 | 8.14 | 1.20 | -1.87 | 2.80 |
-| fast | 2 | 9.76 | 1.62 | 3.15 | 14.78 |
+| tt | 1 | 7.14 | 1.82 | -3.58 | 4.18 |
+| tt | 2 | 10.08 | 2.23 | 2.15 | 17.54 |
+| slow | 1 | 6.37 | 1.70 | -5.93 | 1.19 |
+| slow | 2 | 10.27 | 2.09 | 0.73 | 11.92 |
+| slow_hot | 1 | 6.01 | 2.59 | -5.73 | 3.68 |
+| slow_hot | 2 | 10.29 | 2.86 | 0.78 | 18.01 |
+| fast | 1 | 8.10 | 1.21 | -1.88 | 2.79 |
+| fast | 2 | 9.76 | 1.63 | 3.17 | 14.59 |
 
 ![The model against the transistors](datasheet/model.png)
 
