@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, a second review of the plan added cases R1 to R5, a review of the ratio reading added cases 11 to 14, a review of the signed-off front end added cases 15 to 19 and R6, and a review of the core on silicon terms and of the replica reading added cases 25 to 33. The gain trim's cases 20 to 24 and the model's case 29 are not built yet, and signoff/pending lists the trim. Each finding below has its failing case, its severity, the fix, and the row or run that covers it, with what that run showed. Figures are from the CI run of ``signoff run signoff/nisla_front.toml`` on this tree, with lna_core extracted from its layout, the lead model of its drawn leads in place, and test_inject and power_detector as schematics, unless another bench is named. The named block benches (inject, ratio) are ``signoff sim`` runs on this tree.
+The plan was reviewed against the specification before design work, a second review of the plan added cases R1 to R5, a review of the ratio reading added cases 11 to 14, a review of the signed-off front end added cases 15 to 19 and R6, and a review of the core on silicon terms and of the replica reading added cases 25 to 33. The gain trim's cases 20 to 24 are not built yet, and signoff/pending lists the trim. Case 29, the model past P1dB, has its row below and is not fixed yet. Each finding below has its failing case, its severity, the fix, and the row or run that covers it, with what that run showed. Figures are from the CI run of ``signoff run signoff/nisla_front.toml`` on this tree, with lna_core extracted from its layout, the lead model of its drawn leads in place, and test_inject and power_detector as schematics, unless another bench is named. The named block benches (inject, ratio) are ``signoff sim`` runs on this tree.
 
 .. list-table::
    :header-rows: 1
@@ -182,6 +182,12 @@ The plan was reviewed against the specification before design work, a second rev
      - The stages are drawn for 22 and 42 mA, 18 % above mean plus three sigma at fast, 85 C and 1.9 V (18.6 and 35.6 mA over 20 samples). Every emitter has its own collector stack in place of heavy end stacks, stage 1 has Metal3 and Metal4 straps, and TopMetal sheets carry c1 and c2. ``make density`` solves each stage's plates, straps and via stacks as a resistor network from the drawn GDS, and its solver has known-answer tests.
      - ``make density`` in CI; tests/test_density.py
      - 55 solved parts and 33 paths within the limits. Stage 1 reaches its first limit at 24.9 mA and stage 2 at 56.0 mA.
+   * - 29
+     - The model's stage 1 takes an expanding fifth-order term to reach its fitted P1dB and has no turning point, so its gain grows without bound past P1dB, the front end's P1dB from the model comes out 0.6 to 2.0 dB early, its quadrature term rings the integrator above P1dB, and its S21 is flat where the transistors' falls 0.65 dB across the band.
+     - high
+     - Not fixed yet. The plan fits each stage's large-signal curve to steps as long as the p1db bench's, saturates it past its range, and gives the gain the transistors' slope across the band.
+     - not covered yet; the model's own rows on its compression and its S21 at 9 and 11 GHz come with the repair
+     - the model bench of the CI run still holds S21 at 10 GHz within 0.031 dB and IIP3 within 0.70 dB (rows model_s21 and model_iip3), which does not test the model past P1dB.
    * - 30
      - A larger replica coupler makes the replica node follow C as about C to the power 0.75 against 0.99 on the amplified path, and its switch ten times more, so about 0.3 dB stays at slow.
      - high
