@@ -12,6 +12,7 @@ RFIN ─ pad ──────────────────────�
                                                           bias 1 ◄── bias_core ──► bias 2
                                                  └────────────── lna_core (drawn) ───────┘
 ```
+
 The inductors are lumped models with a Q of 12 at 10 GHz (models/inductor_q12.sp) and stay outside lna_core. The extraction of the drawn core gives capacitance only, so the series inductance and resistance of its RF port leads, emitter returns and base buses are a lead model (models/lna_core_leads.sp), generated from the drawn geometry and placed between the lumped inductors and lna_core in every bench. The DC blocks, the interstage capacitor, the couplers and the detector taps' shunts are cap_cmim.
 
 ## Results
@@ -62,7 +63,7 @@ doc/sparams.png is written by doc/plot_sparams.py from the same run.
 |---|---|---|---|
 | RFIN | input | RF, DC blocked | receive input, driven from 50 ohm |
 | RFOUT | output | RF, DC blocked | to the 50 ohm next-stage input |
-| TEST | input | RF, DC blocked | tester CW tone, -10 dBm available at 10 GHz |
+| TEST | input | RF, DC blocked | tester CW tone, -10 to -8 dBm available within 100 MHz of 10 GHz |
 | TEST_EN | input | 1.2 V logic | high connects the tone, both test terminations and the replica path |
 | DET_P, DET_N | output | DC | output detector and its replica, read as DET_P minus DET_N |
 | REF_P, REF_N | output | DC | reference detector on the replica of the input test path, and its unfed replica, read as REF_P minus REF_N |

@@ -10,7 +10,7 @@ nisla-front is an X-band receive front end on IHP SG13G2 whose two npn13G2 casco
 |---|---|---|---|
 | RFIN | input | RF, DC blocked | receive input, driven from 50 ohm |
 | RFOUT | output | RF, DC blocked | to the 50 ohm next-stage input |
-| TEST | input | RF, DC blocked | tester CW tone, -10 dBm available at 10 GHz |
+| TEST | input | RF, DC blocked | tester CW tone, -10 to -8 dBm available within 100 MHz of 10 GHz |
 | TEST_EN | input | 1.2 V logic | high connects the tone, both test terminations and the replica path |
 | DET_P, DET_N | output | DC | output detector and its replica, read as DET_P minus DET_N |
 | REF_P, REF_N | output | DC | reference detector on the replica of the input test path, and its unfed replica, read as REF_P minus REF_N |
