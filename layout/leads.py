@@ -45,10 +45,6 @@ LAYERS = {
     "M1": 8, "M2": 10, "M3": 30, "M4": 50, "M5": 67, "TM1": 126, "TM2": 134,
     "Via1": 19, "Via2": 29, "Via3": 49, "Via4": 66, "TopVia1": 125, "TopVia2": 133,
 }
-# ohm a square, section 2.13
-SHEET = {"M1": 0.110, "M2": 0.088, "M3": 0.088, "M4": 0.088, "M5": 0.088, "TM1": 0.018, "TM2": 0.011}
-# ohm a cut, section 2.14
-CUT = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
 # bottom and top of each metal above Activ in um, section 2.16
 HEIGHT = {
     "M1": (0.64, 1.06), "M2": (1.60, 2.09), "M3": (2.63, 3.12), "M4": (3.66, 4.15),
@@ -91,7 +87,7 @@ def segment(item, regions, dbu):
         width = across(regions[metal], item["box"], item["along"], dbu)
         if width <= 0:
             raise LeadError(f"{item['port']} {item['name']}: no {metal} drawn across it")
-        conductance += width / (SHEET[metal] * length)
+        conductance += width / (density.SHEET[metal] * length)
         widest = max(widest, width)
     thickness = max(HEIGHT[m][1] for m in item["metals"]) - min(HEIGHT[m][0] for m in item["metals"])
     share = 1 / 3 if item.get("spread") else 1.0
@@ -109,7 +105,7 @@ def stack(item, regions, dbu):
         count = regions[name].inside(area).count()
         if count == 0:
             raise LeadError(f"{item['port']} {item['name']}: no {name} cut drawn")
-        total += CUT[name] / count
+        total += density.CUT_OHM[name] / count
     return total
 
 
