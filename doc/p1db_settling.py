@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nisla import bench, p1db, power, waveform  # noqa: E402
+from nisla import bench, p1db, waveform  # noqa: E402
 from nisla.errors import InputError  # noqa: E402
 from nisla.signoff_run import bench_folders, read_figures, read_netlists, require  # noqa: E402
 
@@ -53,36 +53,31 @@ def settle_after(start, times, values, final, band):
 
 def step_table(long_folder, short_folder):
     """Settling of each step of the long schedule, and the short schedule's gain against it."""
-    table = waveform.read_wrdata(long_folder / "p1db.dat")
-    time = waveform.column(table, "time", long_folder / "p1db.dat")
-    source = waveform.Waveform(time, table["v(src)"])
-    output = waveform.Waveform(time, table["v(rfout)"])
-    junctions = {name: waveform.Waveform(time, values) for name, values in table.items()
+    sweep = p1db.read_sweep(long_folder / "p1db.dat", long_folder / "p1db_steps.txt",
+                            FREQUENCY, SETTLE_SHARE)
+    time = sweep.table["time"]
+    source = waveform.Waveform(time, sweep.table["v(src)"])
+    output = waveform.Waveform(time, sweep.table["v(rfout)"])
+    junctions = {name: waveform.Waveform(time, values) for name, values in sweep.table.items()
                  if name.startswith("vcb_")}
-    lengths = p1db.read_schedule(long_folder / "p1db_steps.txt")
-    windows = p1db.schedule_windows(time[-1], lengths, SETTLE_SHARE)
     short = p1db.read_sweep(short_folder / "p1db.dat", short_folder / "p1db_steps.txt",
                             FREQUENCY, SETTLE_SHARE)
-    if len(short.windows) != len(windows):
-        raise InputError(f"{short_folder}: {len(short.windows)} steps against {len(windows)} "
+    if len(short.windows) != len(sweep.windows):
+        raise InputError(f"{short_folder}: {len(short.windows)} steps against {len(sweep.windows)} "
                          f"in {long_folder}")
 
     rows = []
-    for index, ((window_start, stop), length) in enumerate(zip(windows, lengths)):
-        start = stop - length
-
+    starts = [0.0] + [stop for _, stop in sweep.windows[:-1]]
+    for index, (start, (window_start, stop)) in enumerate(zip(starts, sweep.windows)):
         # Gain and bias in slices from the step's start
         slices = np.arange(start, stop - SLICE / 2, SLICE)
-        gains = [float(power.load_power_dbm(output.fundamental(FREQUENCY, at, at + SLICE))
-                       - power.available_power_dbm(source.fundamental(FREQUENCY, at, at + SLICE)))
-                 for at in slices]
-        available = float(power.available_power_dbm(source.fundamental(FREQUENCY, window_start, stop)))
-        final = float(power.load_power_dbm(output.fundamental(FREQUENCY, window_start, stop))) - available
+        _, gains = p1db.step_gains(source, output, FREQUENCY, [(at, at + SLICE) for at in slices])
+        final = sweep.gain_db[index]
         gain_settle = settle_after(start, slices, gains, final, GAIN_BAND_DB)
         bias_settle = max(settle_after(start, slices, [junction.mean(at, at + SLICE) for at in slices],
                                        junction.mean(window_start, stop), BIAS_BAND_V)
                           for junction in junctions.values())
-        rows.append((available, final, gain_settle, bias_settle, short.gain_db[index] - final))
+        rows.append((sweep.input_dbm[index], final, gain_settle, bias_settle, short.gain_db[index] - final))
     return rows
 
 
