@@ -83,34 +83,21 @@ def test_p1db_post_peak_in_either_column(run_folder, post_script):
     assert figures["vcb_peak_v"] == pytest.approx(1.9, abs=1e-9)
 
 
-@pytest.mark.parametrize("change, message", [
-    (lambda text: text[:-30], "truncated"),
-    (lambda text: text.replace("-1.", "-l.", 1), "not a number"),
-    (lambda text: "", "empty"),
-    (lambda text: text.replace("vcb_q3", "ib_q3").replace("vcb_q4", "ib_q4"), "no vcb_* vector"),
-    (lambda text: text.replace("v(src)", "v(in)"), "no vector 'v(src)'"),
+@pytest.mark.parametrize("name, change, message", [
+    ("p1db.dat", lambda text: text[:-30], "truncated"),
+    ("p1db.dat", lambda text: text.replace("-1.", "-l.", 1), "not a number"),
+    ("p1db.dat", lambda text: "", "empty"),
+    ("p1db.dat", lambda text: text.replace("vcb_q3", "ib_q3").replace("vcb_q4", "ib_q4"), "no vcb_* vector"),
+    ("p1db.dat", lambda text: text.replace("v(src)", "v(in)"), "no vector 'v(src)'"),
+    ("p1db_steps.txt", lambda text: text.replace("0.2", "0.25"), "not at the end of the 9 steps of 2.25 ns"),
+    ("p1db_steps.txt", lambda text: text.replace("step_2_ns = 0.2", "step_2_ns = 0.3").replace(
+        "step_3_ns = 0.2", "step_3_ns = 0.1"), "steps do not match the drive"),
+    ("p1db_steps.txt", lambda text: text.replace("step_9_ns", "step_10_ns"), "expected the lines"),
+    ("p1db_steps.txt", lambda text: text.replace("step_1_ns = 0.2", "step_1_ns = -0.2"), "not positive"),
 ])
-def test_p1db_post_bad_input_fails(run_folder, post_script, change, message):
+def test_p1db_post_bad_input_fails(run_folder, post_script, name, change, message):
     folder = run_folder(P1DB_FILES)
-    path = folder / "p1db.dat"
-    path.write_text(change(path.read_text()))
-
-    status, figures, errors = post_script("p1db_post.py", folder, *P1DB_ARGUMENTS)
-    assert status != 0 and not figures
-    assert message in errors
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("0.2", "0.25"), "not at the end of the 9 steps of 2.25 ns"),
-    (lambda text: text.replace("step_2_ns = 0.2", "step_2_ns = 0.3").replace("step_3_ns = 0.2",
-                                                                         "step_3_ns = 0.1"),
-     "steps do not match the drive"),
-    (lambda text: text.replace("step_9_ns", "step_10_ns"), "expected the lines"),
-    (lambda text: text.replace("step_1_ns = 0.2", "step_1_ns = -0.2"), "not positive"),
-])
-def test_p1db_post_wrong_schedule_fails(run_folder, post_script, change, message):
-    folder = run_folder(P1DB_FILES)
-    path = folder / "p1db_steps.txt"
+    path = folder / name
     path.write_text(change(path.read_text()))
 
     status, figures, errors = post_script("p1db_post.py", folder, *P1DB_ARGUMENTS)
