@@ -51,22 +51,6 @@ The rows judge the extracted core. Its figures below are from the startup bench,
 
 Over all 30 samples at tt the power has a mean of 73.1 mW, a sigma of 5.2 mW and a worst of 84.7 mW; at slow_hot the settling reaches 425 ns and the stages carry at most 13.99 and 27.48 mA. The extracted netlist holds the eight qa as one device of nx=8: signoff rebuilds each npn13G2 from Magic's single-emitter devices and writes parallel devices that share every net as one device whenever their count equals an Nx of the schematic, here qb's 8, while Magic's own netlist lists the eight apart. These runs therefore draw qa once where the chip has eight, and the spread above is pessimistic against the chip. The draws also fall on the instances in the order of the extracted netlist, so a drawing with other devices gives each seed other draws: with one finger a unit the same ten seeds at tt reached 88.0 mW. S21 from 9 to 11 GHz at slow_hot is at least 15.68 dB in every sample (sample 3), against 16.01 dB with no mismatch (`signoff sim signoff/nisla_front.toml sp --corner slow_hot --samples 10`). With the same rdelta the schematic core gives 8.1 and 8.1 % at tt and a worst power of 79.3 mW (`signoff sim signoff/nisla_front.toml startup --corner tt --samples 10 --schematic`). The core current was lowered by 10 % from the design below for the power at tt: its nominal 71.2 mW lies about 3.5 sigma of the extracted spread below 90 mW (design note Mismatch power on the extracted core).
 
-The figures below are from the startup and sp benches with 10 fixed-seed samples on the schematic core, with rdelta at 4 um, before the core current was lowered and before the drawn core carried this bias. The stage currents are copy 1's currents through Lc1 and Lout at the end of the 10 ns ramp run.
-
-    signoff sim signoff/nisla_front.toml startup --corner fast,tt,slow,slow_hot --samples 10 --schematic
-    signoff sim signoff/nisla_front.toml sp --corner slow_hot --samples 10 --schematic
-
-| Corner | Stage 1 mean, sigma (mA) | Stage 2 mean, sigma (mA) | Power, mean and worst (mW) | Settling, worst (ns) |
-|---|---|---|---|---|
-| tt | 11.98, 0.93 (7.7 %) | 23.40, 1.91 (8.2 %) | 80.7, 88.0 (sample 7) | 198 |
-| slow | 8.36, 0.65 (7.8 %) | 16.43, 1.37 (8.3 %) | 54.1, 59.0 | 202 |
-| slow_hot | 12.61, 0.94 (7.5 %) | 24.44, 1.89 (7.7 %) | 80.0, 87.0 | 236 |
-| fast | 10.36, 0.81 (7.9 %) | 20.20, 1.69 (8.3 %) | 74.1, 80.9 | 166 |
-
-Every one of the 40 samples runs through both ramps, and every operating point agrees with the end of its runs within 0.003 %. With a single-instance reference for each stage and a two-instance PTAT pair, the same bench at tt gave a spread of 13 % and 14 % and a worst power of 92.1 mW (sigma 7.9 mW). S21 from 9 to 11 GHz at slow_hot is at least 15.39 dB in every sample (sample 9), against 15.48 dB with no mismatch.
-
-On that schematic the largest stage currents at slow_hot over both copies of the 10 samples were 14.75 mA (stage 1) and 27.99 mA (stage 2), the figures stage1_max_ma and stage2_max_ma.
-
 ## Start-up
 
 The startup bench finds the operating point of two front ends and then powers one with a 10 ns and one with a 1 ms VCC ramp. In some mismatch samples at 85 C and at -40 C the operating point's Newton steps sent an HBT's thermal node to NaN, and ngspice then either stopped or fell back to a transient operating point at the ramps' zero start, which reports the bias core off. The bench therefore sets gmin to 1e-10 S and rshunt to 10 Gohm before its operating point. They raise the stage currents by up to 1.9 uA, 0.009 % (stage 2 at tt; 1.2 uA, 0.006 %, at slow_hot), against the same bench with the option line taken out, extracted core, no mismatch. Self-heating stays on. The core settles in about 300 ns at tt on the extracted core and in up to 425 ns at slow_hot over 30 samples, against 19 ns on the schematic with the former 20 um by 0.5 um mirror, because each mirror unit now has eight times that gate area.
