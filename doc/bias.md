@@ -49,7 +49,7 @@ The rows judge the extracted core. Its figures below are from the startup bench,
 | slow_hot | 11.03, 1.17 (10.6 %) | 20.87, 1.63 (7.8 %) | 69.5, 76.2 | 404 | 13.99, 27.48 |
 | fast | 8.96, 0.99 (11.0 %) | 16.98, 1.43 (8.4 %) | 63.9, 70.5 | 224 | 11.46, 22.62 |
 
-Over all 30 samples at tt the power has a mean of 73.1 mW, a sigma of 5.2 mW and a worst of 84.7 mW; at slow_hot the settling reaches 425 ns and the stages carry at most 13.99 and 27.48 mA. The extracted netlist holds the eight qa as one device of nx=8: signoff rebuilds each npn13G2 from Magic's single-emitter devices and writes parallel devices that share every net as one device whenever their count equals an Nx of the schematic, here qb's 8, while Magic's own netlist lists the eight apart. These runs therefore draw qa once where the chip has eight, and the spread above is pessimistic against the chip. The draws also fall on the instances in the order of the extracted netlist, so a drawing with other devices gives each seed other draws: with one finger a unit the same ten seeds at tt reached 88.0 mW. S21 from 9 to 11 GHz at slow_hot is at least 15.68 dB in every sample (sample 3), against 16.01 dB with no mismatch (`signoff sim signoff/nisla_front.toml sp --corner slow_hot --samples 10`). With the same rdelta the schematic core gives 8.1 and 8.1 % at tt and a worst power of 79.3 mW (`signoff sim signoff/nisla_front.toml startup --corner tt --samples 10 --schematic`). The core current was lowered by 10 % from the design below for the power at tt: its nominal 71.2 mW lies about 3.5 sigma of the extracted spread below 90 mW (design note Mismatch power on the extracted core).
+Over all 30 samples at tt the power has a mean of 73.1 mW, a sigma of 5.2 mW and a worst of 84.7 mW; at slow_hot the settling reaches 425 ns and the stages carry at most 13.99 and 27.48 mA. The extracted netlist holds the eight qa as one device of nx=8: signoff rebuilds each npn13G2 from Magic's single-emitter devices and writes parallel devices that share every net as one device whenever their count equals an Nx of the schematic, here qb's 8, while Magic's own netlist lists the eight apart. These runs therefore draw qa once where the chip has eight, and the spread above is pessimistic against the chip. The draws also fall on the instances in the order of the extracted netlist, so a drawing with other devices gives each seed other draws: with one finger a unit the same ten seeds at tt reached 88.0 mW. S21 from 9 to 11 GHz at slow_hot is at least 15.68 dB in every sample (sample 3), against 16.01 dB with no mismatch (`signoff sim signoff/nisla_front.toml sp --corner slow_hot --samples 10`). With the same rdelta the schematic core gives 8.1 and 8.1 % at tt and a worst power of 79.3 mW (`signoff sim signoff/nisla_front.toml startup --corner tt --samples 10 --schematic`). The core current was lowered by 10 % from the first drawn bias for the power at tt: its nominal 71.2 mW lies about 3.5 sigma of the extracted spread below 90 mW (design note Mismatch power on the extracted core).
 
 ## Start-up
 
