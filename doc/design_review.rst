@@ -137,7 +137,7 @@ The plan was reviewed against the specification before design work, a second rev
    * - 16
      - The capacitance-only extraction leaves out the leads in series: about 42 pH on c1 beside Lc1's 0.204 nH, about 3.4 ohm on the b1 bus, and 3.1 ohm on the b2 bus. Added by hand, c1 alone moved S21 at 10 GHz by +1.8 dB and the leads together took NF at tt from 1.98 to 2.28 dB.
      - high
-     - The base buses are wider and stacked, layout/leads.py estimates each port lead, emitter return and base bus from the drawn geometry into the generated models/lna_core_leads.sp, cells/nisla_front.sp places it between the lumped inductors and lna_core, and the inductors are sized for the whole path. The b2 bus between the interstage caps and Q3 (0.45 ohm, 32 pH) lies inside one extracted node and stays out of the model. The fill exclusion is drawn into a second GDS for the chip, because Magic reads it as shields. The extracted core's gain over the schematic comes from the wiring capacitance on c1 and b2 (doc/lna_core_layout.md).
+     - The base buses are wider and stacked, layout/leads.py estimates each port lead, emitter return and base bus from the drawn geometry into the generated models/lna_core_leads.sp, cells/nisla_front.sp places it between the lumped inductors and lna_core, and the inductors are sized for the whole path. The b2 bus between the interstage caps and Q3 (0.45 ohm, 32 pH) lies inside one extracted node and stays out of the model. The fill exclusion is drawn into a second GDS for the chip, because Magic reads it as shields. The extracted core's gain over the schematic came from the wiring capacitance on c1 and b2 (design note The extracted core gained over the schematic).
      - every front-end row on the extracted core with the lead model
      - NF 2.17 dB at tt and 3.11 dB at slow_hot, S21 at least 15.94 dB at slow_hot, on the core with its collectors redrawn (finding 28); doc/lna_core_layout.md gives each lead.
    * - 17

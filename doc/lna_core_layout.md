@@ -300,23 +300,6 @@ The front end's rows at the four corners on the drawing before the collectors we
 
 The sp bench of signoff/lna_core.toml is the same deck, so its s21_core row follows the S21 column. Before the core current was lowered, `signoff sim signoff/nisla_front.toml sp --corner tt,slow,slow_hot,fast --samples 0 --schematic -j 2` gave a worst S21 of 15.76 dB at slow_hot and a worst S11 of -8.42 dB at fast on the schematic core with the lead model, and the extracted core stayed 0.38 to 0.41 dB above the schematic at 10 GHz.
 
-## Gain of the extracted core over the schematic
-
-In the earlier drawing the extracted core gained 0.33 to 0.40 dB over the schematic. The cause is the wiring capacitance on c1 and b2, which the schematic lacks. It loads the interstage, which Lc1 and rsh1 tune with the interstage caps and Q3's input, and moves its peak into the band. b2's part includes the Metal5 bottom plates of the two interstage caps, which the kit's cap_cmim model leaves out, since it holds only the MIM capacitance and 55 mΩ in series. By the kit's Magic extraction rules (7.136 aF/µm² and 27.5 aF/µm for Metal5) the two plates of 32.8 µm add 22.6 fF to substrate.
-
-The runs below added the earlier drawing's extracted wiring capacitances on c1 and b2 to the schematic as capacitors in cells/lna_core.sp, in scratch copies of the earlier tree (the commit before this redraw), and ran `signoff sim signoff/nisla_front.toml sp --corner tt --samples 0 --schematic` there. The extracted row is the same command without `--schematic`.
-
-| Netlist at tt | Added | S21 at 10 GHz (dB) | S21 min (dB) |
-|---|---|---|---|
-| schematic | nothing | 16.95 | 16.45 |
-| schematic | the Metal5 plates, 22.6 fF from b2 to gnd | 17.04 | 16.57 |
-| schematic | the 53.1 fF on c1 | 17.22 | 16.78 |
-| schematic | the 75.9 fF on b2 | 17.20 | 16.79 |
-| schematic | both, 137.5 fF | 17.48 | 17.13 |
-| extracted | all 761 fF | 17.31 | 16.84 |
-
-c1 and b2 alone raise the gain by 0.53 dB at 10 GHz, and the rest of the wiring capacitance, chiefly on b1, e1, c2 and the cascode nodes, takes back about 0.17 dB. The bias is not the cause, because the startup bench gave both stages the same currents on either netlist.
-
 ## What the extraction gives
 
 `signoff extract signoff/lna_core.toml lna_core` writes build/extracted/lna_core.spice with 22 npn13g2 devices, where the schematic has 29 instances. Q2 comes back whole as xs1_xq2 with nx=10. Q1a and Q1b, Q3a to Q3c and Q4a to Q4c share all their nets, so they come back as 2, 3 and 3 devices of nx=10 with no schematic names. The eight qa come back as one device of nx=8, while the eight qb and the four references, which also share all their nets, come back one by one. Why only the diode-connected qa merge was not traced. The kit draws mismatch once a device, so a mismatch run on the extracted core draws the eight qa once, where the schematic draws them eight times. A bench that probes @q.x1.xrx.xcore.xs2.xq4a.qnpn13g2[ic] finds no such device in the extracted core.
