@@ -325,6 +325,17 @@ def testmode_plot(run, records):
     return finish(figure, run, netlist, "testmode.png"), netlist
 
 
+def corner_vddl(run):
+    """VDDL of each corner of the run's configuration, which a row's own VCC leaves as it is."""
+    levels = {}
+    for corner in run.configuration["corners"]:
+        vddl = corner.get("params", {}).get("vddl")
+        if vddl is None:
+            raise InputError(f"{CONFIGURATION}: corner {corner['name']} sets no vddl")
+        levels[corner["name"]] = vddl
+    return levels
+
+
 def row_corners(row, run):
     """The corners that a row runs at; a row with samples and no corners runs at the first."""
     if "corners" in row:
@@ -382,9 +393,14 @@ def row_notes(run, rows):
     for row in rows:
         if "at" in row or "samples" in row:
             corners = row_corners(row, run)
+            supply = ""
+            if "vdd" in row.get("at", {}):
+                levels = corner_vddl(run)
+                supply = ", with VDDL at " + listed(f"{levels[corner]:g} V on {corner}"
+                                                     for corner in corners) + " whatever VCC"
             notes.append(f"The row {row['name']} runs {conditions_text(row)}, on the process and "
-                         f"models of the corners {listed(corners)}, and each of its columns gives "
-                         f"the worst of that corner's runs.")
+                         f"models of the corners {listed(corners)}{supply}, and each of its columns "
+                         f"gives the worst of that corner's runs.")
         elif "corners" in row:
             notes.append(f"The row {row['name']} runs at {listed(row['corners'])} alone, and n/a "
                          f"marks the other corners.")
@@ -418,7 +434,15 @@ def conditions_section(limits):
         "",
         f"You supply VCC from {min(vdd):g} to {max(vdd):g} V and VDDL from {min(vddl):g} to "
         f"{max(vddl):g} V, and the block holds its rows from {min(temperature):g} to "
-        f"{max(temperature):g} C. RFIN is driven from 50 ohm, and RFOUT drives a 50 ohm next stage. "
+        f"{max(temperature):g} C. RFIN is driven from 50 ohm, and RFOUT drives a 50 ohm next stage.",
+        "",
+        "Every figure holds with VCC held at AC ground at the block, as in every bench. Beyond a small "
+        "collector decoupling capacitor in each detector, the block has no supply decoupling of its "
+        "own, and Lc1 and Lout return the stages' RF current through VCC, so decouple VCC to GND right "
+        "at the block with a capacitor whose impedance stays low from 0.1 to 40 GHz. Fed through a "
+        "bond wire with little or no decoupling at the block, the front end is only conditionally "
+        "stable (K and mu below 1) and S21 can fall below 15 dB.",
+        "",
         f"Every figure below is simulated at the corners of {LIMITS}, which take the kit's typical "
         f"(typ), worst-case (wcs) or best-case (bcs) resistor, capacitor and HBT models:",
         "",
@@ -561,16 +585,17 @@ def testmode_section(run, records):
     limit = run.rows["testmode"]
     worst = max(records, key=lambda record: record["gain_error_db"])
     netlist = run.tag("testmode")
+    levels = corner_vddl(run)
 
     # Summarise each corner and supply
-    table = ["| Corner | VCC (V) | Runs | S21 at 10 GHz (dB) | Implied gain, 0 nH (dB) | "
+    table = ["| Corner | VCC (V) | VDDL (V) | Runs | S21 at 10 GHz (dB) | Implied gain, 0 nH (dB) | "
              "Implied gain, 1 nH (dB) | Largest error (dB) |",
-             "|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|"]
     groups = {}
     for record in records:
         groups.setdefault((record["corner"], record["vdd"]), []).append(record)
     for (corner, vdd), chosen in groups.items():
-        table.append(f"| {corner} | {vdd:g} | {len(chosen)} | "
+        table.append(f"| {corner} | {vdd:g} | {levels[corner]:g} | {len(chosen)} | "
                      f"{span_text([record['s21_10g_db'] for record in chosen])} | "
                      f"{span_text([record['implied_gain_0nh_db'] for record in chosen])} | "
                      f"{span_text([record['implied_gain_1nh_db'] for record in chosen])} | "
@@ -607,7 +632,9 @@ def testmode_section(run, records):
         f"at 10 GHz of that sample, on the {netlist} netlist. It ran {len(records)} times. "
         f"The row testmode takes the larger error of the two needles, and its limit is "
         f"{limit_text(limit)}. The largest error, {worst['gain_error_db']:.3f} dB, is at "
-        f"{worst['words']}.",
+        f"{worst['words']}. VDDL stayed at each corner's own value whatever VCC, as the table "
+        f"gives, and the error grows with VDDL at the other end of its range, which this run does "
+        f"not hold.",
         "",
         *table,
         "",

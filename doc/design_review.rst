@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, a second review of the plan added cases R1 to R5, a review of the ratio reading added cases 11 to 14, a review of the signed-off front end added cases 15 to 19 and R6, and a review of the core on silicon terms and of the replica reading added cases 25 to 33. The gain trim's cases 20 to 24 are not built yet, and signoff/pending lists the trim. Case 29, the model past P1dB, has its row below and is not fixed yet. Each finding below has its failing case, its severity, the fix, and the row or run that covers it, with what that run showed. Figures are from the CI run of ``signoff run signoff/nisla_front.toml`` on this tree, with lna_core extracted from its layout, the lead model of its drawn leads in place, and test_inject and power_detector as schematics, unless another bench is named. The named block benches (inject, ratio) are ``signoff sim`` runs on this tree.
+The plan was reviewed against the specification before design work, a second review of the plan added cases R1 to R5, a review of the ratio reading added cases 11 to 14, a review of the signed-off front end added cases 15 to 19 and R6, a review of the core on silicon terms and of the replica reading added cases 25 to 33, and a review of the documents added case 34. The gain trim's cases 20 to 24 are not built yet, and signoff/pending lists the trim. Case 29, the model past P1dB, has its row below and is not fixed yet. Each finding below has its failing case, its severity, the fix, and the row or run that covers it, with what that run showed. Figures are from the CI run of ``signoff run signoff/nisla_front.toml`` on this tree, with lna_core extracted from its layout, the lead model of its drawn leads in place, and test_inject and power_detector as schematics, unless another bench is named. The named block benches (inject, ratio) are ``signoff sim`` runs on this tree.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +212,12 @@ The plan was reviewed against the specification before design work, a second rev
      - Both tap shunts are cut from 23 to 12 unit cells, which passes 6.5 dB more tone to each detector at 0.02 dB of S21.
      - row testmode_delta over the 36 runs
      - at least 7.32 mV on the reference detector and 22.6 mV on the output detector over the 36 runs (CI run), so the output's difference keeps 3.4 dB of room for the trim.
+   * - 34
+     - Documents left VCC decoupling unstated, called 1.9 V the corner of largest current and power, and omitted VDDL from the test-mode error.
+     - medium
+     - Each document states the condition and what the runs leave out.
+     - documents only
+     - no run
    * - R6
      - On a fresh clone ``make typ`` stopped at once, because only ``make test`` drew the core that the configuration's layout key names.
      - medium

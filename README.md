@@ -17,7 +17,7 @@ The inductors are lumped models with a Q of 12 at 10 GHz (models/inductor_q12.sp
 
 ## Results
 
-Every figure below is from the CI run of `make test` on this tree (`signoff run signoff/lna_core.toml` and `signoff run signoff/nisla_front.toml`). In the front end's benches lna_core is extracted from its layout (capacitance only, with its lead model and the lumped inductors outside it), and test_inject and power_detector, which are not drawn, are schematics. Worst is the worst over the corners tt, slow, slow_hot and fast. The test-mode rows run at 27 C on the tt, ss and ff processes at 1.9 and 2.1 V with six mismatch samples each, 36 runs.
+Every figure below is from the CI run of `make test` on this tree (`signoff run signoff/lna_core.toml` and `signoff run signoff/nisla_front.toml`). In the front end's benches lna_core is extracted from its layout (capacitance only, with its lead model and the lumped inductors outside it), and test_inject and power_detector, which are not drawn, are schematics. Worst is the worst over the corners tt, slow, slow_hot and fast. The test-mode rows run at 27 C on the tt, ss and ff processes at 1.9 and 2.1 V with six mismatch samples each, 36 runs. In those runs VDDL was 1.2 V on tt, 1.08 V on ss and 1.32 V on ff at both supplies. The test-mode error grows with VDDL at the other end of its range, which these runs do not hold.
 
 | Figure | Limit | tt | Worst | Where | Netlist |
 |---|---|---|---|---|---|
@@ -67,11 +67,13 @@ doc/sparams.png is written by doc/plot_sparams.py from the same run.
 | TEST_EN | input | 1.2 V logic | high connects the tone, both test terminations and the replica path |
 | DET_P, DET_N | output | DC | output detector and its replica, read as DET_P minus DET_N |
 | REF_P, REF_N | output | DC | reference detector on the replica of the input test path, and its unfed replica, read as REF_P minus REF_N |
-| VCC | supply | 1.9 to 2.1 V | every block |
+| VCC | supply | 1.9 to 2.1 V | every block, decoupled to GND right at the block |
 | VDDL | supply | 1.08 to 1.32 V | switch drivers only |
 | GND | ground | 0 V | substrate and return |
 
 ## Using it
+
+Every figure holds with VCC held at AC ground at the block, as in every bench. Beyond a small collector decoupling capacitor in each detector, the block has no supply decoupling of its own, and Lc1 and Lout return the stages' RF current through VCC, so decouple VCC to GND right at the block with a capacitor whose impedance stays low from 0.1 to 40 GHz. Fed through a bond wire with little or no decoupling at the block, the front end is only conditionally stable (K and mu below 1) and S21 can fall below 15 dB.
 
 You need ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, OpenVAF, KLayout with its Python module (as $PYTHON_EXE), Magic and netgen, GNU make, Python 3.11 with the pinned packages in requirements.txt (numpy, scipy, scikit-rf, matplotlib, pillow, pytest), and the sign-off command `signoff`. signoff draws nothing itself. It runs every bench at every corner, extracts the drawn core with Magic and compares it with netgen, and judges the figures against the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -118,7 +120,7 @@ The tester follows these steps, each reading taken with a DC meter on the two di
 
 nisla/detector.py inverts the detectors' common law, V1 - V0 = 10.22 Vt ln I0(A/Vt) at 27 C for a tap amplitude A, for each detector. The implied gain is 20 log of the output amplitude over the reference amplitude, less the design constant ratio_db of -11.30 dB (nisla/constants.py), taken from the tt run at 2.0 V with no mismatch. The same constants serve every die. The 150 mV bound is a tap tone of about 41 mV, where the detector_law bench at tt reads the law 3.4 % above its 10 mV fit. The reference tap sees about 6 dB less tone than the output tap at the nominal gain, which costs under 0.03 dB, because the law's gain moves by less than 1 % between 10 and 20 mV of tap tone (design note Replica reference: accuracy against amplitude).
 
-The reference path repeats the parts of the input path that set the tone on the RFIN node (the coupler's cap_cmim cells, its switch and the rppd termination with its switch), and both detectors sit behind taps of the same design on one shared bias line, with each rectifier eight Nx=1 instances. The MIM, rppd and switch corners, the tap's dispersion and the bias copy's mismatch therefore enter both readings alike and mostly drop out of the ratio, as do the tone's power, the cable's loss and the needle's inductance. Over the 36 test-mode runs the error against S21 at 10 GHz lies from -0.176 to +0.184 dB, and the smallest differences are 7.32 mV on the reference detector and 22.6 mV on the output detector (CI run, extracted core). The own stretch row testmode_accuracy holds that error at 0.35 dB. doc/test_inject.md gives each term of the error, measured with `make testmode-terms`.
+The reference path repeats the parts of the input path that set the tone on the RFIN node (the coupler's cap_cmim cells, its switch and the rppd termination with its switch), and both detectors sit behind taps of the same design on one shared bias line, with each rectifier eight Nx=1 instances. The MIM, rppd and switch corners, the tap's dispersion and the bias copy's mismatch therefore enter both readings alike and mostly drop out of the ratio, as do the tone's power, the cable's loss and the needle's inductance. Over the 36 test-mode runs the error against S21 at 10 GHz lies from -0.176 to +0.184 dB, and the smallest differences are 7.32 mV on the reference detector and 22.6 mV on the output detector (CI run, extracted core). VDDL sets the gate drive of every test switch, and in those runs it was 1.2 V on tt, 1.08 V on ss and 1.32 V on ff at both supplies. The error grows with VDDL at the other end of its range, which these runs do not hold, so a test limit's guard band cannot be taken from that range alone. The own stretch row testmode_accuracy holds that error at 0.35 dB. doc/test_inject.md gives each term of the error, measured with `make testmode-terms`.
 
 Away from 27 C and 10 GHz the error stays within 0.13 dB: from -0.128 dB (ss, 1.9 V, -40 C) to +0.051 dB (tt, 85 C), and a tone 100 MHz off 10 GHz moves the reading by at most 0.083 dB (ff, 2.1 V). At -12 dBm the smallest difference falls to 5.02 mV at tt, and at 85 C on ss the reference difference is 5.71 mV at -10 dBm, so keep the tone at -10 dBm or above. These are from `make testmode-conditions` with no mismatch sample, extracted core, written to doc/testmode_conditions.md.
 
@@ -157,7 +159,7 @@ The output block slip also moves the model. At tt the model bench then fits stag
 
 layout/lna_core.py draws lna_core from the kit's SG13_dev PCells, each npn13G2 as one device with its schematic's number of emitters, and writes build/layout/lna_core.gds. doc/lna_core_layout.md gives the floorplan, the matching, the port positions, the current-density table, the leads and the figures. The core is 362 um by 106 um with its substrate tap ring.
 
-The stages' collector plates, straps and via stacks are drawn for 22 and 42 mA, 18 % above the mean plus three sigma of their currents at fast, 85 C and 1.9 V, the corner of the specification's ranges where they are largest (18.6 and 35.6 mA over 20 mismatch samples, `signoff sim signoff/crossings/crossings.toml startup --corner fast_hot_low --samples 20`, extracted core). The bias branches are drawn for 1.5 times their tt currents. The current does not spread evenly over a plate, so `make density`, which CI runs, solves each stage's plates, straps and via stacks in layout/paths.toml as a resistor network from the drawn GDS, with the current injected at the devices, and fails when the densest point of any part or listed path exceeds the kit's limits (1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a cut of Via1 to Via4, by the SG13G2 Process Specification, section 2.15). Stage 1 reaches its first limit at 24.9 mA and stage 2 at 56.0 mA. signoff does not check current density.
+The stages' collector plates, straps and via stacks are drawn for 22 and 42 mA, 18 % above the mean plus three sigma of their currents at fast, 85 C and 1.9 V (18.6 and 35.6 mA over 20 mismatch samples, `signoff sim signoff/crossings/crossings.toml startup --corner fast_hot_low --samples 20`, extracted core). The stage currents are higher at 2.1 V on the same process and temperature, which these runs do not cover. The bias branches are drawn for 1.5 times their tt currents. The current does not spread evenly over a plate, so `make density`, which CI runs, solves each stage's plates, straps and via stacks in layout/paths.toml as a resistor network from the drawn GDS, with the current injected at the devices, and fails when the densest point of any part or listed path exceeds the kit's limits (1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a cut of Via1 to Via4, by the SG13G2 Process Specification, section 2.15). Stage 1 reaches its first limit at 24.9 mA and stage 2 at 56.0 mA. signoff does not check current density.
 
 The extraction is capacitance only. layout/leads.py estimates the series inductance and resistance of each port lead, emitter return and base bus from the drawn geometry, with the self-inductance of a straight rectangular bar (Grover, Inductance Calculations, the section on straight bars of rectangular cross section) and the kit's sheet and via resistances, and writes models/lna_core_leads.sp, which cells/nisla_front.sp places between the lumped inductors and lna_core. The lumped inductors are sized for the whole path, leads included: Lb 0.76 nH, Le 0.101 nH, Lc1 0.175 nH, Le2 0.142 nH and Lout 0.78 nH. doc/lna_core_layout.md gives each lead's resistance and inductance.
 
@@ -183,7 +185,7 @@ The noise bench's nf_switch compares two copies of the front end, which draw the
 
 ## Corner crossings
 
-`make crossings` runs every bench of the front end once, outside CI, at four crossings of the specification's ranges: fast and hot at low supply, slow and cold at high supply, and passives against bipolars both ways at typical MOS. doc/crossings.md holds every figure, from `make crossings` on the drawing before the stages' collectors were redrawn, the bias mirror widened and the replica reference built, extracted core with its lead model. Every row that the specification holds at all four corners was met at every crossing. On this tree the startup bench was run again at the crossings (doc/bias.md), and at fast and hot at low supply, where the power is highest because the PTAT bias raises the stage currents with temperature to hold the gain, it gives 87.8 mW with no mismatch and up to 94.5 mW over 10 mismatch samples (`signoff sim signoff/crossings/crossings.toml startup --corner fast_hot_low --samples 10`, extracted core). That is above the 90 mW that the specification sets at typical only, so it is a record in signoff/pending and not a missed row. The other benches were not run again at the crossings on this tree.
+`make crossings` runs every bench of the front end once, outside CI, at four crossings of the specification's ranges: fast and hot at low supply, slow and cold at high supply, and passives against bipolars both ways at typical MOS. doc/crossings.md holds every figure, from `make crossings` on the drawing before the stages' collectors were redrawn, the bias mirror widened and the replica reference built, extracted core with its lead model. Every row that the specification holds at all four corners was met at every crossing. On this tree the startup bench was run again at the crossings (doc/bias.md), and at fast and hot at low supply, where the PTAT bias raises the stage currents with temperature to hold the gain, it gives 87.8 mW with no mismatch and up to 94.5 mW over 10 mismatch samples (`signoff sim signoff/crossings/crossings.toml startup --corner fast_hot_low --samples 10`, extracted core). That is above the 90 mW that the specification sets at typical only, so it is a record in signoff/pending and not a missed row. The stage currents and the power are higher at 2.1 V on the same process and temperature, which no crossing runs. The other benches were not run again at the crossings on this tree.
 
 ## Layout of the repository
 

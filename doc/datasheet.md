@@ -14,13 +14,17 @@ nisla-front is an X-band receive front end on IHP SG13G2 whose two npn13G2 casco
 | TEST_EN | input | 1.2 V logic | high connects the tone, both test terminations and the replica path |
 | DET_P, DET_N | output | DC | output detector and its replica, read as DET_P minus DET_N |
 | REF_P, REF_N | output | DC | reference detector on the replica of the input test path, and its unfed replica, read as REF_P minus REF_N |
-| VCC | supply | 1.9 to 2.1 V | every block |
+| VCC | supply | 1.9 to 2.1 V | every block, decoupled to GND right at the block |
 | VDDL | supply | 1.08 to 1.32 V | switch drivers only |
 | GND | ground | 0 V | substrate and return |
 
 ## Operating conditions
 
-You supply VCC from 1.9 to 2.1 V and VDDL from 1.08 to 1.32 V, and the block holds its rows from -40 to 85 C. RFIN is driven from 50 ohm, and RFOUT drives a 50 ohm next stage. Every figure below is simulated at the corners of signoff/nisla_front.limits.toml, which take the kit's typical (typ), worst-case (wcs) or best-case (bcs) resistor, capacitor and HBT models:
+You supply VCC from 1.9 to 2.1 V and VDDL from 1.08 to 1.32 V, and the block holds its rows from -40 to 85 C. RFIN is driven from 50 ohm, and RFOUT drives a 50 ohm next stage.
+
+Every figure holds with VCC held at AC ground at the block, as in every bench. Beyond a small collector decoupling capacitor in each detector, the block has no supply decoupling of its own, and Lc1 and Lout return the stages' RF current through VCC, so decouple VCC to GND right at the block with a capacitor whose impedance stays low from 0.1 to 40 GHz. Fed through a bond wire with little or no decoupling at the block, the front end is only conditionally stable (K and mu below 1) and S21 can fall below 15 dB.
+
+Every figure below is simulated at the corners of signoff/nisla_front.limits.toml, which take the kit's typical (typ), worst-case (wcs) or best-case (bcs) resistor, capacitor and HBT models:
 
 | Corner | Process | VCC (V) | VDDL (V) | Temperature (C) | Resistors | Capacitors | HBT |
 |---|---|---|---|---|---|---|---|
@@ -65,7 +69,7 @@ Note that signoff's own table of this run (spec/values.csv and spec/table.md) gi
 | Worst setup slack of the routed trim logic at the slow and fast corners, 5 % derate (flow_setup_slack) | at least 0 ns | not measured in this run | n/a | n/a | n/a | not measured in this run |
 | Worst hold slack of the routed trim logic at the slow and fast corners, 5 % derate (flow_hold_slack) | at least 0 ns | not measured in this run | n/a | n/a | n/a | not measured in this run |
 
-The row testmode runs at 27 C and at 1.9 and 2.1 V with 6 mismatch samples, on the process and models of the corners tt, slow and fast, and each of its columns gives the worst of that corner's runs.
+The row testmode runs at 27 C and at 1.9 and 2.1 V with 6 mismatch samples, on the process and models of the corners tt, slow and fast, with VDDL at 1.2 V on tt, 1.08 V on slow and 1.32 V on fast whatever VCC, and each of its columns gives the worst of that corner's runs.
 
 The row power runs at tt alone, and n/a marks the other corners.
 
@@ -97,9 +101,9 @@ The project holds the block to these rows of its own as well, from signoff/nisla
 | Stage 1 current through its load inductor, sigma over mean of the mismatch samples (stage1_spread, stretch) | at most 0.1 | **0.1095** | n/a | n/a | n/a | extracted |
 | Stage 2 current through its load inductor, sigma over mean of the mismatch samples (stage2_spread, stretch) | at most 0.1 | 0.08208 | n/a | n/a | n/a | extracted |
 
-The row testmode_delta runs at 27 C and at 1.9 and 2.1 V with 6 mismatch samples, on the process and models of the corners tt, slow and fast, and each of its columns gives the worst of that corner's runs.
+The row testmode_delta runs at 27 C and at 1.9 and 2.1 V with 6 mismatch samples, on the process and models of the corners tt, slow and fast, with VDDL at 1.2 V on tt, 1.08 V on slow and 1.32 V on fast whatever VCC, and each of its columns gives the worst of that corner's runs.
 
-The row testmode_accuracy runs at 27 C and at 1.9 and 2.1 V with 6 mismatch samples, on the process and models of the corners tt, slow and fast, and each of its columns gives the worst of that corner's runs.
+The row testmode_accuracy runs at 27 C and at 1.9 and 2.1 V with 6 mismatch samples, on the process and models of the corners tt, slow and fast, with VDDL at 1.2 V on tt, 1.08 V on slow and 1.32 V on fast whatever VCC, and each of its columns gives the worst of that corner's runs.
 
 The row power_mismatch runs with 10 mismatch samples, on the process and models of the corners tt, and each of its columns gives the worst of that corner's runs.
 
@@ -147,16 +151,16 @@ Keep RFIN unconnected while you test. With RFIN also terminated in 50 ohm on a b
 
 ### Accuracy in this run
 
-The testmode bench of this run drove a -10 dBm tone into TEST through a needle of 0 nH and then 1 nH with the same mismatch sample, and compared each implied gain with S21 at 10 GHz of that sample, on the extracted netlist. It ran 36 times. The row testmode takes the larger error of the two needles, and its limit is at most 1.5 dB. The largest error, 0.184 dB, is at tt, 27 C, 1.9 V, sample 2.
+The testmode bench of this run drove a -10 dBm tone into TEST through a needle of 0 nH and then 1 nH with the same mismatch sample, and compared each implied gain with S21 at 10 GHz of that sample, on the extracted netlist. It ran 36 times. The row testmode takes the larger error of the two needles, and its limit is at most 1.5 dB. The largest error, 0.184 dB, is at tt, 27 C, 1.9 V, sample 2. VDDL stayed at each corner's own value whatever VCC, as the table gives, and the error grows with VDDL at the other end of its range, which this run does not hold.
 
-| Corner | VCC (V) | Runs | S21 at 10 GHz (dB) | Implied gain, 0 nH (dB) | Implied gain, 1 nH (dB) | Largest error (dB) |
-|---|---|---|---|---|---|---|
-| tt | 1.9 | 6 | 16.89 to 17.40 | 16.80 to 17.44 | 16.82 to 17.46 | 0.184 |
-| tt | 2.1 | 6 | 16.96 to 17.47 | 16.83 to 17.47 | 16.86 to 17.50 | 0.162 |
-| slow | 1.9 | 6 | 16.17 to 16.72 | 16.04 to 16.74 | 16.06 to 16.76 | 0.138 |
-| slow | 2.1 | 6 | 16.25 to 16.80 | 16.07 to 16.78 | 16.09 to 16.80 | 0.176 |
-| fast | 1.9 | 6 | 17.42 to 17.90 | 17.32 to 17.89 | 17.35 to 17.92 | 0.167 |
-| fast | 2.1 | 6 | 17.49 to 17.97 | 17.35 to 17.92 | 17.39 to 17.96 | 0.155 |
+| Corner | VCC (V) | VDDL (V) | Runs | S21 at 10 GHz (dB) | Implied gain, 0 nH (dB) | Implied gain, 1 nH (dB) | Largest error (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.9 | 1.2 | 6 | 16.89 to 17.40 | 16.80 to 17.44 | 16.82 to 17.46 | 0.184 |
+| tt | 2.1 | 1.2 | 6 | 16.96 to 17.47 | 16.83 to 17.47 | 16.86 to 17.50 | 0.162 |
+| slow | 1.9 | 1.08 | 6 | 16.17 to 16.72 | 16.04 to 16.74 | 16.06 to 16.76 | 0.138 |
+| slow | 2.1 | 1.08 | 6 | 16.25 to 16.80 | 16.07 to 16.78 | 16.09 to 16.80 | 0.176 |
+| fast | 1.9 | 1.32 | 6 | 17.42 to 17.90 | 17.32 to 17.89 | 17.35 to 17.92 | 0.167 |
+| fast | 2.1 | 1.32 | 6 | 17.49 to 17.97 | 17.35 to 17.92 | 17.39 to 17.96 | 0.155 |
 
 ![Implied test-mode gain against S21](datasheet/testmode.png)
 

@@ -47,7 +47,7 @@ The kit's limits are those of the SG13G2 Process Specification, section 2.15 "Ma
 
 ### Design currents
 
-Each stage is sized for mean plus three sigma of its own current at the corner or crossing where it is largest, with margin beyond it. The largest is fast, 85 °C and 1.9 V (the crossing fast_hot_low of signoff/crossings/crossings.toml).
+Each stage is sized for mean plus three sigma of its own current at fast, 85 °C and 1.9 V (the crossing fast_hot_low of signoff/crossings/crossings.toml), with margin beyond it. The stage currents are higher at 2.1 V on the same process and temperature, which these runs do not cover.
 
 | Stage | Corner | Mean (mA) | Sigma (mA) | Mean plus 3 sigma (mA) | Largest sample (mA) | Design current (mA) |
 |---|---|---|---|---|---|---|

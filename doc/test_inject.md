@@ -67,18 +67,18 @@ Load switch gate with VDDL at 0 V, after VCC has settled (row vddl_absent, at mo
 | slow_hot | 18.7 µV | 1.9 V | vddl_absent |
 | fast | 0.8 µV | 2.1 V | vddl_absent |
 
-Test mode with both RF pads open, TEST driven from 50 Ω through a needle of 0 nH and then 1 nH, −10 dBm at 10 GHz, at 27 C with six mismatch samples at each process and supply (testmode bench, rows testmode, testmode_delta and testmode_accuracy, 36 runs of `signoff sim signoff/nisla_front.toml testmode -j 2`, lna_core extracted):
+Test mode with both RF pads open, TEST driven from 50 Ω through a needle of 0 nH and then 1 nH, −10 dBm at 10 GHz, at 27 C with six mismatch samples at each process and supply, VDDL following the process (testmode bench, rows testmode, testmode_delta and testmode_accuracy, 36 runs of `signoff sim signoff/nisla_front.toml testmode -j 2`, lna_core extracted):
 
-| Process, VCC | Gain error, worse needle | Implied gain, 0 nH | S21 at 10 GHz | Smallest output difference | Smallest reference difference |
+| Process, VCC, VDDL | Gain error, worse needle | Implied gain, 0 nH | S21 at 10 GHz | Smallest output difference | Smallest reference difference |
 |---|---|---|---|---|---|
-| tt, 1.9 V | 0.019 to 0.141 dB | 16.86 to 17.70 dB | 16.81 to 17.63 dB | 26.33 mV | 7.44 mV |
-| tt, 2.1 V | 0.052 to 0.180 dB | 16.90 to 17.73 dB | 16.88 to 17.70 dB | 30.05 mV | 8.44 mV |
-| ss, 1.9 V | 0.011 to 0.176 dB | 16.08 to 17.00 dB | 16.09 to 16.98 dB | 22.70 mV | 7.65 mV |
-| ss, 2.1 V | 0.023 to 0.219 dB | 16.12 to 17.03 dB | 16.16 to 17.05 dB | 26.02 mV | 8.72 mV |
-| ff, 1.9 V | 0.041 to 0.168 dB | 17.41 to 18.15 dB | 17.36 to 18.11 dB | 29.44 mV | 7.37 mV |
-| ff, 2.1 V | 0.059 to 0.206 dB | 17.44 to 18.18 dB | 17.42 to 18.17 dB | 33.45 mV | 8.33 mV |
+| tt, 1.9 V, 1.2 V | 0.019 to 0.141 dB | 16.86 to 17.70 dB | 16.81 to 17.63 dB | 26.33 mV | 7.44 mV |
+| tt, 2.1 V, 1.2 V | 0.052 to 0.180 dB | 16.90 to 17.73 dB | 16.88 to 17.70 dB | 30.05 mV | 8.44 mV |
+| ss, 1.9 V, 1.08 V | 0.011 to 0.176 dB | 16.08 to 17.00 dB | 16.09 to 16.98 dB | 22.70 mV | 7.65 mV |
+| ss, 2.1 V, 1.08 V | 0.023 to 0.219 dB | 16.12 to 17.03 dB | 16.16 to 17.05 dB | 26.02 mV | 8.72 mV |
+| ff, 1.9 V, 1.32 V | 0.041 to 0.168 dB | 17.41 to 18.15 dB | 17.36 to 18.11 dB | 29.44 mV | 7.37 mV |
+| ff, 2.1 V, 1.32 V | 0.059 to 0.206 dB | 17.44 to 18.18 dB | 17.42 to 18.17 dB | 33.45 mV | 8.33 mV |
 
-The worst gain error is 0.219 dB (ss, 2.1 V, sample 5) against the row's 1.5 dB and the stretch row's 0.35 dB. The implied gain reads from 0.219 dB low to 0.096 dB high. Sample 5 reads lowest at every process and supply, so most of the error is one mismatch draw. The smallest difference is 7.37 mV for the reference detector (ff, 1.9 V, sample 1) and 22.70 mV for the output detector (ss, 1.9 V, sample 1), against the own row's 5 mV. The implied gain with 1 nH differs from that with 0 nH by +0.012 to +0.052 dB, and the largest difference, 84.1 mV (ff, 2.1 V, 1 nH), stays under the law's top of 150 mV. With mismatch, DET_P − DET_N and REF_P − REF_N read from −29.3 to +36.1 mV with the tone off, which the tone-off reading removes.
+The worst gain error is 0.219 dB (ss, 2.1 V, sample 5) against the row's 1.5 dB and the stretch row's 0.35 dB. The error grows with VDDL at the other end of its range, which these runs do not hold. The implied gain reads from 0.219 dB low to 0.096 dB high. Sample 5 reads lowest at every process and supply, so most of the error is one mismatch draw. The smallest difference is 7.37 mV for the reference detector (ff, 1.9 V, sample 1) and 22.70 mV for the output detector (ss, 1.9 V, sample 1), against the own row's 5 mV. The implied gain with 1 nH differs from that with 0 nH by +0.012 to +0.052 dB, and the largest difference, 84.1 mV (ff, 2.1 V, 1 nH), stays under the law's top of 150 mV. With mismatch, DET_P − DET_N and REF_P − REF_N read from −29.3 to +36.1 mV with the tone off, which the tone-off reading removes.
 
 Away from 27 C and 10 GHz, `make testmode-conditions` runs the testmode bench with no mismatch sample on tt at 2.0 V, ss at 1.9 V and ff at 2.1 V (doc/testmode_conditions.md, lna_core extracted). From −40 to 85 C the error stays between −0.128 dB (ss, −40 C) and +0.051 dB (tt, 85 C), and moves by at most 0.088 dB from its own process's value at 27 C. A tone of 9.9 or 10.1 GHz moves it by at most 0.083 dB (ff, 9.9 GHz), so the tone's tolerance is 100 MHz. At 85 C the reference difference falls to 5.71 mV on ss, and at −12 dBm to 5.02 mV on tt, so the tone must be −10 dBm or more. At −8 dBm the reading moves by +0.032 dB at tt.
 
@@ -94,6 +94,6 @@ Each term of the error, measured. The small-signal terms are the ratio bench wit
 | Temperature, −40 to 85 C, from 27 C | 0.05 dB | −0.088 to +0.080 dB | testmode-conditions |
 | Tone at 9.9 and 10.1 GHz | 0.03 dB | −0.051 to +0.083 dB | testmode-conditions |
 | Needle, 1 nH against 0 nH | 0.02 dB with the supply | +0.012 to +0.052 dB | testmode, 36 runs |
-| VCC and VDDL low and high together | | −0.075, +0.045 dB | testmode-terms, small signal |
+| VCC and VDDL low and high together on tt (VDDL against VCC or the process the other way round was not part of it) | | −0.075, +0.045 dB | testmode-terms, small signal |
 
 The mismatch term is the largest, and the 36 runs' worst error of 0.219 dB is mostly that term. The reading's drift with VDDL comes from the switches' on-resistance, which the replica's two terminations in series follow as R and the RFIN node only in part.
