@@ -325,15 +325,16 @@ def testmode_plot(run, records):
     return finish(figure, run, netlist, "testmode.png"), netlist
 
 
+def vddl_of(corner, source):
+    """A corner's VDDL, which a row's own VCC leaves as it is."""
+    vddl = corner.get("params", {}).get("vddl")
+    if vddl is None:
+        raise InputError(f"{source}: corner {corner.get('name', '?')} sets no vddl")
+    return vddl
+
+
 def corner_vddl(run):
-    """VDDL of each corner of the run's configuration, which a row's own VCC leaves as it is."""
-    levels = {}
-    for corner in run.configuration["corners"]:
-        vddl = corner.get("params", {}).get("vddl")
-        if vddl is None:
-            raise InputError(f"{CONFIGURATION}: corner {corner['name']} sets no vddl")
-        levels[corner["name"]] = vddl
-    return levels
+    return {corner["name"]: vddl_of(corner, CONFIGURATION) for corner in run.configuration["corners"]}
 
 
 def row_corners(row, run):
@@ -390,12 +391,12 @@ def conditions_text(row):
 def row_notes(run, rows):
     """Sentences for the rows that do not run at every corner as the corner table gives it."""
     notes = []
+    levels = corner_vddl(run)
     for row in rows:
         if "at" in row or "samples" in row:
             corners = row_corners(row, run)
             supply = ""
             if "vdd" in row.get("at", {}):
-                levels = corner_vddl(run)
                 supply = ", with VDDL at " + listed(f"{levels[corner]:g} V on {corner}"
                                                      for corner in corners) + " whatever VCC"
             notes.append(f"The row {row['name']} runs {conditions_text(row)}, on the process and "
@@ -415,9 +416,7 @@ def corner_table(limits):
         for key in ("name", "process", "vdd", "temp"):
             if key not in corner:
                 raise InputError(f"{LIMITS}: corner {corner.get('name', '?')} has no {key}")
-        vddl = corner.get("params", {}).get("vddl")
-        if vddl is None:
-            raise InputError(f"{LIMITS}: corner {corner['name']} sets no vddl")
+        vddl = vddl_of(corner, LIMITS)
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {vddl:g} | "
                      f"{corner['temp']:g} | {corner.get('res', 'typ')} | {corner.get('cap', 'typ')} | "
                      f"{corner.get('hbt', 'typ')} |")
@@ -427,7 +426,7 @@ def corner_table(limits):
 def conditions_section(limits):
     corners = limits["corners"]
     vdd = [corner["vdd"] for corner in corners]
-    vddl = [corner["params"]["vddl"] for corner in corners]
+    vddl = [vddl_of(corner, LIMITS) for corner in corners]
     temperature = [corner["temp"] for corner in corners]
     return [
         "## Operating conditions",
