@@ -12,7 +12,7 @@ RUN ?= build/signoff/nisla_front
 CORE_RUN ?= build/signoff/lna_core
 JOBS ?=
 
-.PHONY: typ corners mc testmode testmode-conditions testmode-terms p1db-settling crossings test deps pytest signoff layout density leads-check core model-build model model-records model-fault board datasheet
+.PHONY: typ corners mc testmode testmode-conditions testmode-terms p1db-settling crossings test deps pytest signoff layout density spacing leads-check core model-build model model-records model-fault board datasheet
 
 # Main job: S-parameters, noise and compression at typical
 typ: layout
@@ -81,6 +81,11 @@ layout:
 density: layout
 	$(PYTHON) layout/density.py
 
+# The kit's wide-line spacing rules on both drawings, which the kit's deck in signoff misses
+# between two wide lines
+spacing: layout
+	$(LAYOUT_PYTHON) layout/spacing.py
+
 # The committed lead model against the one the drawn core gives
 leads-check: layout
 	$(LAYOUT_PYTHON) layout/leads.py --model build/layout/lna_core_leads.sp
@@ -144,4 +149,4 @@ signoff: layout model-build
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: pytest density leads-check signoff
+test: pytest density spacing leads-check signoff

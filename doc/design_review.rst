@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, a second review of the plan added cases R1 to R5, a review of the ratio reading added cases 11 to 14, a review of the signed-off front end added cases 15 to 19 and R6, a review of the core on silicon terms and of the replica reading added cases 25 to 33, and a review of the documents added case 34. The gain trim's cases 20 to 24 are not built yet, and signoff/pending lists the trim. Case 29, the model past P1dB, has its row below and is not fixed yet. Each finding below has its failing case, its severity, the fix, and the row or run that covers it, with what that run showed. Figures are from the CI run of ``signoff run signoff/nisla_front.toml`` on this tree, with lna_core extracted from its layout, the lead model of its drawn leads in place, and test_inject and power_detector as schematics, unless another bench is named. The named block benches (inject, ratio) are ``signoff sim`` runs on this tree.
+The plan was reviewed against the specification before design work, a second review of the plan added cases R1 to R5, a review of the ratio reading added cases 11 to 14, a review of the signed-off front end added cases 15 to 19 and R6, a review of the core on silicon terms and of the replica reading added cases 25 to 33, a review of the documents added case 34, and a run of the kit's wide-line spacing rules added case 35. The gain trim's cases 20 to 24 are not built yet, and signoff/pending lists the trim. Case 29, the model past P1dB, has its row below and is not fixed yet. Each finding below has its failing case, its severity, the fix, and the row or run that covers it, with what that run showed. Figures are from the CI run of ``signoff run signoff/nisla_front.toml`` on this tree, with lna_core extracted from its layout, the lead model of its drawn leads in place, and test_inject and power_detector as schematics, unless another bench is named. The named block benches (inject, ratio) are ``signoff sim`` runs on this tree.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ The plan was reviewed against the specification before design work, a second rev
      - high
      - TEST_EN switches a 50 ohm termination onto the RFIN pad node, and the testmode bench leaves RFIN open.
      - row testmode
-     - as in 4. The board case, with RFIN also terminated in 50 ohm off chip, lies outside the specification and reads 3.41 dB low at tt (``make board``, one run), which the README states.
+     - as in 4. The board case, with RFIN also terminated in 50 ohm off chip, lies outside the specification and reads 3.44 dB low at tt (``make board``, one run), which the README states.
    * - 6
      - A series ωL/12 in the inductor model drops 0.1 to 0.3 V of DC and costs stage 2 about 2 dB of output P1dB.
      - medium
@@ -133,19 +133,19 @@ The plan was reviewed against the specification before design work, a second rev
      - high
      - The stage collectors, emitters and bases are stacked plates and sheets, and the bias branches are drawn for 1.5 times their tt currents. layout/paths.toml lists the stage networks and the bias paths with their currents, doc/lna_core_layout.md tables them, and ``make density`` fails when the densest point of a part or path exceeds the kit's limits.
      - ``make density`` in CI
-     - 55 solved parts and 33 paths within the limits; the stages are drawn for 22 and 42 mA against 18.6 and 35.6 mA at mean plus three sigma at fast, 85 C and 1.9 V over 20 samples (finding 28).
+     - 55 solved parts and 33 paths within the limits; the stages are drawn for 22 and 42 mA against 17.8 and 36.4 mA at mean plus three sigma at fast, 85 C and 1.9 V over 20 samples (finding 28).
    * - 16
      - The capacitance-only extraction leaves out the leads in series: about 42 pH on c1 beside Lc1's 0.204 nH, about 3.4 ohm on the b1 bus, and 3.1 ohm on the b2 bus. Added by hand, c1 alone moved S21 at 10 GHz by +1.8 dB and the leads together took NF at tt from 1.98 to 2.28 dB.
      - high
      - The base buses are wider and stacked, layout/leads.py estimates each port lead, emitter return and base bus from the drawn geometry into the generated models/lna_core_leads.sp, cells/nisla_front.sp places it between the lumped inductors and lna_core, and the inductors are sized for the whole path. The b2 bus between the interstage caps and Q3 (0.45 ohm, 32 pH) lies inside one extracted node and stays out of the model. The fill exclusion is drawn into a second GDS for the chip, because Magic reads it as shields. The extracted core's gain over the schematic came from the wiring capacitance on c1 and b2 (design note The extracted core gained over the schematic).
      - every front-end row on the extracted core with the lead model
-     - NF 2.17 dB at tt and 3.11 dB at slow_hot, S21 at least 15.94 dB at slow_hot, on the core with its collectors redrawn (finding 28); doc/lna_core_layout.md gives each lead.
+     - NF 2.17 dB at tt and 3.11 dB at slow_hot, S21 at least 15.93 dB at slow_hot, on the core with its collectors redrawn (finding 28); doc/lna_core_layout.md gives each lead.
    * - 17
      - Each npn13G2 instance draws its own 10 % saturation-current factor. One-instance mirror references and a two-instance PTAT pair spread each stage's current by 11 to 14 %, 2 of 10 samples exceed 90 mW at tt, and at slow_hot the startup bench stops in 2 of 10 samples.
      - high
      - Two-instance references, an eight-against-eight PTAT pair and a 2 um PMOS mirror average the draws. Degeneration cost input P1dB (-11.7 dBm at slow) and was left out (design note Degenerated bias feed lost input compression). signoff's rebuild of the extracted npn13G2 writes the eight diode-connected qa as one device of nx=8, because their count equals qb's Nx, so the extracted mismatch runs draw qa once, and the core current was lowered by 10 % so that the power at tt keeps about 3.5 sigma of the extracted spread below 90 mW (design note Mismatch power on the extracted core). The startup bench relaxes gmin and rshunt for its operating point, with self-heating on.
      - own rows power_mismatch, s21_mismatch and startup_mismatch; stretch rows stage1_spread and stage2_spread
-     - at most 76.7 mW at tt and at least 15.62 dB at slow_hot over 10 samples; all 40 startup samples run through. Stage sigma 10.95 and 8.21 % of the mean on the extracted core (stage1_spread missed) and 8.1 and 8.1 % on the schematic.
+     - at most 76.7 mW at tt and at least 15.61 dB at slow_hot over 10 samples; all 40 startup samples run through. Stage sigma 10.95 and 8.21 % of the mean on the extracted core (stage1_spread missed) and 8.1 and 8.1 % on the schematic.
    * - 18
      - The model's IIP3 was 8.66 dBm at tt against 4.1 dBm from a two-tone of the transistors, because c3 came from a least-squares fit past P1dB and stage 2's came out expanding.
      - medium
@@ -179,7 +179,7 @@ The plan was reviewed against the specification before design work, a second rev
    * - 28
      - Current does not spread evenly over the drawn plates: each end stack of Q2's collector plate drew about 28 % of the stage current sideways through 4.3 um of Metal1 (1.28 mA/um at 18 mA), Q4's plate reached 1.21 mA/um at 34 mA, and the first stage 1 strap 113 % of its limit. The own check measured an even share at one emitter, and stage 2 reached 33.4 mA in one sample at fast, 85 C and 1.9 V.
      - high
-     - The stages are drawn for 22 and 42 mA, 18 % above mean plus three sigma at fast, 85 C and 1.9 V (18.6 and 35.6 mA over 20 samples). Every emitter has its own collector stack in place of heavy end stacks, stage 1 has Metal3 and Metal4 straps, and TopMetal sheets carry c1 and c2. ``make density`` solves each stage's plates, straps and via stacks as a resistor network from the drawn GDS, and its solver has known-answer tests.
+     - The stages are drawn for 22 and 42 mA, 24 % and 15 % above mean plus three sigma at fast, 85 C and 1.9 V (17.8 and 36.4 mA over 20 samples). Every emitter has its own collector stack in place of heavy end stacks, stage 1 has Metal3 and Metal4 straps, and TopMetal sheets carry c1 and c2. ``make density`` solves each stage's plates, straps and via stacks as a resistor network from the drawn GDS, and its solver has known-answer tests.
      - ``make density`` in CI; tests/test_density.py
      - 55 solved parts and 33 paths within the limits. Stage 1 reaches its first limit at 24.9 mA and stage 2 at 56.0 mA.
    * - 29
@@ -187,7 +187,7 @@ The plan was reviewed against the specification before design work, a second rev
      - high
      - Not fixed yet. The plan fits each stage's large-signal curve to steps as long as the p1db bench's, saturates it past its range, and gives the gain the transistors' slope across the band.
      - not covered yet; the model's own rows on its compression and its S21 at 9 and 11 GHz come with the repair
-     - the model bench of the CI run still holds S21 at 10 GHz within 0.031 dB and IIP3 within 0.70 dB (rows model_s21 and model_iip3), which does not test the model past P1dB.
+     - the model bench of the CI run still holds S21 at 10 GHz within 0.028 dB and IIP3 within 0.69 dB (rows model_s21 and model_iip3), which does not test the model past P1dB.
    * - 30
      - A larger replica coupler makes the replica node follow C as about C to the power 0.75 against 0.99 on the amplified path, and its switch ten times more, so about 0.3 dB stays at slow.
      - high
@@ -218,6 +218,12 @@ The plan was reviewed against the specification before design work, a second rev
      - Each document states the condition and what the runs leave out.
      - documents only
      - no run
+   * - 35
+     - The drawn core broke the kit's wide-line spacing rule M2.e to M4.e between wide plates, straps, columns and emitter bars, and signoff's drc, which runs the kit's deck, did not report it.
+     - high
+     - Plates, sheets and columns keep 0.24 um from the bars and straps; layout/spacing.py checks M1.e to M5.e and M1.f to M5.f with shielding off.
+     - ``make spacing`` in CI, with its pytest cases
+     - no short space on either drawing; s21_core 15.93 dB at slow_hot.
    * - R6
      - On a fresh clone ``make typ`` stopped at once, because only ``make test`` drew the core that the configuration's layout key names.
      - medium

@@ -88,6 +88,8 @@ def pcell(name, x, y, **params):
 
 STEP = 1.85   # emitter to emitter inside one base, as the PCell draws them
 GAP = 6.7     # last emitter of one device to the first of the next, rings 0.4 apart
+WIDE = 0.24   # Metal2 to Metal5 space beside a line wider than 0.39 um over more than 1 um (Mn.e)
+BAR = (-0.785, 0.77)   # a row's Metal2 emitter bar, below and above the emitters' y
 
 
 def npn_row(x0, y, devices, flip=False):
@@ -120,7 +122,7 @@ def npn_row(x0, y, devices, flip=False):
             array("Via1", xe + 1.35, y + s * 0.985, xe + 1.65, y + s * 1.275, 0.19, 0.29, 0.05)
             array("Via1", xe + 1.35, y - s * 0.995, xe + 1.65, y - s * 1.285, 0.19, 0.29, 0.05)
     # bus segments over runs of one net
-    sides = [("M1", 1.0, 4.3, 5.3), ("M1", 1.0, -5.5, -4.5), ("M2", 0.925, -0.785, 0.77)]
+    sides = [("M1", 1.0, 4.3, 5.3), ("M1", 1.0, -5.5, -4.5), ("M2", 0.925) + BAR]
     buses = {}
     for side, (metal, half, ya, yb) in enumerate(sides):
         y1, y2 = sorted((y + s * ya, y + s * yb))
@@ -288,25 +290,29 @@ pull_gate, pull = mos("pmosHV", SX + 10.8, SY, "0.3u", "10u", pads=False)
 
 # ---------------------------------------------------------------- wiring
 # Each stage is sized for its design current (networks in layout/paths.toml).
+# The Metal2 plates keep the wide-line space from the emitter bar between them.
 XQ1, XQ3 = x_q1a + x_q1b, sum(x_q3, [])
+C_M2, B_M2 = Y1 + BAR[1] + WIDE, Y1 + BAR[0] - WIDE    # collector plate's foot, base plate's top
 for lower, plate_top in ((XQ1, "M4"), (XQ3, "M2")):
     xa, xb = lower[0] - 0.925, lower[-1] + 0.925
     # common-emitter collectors, a plate of Metal1 up to plate_top over the row
     box("M1", xa, Y1 + 1.01, xb, Y1 + 5.3)
-    box("M2", xa, Y1 + 1.0, xb, Y1 + 5.3)
+    box("M2", xa, C_M2, xb, Y1 + 5.3)
     array("Via1", xa, Y1 + 1.01, xb, Y1 + 5.3, 0.19, 0.29, 0.06)
     # Metal3 and above keep 0.6 um from the wide emitter return sheet (M3.f)
     stack(xa, Y1 + 1.4, xb, Y1 + 5.3, "M2", plate_top)
     # common-emitter bases, the same under the row
     box("M1", xa, Y1 - 5.5, xb, Y1 - 1.02)
-    box("M2", xa, Y1 - 5.5, xb, Y1 - 1.0)
+    box("M2", xa, Y1 - 5.5, xb, B_M2)
     array("Via1", xa, Y1 - 5.5, xb, Y1 - 1.02, 0.19, 0.29, 0.06)
 
 
 def columns_of(cascodes):
     """One column beside each emitter and one before each device's first, so that every
-    column takes the same share of the collector current."""
-    return [(x + 0.71, x + 1.14) for xs in cascodes for x in xs] + [(xs[0] - 1.14, xs[0] - 0.71) for xs in cascodes]
+    column takes the same share of the collector current. A column stands WIDE from the
+    1 um straps on either side (0.85 um apart), 0.37 um wide for one cut across."""
+    return [(x + 0.5 + WIDE, x + 1.35 - WIDE) for xs in cascodes for x in xs] + \
+        [(xs[0] - 1.35 + WIDE, xs[0] - 0.5 - WIDE) for xs in cascodes]
 
 
 def sheet(x1, x2, port, y2, low, high):
@@ -320,7 +326,7 @@ def sheet(x1, x2, port, y2, low, high):
 # whose columns rise between the straps to a sheet of Metal3 to TopMetal2
 emitters = [x for xs in x_q4 for x in xs]
 for x in emitters:
-    box("M2", x - 0.5, Y1 + 1.0, x + 0.5, YC)
+    box("M2", x - 0.5, C_M2, x + 0.5, YC)
 x1, x2, port = x_q4[0][0] - 4.55, x_q4[-1][-1] + 4.55, XW - 13.0
 box("M1", x1, YC - 5.3, x2, YC - 1.01)
 for c1, c2 in columns_of(x_q4):
@@ -346,26 +352,29 @@ array("Via3", straps[0] - 0.5, YC - 0.79, straps[-1] + 0.5, YC + 0.785, 0.19, 0.
 # Metal1 is 1.5 um high under the device's collector strips and no wider than the device,
 # since Metal1 carried the current down to the lower cuts and in from beyond the device.
 # The end columns have half the cuts, since each is fed from one side only.
+# Metal2 to Metal4 stop WIDE below the emitter bar (flipped row), whose Metal2 runs the row's length.
 x1, x2, port = emitters[0] - 4.55, emitters[-1] + 4.55, 151.0
+top2 = YC - BAR[1] - WIDE
 box("M1", emitters[0] - 0.925, YC - 2.5, emitters[-1] + 0.925, YC - 1.01)
-box("M2", x1, YC - 5.3, x2, YC - 0.98)
+box("M2", x1, YC - 5.3, x2, top2)
 array("Via1", emitters[0] - 0.925, YC - 2.5, emitters[-1] + 0.925, YC - 1.01, 0.19, 0.29, 0.06)
 for c1, c2 in columns_of([x_q2]):
     y1 = YC - 3.15 if c1 < emitters[0] or c1 > emitters[-1] else YC - 5.3
-    stack(c1, y1, c2, YC - 1.0, "M2", "M4")
-    array("Via4", c1, y1, c2, YC - 1.0, 0.19, 0.29, 0.06)
-# Metal3 and Metal4 of the output sheet keep their space from the straps and the bar,
+    stack(c1, y1, c2, top2, "M2", "M4")
+    array("Via4", c1, y1, c2, top2, 0.19, 0.29, 0.06)
+# Metal3 and Metal4 of the output sheet keep WIDE from the straps and the bar,
 # and TopMetal1 keeps 1.64 um from the bypass cap's plate above (TM1.b)
-for a, b in ((x1, straps[0] - 0.71), (emitters[-1] + 1.35, port + 0.5)):
+left, above = straps[0] - 0.5 - WIDE, YC - BAR[0] + WIDE
+for a, b in ((x1, left), (emitters[-1] + 1.35, port + 0.5)):
     box("M3", a, YC - 5.3, b, YC + 3.9)
     box("M4", a, YC - 5.3, b, YC + 3.9)
     if min(b, port - 0.5) > a:
         stack(a, YC - 5.3, min(b, port - 0.5), YC + 3.9, "M3", "M5")
-box("M3", x1, YC + 1.0, port + 0.5, YC + 3.9)
-box("M4", x1, YC + 1.0, port + 0.5, YC + 3.9)
+box("M3", x1, above, port + 0.5, YC + 3.9)
+box("M4", x1, above, port + 0.5, YC + 3.9)
 # the cuts over the straps stand 0.3 um in from the end pieces' own, so the two grids keep their space
-inner = (straps[0] - 0.41, emitters[-1] + 1.05)
-stack(inner[0], YC + 1.0, inner[1], YC + 3.9, "M3", "M5")
+inner = (left + 0.3, emitters[-1] + 1.05)
+stack(inner[0], above, inner[1], YC + 3.9, "M3", "M5")
 sheet(x1, x2, port, YC + 3.7, "M5", "TM2")
 
 # emitter returns, wide Metal3 from the emitter buses to the port stacks
@@ -602,8 +611,8 @@ ly.write(OUT)
 # The kit's nofill layers over the RF devices, b1, c1, b2, c2 and the leads,
 # so that chip-level fill adds no metal or poly there, into a second GDS.
 # The kit's Magic rules read them as fill obstructions on each metal plane that
-# shield the wires, and the extraction then falls from 1275 to 780 fF (1221 to
-# 783 fF before the collectors were redrawn), so the signed-off GDS has none.
+# shield the wires, and the extracted wiring then falls from 1482 to 997 fF,
+# so the signed-off GDS has none.
 # Activ.nofill is left out, because Magic then finds no npn13G2 under it.
 NOFILL = [
     (82.0, -6.0, 174.0, 40.0),      # stage 1 with the b1, e1 and c1 stacks

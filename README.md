@@ -21,35 +21,35 @@ Every figure below is from the CI run of `make test` on this tree (`signoff run 
 
 | Figure | Limit | tt | Worst | Where | Netlist |
 |---|---|---|---|---|---|
-| S21, 9 to 11 GHz (dB) | at least 15 | 16.84 | 15.94 | slow_hot, 11 GHz | extracted core |
-| S21 at 9 / 10 / 11 GHz (dB) | | 17.51 / 17.24 / 16.84 | 18.16 at most | fast, 9 GHz | extracted core |
+| S21, 9 to 11 GHz (dB) | at least 15 | 16.83 | 15.93 | slow_hot, 11 GHz | extracted core |
+| S21 at 9 / 10 / 11 GHz (dB) | | 17.50 / 17.23 / 16.83 | 18.16 at most | fast, 9 GHz | extracted core |
 | NF at 10 GHz (dB) | at most 3.5 | 2.17 | 3.11 | slow_hot | extracted core |
-| S11, 9 to 11 GHz (dB) | at most -8 | -12.28 | -9.74 | fast | extracted core |
-| Input P1dB at 10 GHz (dBm) | at least -10 | -5.54 | -7.05 | slow | extracted core |
-| Rollett K, 0.1 to 40 GHz | above 1 | 457 | 327 | slow_hot | extracted core |
+| S11, 9 to 11 GHz (dB) | at most -8 | -12.25 | -9.71 | fast | extracted core |
+| Input P1dB at 10 GHz (dBm) | at least -10 | -5.54 | -7.09 | slow | extracted core |
+| Rollett K, 0.1 to 40 GHz | above 1 | 517 | 374 | slow_hot | extracted core |
 | mu, 0.1 to 40 GHz | above 1 | 1.074 | 1.067 | slow_hot | extracted core |
 | Test-mode gain error, worse of 0 and 1 nH (dB) | at most 1.5 | 0.18 | 0.18 | tt, 1.9 V, sample 2 | extracted core |
 | Test-mode gain error over the same 36 runs (dB), own stretch row testmode_accuracy | at most 0.35 | 0.18 | 0.18 | tt, 1.9 V, sample 2 | extracted core |
 | Smallest detector difference at -10 dBm (mV) | at least 5 | 7.38 | 7.32 | ff, 1.9 V, sample 1 | extracted core |
 | Power (mW) | at most 90 | 71.1 | | tt only | extracted core |
 | Power over 10 mismatch samples (mW), own row | at most 90 | 76.7 | | tt only, sample 1 | extracted core |
-| S21, 9 to 11 GHz, over 10 mismatch samples (dB), own row | at least 15 | | 15.62 | slow_hot only, sample 3 | extracted core |
+| S21, 9 to 11 GHz, over 10 mismatch samples (dB), own row | at least 15 | | 15.61 | slow_hot only, sample 3 | extracted core |
 | Smallest Vce of the HBTs that are not diode-connected, over 10 mismatch samples (V), own row | at least 0.3 | 0.607 | 0.487 | slow_hot, sample 6 | extracted core |
 | Stage 1 and stage 2 current, sigma over mean of 10 samples (%), stretch | at most 10 | 10.95 and 8.21 | | tt only | extracted core |
 | Largest HBT Vce at DC (V) | at most 1.5 | 1.36 | 1.41 | fast | extracted core |
 | Largest HBT Vcb at P1dB drive (V) | at most 3 | 2.11 | 2.46 | fast | extracted core |
-| Transient gain at 10 GHz, -30 dBm (dB) | at least 15 | 17.23 | 16.32 | slow_hot | extracted core |
-| Supply settling after a 10 ns ramp (ns) | at most 1000 | 316.8 | 391.6 | slow_hot | extracted core |
-| Supply settling over 10 mismatch samples (ns), own row | at most 1000 | 342.9 | 441.3 | slow_hot, sample 2 | extracted core |
-| Stage currents against the operating point, after a 10 ns and a 1 ms ramp (%) | at most 5 | 0.000013 | 0.00005 | slow | extracted core |
-| RFOUT load gate with VCC up and VDDL at 0 V (V) | at most 0.1 | 4.8e-6 | 1.8e-5 | slow_hot | extracted core |
+| Transient gain at 10 GHz, -30 dBm (dB) | at least 15 | 17.23 | 16.31 | slow_hot | extracted core |
+| Supply settling after a 10 ns ramp (ns) | at most 1000 | 322.6 | 399.7 | slow_hot | extracted core |
+| Supply settling over 10 mismatch samples (ns), own row | at most 1000 | 345.5 | 437.8 | slow_hot, sample 3 | extracted core |
+| Stage currents against the operating point, after a 10 ns and a 1 ms ramp (%) | at most 5 | 0.000013 | 0.00006 | slow | extracted core |
+| RFOUT load gate with VCC up and VDDL at 0 V (V) | at most 0.1 | 4.9e-6 | 1.8e-5 | slow_hot | extracted core |
 | NF added by the off test switch (dB), stretch | at most 0.3 | 0.052 | 0.058 | fast | extracted core |
-| S21 of lna_core alone, 9 to 11 GHz (dB), signoff/lna_core.toml | at least 15 | 16.84 | 15.94 | slow_hot | extracted core |
-| Model against transistors, S21 at 10 GHz (dB) | at most 1 | 0.018 | 0.031 | slow_hot | model against extracted core |
-| Model against transistors, IIP3 (dB), own row | at most 1 | 0.25 | 0.70 | slow_hot | model against extracted core |
-| IIP3 at 10 GHz (dBm), stretch | at least -1 | 3.41 | 0.14 | slow | model |
+| S21 of lna_core alone, 9 to 11 GHz (dB), signoff/lna_core.toml | at least 15 | 16.83 | 15.93 | slow_hot | extracted core |
+| Model against transistors, S21 at 10 GHz (dB) | at most 1 | 0.016 | 0.028 | slow_hot | model against extracted core |
+| Model against transistors, IIP3 (dB), own row | at most 1 | 0.26 | 0.69 | slow_hot | model against extracted core |
+| IIP3 at 10 GHz (dBm), stretch | at least -1 | 3.38 | 0.11 | slow | model |
 
-The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS, every stage plate, strap and via stack and every listed bias path is within the kit's current-density limits (`make density`, 55 solved parts and 33 paths), and the planted layout fault (tests/faults/cascode1_bypass_open.patch) is caught by lvs. signoff/lna_core.toml ends SIGNOFF PASS. signoff/nisla_front.toml ends SIGNOFF OPEN, because the five rows of the gain-trim logic (logic_bench, logic_reset, flow_violations, flow_setup_slack and flow_hold_slack) have no bench yet and stand in signoff/pending with the cells gain_trim and trim_ctrl and the logic's planted fault. Every other row is met. The stretch row stage1_spread is missed on the extracted core, as the section Bias over mismatch explains, and stage2_spread and testmode_accuracy are met. In the test-mode rows the tt column is the worst of the tt process's 12 runs. The whole CI run took 2507 s on eight cores.
+The drawn core has zero DRC errors in the kit's deck, meets the kit's wide-line spacing rules, which the deck does not report between two wide lines (`make spacing`), and matches its schematic in LVS, every stage plate, strap and via stack and every listed bias path is within the kit's current-density limits (`make density`, 55 solved parts and 33 paths), and the planted layout fault (tests/faults/cascode1_bypass_open.patch) is caught by lvs. signoff/lna_core.toml ends SIGNOFF PASS. signoff/nisla_front.toml ends SIGNOFF OPEN, because the five rows of the gain-trim logic (logic_bench, logic_reset, flow_violations, flow_setup_slack and flow_hold_slack) have no bench yet and stand in signoff/pending with the cells gain_trim and trim_ctrl and the logic's planted fault. Every other row is met. The stretch row stage1_spread is missed on the extracted core, as the section Bias over mismatch explains, and stage2_spread and testmode_accuracy are met. In the test-mode rows the tt column is the worst of the tt process's 12 runs. The whole CI run took 2507 s on eight cores.
 
 doc/datasheet.md gives every figure of this run at every corner, tagged model, schematic or extracted, with the curves, the test-mode procedure and the model. `make datasheet` writes it and its plots in doc/datasheet/ from the run in build/signoff, and CI writes it again from its own run.
 
@@ -83,7 +83,7 @@ The main job, S-parameters, noise and compression at typical:
 
 Every target that simulates the front end draws the core first, so this runs on a fresh clone. Its longest run is the p1db bench's stepped-drive transient. In the CI run, with eight simulations at a time on eight cores, it took 8.2 minutes at tt, 8.5 at slow, 5.2 at slow_hot and 10.8 at fast, against signoff's limit of 30 minutes a run (wall time of each run, from its deck to its post script's log). Its steps last 5 ns at low drive, 10 ns near P1dB and 25 ns at the top step, and its input P1dB and collector-base peak lie within 0.03 dB and 0.001 V of a run with every step 25 ns long (doc/p1db_settling.md, design note The p1db bench ran up to 20 minutes a corner).
 
-The tests, pytest on the measurement package, then the core's GDS with its current-density check and lead-model check, then `signoff run` on every configuration (signoff/lna_core.toml for the drawn core alone, signoff/nisla_front.toml for the whole front end):
+The tests, pytest on the measurement package, then the core's GDS with its current-density check, wide-line spacing check and lead-model check, then `signoff run` on every configuration (signoff/lna_core.toml for the drawn core alone, signoff/nisla_front.toml for the whole front end):
 
     make test
 
@@ -99,6 +99,7 @@ Other targets:
 | `make p1db-settling` | the p1db bench at every corner with its own step lengths and with 25 ns steps, written to doc/p1db_settling.md |
 | `make layout` | draws the core's GDS into build/layout/lna_core.gds, and the same with its fill exclusion into build/layout/lna_core_nofill.gds, neither of which is committed |
 | `make density` | draws the core, solves the stages' plates, straps and via stacks as a resistor network, and checks them and each listed path against the kit's current-density limits |
+| `make spacing` | draws the core and checks both drawings against the kit's wide-line spacing rules (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f), which the kit's DRC deck in signoff does not report between two wide lines |
 | `make leads-check` | draws the core, estimates its leads again and fails where models/lna_core_leads.sp differs; after you move a lead, `python3 layout/leads.py` writes the model anew |
 | `make core` | draws the core, extracts it, and runs the benches on the extracted core at typical |
 | `make crossings` | every bench once at the crossings of the specification's ranges, written to doc/crossings.md |
@@ -128,7 +129,7 @@ With mismatch the tone-off readings lie between -64 and +35 mV over the 36 test-
 
 The testmode bench drives TEST from 50 ohm through a needle of 0 nH and then 1 nH, with the same mismatch sample, and its figure is the worse of the two. It runs at 27 C on the tt, ss and ff processes at 1.9 and 2.1 V with six mismatch samples each, as the specification asks.
 
-On a board, RFIN may be terminated in 50 ohm off chip as well. The coupler's current then flows into the test termination, the amplifier's input and the board's 50 ohm together, in place of the first two alone, and the implied gain reads 3.44 dB low at tt: 13.80 dB with the 0 nH needle and 13.81 dB with 1 nH, where S21 is 17.24 dB (`make board`, one run at tt with no mismatch, extracted core). That is outside the specification, which holds the test mode with RFIN open, so run the test mode with RFIN unconnected.
+On a board, RFIN may be terminated in 50 ohm off chip as well. The coupler's current then flows into the test termination, the amplifier's input and the board's 50 ohm together, in place of the first two alone, and the implied gain reads 3.44 dB low at tt: 13.80 dB with the 0 nH needle and 13.81 dB with 1 nH, where S21 is 17.23 dB (`make board` on this tree, one run at tt with no mismatch, extracted core). That is outside the specification, which holds the test mode with RFIN open, so run the test mode with RFIN unconnected.
 
 ## Model
 
@@ -136,12 +137,12 @@ models/nisla_front.va models the two stages in cascade at 10 GHz, each with a ga
 
 | Corner | S21 at 10 GHz, transistors / model (dB) | IIP3, transistors / model (dBm) |
 |---|---|---|
-| tt | 17.24 / 17.22 | 3.66 / 3.41 |
-| slow | 16.67 / 16.64 | 0.57 / 0.14 |
-| slow_hot | 16.33 / 16.30 | 3.97 / 3.27 |
-| fast | 17.87 / 17.86 | 1.49 / 1.57 |
+| tt | 17.23 / 17.22 | 3.64 / 3.38 |
+| slow | 16.66 / 16.64 | 0.57 / 0.11 |
+| slow_hot | 16.32 / 16.29 | 3.94 / 3.25 |
+| fast | 17.87 / 17.86 | 1.49 / 1.54 |
 
-These are from the model bench of the CI run, extracted core. The model holds S21 within 0.031 dB and IIP3 within 0.70 dB at every corner. Its input P1dB of the whole front end lies 0.6 dB below the p1db bench's at tt, 1.3 dB at slow and 2.0 dB at fast (doc/model_records.md), so take the front end's P1dB from the p1db bench. Power sweeps and two-tone spectra come from the model (doc/model_records.md).
+These are from the model bench of the CI run, extracted core. The model holds S21 within 0.028 dB and IIP3 within 0.69 dB at every corner. Its input P1dB of the whole front end lies 0.6 dB below the p1db bench's at tt, 1.3 dB at slow and 2.0 dB at fast (doc/model_records.md), so take the front end's P1dB from the p1db bench. Power sweeps and two-tone spectra come from the model (doc/model_records.md).
 
 ## Planted faults
 
@@ -159,11 +160,13 @@ The output block slip also moves the model. At tt the model bench then fits stag
 
 layout/lna_core.py draws lna_core from the kit's SG13_dev PCells, each npn13G2 as one device with its schematic's number of emitters, and writes build/layout/lna_core.gds. doc/lna_core_layout.md gives the floorplan, the matching, the port positions, the current-density table, the leads and the figures. The core is 362 um by 106 um with its substrate tap ring.
 
-The stages' collector plates, straps and via stacks are drawn for 22 and 42 mA, 18 % above the mean plus three sigma of their currents at fast, 85 C and 1.9 V (18.6 and 35.6 mA over 20 mismatch samples, `signoff sim signoff/crossings/crossings.toml startup --corner fast_hot_low --samples 20`, extracted core). The stage currents are higher at 2.1 V on the same process and temperature, which these runs do not cover. The bias branches are drawn for 1.5 times their tt currents. The current does not spread evenly over a plate, so `make density`, which CI runs, solves each stage's plates, straps and via stacks in layout/paths.toml as a resistor network from the drawn GDS, with the current injected at the devices, and fails when the densest point of any part or listed path exceeds the kit's limits (1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a cut of Via1 to Via4, by the SG13G2 Process Specification, section 2.15). Stage 1 reaches its first limit at 24.9 mA and stage 2 at 56.0 mA. signoff does not check current density.
+The stages' collector plates, straps and via stacks are drawn for 22 and 42 mA, 24 % and 15 % above the mean plus three sigma of their currents at fast, 85 C and 1.9 V (17.8 and 36.4 mA over 20 mismatch samples, `signoff sim signoff/crossings/crossings.toml startup --corner fast_hot_low --samples 20` on this tree, extracted core). The stage currents are higher at 2.1 V on the same process and temperature, which these runs do not cover. The bias branches are drawn for 1.5 times their tt currents. The current does not spread evenly over a plate, so `make density`, which CI runs, solves each stage's plates, straps and via stacks in layout/paths.toml as a resistor network from the drawn GDS, with the current injected at the devices, and fails when the densest point of any part or listed path exceeds the kit's limits (1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a cut of Via1 to Via4, by the SG13G2 Process Specification, section 2.15). Stage 1 reaches its first limit at 24.9 mA and stage 2 at 56.0 mA. signoff does not check current density.
+
+signoff's drc runs the kit's KLayout deck, which checks the wide-line spacing rules (on Metal2 to Metal5, 0.24 um beside a line wider than 0.39 um over a parallel run of more than 1 um, M2.e to M5.e; on Metal1, M1.e; and the 0.6 um rules beside lines wider than 10 um, M1.f to M5.f) as a shielded separation between the metal and its own wide part, and so reports no short space between two lines that are both wide. `make spacing` (layout/spacing.py), which CI runs, makes the same check with shielding off and the kit's values, on both drawings, and the drawing meets every one of these rules. The collector and base plates keep 0.24 um from the emitter bars between them, and each collector column 0.24 um from the straps on either side (SG13G2 Layout Rules, sections 5.16 and 5.17).
 
 The extraction is capacitance only. layout/leads.py estimates the series inductance and resistance of each port lead, emitter return and base bus from the drawn geometry, with the self-inductance of a straight rectangular bar (Grover, Inductance Calculations, the section on straight bars of rectangular cross section) and the kit's sheet and via resistances, and writes models/lna_core_leads.sp, which cells/nisla_front.sp places between the lumped inductors and lna_core. The lumped inductors are sized for the whole path, leads included: Lb 0.76 nH, Le 0.101 nH, Lc1 0.175 nH, Le2 0.142 nH and Lout 0.78 nH. doc/lna_core_layout.md gives each lead's resistance and inductance.
 
-The kit's fill-exclusion layers of GatPoly and Metal1 to TopMetal2 cover the stages, the RF ports, the c1 lead and the RF capacitors in build/layout/lna_core_nofill.gds, the drawing for chip assembly, so that chip-level fill adds nothing to b1, c1, b2, c2 or the leads. The kit's Magic rules read those layers as obstructions on each metal plane, which shield the wires, and with them the extracted wiring capacitance fell from 1275 to 780 fF on the drawing before the bias mirror was widened (the signed-off drawing now extracts 1502 fF), so signoff checks and extracts build/layout/lna_core.gds, the same drawing without them. The kit's density rules fail on the core alone, with or without the exclusion, because only the chip's fill can meet them. Integrate the nofill drawing and fill the chip around it.
+The kit's fill-exclusion layers of GatPoly and Metal1 to TopMetal2 cover the stages, the RF ports, the c1 lead and the RF capacitors in build/layout/lna_core_nofill.gds, the drawing for chip assembly, so that chip-level fill adds nothing to b1, c1, b2, c2 or the leads. The kit's Magic rules read those layers as obstructions on each metal plane, which shield the wires, and with them the extracted wiring capacitance of this drawing falls from 1482 to 997 fF, so signoff checks and extracts build/layout/lna_core.gds, the same drawing without them. The kit's density rules fail on the core alone, with or without the exclusion, because only the chip's fill can meet them. Integrate the nofill drawing and fill the chip around it.
 
 ![The drawn core](doc/lna_core.png)
 
@@ -175,17 +178,17 @@ The kit draws one saturation-current factor of about 10 % (one sigma) for each n
 
 | Figure, 10 fixed-seed samples at tt | Extracted core | Schematic core |
 |---|---|---|
-| Stage 1 current, mean and sigma (mA) | 10.37, 1.14 | 10.66, 0.86 |
-| Stage 2 current, mean and sigma (mA) | 19.80, 1.62 | 20.85, 1.69 |
-| Power, mean and worst (mW) | 69.6, 76.7 | 72.4, 79.3 |
+| Stage 1 current, mean and sigma (mA) | 10.37, 1.14 | 10.62, 0.86 |
+| Stage 2 current, mean and sigma (mA) | 19.80, 1.62 | 20.86, 1.69 |
+| Power, mean and worst (mW) | 69.6, 76.7 | 72.4, 79.2 |
 
-The extracted figures are from the CI run's startup bench, and the schematic figures from `signoff sim signoff/nisla_front.toml startup --corner tt --samples 10 --schematic` on this tree. The extracted netlist holds the eight diode-connected qa of the PTAT pair as one device of nx=8. signoff rebuilds each npn13G2 from Magic's single-emitter devices and writes parallel devices that share every net as one device whenever their count equals an Nx of the schematic, here qb's 8, while Magic's own netlist lists the eight apart. A mismatch run on the extracted core therefore draws qa once where the chip has eight, so the extracted spread is pessimistic in its PTAT share, and the own rows judge it. Every sample holds the power at tt (76.7 mW at most), S21 from 9 to 11 GHz at slow_hot (15.62 dB at least), and at least 0.3 V of Vce on every HBT that is not diode-connected at every corner (row vce_min, 0.487 V at the least, qb at slow_hot), and the startup bench runs through all 40 samples at the four corners. The stretch rows stage1_spread and stage2_spread ask for a sigma of at most 10 % of the mean. doc/bias.md gives the headroom of every HBT class over more samples and at the crossings.
+The extracted figures are from the CI run's startup bench, and the schematic figures from `signoff sim signoff/nisla_front.toml startup --corner tt --samples 10 --schematic` on this tree. The extracted netlist holds the eight diode-connected qa of the PTAT pair as one device of nx=8. signoff rebuilds each npn13G2 from Magic's single-emitter devices and writes parallel devices that share every net as one device whenever their count equals an Nx of the schematic, here qb's 8, while Magic's own netlist lists the eight apart. A mismatch run on the extracted core therefore draws qa once where the chip has eight, so the extracted spread is pessimistic in its PTAT share, and the own rows judge it. Every sample holds the power at tt (76.7 mW at most), S21 from 9 to 11 GHz at slow_hot (15.61 dB at least), and at least 0.3 V of Vce on every HBT that is not diode-connected at every corner (row vce_min, 0.487 V at the least, qb at slow_hot), and the startup bench runs through all 40 samples at the four corners. The stretch rows stage1_spread and stage2_spread ask for a sigma of at most 10 % of the mean. doc/bias.md gives the headroom of every HBT class over more samples and at the crossings.
 
 The noise bench's nf_switch compares two copies of the front end, which draw their own mismatch, so in a run with samples it means nothing. The nf_switch row runs without samples.
 
 ## Corner crossings
 
-`make crossings` runs every bench of the front end once, outside CI, at four crossings of the specification's ranges: fast and hot at low supply, slow and cold at high supply, and passives against bipolars both ways at typical MOS. doc/crossings.md holds every figure, from `make crossings` on the drawing before the stages' collectors were redrawn, the bias mirror widened and the replica reference built, extracted core with its lead model. Every row that the specification holds at all four corners was met at every crossing. On this tree the startup bench was run again at the crossings (doc/bias.md), and at fast and hot at low supply, where the PTAT bias raises the stage currents with temperature to hold the gain, it gives 87.8 mW with no mismatch and up to 94.5 mW over 10 mismatch samples (`signoff sim signoff/crossings/crossings.toml startup --corner fast_hot_low --samples 10`, extracted core). That is above the 90 mW that the specification sets at typical only, so it is a record in signoff/pending and not a missed row. The stage currents and the power are higher at 2.1 V on the same process and temperature, which no crossing runs. The other benches were not run again at the crossings on this tree.
+`make crossings` runs every bench of the front end once, outside CI, at four crossings of the specification's ranges: fast and hot at low supply, slow and cold at high supply, and passives against bipolars both ways at typical MOS. doc/crossings.md holds every figure, from `make crossings` on the drawing before the stages' collectors were redrawn, the bias mirror widened and the replica reference built, extracted core with its lead model. Every row that the specification holds at all four corners was met at every crossing. The startup bench was run again at the crossings for doc/bias.md. At fast and hot at low supply, where the PTAT bias raises the stage currents with temperature to hold the gain, it gives 87.8 mW with no mismatch and up to 94.5 mW over 10 mismatch samples (`signoff sim signoff/crossings/crossings.toml startup --corner fast_hot_low --samples 10` on this tree, extracted core). That is above the 90 mW that the specification sets at typical only, so it is a record in signoff/pending and not a missed row. The stage currents and the power are higher at 2.1 V on the same process and temperature, which no crossing runs. The other benches were not run again at the crossings on this tree.
 
 ## Layout of the repository
 
@@ -193,7 +196,7 @@ The noise bench's nf_switch compares two copies of the front end, which draw the
 |---|---|
 | cells, models | one block a file as SPICE subcircuits; lumped inductor and pad models, the core's generated lead model and the Verilog-A model |
 | benches | ngspice decks and their post scripts |
-| layout | the core's klayout.db script, its lead estimator and lead list, its current-density check and path list, and its picture script |
+| layout | the core's klayout.db script, its lead estimator and lead list, its current-density check and path list, its wide-line spacing check, and its picture script |
 | nisla, tests | measurement code and its pytest tests, with tests/cases |
 | signoff | configurations, the locked limits copied unchanged, the crossings and the pending list |
 | doc | design review, block notes, design-failure notes, the model's guide and records, the crossings and test-mode condition tables with their generators, the datasheet with its generator and figures |

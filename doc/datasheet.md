@@ -37,7 +37,7 @@ Every figure below is simulated at the corners of signoff/nisla_front.limits.tom
 
 Each figure below is the worst over this run's simulations at that corner, against the specification's limit from signoff/nisla_front.limits.toml. A figure in bold misses its limit, and a stretch row gates nothing. The Source column gives the netlist that the figure was simulated on.
 
-A figure tagged extracted was simulated with lna_core, the drawn core with both stages and their bias, as the netlist that Magic extracts from its layout, which adds 1502 fF of wiring capacitance in this run. The inductors stay lumped models outside the core, and the blocks that are not drawn, test_inject and power_detector, stay schematics. The tag is read from the cells.spice of every run of the row's bench.
+A figure tagged extracted was simulated with lna_core, the drawn core with both stages and their bias, as the netlist that Magic extracts from its layout, which adds 1482 fF of wiring capacitance in this run. The inductors stay lumped models outside the core, and the blocks that are not drawn, test_inject and power_detector, stay schematics. The tag is read from the cells.spice of every run of the row's bench.
 
 A figure tagged model comes from the Verilog-A model of the two stages.
 
@@ -47,22 +47,22 @@ Note that signoff's own table of this run (spec/values.csv and spec/table.md) gi
 
 | Row | Limit | tt | slow | slow_hot | fast | Source |
 |---|---|---|---|---|---|---|
-| S21 from 9 to 11 GHz, at the pads (s21) | at least 15 dB | 16.84 | 16.29 | 15.94 | 17.47 | extracted |
-| Noise figure at 10 GHz, from .noise (nf) | at most 3.5 dB | 2.173 | 2.098 | 3.114 | 1.435 | extracted |
-| S11 from 9 to 11 GHz, at the pads (s11) | at most -8 dB | -12.28 | -13.22 | -14.27 | -9.74 | extracted |
-| Input P1dB at 10 GHz, from a stepped-drive transient (ip1db) | at least -10 dBm | -5.537 | -7.054 | -6.643 | -4.839 | extracted |
-| Rollett K from 0.1 to 40 GHz, above 1 (stability_k) | at least 1 | 456.8 | 353.2 | 327.4 | 628.3 | extracted |
+| S21 from 9 to 11 GHz, at the pads (s21) | at least 15 dB | 16.83 | 16.28 | 15.93 | 17.46 | extracted |
+| Noise figure at 10 GHz, from .noise (nf) | at most 3.5 dB | 2.170 | 2.095 | 3.110 | 1.433 | extracted |
+| S11 from 9 to 11 GHz, at the pads (s11) | at most -8 dB | -12.25 | -13.19 | -14.25 | -9.71 | extracted |
+| Input P1dB at 10 GHz, from a stepped-drive transient (ip1db) | at least -10 dBm | -5.542 | -7.089 | -6.658 | -4.839 | extracted |
+| Rollett K from 0.1 to 40 GHz, above 1 (stability_k) | at least 1 | 516.7 | 404.0 | 374.1 | 701.1 | extracted |
 | Stability factor mu from 0.1 to 40 GHz, above 1 (stability_mu) | at least 1 | 1.074 | 1.068 | 1.067 | 1.083 | extracted |
-| Test-mode gain against S21 at 10 GHz, 27 C, no trim (testmode) | at most 1.5 dB | 0.1840 | 0.1758 | n/a | 0.1667 | extracted |
+| Test-mode gain against S21 at 10 GHz, 27 C, no trim (testmode) | at most 1.5 dB | 0.1835 | 0.1764 | n/a | 0.1662 | extracted |
 | Supply power at typical, from a transient (power) | at most 90 mW | 71.13 | n/a | n/a | n/a | extracted |
 | Largest HBT collector-emitter voltage at DC (vce_dc) | at most 1.5 V | 1.363 | 1.383 | 1.340 | 1.411 | extracted |
-| Largest HBT collector-base peak at P1dB drive (vcb_peak) | at most 3 V | 2.109 | 1.584 | 1.624 | 2.461 | extracted |
+| Largest HBT collector-base peak at P1dB drive (vcb_peak) | at most 3 V | 2.112 | 1.583 | 1.623 | 2.464 | extracted |
 | Whole front end in a transient, gain at 10 GHz, typical (function_typ) | at least 15 dB | 17.23 | n/a | n/a | n/a | extracted |
-| Whole front end in a transient, gain at 10 GHz (function) | at least 15 dB | 17.23 | 16.66 | 16.32 | 17.86 | extracted |
-| Supply current within 2 % of its final value after the supply ramp (startup) | at most 1000 ns | 316.8 | 305.9 | 391.6 | 248.1 | extracted |
-| Model against transistors, S21 at 10 GHz (model_s21) | at most 1 dB | 0.01800 | 0.02830 | 0.03070 | 0.00890 | model |
-| IIP3 at 10 GHz, from the model (iip3, stretch) | at least -1 dBm | 3.409 | 0.141 | 3.266 | 1.566 | model |
-| Noise figure added by the off test switch (nf_switch, stretch) | at most 0.3 dB | 0.05161 | 0.03614 | 0.02449 | 0.05771 | extracted |
+| Whole front end in a transient, gain at 10 GHz (function) | at least 15 dB | 17.23 | 16.65 | 16.31 | 17.86 | extracted |
+| Supply current within 2 % of its final value after the supply ramp (startup) | at most 1000 ns | 322.6 | 333.5 | 399.7 | 230.1 | extracted |
+| Model against transistors, S21 at 10 GHz (model_s21) | at most 1 dB | 0.01620 | 0.02590 | 0.02800 | 0.00780 | model |
+| IIP3 at 10 GHz, from the model (iip3, stretch) | at least -1 dBm | 3.385 | 0.114 | 3.246 | 1.537 | model |
+| Noise figure added by the off test switch (nf_switch, stretch) | at most 0.3 dB | 0.05209 | 0.03667 | 0.02514 | 0.05799 | extracted |
 | Self-checking bench of the trim logic around the model, failures (logic_bench) | at most 0 | not measured in this run | n/a | n/a | n/a | not measured in this run |
 | Outputs of the trim logic that are unknown after reset, in Icarus (logic_reset) | at most 0 | not measured in this run | n/a | n/a | n/a | not measured in this run |
 | Routing violations of the trim logic after the kit's stock OpenROAD flow (flow_violations) | at most 0 | not measured in this run | n/a | n/a | n/a | not measured in this run |
@@ -89,14 +89,14 @@ The project holds the block to these rows of its own as well, from signoff/nisla
 
 | Row | Limit | tt | slow | slow_hot | fast | Source |
 |---|---|---|---|---|---|---|
-| Both stages' currents through their load inductors within 5 % of the circuit's own operating point after a 10 ns and a 1 ms VCC ramp, and an operating point near zero fails (startup_bias) | at most 5 % | 1.274e-05 | 5.055e-05 | 1.733e-05 | 4.866e-05 | extracted |
-| RFOUT load switch's gate with VCC up and VDDL held at 0 V, so the load stays off (vddl_absent) | at most 0.1 V | 4.835e-06 | 1.462e-05 | 1.828e-05 | 8.090e-07 | extracted |
-| Smallest detector difference, tone on less tone off, at a -10 dBm tone, both detectors and both needles (testmode_delta) | at least 5 mV | 7.384 | 7.584 | n/a | 7.319 | extracted |
-| Test-mode gain against S21 at 10 GHz, 27 C, no trim, the accuracy that the gain trim needs: its trimmed spread is this error's window plus one step (testmode_accuracy, stretch) | at most 0.35 dB | 0.1840 | 0.1758 | n/a | 0.1667 | extracted |
-| Model against transistors, IIP3 from two tones at 9.95 and 10.05 GHz and -25 dBm each through the whole front end (model_iip3) | at most 1 dB | 0.2530 | 0.4277 | 0.7020 | 0.0739 | model |
+| Both stages' currents through their load inductors within 5 % of the circuit's own operating point after a 10 ns and a 1 ms VCC ramp, and an operating point near zero fails (startup_bias) | at most 5 % | 1.309e-05 | 5.587e-05 | 1.654e-05 | 5.093e-05 | extracted |
+| RFOUT load switch's gate with VCC up and VDDL held at 0 V, so the load stays off (vddl_absent) | at most 0.1 V | 4.862e-06 | 1.465e-05 | 1.825e-05 | 8.068e-07 | extracted |
+| Smallest detector difference, tone on less tone off, at a -10 dBm tone, both detectors and both needles (testmode_delta) | at least 5 mV | 7.383 | 7.584 | n/a | 7.319 | extracted |
+| Test-mode gain against S21 at 10 GHz, 27 C, no trim, the accuracy that the gain trim needs: its trimmed spread is this error's window plus one step (testmode_accuracy, stretch) | at most 0.35 dB | 0.1835 | 0.1764 | n/a | 0.1662 | extracted |
+| Model against transistors, IIP3 from two tones at 9.95 and 10.05 GHz and -25 dBm each through the whole front end (model_iip3) | at most 1 dB | 0.2581 | 0.4583 | 0.6900 | 0.0440 | model |
 | Supply power at typical in every fixed-seed mismatch sample (power_mismatch) | at most 90 mW | 76.69 | n/a | n/a | n/a | extracted |
-| S21 from 9 to 11 GHz in every fixed-seed mismatch sample at the corner where it is lowest (s21_mismatch) | at least 15 dB | n/a | n/a | 15.62 | n/a | extracted |
-| Supply current settles after both VCC ramps in every fixed-seed mismatch sample, so every sample must run through (startup_mismatch) | at most 1000 ns | 342.9 | 334.1 | 441.3 | 254.4 | extracted |
+| S21 from 9 to 11 GHz in every fixed-seed mismatch sample at the corner where it is lowest (s21_mismatch) | at least 15 dB | n/a | n/a | 15.61 | n/a | extracted |
+| Supply current settles after both VCC ramps in every fixed-seed mismatch sample, so every sample must run through (startup_mismatch) | at most 1000 ns | 345.5 | 320.4 | 437.8 | 250.9 | extracted |
 | Smallest Vce of the HBTs that are not diode-connected, at the end of both VCC ramps: Q1 to Q4, the PTAT pair's qb, and both detectors' rectifiers and replicas. The mirror references, whose collectors reach their bases through the compensation resistor, the pair's qa and the detectors' bias copies are diode-connected and left out (vce_min) | at least 0.3 V | 0.6074 | 0.4926 | 0.4873 | 0.6666 | extracted |
 | Stage 1 current through its load inductor, sigma over mean of the mismatch samples (stage1_spread, stretch) | at most 0.1 | **0.1095** | n/a | n/a | n/a | extracted |
 | Stage 2 current through its load inductor, sigma over mean of the mismatch samples (stage2_spread, stretch) | at most 0.1 | 0.08208 | n/a | n/a | n/a | extracted |
@@ -117,7 +117,7 @@ The row stage1_spread runs with 10 mismatch samples, judged on their sigma/mean,
 
 The row stage2_spread runs with 10 mismatch samples, judged on their sigma/mean, on the process and models of the corners tt, and each of its columns gives the worst of that corner's runs.
 
-The drawn core alone is judged by signoff/lna_core.toml in the run in `build/signoff/lna_core`, whose report.json gives the verdict PASS. There DRC passes (no violation), LVS passes (56 devices and 10 ports match) and PEX passes (1502 fF and 0 resistors of wiring). The core covers 38372 um2, and its row s21_core (S21 from 9 to 11 GHz at the pads, with lna_core extracted from its layout) gives 15.94 dB at worst, at slow_hot, against at least 15 dB.
+The drawn core alone is judged by signoff/lna_core.toml in the run in `build/signoff/lna_core`, whose report.json gives the verdict PASS. There DRC passes (no violation), LVS passes (56 devices and 10 ports match) and PEX passes (1482 fF and 0 resistors of wiring). The core covers 38372 um2, and its row s21_core (S21 from 9 to 11 GHz at the pads, with lna_core extracted from its layout) gives 15.93 dB at worst, at slow_hot, against at least 15 dB.
 
 ## Curves over the corners
 
@@ -155,12 +155,12 @@ The testmode bench of this run drove a -10 dBm tone into TEST through a needle o
 
 | Corner | VCC (V) | VDDL (V) | Runs | S21 at 10 GHz (dB) | Implied gain, 0 nH (dB) | Implied gain, 1 nH (dB) | Largest error (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.9 | 1.2 | 6 | 16.89 to 17.40 | 16.80 to 17.44 | 16.82 to 17.46 | 0.184 |
-| tt | 2.1 | 1.2 | 6 | 16.96 to 17.47 | 16.83 to 17.47 | 16.86 to 17.50 | 0.162 |
-| slow | 1.9 | 1.08 | 6 | 16.17 to 16.72 | 16.04 to 16.74 | 16.06 to 16.76 | 0.138 |
-| slow | 2.1 | 1.08 | 6 | 16.25 to 16.80 | 16.07 to 16.78 | 16.09 to 16.80 | 0.176 |
-| fast | 1.9 | 1.32 | 6 | 17.42 to 17.90 | 17.32 to 17.89 | 17.35 to 17.92 | 0.167 |
-| fast | 2.1 | 1.32 | 6 | 17.49 to 17.97 | 17.35 to 17.92 | 17.39 to 17.96 | 0.155 |
+| tt | 1.9 | 1.2 | 6 | 16.88 to 17.40 | 16.79 to 17.43 | 16.82 to 17.46 | 0.184 |
+| tt | 2.1 | 1.2 | 6 | 16.95 to 17.47 | 16.82 to 17.46 | 16.86 to 17.50 | 0.161 |
+| slow | 1.9 | 1.08 | 6 | 16.16 to 16.72 | 16.03 to 16.73 | 16.05 to 16.75 | 0.138 |
+| slow | 2.1 | 1.08 | 6 | 16.24 to 16.79 | 16.06 to 16.77 | 16.09 to 16.79 | 0.176 |
+| fast | 1.9 | 1.32 | 6 | 17.42 to 17.90 | 17.32 to 17.89 | 17.35 to 17.92 | 0.166 |
+| fast | 2.1 | 1.32 | 6 | 17.49 to 17.96 | 17.35 to 17.92 | 17.38 to 17.96 | 0.156 |
 
 ![Implied test-mode gain against S21](datasheet/testmode.png)
 
@@ -178,23 +178,23 @@ models/nisla_front.va is the front end's two stages in cascade at 10 GHz, each w
 
 | Corner | S21 at 10 GHz, extracted (dB) | S21 at 10 GHz, model (dB) | Difference (dB) | IIP3, two tones, extracted (dBm) | IIP3, model (dBm) | Difference (dB) |
 |---|---|---|---|---|---|---|
-| tt | 17.24 | 17.22 | 0.018 | 3.66 | 3.41 | 0.25 |
-| slow | 16.67 | 16.64 | 0.028 | 0.57 | 0.14 | 0.43 |
-| slow_hot | 16.33 | 16.30 | 0.031 | 3.97 | 3.27 | 0.70 |
-| fast | 17.87 | 17.86 | 0.009 | 1.49 | 1.57 | 0.07 |
+| tt | 17.23 | 17.22 | 0.016 | 3.64 | 3.38 | 0.26 |
+| slow | 16.66 | 16.64 | 0.026 | 0.57 | 0.11 | 0.46 |
+| slow_hot | 16.32 | 16.29 | 0.028 | 3.94 | 3.25 | 0.69 |
+| fast | 17.87 | 17.86 | 0.008 | 1.49 | 1.54 | 0.04 |
 
 The fitted stages, all from the model (gain between 50 ohm, P1dB as available input power, IIP3 of the third-order term alone):
 
 | Corner | Stage | Gain (dB) | NF (dB) | Input P1dB (dBm) | IIP3 (dBm) |
 |---|---|---|---|---|---|
-| tt | 1 | 7.14 | 1.82 | -3.58 | 4.18 |
-| tt | 2 | 10.08 | 2.23 | 2.15 | 17.54 |
-| slow | 1 | 6.37 | 1.70 | -5.93 | 1.19 |
-| slow | 2 | 10.27 | 2.09 | 0.73 | 11.92 |
-| slow_hot | 1 | 6.01 | 2.59 | -5.73 | 3.68 |
-| slow_hot | 2 | 10.29 | 2.86 | 0.78 | 18.01 |
-| fast | 1 | 8.10 | 1.21 | -1.88 | 2.79 |
-| fast | 2 | 9.76 | 1.63 | 3.17 | 14.59 |
+| tt | 1 | 7.14 | 1.81 | -3.60 | 4.17 |
+| tt | 2 | 10.07 | 2.24 | 2.17 | 17.40 |
+| slow | 1 | 6.38 | 1.70 | -5.95 | 1.18 |
+| slow | 2 | 10.26 | 2.09 | 0.75 | 11.74 |
+| slow_hot | 1 | 6.02 | 2.58 | -5.74 | 3.66 |
+| slow_hot | 2 | 10.28 | 2.87 | 0.80 | 17.95 |
+| fast | 1 | 8.11 | 1.21 | -1.90 | 2.77 |
+| fast | 2 | 9.75 | 1.63 | 3.18 | 14.51 |
 
 ![The model against the transistors](datasheet/model.png)
 

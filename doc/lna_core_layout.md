@@ -21,7 +21,7 @@ The core is 362 µm by 106 µm with its tap ring, 38372 µm². Signal flows from
 | Upper middle | the bias core's pmos row in one NWell, under the right edge of the c1 port and above the interstage caps, with from left to right mo1, mpb, mpa and mo2 |
 | Edges | the substrate tap ring on gnd, a Metal5 vcc trunk along the upper edge, and Metal3 gnd trunks into the ring |
 
-Each common-emitter row has its bases on a plate of Metal1 and Metal2 below it, 4.5 µm high, and its collectors on a plate above it, 4.3 µm high, with Via1 over its whole area. Stage 1's collector plate carries Metal1 to Metal4, stage 2's Metal1 and Metal2. The emitters join on the devices' Metal2 emitter bars. In stage 2 a Metal2 strap 1 µm wide over each cascode emitter carries the collector plate up into the emitter bar of the cascode device above, and the Q4 collectors lie on a Metal1 plate with a column of Via1 and Via2 beside every emitter, up to an output sheet of Metal3 to TopMetal2 over the row, which ends in the port stack. In stage 1 the straps are Metal3 and Metal4, 1 µm wide, at each emitter of Q2 and one more left of it, and they end on Metal3 and Metal4 bars over Q2's emitter bar, joined to it by Via2. Metal2 is then free to join the Q2 collectors, which lie on a Metal1 strip 1.5 µm high under the device's collector contacts and a Metal2 plate 4.3 µm high. A column of Via2 to Via4 beside every emitter, between the straps, carries them to the output sheet of Metal5 to TopMetal2, with Metal3 and Metal4 above the emitter bar and at the ends. The Q1a current reaches the straps over Q1b through the collector plate, so Q2 can sit over Q1b alone.
+Each common-emitter row has its bases on a plate of Metal1 and Metal2 below it, 4.5 µm high, and its collectors on a plate above it, 4.3 µm high, with Via1 over its whole area. Stage 1's collector plate carries Metal1 to Metal4, stage 2's Metal1 and Metal2. The emitters join on the devices' Metal2 emitter bars. In stage 2 a Metal2 strap 1 µm wide over each cascode emitter carries the collector plate up into the emitter bar of the cascode device above, and the Q4 collectors lie on a Metal1 plate with a column of Via1 and Via2 beside every emitter, up to an output sheet of Metal3 to TopMetal2 over the row, which ends in the port stack. In stage 1 the straps are Metal3 and Metal4, 1 µm wide, at each emitter of Q2 and one more left of it, and they end on Metal3 and Metal4 bars over Q2's emitter bar, joined to it by Via2. Metal2 is then free to join the Q2 collectors, which lie on a Metal1 strip 1.5 µm high under the device's collector contacts and a Metal2 plate 4.3 µm high. A column of Via2 to Via4 beside every emitter, between the straps, carries them to the output sheet of Metal5 to TopMetal2, with Metal3 and Metal4 above the emitter bar and at the ends. The Q1a current reaches the straps over Q1b through the collector plate, so Q2 can sit over Q1b alone. Each column is 0.37 µm wide, one cut across, and stands 0.24 µm from the 1 µm straps on either side, and the Metal2 plates and the Metal3 and Metal4 sheets keep 0.24 µm from the emitter bars beside them (section Wide-line spacing).
 
 The pmos row draws each unit of about 98 µA as two upright fingers of about 20 µm with a 2 µm gate, with the sources low on a Metal2 bus to VCC and the drains high. All gates meet one Metal1 bar above the row. mo1's fingers of 20.85 µm and mo2's of 21.14 µm start that much lower, so that they reach the same bar. The Metal3 tracks of the bias core channel cross the row between the source and drain ends, and each drain reaches its track through a Metal4 drop. The NWell is tied to VCC by an ntap1 along the top of the row, which a Metal1 to Metal5 stack joins to the VCC trunk, by a second ntap1 along the foot of the row and by a short one at its left end. The foot of a 20 µm finger lies more than 20 µm from the upper tie, which LU.a does not allow, so the lower tie is needed. A Metal5 column at the row's left end carries the source bus and the lower tie up to the VCC trunk. mon and the start-up pull-up, which no longer fit in the row with 2 µm gates, stand in a small NWell of their own above the channel, tied to VCC by its own ntap1 and a stack up to the VCC trunk. The row's left end lies under the c1 port's TopMetal2, and the channel's Metal3 tracks pass under that port on their way to the row. Their capacitance to c1 is in the extracted core. The source bus is filled with Metal2 down to the lower tie and has a Metal3 band under it, and the two mirror outputs have wider drain bars, drops and tracks (section Current density).
 
@@ -51,60 +51,60 @@ Each stage is sized for mean plus three sigma of its own current at fast, 85 °C
 
 | Stage | Corner | Mean (mA) | Sigma (mA) | Mean plus 3 sigma (mA) | Largest sample (mA) | Design current (mA) |
 |---|---|---|---|---|---|---|
-| 1 | fast_hot_low | 13.71 | 1.64 | 18.6 | 18.30 | 22 |
-| 2 | fast_hot_low | 26.45 | 3.04 | 35.6 | 32.38 | 42 |
+| 1 | fast_hot_low | 13.71 | 1.36 | 17.8 | 16.91 | 22 |
+| 2 | fast_hot_low | 27.61 | 2.93 | 36.4 | 32.08 | 42 |
 | 1 | slow_hot | 11.11 | 1.31 | 15.0 | 14.76 | |
 | 2 | slow_hot | 21.34 | 2.41 | 28.6 | 26.06 | |
 
-The figures are stage1_ma and stage2_ma of the startup bench, extracted core with the lead model, over 20 mismatch samples, from `signoff sim signoff/crossings/crossings.toml startup --corner fast_hot_low --samples 20 -j 2` on this tree and `signoff sim signoff/nisla_front.toml startup --corner slow_hot --samples 20 -j 2` on the drawing before the collectors were redrawn, where fast_hot_low gave the same to 0.1 mA. The bench's second copy of the front end, whose stage currents its log also prints, gives 18.5 and 34.7 mA at fast_hot_low. The design currents stand 18 % above three sigma, so that a run with other seeds, whose sigma may come out larger, still finds the core within its limits. The bias core's branches are sized for 1.5 times their tt currents of the schematic, 1.8 mA for iref1 (1.17 mA), 2.33 mA for iref2 (1.55 mA), 1.17 mA for each stage 2 reference and 4.4 mA for the whole pmos row (2.92 mA). Stage 1's references are sized for 1.0 mA each, above 1.5 times their 0.59 mA, for the mismatch between the two.
+The figures are stage1_ma and stage2_ma of the startup bench, extracted core with the lead model, over 20 mismatch samples: the fast_hot_low rows from `signoff sim signoff/crossings/crossings.toml startup --corner fast_hot_low --samples 20 -j 2` on this tree, and the slow_hot rows from `signoff sim signoff/nisla_front.toml startup --corner slow_hot --samples 20 -j 2` on the drawing before the collectors were redrawn. The bench's second copy of the front end, whose stage currents its log also prints, gives a mean plus three sigma of 19.5 and 34.3 mA at fast_hot_low. The design currents stand at least 13 % above three sigma in either copy, so that a run with other seeds, whose sigma may come out larger, still finds the core within its limits. The bias core's branches are sized for 1.5 times their tt currents of the schematic, 1.8 mA for iref1 (1.17 mA), 2.33 mA for iref2 (1.55 mA), 1.17 mA for each stage 2 reference and 4.4 mA for the whole pmos row (2.92 mA). Stage 1's references are sized for 1.0 mA each, above 1.5 times their 0.59 mA, for the mismatch between the two.
 
 ### Solved stages
 
 The current does not spread evenly over a plate that feeds several via stacks, and the first strap of a row fed from one end carries more than the average. layout/density.py therefore cuts each stage's metals and cuts out of the drawn GDS on a 0.1 µm grid and solves them as a resistor network, with the sheet resistances of section 2.13 (110 mΩ on Metal1, 88 mΩ on Metal2 to Metal5, 18 and 11 mΩ on the top metals) and the cut resistances of section 2.14 (9 Ω a cut of Via1 to Via4, 2.2 Ω a TopVia1, 1.1 Ω a TopVia2). A cell at a shape's edge conducts by the share of it that the shape covers. The design current enters at each device's collector strip, leaves at each cascode emitter pad, evenly over the emitters, and leaves the collector sheet at the port lead, held at ground. Each listed part of the network is judged at its densest point: the current per width on each metal, averaged over a square micron of metal, and the current in each cut. layout/paths.toml lists each network with its sources, its port and its parts.
 
-The table is the output of `python3 layout/density.py --table` on this tree. The last column is the stage current at which that point reaches its limit. Stage 1 reaches the first limit at 24.9 mA, on Metal1 of the Q1 collector plate at the right end of Q1a and on Metal3 at the foot of the strap left of Q2, where Q1a's current turns up into the straps. Stage 2 reaches it at 56.0 mA, on the Metal2 straps. The same solve on a 0.05 µm grid moved stage 1's densest points by at most 8 % (Metal1 of the Q2 collector plate, 0.583 to 0.629 mA/µm) and the limiting ones by under 2 %. A part's box can hold more than one net, so the column's Metal3 and the straps' Metal3 both count in the strap part.
+The table is the output of `python3 layout/density.py --table` on this tree. The last column is the stage current at which that point reaches its limit. Stage 1 reaches the first limit at 24.9 mA, on Metal1 of the Q1 collector plate at the right end of Q1a and on Metal3 at the foot of the strap left of Q2, where Q1a's current turns up into the straps. Stage 2 reaches it at 56.0 mA, on the Metal2 straps. The same solve on a 0.05 µm grid (STEP set to 0.05 in layout/density.py, on this tree) moved stage 1's densest points by at most 14 % (Metal3 of the c1 sheet above the emitter bar, 0.223 to 0.192 mA/µm, a tenth of its limit), Metal1 of the Q2 collector plate by 8 % (0.583 to 0.629 mA/µm), and the limiting ones by 2 % at most, which the 0.05 µm grid puts further from the limit. A part's box can hold more than one net, so the column's Metal3 and the straps' Metal3 both count in the strap part.
 
 | Stage | Part | Layer | Stage current (mA) | Densest point | At x, y (um) | Limit | Stage current at the limit (mA) |
 |---|---|---|---|---|---|---|---|
 | Stage 1 | Q1 collector plate | M1 | 22 | 0.882 mA/um | 127.0, 21.0 | 1 mA/um | 24.9 |
-| Stage 1 | Q1 collector plate | M2 | 22 | 0.597 mA/um | 127.3, 21.1 | 2 mA/um | 73.7 |
+| Stage 1 | Q1 collector plate | M2 | 22 | 0.598 mA/um | 127.5, 21.0 | 2 mA/um | 73.6 |
 | Stage 1 | Q1 collector plate | M3 | 22 | 1.640 mA/um | 130.6, 25.3 | 2 mA/um | 26.8 |
-| Stage 1 | Q1 collector plate | M4 | 22 | 1.286 mA/um | 130.4, 25.3 | 2 mA/um | 34.2 |
+| Stage 1 | Q1 collector plate | M4 | 22 | 1.287 mA/um | 130.4, 25.3 | 2 mA/um | 34.2 |
 | Stage 1 | Q1 collector plate | Via1 | 22 | 0.043 mA a cut | 147.9, 21.2 | 0.4 mA a cut | 205.6 |
 | Stage 1 | Q1 collector plate | Via2 | 22 | 0.054 mA a cut | 147.9, 25.0 | 0.4 mA a cut | 163.0 |
-| Stage 1 | Q1 collector plate | Via3 | 22 | 0.014 mA a cut | 148.8, 21.7 | 0.4 mA a cut | 620.7 |
+| Stage 1 | Q1 collector plate | Via3 | 22 | 0.014 mA a cut | 148.8, 21.7 | 0.4 mA a cut | 620.9 |
 | Stage 1 | Straps, emitter bar and collector columns | M3 | 22 | 1.764 mA/um | 130.7, 25.7 | 2 mA/um | 24.9 |
-| Stage 1 | Straps, emitter bar and collector columns | M4 | 22 | 1.259 mA/um | 130.7, 25.5 | 2 mA/um | 34.9 |
+| Stage 1 | Straps, emitter bar and collector columns | M4 | 22 | 1.260 mA/um | 130.7, 25.5 | 2 mA/um | 34.9 |
 | Stage 1 | Straps, emitter bar and collector columns | Via2 | 22 | 0.257 mA a cut | 148.7, 30.4 | 0.4 mA a cut | 34.3 |
 | Stage 1 | Straps, emitter bar and collector columns | Via3 | 22 | 0.251 mA a cut | 148.7, 30.4 | 0.4 mA a cut | 35.1 |
 | Stage 1 | Q2 collector plate and columns | M1 | 22 | 0.583 mA/um | 133.1, 30.0 | 1 mA/um | 37.8 |
-| Stage 1 | Q2 collector plate and columns | M2 | 22 | 0.706 mA/um | 139.7, 28.9 | 2 mA/um | 62.3 |
+| Stage 1 | Q2 collector plate and columns | M2 | 22 | 0.710 mA/um | 139.7, 29.0 | 2 mA/um | 61.9 |
 | Stage 1 | Q2 collector plate and columns | Via1 | 22 | 0.201 mA a cut | 150.2, 30.3 | 0.4 mA a cut | 43.7 |
 | Stage 1 | Q2 collector plate and columns | Via2 | 22 | 0.257 mA a cut | 148.7, 30.4 | 0.4 mA a cut | 34.3 |
 | Stage 1 | Q2 collector plate and columns | Via3 | 22 | 0.253 mA a cut | 150.6, 30.2 | 0.4 mA a cut | 34.8 |
 | Stage 1 | Q2 collector plate and columns | Via4 | 22 | 0.254 mA a cut | 150.6, 30.2 | 0.4 mA a cut | 34.6 |
-| Stage 1 | c1 sheet | M5 | 22 | 0.609 mA/um | 149.2, 26.3 | 2 mA/um | 72.2 |
-| Stage 1 | c1 sheet | TM1 | 22 | 0.757 mA/um | 150.6, 35.3 | 15 mA/um | 435.7 |
+| Stage 1 | c1 sheet | M5 | 22 | 0.610 mA/um | 149.2, 26.3 | 2 mA/um | 72.2 |
+| Stage 1 | c1 sheet | TM1 | 22 | 0.758 mA/um | 150.6, 35.3 | 15 mA/um | 435.6 |
 | Stage 1 | c1 sheet | TM2 | 22 | 1.844 mA/um | 150.7, 35.3 | 16 mA/um | 190.9 |
 | Stage 1 | c1 sheet | Via4 | 22 | 0.254 mA a cut | 150.6, 30.2 | 0.4 mA a cut | 34.6 |
-| Stage 1 | c1 sheet | TopVia1 | 22 | 0.121 mA a cut | 141.2, 27.0 | 1.4 mA a cut | 253.7 |
+| Stage 1 | c1 sheet | TopVia1 | 22 | 0.122 mA a cut | 141.2, 27.0 | 1.4 mA a cut | 253.4 |
 | Stage 1 | c1 sheet | TopVia2 | 22 | 0.270 mA a cut | 145.4, 27.9 | 10 mA a cut | 815.9 |
-| Stage 1 | c1 sheet above the emitter bar | M3 | 22 | 0.217 mA/um | 135.2, 32.6 | 2 mA/um | 202.3 |
-| Stage 1 | c1 sheet above the emitter bar | M4 | 22 | 0.196 mA/um | 150.8, 32.7 | 2 mA/um | 224.0 |
-| Stage 1 | c1 sheet above the emitter bar | Via3 | 22 | 0.002 mA a cut | 142.6, 32.9 | 0.4 mA a cut | 4468.6 |
-| Stage 1 | c1 port stack | M3 | 22 | 0.171 mA/um | 151.1, 32.9 | 2 mA/um | 258.0 |
-| Stage 1 | c1 port stack | TM1 | 22 | 0.709 mA/um | 151.1, 34.9 | 15 mA/um | 465.3 |
+| Stage 1 | c1 sheet above the emitter bar | M3 | 22 | 0.223 mA/um | 135.2, 32.6 | 2 mA/um | 197.1 |
+| Stage 1 | c1 sheet above the emitter bar | M4 | 22 | 0.198 mA/um | 150.8, 32.7 | 2 mA/um | 222.6 |
+| Stage 1 | c1 sheet above the emitter bar | Via3 | 22 | 0.002 mA a cut | 142.9, 32.9 | 0.4 mA a cut | 4495.4 |
+| Stage 1 | c1 port stack | M3 | 22 | 0.172 mA/um | 151.1, 32.9 | 2 mA/um | 255.6 |
+| Stage 1 | c1 port stack | TM1 | 22 | 0.709 mA/um | 151.1, 34.9 | 15 mA/um | 465.2 |
 | Stage 1 | c1 port stack | TM2 | 22 | 4.278 mA/um | 154.6, 36.1 | 16 mA/um | 82.3 |
-| Stage 1 | c1 port stack | Via3 | 22 | 0.002 mA a cut | 151.2, 26.6 | 0.4 mA a cut | 4669.7 |
-| Stage 1 | c1 port stack | Via4 | 22 | 0.012 mA a cut | 151.2, 26.6 | 0.4 mA a cut | 753.8 |
-| Stage 1 | c1 port stack | TopVia1 | 22 | 0.046 mA a cut | 151.8, 27.0 | 1.4 mA a cut | 663.5 |
-| Stage 1 | c1 port stack | TopVia2 | 22 | 0.301 mA a cut | 156.6, 34.1 | 10 mA a cut | 730.1 |
+| Stage 1 | c1 port stack | Via3 | 22 | 0.002 mA a cut | 151.2, 26.6 | 0.4 mA a cut | 4665.2 |
+| Stage 1 | c1 port stack | Via4 | 22 | 0.012 mA a cut | 151.2, 26.6 | 0.4 mA a cut | 752.4 |
+| Stage 1 | c1 port stack | TopVia1 | 22 | 0.046 mA a cut | 151.8, 27.0 | 1.4 mA a cut | 662.8 |
+| Stage 1 | c1 port stack | TopVia2 | 22 | 0.301 mA a cut | 156.6, 34.1 | 10 mA a cut | 730.2 |
 | Stage 2 | Q3 collector plate | M1 | 42 | 0.624 mA/um | 314.9, 21.2 | 1 mA/um | 67.3 |
 | Stage 2 | Q3 collector plate | M2 | 42 | 1.220 mA/um | 308.9, 25.3 | 2 mA/um | 68.9 |
 | Stage 2 | Q3 collector plate | Via1 | 42 | 0.045 mA a cut | 272.3, 21.2 | 0.4 mA a cut | 369.9 |
 | Stage 2 | Straps and collector columns | M2 | 42 | 1.500 mA/um | 291.6, 25.8 | 2 mA/um | 56.0 |
 | Stage 2 | Q4 collector plate and columns | M1 | 42 | 0.690 mA/um | 309.1, 30.3 | 1 mA/um | 60.9 |
-| Stage 2 | Q4 collector plate and columns | Via1 | 42 | 0.158 mA a cut | 331.1, 30.4 | 0.4 mA a cut | 106.0 |
+| Stage 2 | Q4 collector plate and columns | Via1 | 42 | 0.158 mA a cut | 331.1, 30.4 | 0.4 mA a cut | 106.1 |
 | Stage 2 | Q4 collector plate and columns | Via2 | 42 | 0.154 mA a cut | 333.0, 30.4 | 0.4 mA a cut | 109.1 |
 | Stage 2 | c2 sheet | M3 | 42 | 0.559 mA/um | 333.6, 27.0 | 2 mA/um | 150.3 |
 | Stage 2 | c2 sheet | M4 | 42 | 0.305 mA/um | 336.6, 26.3 | 2 mA/um | 275.5 |
@@ -165,6 +165,12 @@ The emitter returns, the port leads and the bias branches carry their current al
 ### Before the redraw
 
 The same solver on the drawing before this one, at 18 and 34 mA, its design currents then, found Metal1 of the Q2 collector plate at 1.64 mA/µm beside its end stack, which had 72 cuts against 9 in each inner stack, Metal2 of the first stage 1 strap at 2.64 mA/µm, Metal1 of the Q1 collector plate at 1.19 mA/µm and of the Q4 collector plate at 1.38 mA/µm, and Metal5 of the c2 sheet at 2.03 mA/µm where it meets the port stack. At 22 and 42 mA the same points reach 2.00, 3.22, 1.45, 1.70 and 2.51 mA/µm. The design note "Collector current crowded the plates and the first strap" gives the steps from that drawing to this one.
+
+## Wide-line spacing
+
+On Metal2 to Metal5 a space beside a line wider than 0.39 µm, over a parallel run of more than 1 µm, is at least 0.24 µm (M2.e to M5.e), and on Metal1 0.22 µm beside a line wider than 0.3 µm (M1.e); beside a line wider than 10 µm over more than 10 µm it is 0.6 µm (M1.f to M5.f) (SG13G2 Layout Rules, sections 5.16 and 5.17). The kit's KLayout deck, which signoff's drc runs, checks each of these as a shielded separation between the metal and its own wide part. Where both lines are wide, each one's wide edge lies on its own metal edge and shields the pair, so the deck reports a short space beside a narrow line but none between two wide ones. layout/spacing.py makes the same separation check with shielding off, with the values of the kit's rule table, on build/layout/lna_core.gds and build/layout/lna_core_nofill.gds. `make spacing` runs it, and so does CI, and it fails on any short space. It counts a place found from both sides once.
+
+The emitter bars of the common-emitter rows are Metal2, 1.555 µm high, between a collector plate above and a base plate below that are Metal2 too, and each plate ends 0.24 µm from the bar. In stage 1 the Q2 collector plate ends 0.24 µm below Q2's Metal2 emitter bar, and the output sheet's Metal3 and Metal4 start 0.24 µm above the Metal3 and Metal4 bars over it. In both stages a collector column stands between two 1 µm straps 0.85 µm apart, so it is 0.37 µm wide with 0.24 µm on either side, which still holds one cut of each via across. The end pieces of stage 1's Metal3 and Metal4 sheet keep the same 0.24 µm from the first strap and the last column.
 
 ## Series leads
 
@@ -229,7 +235,7 @@ What the leads moved at tt, from `signoff sim signoff/nisla_front.toml sp noise 
 
 ## Fill exclusion
 
-The kit's nofill layers of GatPoly and Metal1 to TopMetal2 cover the stages, the b1, e1, c1, b2, e2 and c2 stacks, the c1 lead, the interstage caps and both cascode bypass caps, so that chip-level fill adds nothing there. They are written into build/layout/lna_core_nofill.gds only, the drawing for chip assembly, and not into build/layout/lna_core.gds, which signoff checks and extracts. The kit's Magic rules read each nofill layer as a fill obstruction on that metal's plane, which shields the wires above and below it, and with the markers in the signed-off GDS the extracted wiring capacitance of the drawing before the collectors were redrawn fell from 1221 to 783 fF, and that of this drawing from 1275 to 780 fF, which would have made every extracted bench optimistic (design note "Fill exclusion hid wiring capacitance from the extraction"). Activ.nofill is left out, because Magic then found no npn13G2 under it and lvs failed. The kit's DRC deck and lvs pass on the nofill GDS too, through a copy of signoff/lna_core.toml whose layout key names it (`signoff run build/nofill/lna_core.toml --only drc,lvs,pex -j 2`, which also gave the 780 fF).
+The kit's nofill layers of GatPoly and Metal1 to TopMetal2 cover the stages, the b1, e1, c1, b2, e2 and c2 stacks, the c1 lead, the interstage caps and both cascode bypass caps, so that chip-level fill adds nothing there. They are written into build/layout/lna_core_nofill.gds only, the drawing for chip assembly, and not into build/layout/lna_core.gds, which signoff checks and extracts. The kit's Magic rules read each nofill layer as a fill obstruction on that metal's plane, which shields the wires above and below it, and with the markers in the signed-off GDS the extracted wiring capacitance of the drawing before the collectors were redrawn fell from 1221 to 783 fF, and that of this drawing from 1482 to 997 fF, which would have made every extracted bench optimistic (design note "Fill exclusion hid wiring capacitance from the extraction"). Activ.nofill is left out, because Magic then found no npn13G2 under it and lvs failed. The kit's DRC deck and lvs pass on the nofill GDS too, through a copy of signoff/lna_core.toml whose layout key names it (`signoff run build/nofill/lna_core.toml --only drc,lvs,pex -j 2` on this tree, which also gave the 997 fF).
 
 The kit's density rules fail on the core alone, as they did before the exclusion. Each of its metals covers less of the core than the kit's minimum global density, 35 % for Metal1 to Metal5 and 25 % for the two top metals, because the core is a block of 0.04 mm² with wide empty areas around its caps and devices, and rules such as M1Fil.h judge windows of 800 µm by 800 µm that only the chip fills. The exclusion keeps fill off almost half of the core's area, so chip-level fill must reach the density around it. signoff runs the density rules only on cells marked as finished tiles, which lna_core is not.
 
@@ -261,6 +267,7 @@ The tap ring is Activ and pSD with contacts, Metal1, Metal2 and Metal3, 2 µm wi
 | `signoff run signoff/lna_core.toml --only drc,lvs -j 2` | the kit's DRC deck and the LVS match |
 | `signoff run signoff/lna_core.toml -j 2` | every check, with the s21_core row at four corners and the planted fault |
 | `make density` | solves the stages' plates, straps and via stacks of build/layout/lna_core.gds and checks them and the listed paths against the kit's current limits |
+| `make spacing` | checks both drawings against the kit's wide-line spacing rules with layout/spacing.py (section Wide-line spacing) |
 | `python3 layout/leads.py` | writes models/lna_core_leads.sp from the drawn leads, and with `--table` prints every part |
 | `$PYTHON_EXE layout/plot_core.py` | writes doc/lna_core.png |
 
@@ -273,19 +280,20 @@ signoff builds nothing, so `make test` and `make signoff` draw the GDS first.
 | Check | Result |
 |---|---|
 | drc | no marker in the kit's main and extra rules |
+| wide-line spacing | M1.e to M5.e and M1.f to M5.f met on both drawings (`make spacing`, CI run) |
 | lvs | 56 devices and 10 ports match, 38372 µm² |
-| wiring capacitance | 1502 fF in the CI run, the sum of the capacitors of the extracted lna_core, with the wider pmos row; 1275 fF with the redrawn collectors and the earlier pmos row, and 1221 fF before the collectors were redrawn |
+| wiring capacitance | 1482 fF in the CI run, the sum of the capacitors of the extracted lna_core; 1502 fF on the drawing before the wide-line spaces were met, 1275 fF with the redrawn collectors and the earlier pmos row, and 1221 fF before the collectors were redrawn |
 | current density | 55 solved parts of the two stages and 33 listed paths within the kit's limits (`make density`) |
-| s21_core | 16.84, 16.29, 15.94 and 17.47 dB at tt, slow, slow_hot and fast in the CI run, at least 15 dB |
+| s21_core | 16.83, 16.28, 15.93 and 17.46 dB at tt, slow, slow_hot and fast in the CI run, at least 15 dB |
 | fault | lvs fails with the bypass cap's top plate on a net of its own and cas1 unmatched, and drc stays clean |
 
-The front end's rows below are on the extracted core with the lead model, from `signoff sim signoff/nisla_front.toml sp --corner tt,slow_hot,fast --samples 0 -j 2`, `signoff sim signoff/nisla_front.toml noise --corner slow_hot --samples 0 -j 2` and the same with `--corner tt,fast` on this tree. The p1db, tran, startup and testmode benches and the mismatch rows were not run again after the collectors were redrawn. Every figure here is met.
+The front end's rows below are on the extracted core with the lead model, from `signoff sim signoff/nisla_front.toml sp noise --corner tt,slow_hot,fast --samples 0 -j 2` on this tree. The other benches and the mismatch rows were not part of that run; the CI run holds them (doc/datasheet.md). Every figure here is met.
 
 | Corner | S21 min, 9 to 11 GHz (dB) | S21 at 9 / 10 / 11 GHz (dB) | S11 max (dB) | NF at 10 GHz (dB) | K min | mu min |
 |---|---|---|---|---|---|---|
-| tt | 16.85 | 17.53 / 17.25 / 16.85 | -12.26 | 2.18 | 456 | 1.075 |
-| slow_hot | 15.94 | 16.59 / 16.34 / 15.94 | -14.23 | 3.12 | 330 | 1.067 |
-| fast | 17.47 | 18.18 / 17.88 / 17.47 | -9.74 | 1.44 | 622 | 1.083 |
+| tt | 16.83 | 17.51 / 17.23 / 16.83 | -12.25 | 2.17 | 517 | 1.074 |
+| slow_hot | 15.93 | 16.56 / 16.32 / 15.93 | -14.25 | 3.11 | 374 | 1.067 |
+| fast | 17.46 | 18.16 / 17.87 / 17.46 | -9.71 | 1.43 | 701 | 1.083 |
 | limit | at least 15 | | at most -8 | at most 3.5 | above 1 | above 1 |
 
 The front end's rows at the four corners on the drawing before the collectors were redrawn come from the CI run of `signoff run signoff/nisla_front.toml` on that tree, extracted core with the lead model. Every row was met. The earlier worst figures were S21 15.88 dB at slow_hot, NF 2.92 dB at slow_hot, S11 -8.90 dB at fast and input P1dB -7.66 dBm at slow.
@@ -322,11 +330,11 @@ The startup bench on the extracted core with the lead model at the four corners,
 
 | Corner | Settles (ns) | Power (mW) | Stage currents (mA) | Largest Vce (V) |
 |---|---|---|---|---|
-| tt | 246.6 | 71.00 | 10.47 and 20.35 | 1.366 |
-| slow | 230.5 | 47.76 | 7.33 and 14.31 | 1.386 |
-| slow_hot | 320.8 | 70.76 | 11.09 and 21.42 | 1.343 |
-| fast | 170.8 | 65.11 | 9.01 and 17.47 | 1.413 |
+| tt | 322.6 | 71.13 | 10.46 and 20.41 | 1.363 |
+| slow | 333.5 | 47.82 | 7.31 and 14.35 | 1.383 |
+| slow_hot | 399.7 | 70.99 | 11.09 and 21.51 | 1.340 |
+| fast | 230.1 | 65.18 | 8.98 and 17.51 | 1.411 |
 
-The supply now settles in 171 to 321 ns, against 31 to 52 ns before the bias was drawn again, within the 1000 ns of the specification. The cause was not traced. The pmos gates are four times as long as before and the pair has sixteen devices, so the bias core's nodes carry more capacitance.
+The supply now settles in 230 to 400 ns, against 31 to 52 ns before the bias was drawn again, within the 1000 ns of the specification. The cause was not traced. The pmos gates are four times as long as before and the pair has sixteen devices, so the bias core's nodes carry more capacitance.
 
 At slow_hot the startup bench first stopped at 0.29 ms of the slow supply ramp with "Timestep too small" on one of the Q4 devices. It runs through with its step limited to 0.2 us (design note "Startup bench stopped on the extracted core at slow_hot").

@@ -66,25 +66,25 @@ The tones are 100 MHz apart, and the products lie on the same 50 MHz grid, so 20
 
 | Corner | Transistors' IIP3 (dBm) | Model's IIP3 (dBm) | Difference (dB) | S21 difference (dB) |
 |---|---|---|---|---|
-| tt | 3.59 | 3.48 | 0.11 | 0.020 |
-| slow | 0.61 | 0.20 | 0.41 | 0.031 |
-| slow_hot | 3.87 | 3.22 | 0.65 | 0.034 |
-| fast | 1.54 | 1.63 | 0.09 | 0.011 |
+| tt | 3.64 | 3.38 | 0.26 | 0.016 |
+| slow | 0.57 | 0.11 | 0.46 | 0.026 |
+| slow_hot | 3.94 | 3.25 | 0.69 | 0.028 |
+| fast | 1.49 | 1.54 | 0.04 | 0.008 |
 
 The figures come from the model bench of the CI run of `signoff run signoff/nisla_front.toml` on this tree, on the extracted lna_core with its lead model. The transistors' column is the extracted front end and the model's column the compiled model. The fitted terms were these (1/V^2).
 
 | Corner | Stage 1 c3 | Stage 1 q3 | Stage 1 c3 from steps | Stage 2 c3 | Stage 2 q3 | Stage 2 c3 from steps |
 |---|---|---|---|---|---|---|
-| tt | -5.11 | -0.17 | -5.15 | -0.158 | 0.159 | -0.151 |
-| slow | -10.10 | -1.10 | -10.36 | -0.614 | 0.592 | -0.330 |
-| slow_hot | -5.27 | -2.46 | -6.00 | -0.197 | -0.042 | -0.168 |
-| fast | -6.92 | 1.05 | -6.95 | -0.217 | 0.387 | -0.150 |
+| tt | -5.10 | 0.10 | -5.19 | -0.170 | 0.173 | -0.155 |
+| slow | -10.14 | -0.76 | -10.37 | -0.642 | 0.620 | -0.364 |
+| slow_hot | -5.34 | -2.11 | -5.99 | -0.211 | -0.032 | -0.175 |
+| fast | -6.92 | 1.30 | -7.03 | -0.230 | 0.412 | -0.136 |
 
 The model falls short of the transistors mostly where stage 2's products differ in place from its fixture. In place, stage 1's second-order products at B2 mix in stage 2, and at slow_hot and fast a two-tone of the whole front end with B2 saved, run by hand on the drawing before the lead model and the averaged bias, showed stage 2 adding products near 90 degrees from the tones, about 0.3 to 0.4 /V^2 more in q3 than its fixture gives. At slow_hot those products partly cancel stage 1's, so the transistors' IIP3 about equals stage 1's alone. A model of separate memoryless stages can't carry that mixing, so treat a difference of up to about 0.7 dB as the model's limit.
 
 ## Large signal
 
-Each stage reaches 1 dB of compression at its fitted P1dB, but the cascade's P1dB also depends on each curve's shape below it. In doc/model_records.md the model's front end reaches P1dB at -6.15 dBm at tt and -6.95 dBm at fast, against -5.54 and -4.92 dBm from the p1db bench of the CI run with its 25 ns steps (extracted). In the stage 1 fixture at fast, on the drawing before the lead model and the averaged bias, stage 1's gain fell 0.27 dB by 100 mV and then stayed nearly flat up to 200 mV before it compressed. A polynomial held to the small-signal c3 can only follow that by compressing early. Take the front end's P1dB from the p1db bench, and trust the model's curve up to about 10 dB below it.
+Each stage reaches 1 dB of compression at its fitted P1dB, but the cascade's P1dB also depends on each curve's shape below it. In doc/model_records.md the model's front end reaches P1dB at -6.15 dBm at tt and -6.95 dBm at fast, against -5.54 and -4.84 dBm from the p1db bench of the CI run (extracted). In the stage 1 fixture at fast, on the drawing before the lead model and the averaged bias, stage 1's gain fell 0.27 dB by 100 mV and then stayed nearly flat up to 200 mV before it compressed. A polynomial held to the small-signal c3 can only follow that by compressing early. Take the front end's P1dB from the p1db bench, and trust the model's curve up to about 10 dB below it.
 
 ## Records
 
