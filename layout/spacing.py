@@ -22,12 +22,15 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import density  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 DRAWINGS = [ROOT / "build/layout/lna_core.gds", ROOT / "build/layout/lna_core_nofill.gds"]
 RULE_TABLE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
-# metal, drawing layer, key of its rules in the kit's table
-METALS = [("M1", 8, "M1"), ("M2", 10, "Mn"), ("M3", 30, "Mn"), ("M4", 50, "Mn"), ("M5", 67, "Mn")]
+# each metal with the key of its rules in the kit's table
+METALS = {"M1": "M1", "M2": "Mn", "M3": "Mn", "M4": "Mn", "M5": "Mn"}
 
 
 class SpacingError(Exception):
@@ -35,7 +38,7 @@ class SpacingError(Exception):
 
 
 def rule_values(table=None):
-    """The kit's (space, width, run) in um for each rule name, such as M2.e."""
+    """The metal and the kit's (space, width, run) in um for each rule name, such as M2.e."""
     if table is None:
         kit = os.environ.get("PDK_ROOT")
         if not kit:
@@ -46,13 +49,13 @@ def rule_values(table=None):
     except (OSError, ValueError, KeyError) as error:
         raise SpacingError(f"can't read the kit's rule table {table}: {error}") from error
     rules = {}
-    for metal, number, key in METALS:
+    for metal, key in METALS.items():
         for letter in ("e", "f"):
             names = [f"{key}_{letter}", f"{key}_{letter}_w", f"{key}_{letter}_cr"]
             missing = [name for name in names if name not in values]
             if missing:
                 raise SpacingError(f"the kit's rule table has no {', '.join(missing)}")
-            rules[f"{metal}.{letter}"] = (number,) + tuple(float(values[name]) for name in names)
+            rules[f"{metal}.{letter}"] = (metal,) + tuple(float(values[name]) for name in names)
     return rules
 
 
@@ -70,18 +73,10 @@ def places(pairs):
 
 def check(gds, rules):
     """Short spaces by rule name, each a list of places in um."""
-    if not Path(gds).is_file():
-        raise SpacingError(f"no drawing at {gds}; run make layout")
-    layout = db.Layout()
-    layout.read(str(gds))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise SpacingError(f"{gds} has {len(tops)} top cells, not one")
-    dbu = layout.dbu
+    regions, dbu = density.load(gds, {name: density.LAYERS[name] for name in METALS}, SpacingError)
     found = {}
-    for name, (number, space, width, run) in rules.items():
-        metal = db.Region(tops[0].begin_shapes_rec(layout.layer(number, 0)))
-        metal.merge()
+    for name, (metal, space, width, run) in rules.items():
+        metal = regions[metal]
         half = round(width / 2 / dbu)
         wide = metal.sized(-half).sized(half)
         # the kit's own limits: wider than width, a projection longer than run, short of space
@@ -103,7 +98,7 @@ def main(argv=None):
             for name, where in check(gds, rules).items():
                 if where:
                     failed += 1
-                    number, space, width, run = rules[name]
+                    _, space, width, run = rules[name]
                     at = ", ".join(f"({p.x:g}, {p.y:g})" for p in where[:3])
                     more = f" and {len(where) - 3} more" if len(where) > 3 else ""
                     print(f"spacing: FAIL {Path(gds).name} {name}: {len(where)} places under {space:g} um "
