@@ -282,7 +282,7 @@ signoff builds nothing, so `make test` and `make signoff` draw the GDS first.
 | drc | no marker in the kit's main and extra rules |
 | wide-line spacing | M1.e to M5.e and M1.f to M5.f met on both drawings (`make spacing`, CI run) |
 | lvs | 56 devices and 10 ports match, 38372 µm² |
-| wiring capacitance | 1482 fF in the CI run, the sum of the capacitors of the extracted lna_core; 1502 fF on the drawing before the wide-line spaces were met, 1275 fF with the redrawn collectors and the earlier pmos row, and 1221 fF before the collectors were redrawn |
+| wiring capacitance | 1482 fF in the CI run, the sum of the capacitors of the extracted lna_core; 1275 fF with the redrawn collectors and the earlier pmos row, and 1221 fF before the collectors were redrawn |
 | current density | 55 solved parts of the two stages and 33 listed paths within the kit's limits (`make density`) |
 | s21_core | 16.83, 16.28, 15.93 and 17.46 dB at tt, slow, slow_hot and fast in the CI run, at least 15 dB |
 | fault | lvs fails with the bypass cap's top plate on a net of its own and cas1 unmatched, and drc stays clean |
